@@ -1,0 +1,46 @@
+# sram16x16: build and check.
+#   make netlist   leaf schematics (cells/*.sch) to SPICE in build/, with the kit's xschemrc
+#   make main      the whole macro at typical: checkerboard bench, prints bits_ok
+#   make test      netlists, own tests, signoff run on every configuration, prints signoff/pending
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
+JOBS ?= 8
+
+.PHONY: netlist main test pytest signoff clean
+netlist: $(NETLISTS)
+
+# One xschem run a cell; --tcl 'set undo_type memory' lets runs start together.
+# A kit symbol that xschem cannot find leaves 'IS MISSING' in the netlist: that fails the build.
+build/%.spice: cells/%.sch
+	@mkdir -p build/xschem/$* $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x -o build/xschem/$* \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' $< > build/xschem/$*/log 2>&1 || { cat build/xschem/$*/log; exit 1; }
+	@test -s build/xschem/$*/$*.spice || { echo "no netlist for $*"; cat build/xschem/$*/log; exit 1; }
+	@if grep -q 'IS MISSING' build/xschem/$*/$*.spice; then echo "$*: a symbol IS MISSING"; exit 1; fi
+	cp build/xschem/$*/$*.spice $@
+
+# the bitcell with its loop opened (butterfly curves from one instance, one mismatch draw)
+build/bitcell_ol.spice: build/bitcell.spice scripts/open_loop.py
+	python3 scripts/open_loop.py build/bitcell.spice build/bitcell_ol.spice
+
+netlist: build/bitcell_ol.spice
+
+main: netlist
+	signoff sim signoff/sram16x16.toml checkerboard --corner tt -j 1
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: netlist
+	@rc=0; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
+	  signoff run $$c -j $(JOBS) || rc=1; done; \
+	echo "--- signoff/pending (open items, printed by CI)"; cat signoff/pending; exit $$rc
+
+test: netlist pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,69 @@
+# sram16x16: blocks, ports, modes and timing
+
+The design as built. The plan is ../shared/architecture.md; where this file differs, the line says why.
+Design reference: T. Enomoto and N. Kobayashi, "Single-Power-Supply Six-Transistor CMOS SRAM Enabling Low-Voltage
+Writing, Low-Voltage Reading, and Low Standby Power Consumption", IEICE Trans. Electron., 2023, sections 2.2 to 2.4.
+
+## Supplies and data convention
+
+- VDD: the one rail (1.08 to 1.32 V). VSS: ground. VDDP: the periphery supply behind the pgate header, off in hold.
+- VM: the cell supply from the M-SVL. VW: the word-line driver supply from the W-SVL. NW: the bitcell pull-up body,
+  tied to VDD in the array.
+- A bitcell stores 1 when its node Q (on BL's side) is high: a read of a 1 leaves BL high and discharges BLB.
+- Word i is row i; bit j of it is column j (16 bits a word, 16 columns: no column multiplexer, so a write writes
+  every cell of the selected row and no cell is half-selected by columns).
+
+## Ports (signals as in the plan; supplies last)
+
+| block   | .subckt ports |
+|---------|---------------|
+| bitcell | BL BLB WL VM NW VSS |
+| rcell   | BL BLB WL VM NW VSS (replica bitcell: the bitcell's devices, Q tied to VSS, so it always pulls BL) |
+| msvl    | CM PDM T0 T1 T2 T3 ENR VM VDD VSS |
+| wsvl    | PCW NCW NDW NDB T0 T1 T2 T3 VW VDD VSS |
+| rowdec  | A0 A1 A2 A3 WLEN VW WL0 ... WL15 RWL VDDP VSS |
+| column  | BL BLB PREB WEN D SAE QEN Q VDDP VSS |
+| svlctl  | CLK EN WER ENR CM PDM PCW NCW NDW NDB PGB RDY VDD VSS |
+| ctl     | CLK A0 A1 A2 A3 D0 ... D15 WE AR0 AR1 AR2 AR3 DR0 ... DR15 WER PREB WLEN WEN SAE QEN RBL RDY VDDP VSS |
+| dff     | D CK Q VDD VSS (VDD is VDDP inside ctl, VDD in svlctl) |
+| pgate   | PGB VDDP VDD VSS |
+| array   | BL0..15 BLB0..15 WL0..15 RWL RBL CM PDM T0..T3 ENR VM VDD VSS (SPICE, typed by scripts/gen_array.py) |
+| sram16x16 | CLK EN WE A0..A3 D0..D15 Q0..Q15 T0..T3 VDD VSS (SPICE, spice/sram16x16.spice) |
+
+CKP (a buffered clock from ctl to svlctl in the plan) is dropped: svlctl is always on and must see the clock in hold,
+when ctl is unpowered, so it takes CLK itself; ctl buffers CLK for its own registers.
+
+## Mode logic (svlctl, always on)
+
+At each CLK rise svlctl captures EN into ENR, and the old ENR into ENP. Then
+
+| signal | value | meaning |
+|--------|-------|---------|
+| ACCESS | ENR and ENP | an access cycle; ENR and not ENP is the wake cycle after hold |
+| READ   | ACCESS and not WER | WER is gated by ENR inside svlctl, since it floats while VDDP is off |
+| CM     | not READ | pSm on (V_M = VDD) only in read |
+| PDM    | low pulse when CM rises | pSmd discharges C_M on entry to write or hold |
+| PCW    | 0 when ENR and not READ | pSw on (V_W = VDD) in write and wake, off in read and hold |
+| NCW    | ENR | nSw gate and its hold switch: change only at hold entry and exit (R10) |
+| NDW    | high pulse when READ rises, and when ENR falls | nSwd discharges C_W on entry to read or hold |
+| NDB    | READ or not ENR | weak bleed sink on V_W in read and hold (R1) |
+| PGB    | not ENR | periphery header off in hold |
+| RDY    | ACCESS and CLK and CLK delayed by t_rdy | high once per access edge, after the mode's supplies switched; low between cycles, never high in hold or wake |
+
+ENR also goes to the M-SVL: in hold only the base leg of nSm is on.
+
+## Cycle (ctl, on VDDP)
+
+- CLK rise: AR, WER captured; DR captured only on writes (its registers' clock gated by WE).
+- RDY rise: WLEN = RDY and not SAE; WEN = RDY and WER; PREB = 1 (precharge off) from RDY rise until shortly after
+  the word line has fallen.
+- Read: RWL (replica word line, from WLEN) pulls RBL through k replica cells; SAE rises when RBL crosses an
+  inverter's threshold, armed only if RBL was high when RDY rose (R5). SAE ends the word line (WLEN falls), isolates
+  and fires the SAs; QEN lets the Q latches take the SA outputs; Q holds until the next read.
+- Write: the write drivers pull BL (D = 0) or BLB (D = 1) low while WEN; the word line is at V_W = VDD and V_M is
+  stepped down.
+- CLK fall: RDY falls, then WLEN, WEN; then precharge (PREB = 0) restores the bitlines and RBL.
+- Hold (EN = 0 at the edge): PGB = 1, V_W to 0, V_M steps down, RDY stays low, no word line rises.
+- Wake (first EN = 1 edge after hold): VDDP up, V_W to VDD through pSw, bitlines precharged, no access.
+
+The high phase of CLK must therefore cover the access (datasheet: minimum CLK high time).
