@@ -1,5 +1,6 @@
 # sram16x16: build and check.
 #   make netlist   leaf schematics (cells/*.sch) to SPICE in build/, with the kit's xschemrc
+#   make generated retype the generated sources: schematics (scripts/sch/), array, top, wire loads, benches
 #   make main      the whole macro at typical: checkerboard bench, prints bits_ok
 #   make test      netlists, own tests, signoff run on every configuration, prints signoff/pending
 SHELL := /bin/bash
@@ -10,7 +11,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 JOBS ?= 8
 
-.PHONY: netlist main test pytest signoff clean
+.PHONY: netlist main test pytest signoff clean generated
 netlist: $(NETLISTS)
 
 # One xschem run a cell; --tcl 'set undo_type memory' lets runs start together.
@@ -41,6 +42,14 @@ signoff: netlist
 	echo "--- signoff/pending (open items, printed by CI)"; cat signoff/pending; exit $$rc
 
 test: netlist pytest signoff
+
+generated:
+	python3 scripts/sch/all.py
+	python3 scripts/gen_array.py > spice/array.spice
+	python3 scripts/gen_top.py
+	python3 scripts/gen_benches.py
+	python3 tests/cases/gen_access_cases.py
+	python3 tests/cases/gen_butterfly_cases.py
 
 clean:
 	rm -rf build

@@ -4,24 +4,18 @@
 The array is regular, so it is typed by this script rather than by hand; the output is committed beside it.
 Run: python3 scripts/gen_array.py > spice/array.spice
 """
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from spicewrap import wrap  # noqa: E402
+
 ROWS, COLS = 16, 16
 K_REPLICA = 2          # replica cells on RWL: SAE when RBL crosses an inverter's threshold (about VDD/2), so the
                        # weakest data cell (-3.5 sigma, about 1/3 of the nominal read current at ss) has split
                        # about VDD/2 * (1/3) / K = 90 mV against the SA's 3 sigma + 20 mV (R8, R9)
 
 
-
-def wrap(line, width=110):
-    """Breaks a long SPICE line into continuation lines ('+')."""
-    words, lines, cur = line.split(), [], ""
-    for w in words:
-        if cur and len(cur) + 1 + len(w) > width:
-            lines.append(cur)
-            cur = "+ " + w
-        else:
-            cur = (cur + " " + w) if cur else w
-    lines.append(cur)
-    return "\n".join(lines)
 
 def ports():
     p = [f"BL{c}" for c in range(COLS)] + [f"BLB{c}" for c in range(COLS)]

@@ -8,6 +8,11 @@ edges; each Q is loaded by a kit flip-flop's D input (sg13g2_dfrbpq_1) and 20 fF
 VDD is a separate source, so its current is the macro's alone. All levels come from {vdd}; TRIM from {trim}.
 """
 import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from spicewrap import wrap  # noqa: E402
+
 
 T = 20.0          # ns, clock period (50 MHz)
 EDGE = 0.1        # ns, source edge before the kit buffer
@@ -111,17 +116,6 @@ class Bench:
         return wrap(line) + f"\nXb_{pin} {pin} s{pin} VDDB 0 sg13g2_buf_2"
 
 
-def wrap(line, width=110):
-    words, lines, cur = line.split(), [], ""
-    for w in words:
-        if cur and len(cur) + 1 + len(w) > width:
-            lines.append(cur)
-            cur = "+ " + w
-        else:
-            cur = (cur + " " + w) if cur else w
-    lines.append(cur)
-    return "\n".join(lines)
-
 
 def dut_and_loads():
     a = " ".join(f"A{i}" for i in range(4))
@@ -157,7 +151,7 @@ def header(title, what):
         ".include spice/sram16x16.spice",
         ".include spice/array.spice",
         ".include spice/wireload.spice",
-        ".option reltol=1e-3 method=gear",
+        ".option reltol=5e-4 method=gear",
     ])
 
 

@@ -12,6 +12,11 @@ every signal wire here. Cell pitch assumed 2.4 um (along the word line) x 1.5 um
 array is drawn; the drawn array's extraction then replaces BL, BLB, WL, RWL, RBL and VM.
 """
 import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from spicewrap import wrap  # noqa: E402
+
 
 FF_PER_UM = 0.15
 CELL_X, CELL_Y = 2.4, 1.5
@@ -33,18 +38,6 @@ WIRES = {
 }
 
 
-
-def wrap(line, width=110):
-    """Breaks a long SPICE line into continuation lines ('+')."""
-    words, lines, cur = line.split(), [], ""
-    for w in words:
-        if cur and len(cur) + 1 + len(w) > width:
-            lines.append(cur)
-            cur = "+ " + w
-        else:
-            cur = (cur + " " + w) if cur else w
-    lines.append(cur)
-    return "\n".join(lines)
 
 def cval(net):
     return WIRES[net][0] * FF_PER_UM

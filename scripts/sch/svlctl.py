@@ -1,0 +1,73 @@
+#!/usr/bin/env python3
+"""Types out cells/svlctl.sch: the SVL mode control (always on from VDD): the ENR/ENP registers (cells/dff.sym), the mode
+levels, the NDW/PDM one-shots and RDY. Sizes in um; key=value arguments try another size (a trial)."""
+from schgen import Sch, overrides
+
+P = dict(cm=1.8, ndwa=0.8, ndwp=1.2, cmdc=1.2, readdc=3.5, enrdc=2.5, c1c=3.0, c2c=3.0, pgn=2.0, pgp=1.0,
+         cmdbl=1, nwep=1.5, nwen=0.45, cmpu=1.2, rdn=2, hbn=1.0, hbp=0.15, rdbn=1.0, rdyp=0.6, pdmn=0.8)
+
+
+if __name__ == "__main__":
+    overrides(P, float)
+    s = Sch([('CLK','ipin'),('EN','ipin'),('WER','ipin'),('ENR','opin'),('CM','opin'),('PDM','opin'),('PCW','opin'),
+             ('NCW','opin'),('NDW','opin'),('NDB','opin'),('PGB','opin'),('RDY','opin'),('VDD','iopin'),('VSS','iopin')])
+    s.text('svlctl: SVL mode control, always on from VDD. ENR = EN at CLK rise, ENP = old ENR; READ = ENR.ENP.not(WER.ENR); CM = not READ;')
+    s.text('PDM low pulse as CM rises; PCW = NDB = not(ENR.CM); NCW = ENR; PGB = not ENR; RDY = ENR.ENP.CLK.CLK delayed (t_rdy), and not NDW;')
+    s.text('NDW = (READ and CM delayed) or (not ENR and ENR delayed): one complex gate fed by nwe (in parallel with CM) and a driver.')
+    s.text('Hold (ENR = 0; ENP = 0, or 1 if the clock stops after the hold edge; CLK either; WER floats): each device that is off in hold')
+    s.text('with full VDS sits in a stack with a second off device (ENR doubled where ENR alone cuts the path); the devices that are on in')
+    s.text('hold, and those that only switch in access, are sized for speed (their cost in hold is gate tunnelling, ~0.1-0.2 nA/um).')
+    H = 'off in hold: 2-stack'
+    s.dff('xenr', 'EN', 'CLK', 'ENR', 'ENR: EN captured at CLK rise (ENR = 0 after the power-up clock)')
+    s.dff('xenp', 'ENR', 'CLK', 'enp', 'ENP: ENR of the previous edge (wake cycle: ENR and not ENP)')
+    a, b = 0.15, 0.3
+    s.g('enrb', [[('ENR', a), ('ENR', a)]], [[('ENR', 0.45)]], why='enrb = not ENR, sharp edge for NCW and the hold-entry one-shot; '+H+', pMOS on in hold')
+    # read/write decision: WER floats in hold and only meets series ENR-gated nMOS; its pMOS is on the read-entry edge
+    s.g('nwe', [[('WER', P['nwen']), ('ENR', P['nwen']), ('ENR', P['nwen'])]], [[('WER', P['nwep'])], [('ENR', a)]],
+        why=f'nwe = not(WER.ENR): WER pMOS {P["nwep"]:g} gives the read-entry edge (~40 ps at ss); nMOS {P["nwen"]:g} x3 the write-entry edge, ENR doubled ('+H+')')
+    c = P['cm']
+    if P['cmdbl']:
+        s.g('CM', [[('nwe', c), ('enp', c), ('ENR', c), ('ENR', c)]], [[('ENR', 0.6)], [('enp', 0.6)], [('nwe', 0.6)]],
+            why=f'CM = not READ into pSm (20-50 fF): nMOS {c:g} x4 on the read-entry edge; off in hold: ENR doubled, ENP')
+    else:
+        s.g('CM', [[('nwe', c), ('enp', c), ('ENR', c)]], [[('ENR', 0.6)], [('enp', 0.6)], [('nwe', P['cmpu'])]],
+            why=f'CM = not READ into pSm (20-50 fF): nMOS {c:g} x3 falls ~0.15 ns after nwe at ss on read entry; off in hold: ENR and ENP (ENR alone if the clock stops after the hold edge)')
+    s.g('read', [[('CM', b)]], [[('CM', b), ('CM', b)]], why='READ for the one-shot delays: 0.3, pMOS '+H)
+    # read-entry delay (NDW width) and PDM delay; delay loads are cap_cmim (linear, no gate leakage in hold)
+    s.g('cmd', [[('read', a), ('read', a)]], [[('read', b)]], why='cmd = CM delayed (falls after READ rises): nMOS min x2 ('+H+') into a MIM load')
+    s.cap('cmd', 'VSS', P['cmdc'], P['cmdc'], why=f'cmd load: cap_cmim {P["cmdc"]:g}x{P["cmdc"]:g} um: sets the read-entry NDW width')
+    s.g('readd', [[('cmd', a)]*int(P['rdn'])], [[('cmd', a), ('cmd', a)]], why='readd = READ delayed (falls after CM rises): min, pMOS '+H)
+    s.cap('readd', 'VSS', P['readdc'], P['readdc'], why=f'readd load: cap_cmim {P["readdc"]:g}x{P["readdc"]:g} um: with cmd sets the PDM width')
+    q_ = P['pdmn']
+    s.g('PDM', [[('CM', q_), ('readd', q_), ('readd', q_)]], [[('CM', b)], [('readd', a)]],
+        why=f'PDM into pSmd (~20 fF): low while CM = 1 and readd = 1; nMOS {q_:g} x3, readd doubled ('+H+'); readd pMOS min: readd decays during the pulse, CM rises slowly at hold entry')
+    # hold-entry delay
+    s.g('enrd', [[('enrb', a), ('enrb', a)]], [[('enrb', a), ('enrb', a)]], why='enrd = ENR delayed (falls after enrb rises): min x2 into a MIM load, pMOS '+H)
+    s.cap('enrd', 'VSS', P['enrdc'], P['enrdc'], why=f'enrd load: cap_cmim {P["enrdc"]:g}x{P["enrdc"]:g} um: sets the hold-entry NDW width')
+    # ndwb = not[(nwe.cmd.enp.ENR) + (enrb.enrd)]: nMOS branches to VSS, pMOS group A in series with group B
+    w = P['ndwa']
+    s.g('ndwb', [[('nwe', w), ('cmd', w), ('enp', w), ('ENR', w), ('ENR', w)], [('enrb', P['hbn']), ('enrd', P['hbn']), ('enrd', P['hbn'])]], [],
+        why=f'ndwb pull-down: read branch nwe.cmd.ENP.ENR.ENR {w:g} x5 (~0.1 ns into ~5 fF at ss); hold branch enrb.enrd.enrd {P["hbn"]:g} ('+H+'), strong against the decaying enrd pMOS')
+    for g_, ww in (('nwe', b), ('cmd', 0.6), ('enp', b), ('ENR', b)):
+        s.pmos('ndwb', g_, 'ndwb_pm', ww, why='ndwb pull-up group A (any of nwe, cmd, ENP, ENR low): on in hold; cmd 0.6 ends the read-entry pulse')
+    for g_, ww in (('enrb', 0.6), ('enrd', P['hbp'])):
+        s.pmos('ndwb_pm', g_, 'VDD', ww, why='ndwb pull-up group B (enrb or enrd low): on in hold; enrd (weak, it decays during the pulse) ends the hold-entry pulse')
+    p = P['ndwp']
+    s.g('NDW', [[('ndwb', 0.45)]], [[('ndwb', p), ('ndwb', p)]], why=f'NDW into nSwd (10-50 fF): pMOS {p:g} x2 ({H}), nMOS 0.45 on in hold')
+    # levels
+    s.g('PCW', [[('CM', 0.45), ('ENR', 0.45), ('ENR', 0.45)]], [[('ENR', b)], [('CM', b)]], why='PCW into pSw gate (10-50 fF): nMOS 0.45 x3, ENR doubled ('+H+')')
+    s.g('NDB', [[('CM', a), ('ENR', a), ('ENR', a)]], [[('ENR', a)], [('CM', a)]], why='NDB into the bleed gate (small): min, ENR doubled ('+H+')')
+    s.g('NCW', [[('enrb', b)]], [[('enrb', b), ('enrb', b)]], why='NCW into nSw gate and hold switch (~50 fF, changes at hold entry/exit only): 0.3, pMOS '+H)
+    n_, p_ = P['pgn'], P['pgp']
+    s.g('PGB', [[('ENR', n_), ('ENR', n_)]], [[('ENR', p_)]],
+        why=f'PGB into the header gate (100-200 fF): nMOS {n_:g} x2 ({H}) falls in <1 ns at ss on wake; pMOS {p_:g} is on in hold')
+    # RDY = ENR.ENP.CLK.CLK delayed
+    s.g('c1', [[('CLK', a), ('CLK', a)]], [[('CLK', a), ('CLK', a)]], why='t_rdy delay stage 1: min x2 both sides (either side is off in hold, CLK level is free)')
+    s.cap('c1', 'VSS', P['c1c'], P['c1c'], why=f't_rdy delay load: cap_cmim {P["c1c"]:g}x{P["c1c"]:g} um')
+    s.g('c2', [[('c1', a), ('c1', a)]], [[('c1', a), ('c1', a)]], why='t_rdy delay stage 2: min x2 both sides')
+    s.cap('c2', 'VSS', P['c2c'], P['c2c'], why=f't_rdy delay load: cap_cmim {P["c2c"]:g}x{P["c2c"]:g} um')
+    r_ = P['rdbn']
+    s.g('rdyb', [[('ndwb', r_), ('c2', r_), ('CLK', r_), ('enp', r_), ('ENR', r_), ('ENR', r_)]], [[('ndwb', a)], [('c2', a)], [('CLK', a)], [('enp', a)], [('ENR', a)]],
+        why=f'rdyb = not(ENR.ENP.CLK.CLKd.not NDW): RDY also waits for the NDW pulse to end (ndwb); nMOS {r_:g} x6, ENR doubled ('+H+'), pMOS min on in hold')
+    s.g('RDY', [[('rdyb', b)]], [[('rdyb', P['rdyp']), ('rdyb', P['rdyp'])]], why=f'RDY into ctl (~10 fF): pMOS {P["rdyp"]:g} x2, '+H)
+    s.write('cells/svlctl.sch')

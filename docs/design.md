@@ -48,13 +48,14 @@ At each CLK rise svlctl captures EN into ENR, and the old ENR into ENP. Then
 | NDW    | high pulse when READ rises, and when ENR falls | nSwd discharges C_W on entry to read or hold |
 | NDB    | READ or not ENR | weak bleed sink on V_W in read and hold (R1) |
 | PGB    | not ENR | periphery header off in hold |
-| RDY    | ACCESS and CLK and CLK delayed by t_rdy | high once per access edge, after the mode's supplies switched; low between cycles, never high in hold or wake |
+| RDY    | ACCESS and CLK and CLK delayed by t_rdy and no NDW pulse | high once per access edge, after the mode's supplies switched; low between cycles, never high in hold or wake; t_rdy outlasts ENR's fall at a hold edge, so RDY cannot glitch there |
 
 ENR also goes to the M-SVL: in hold only the base leg of nSm is on.
 
 ## Cycle (ctl, on VDDP)
 
-- CLK rise: AR, WER captured; DR captured only on writes (its registers' clock gated by WE).
+- CLK rise: AR, WER captured; DR captured only on writes (its registers' clock gated by WE). WE has a fast register
+  of its own in ctl (no stacked devices: ctl is off in hold), since WER starts svlctl's read/write decision.
 - RDY rise: WLEN = RDY and not SAE; WEN = RDY and WER; PREB = 1 (precharge off) from RDY rise until shortly after
   the word line has fallen.
 - Read: RWL (replica word line, from WLEN) pulls RBL through k replica cells; SAE rises when RBL crosses an

@@ -1,0 +1,15 @@
+# Checkerboard at tt: 'timestep too small' in the middle of the march
+
+Command: `signoff sim signoff/sram16x16.toml checkerboard --corner tt -j 1` (benches/checkerboard.sp, the whole
+macro from a supply ramp; then copies of its run folder cut to 700 ns and run by ngspice alone, one a core).
+
+- Seen: the transient stopped at 663.6 ns (gear, reltol 1e-3), "Timestep too small ... trouble with node
+  xb_clk.net1" (the inner node of the bench's kit buffer on CLK). The same deck with trap stopped at 623.5 ns, and
+  with gear and itl4 = 200 at 262 ns, each 2 to 4 ns after a clock edge, with CLK itself steady: the step size
+  collapsed through the whole 3,000-device matrix, and the node named is only where the error was largest. Every
+  read before the stop was right (the stop is no functional failure: no bits were judged, and the row failed as
+  not measured).
+- Cause: the integration tolerance. The kit's PSP models through OSDI are known here to stop so (kit notes: gear
+  with a tighter reltol helped).
+- Fix: reltol 5e-4 with gear in the whole-macro benches: the 700 ns copy ran through (19 min); reltol 1e-4 also ran
+  through but took 30 min for the same 700 ns, too slow for CI's checkerboards at five corners.
