@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Plots V_M, V_W, word line 0 and bitline pair 0 through hold, wake, write and read from the checkerboard run.
 
-Usage: python3 scripts/plot_svl.py WAVE PNG [T_FROM_NS T_TO_NS]
+Usage: python3 scripts/plot_svl.py WAVE PNG [T_FROM_NS T_TO_NS]   (needs matplotlib; not part of CI)
 WAVE is checkerboard_wave.txt from the checkerboard bench's run folder (wrdata with vector names).
 """
+import os
 import sys
 
 import matplotlib
@@ -11,6 +12,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from meas.wave import read_wrdata  # noqa: E402
 
 
