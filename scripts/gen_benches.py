@@ -275,7 +275,9 @@ def hold(ret_vdd=None):
                                               f"{ret_vdd} {t2:.1f}n {ret_vdd} {t2 + 100:.1f}n {{vdd}})")
     lines += [src, dut_and_loads(), preload(words),
               save_line("v(xdut.VM) v(xdut.VW) i(Vdd)"),
-              ".control", f"tran 200p {tend:.1f}n uic"]
+              # tmax 2 ns: with the clock stopped for microseconds the step grows (ngspice caps it at tstep
+              # unless tmax is given); edges are still resolved by the sources' breakpoints and the error control
+              ".control", f"tran 200p {tend:.1f}n 0 2n uic"]
     if not ret_vdd:
         lines += [f"meas tran i_hold AVG i(Vdd) FROM={t_meas_end - AVG_NS:.1f}n TO={t_meas_end:.1f}n",
                   f"meas tran vm_hold FIND v(xdut.VM) AT={t_meas_end:.1f}n",

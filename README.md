@@ -37,7 +37,40 @@ is [docs/review.md](docs/review.md). Design failures met on the way, each with i
 
 ## Results
 
-RESULTS_TABLE
+All figures are from ngspice on the leaf schematics (junction areas from the kit's models) with estimated wire
+loads (spice/wireload.spice): the schematic view. The array is not drawn yet, so no figure is from an extracted
+layout, although the specification asks for the extracted array in the access-time and hold rows. Runs, all on
+2026-12-23 at this design: [A] `signoff run signoff/sram16x16.toml -j 5` (checkerboard, access; stopped before its
+hold and retention benches); [B] `signoff sim signoff/sram16x16.toml read_margin|write_margin --corner C --samples 30
+--at vdd=1.08,1.32`; [C] `signoff sim ... sa_offset --samples 30` (tt, ss, ff on the column's development
+configuration, sf and fs on signoff/sram16x16.toml); [D] `signoff sim signoff/sram16x16.toml power --corner tt`;
+[E] `signoff sim signoff/sram16x16.toml hold --corner ff`; [F] `signoff sim signoff/sram16x16.toml svlctl_modes
+rowdec_tb`. CI runs them all again and prints its own table (build/signoff/sram16x16/spec/table.md).
+
+| row | limit | figure | where | state | run |
+|-----|-------|--------|-------|-------|-----|
+| function_tt: checkerboard and inverse (march), bits right | 512 of 512 | 512 | tt | met | [A] |
+| function: the same at every corner | 512 of 512 | 512 at tt, ff, fs; no figure at ss, sf (the transient stops at the end of the supply ramp) | all | open (pending) | [A] |
+| t_access: clock edge to slowest Q | <= 6.0 ns | 5.28 ns (ss); tt 2.65, ff 1.78, sf 3.39, fs 2.30 | all | met on the schematic | [A] |
+| t_access_4ns (stretch) | <= 4.0 ns | 5.28 ns (ss) | all | unmet, gates nothing | [A] |
+| read_margin, mean - 3 sigma, 30 samples, code 8 | >= 80 mV | 202.8 mV (fs, 1.08 V); tt 284.3, ss 346.0, ff 204.3, sf 349.3 at 1.08 V | all, 1.08 and 1.32 V | met | [B] |
+| write_margin, mean - 3 sigma, 30 samples, code 8 | >= 100 mV | 445.5 mV (ff, 1.08 V) | all, 1.08 and 1.32 V | met | [B] |
+| sa_offset_sigma, 30 samples | <= 10 mV | 6.77 mV (ff); tt 6.21, ss 5.80, sf 5.93, fs 6.56 | all | met | [C] |
+| hold_leakage, whole macro / 256 | <= 400 pA | 571.7 pA (146 nA in all; V_M 0.62 V, V_W 9 mV in hold) | ff, 1.32 V, 85 C | unmet (pending) | [E] |
+| hold_retention, bits read back after hold | 256 of 256 | 256 | ff | met | [E] |
+| active_power, 50 MHz, write/read alternating | <= 150 uW | 105.7 uW | tt | met | [D] |
+| retention_0v8 (stretch), bits after a 0.8 V hold | 256 of 256 | 256 at ff; no figure at ss (the transient stops at 8.8 ns, as the checkerboard's at the cold corners) | all | gates nothing | `signoff sim ... retention --corner ss,ff` |
+| march_model, model_agreement | 0 errors, <= 10 % | not built (no model yet) | | open (pending) | |
+| trim_bench, trim_reset, trim_routed, trim slacks | 0, 0, 0, >= 0 | not built (no trim-search logic yet) | | open (pending) | |
+| rdy_quiet (own row, S1): RDY in hold and wake | <= 50 mV | 1.4 mV (ff) | all | met | [F] |
+| decoder_onehot (own row, S2): wrong word lines | 0 | 0 | all | met | [F] |
+
+Trim: code 8 at every corner (first cut: every code 0 to 15 passes both margins at 1.08 V, so the margins do not
+bound it; the trim search is not built). The SVL steps in the typical checkerboard run: V_M about 0.78 V in write
+and VDD in read, V_W at VDD in write and about 0.85-0.9 V in read, V_W at 0 in the hold after power-up
+(docs/svl_levels_tt.png, from run [A]'s tt checkerboard at the design before the last svlctl change).
+
+![SVL levels](docs/svl_levels_tt.png)
 
 ## Use
 
@@ -52,7 +85,7 @@ On a fresh machine, from the repository's root:
     bash .ci/setup && make test     # the tests: netlists, own tests, signoff run, signoff/pending
 
 `make netlist` writes the leaf cells' SPICE from cells/*.sch into build/ with the kit's xschemrc. CI (.ci/run) runs
-the second command. CI_TIME
+the second command and prints the time it took at its end. CI_TIME
 
 ## Layout of the repository
 
