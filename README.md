@@ -85,7 +85,8 @@ On a fresh machine, from the repository's root:
     bash .ci/setup && make test     # the tests: netlists, own tests, signoff run, signoff/pending
 
 `make netlist` writes the leaf cells' SPICE from cells/*.sch into build/ with the kit's xschemrc. CI (.ci/run) runs
-the second command and prints the time it took at its end. CI_TIME
+the second command and prints the time it took at its end. Expected from the benches' times (docs/notes/macro-cycle-time.md): 45 to 60
+minutes on 8 cores, set by the checkerboard at five corners (about 40 minutes a corner on one thread).
 
 ## Layout of the repository
 
