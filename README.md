@@ -45,7 +45,8 @@ hold and retention benches); [B] `signoff sim signoff/sram16x16.toml read_margin
 --at vdd=1.08,1.32`; [C] `signoff sim ... sa_offset --samples 30` (tt, ss, ff on the column's development
 configuration, sf and fs on signoff/sram16x16.toml); [D] `signoff sim signoff/sram16x16.toml power --corner tt`;
 [E] `signoff sim signoff/sram16x16.toml hold --corner ff`; [F] `signoff sim signoff/sram16x16.toml svlctl_modes
-rowdec_tb`. CI runs them all again and prints its own table (build/signoff/sram16x16/spec/table.md).
+rowdec_tb`; [G] the whole CI (`bash .ci/run` on a clean clone, 2026-12-24), which ran every bench again at every
+corner and gave the same figures (its table: build/signoff/sram16x16/spec/table.md), SIGNOFF OPEN.
 
 | row | limit | figure | where | state | run |
 |-----|-------|--------|-------|-------|-----|
@@ -59,7 +60,7 @@ rowdec_tb`. CI runs them all again and prints its own table (build/signoff/sram1
 | hold_leakage, whole macro / 256 | <= 400 pA | 571.7 pA (146 nA in all; V_M 0.62 V, V_W 9 mV in hold) | ff, 1.32 V, 85 C | unmet (pending) | [E] |
 | hold_retention, bits read back after hold | 256 of 256 | 256 | ff | met | [E] |
 | active_power, 50 MHz, write/read alternating | <= 150 uW | 105.7 uW | tt | met | [D] |
-| retention_0v8 (stretch), bits after a 0.8 V hold | 256 of 256 | 256 at ff; no figure at ss (the transient stops at 8.8 ns, as the checkerboard's at the cold corners) | all | gates nothing | `signoff sim ... retention --corner ss,ff` |
+| retention_0v8 (stretch), bits after a 0.8 V hold | 256 of 256 | 256 at ff; no figure at tt, ss, sf, fs (the transient stops within its first 9 ns, 'timestep too small') | all | not measured, gates nothing | [G] |
 | march_model, model_agreement | 0 errors, <= 10 % | not built (no model yet) | | open (pending) | |
 | trim_bench, trim_reset, trim_routed, trim slacks | 0, 0, 0, >= 0 | not built (no trim-search logic yet) | | open (pending) | |
 | rdy_quiet (own row, S1): RDY in hold and wake | <= 50 mV | 1.4 mV (ff) | all | met | [F] |
@@ -85,12 +86,14 @@ On a fresh machine, from the repository's root:
     bash .ci/setup && make test     # the tests: netlists, own tests, signoff run, signoff/pending
 
 `make netlist` writes the leaf cells' SPICE from cells/*.sch into build/ with the kit's xschemrc. CI (.ci/run) runs
-the second command and prints the time it took at its end. Expected from the benches' times (docs/notes/macro-cycle-time.md): 45 to 60
-minutes on 8 cores, set by the checkerboard at five corners (about 40 minutes a corner on one thread).
+the second command and prints the time it took at its end: 1,784 s (30 minutes) on this machine's 8 cores in run
+[G], set by the checkerboard at tt, ff and fs (about 28 minutes each on one thread; at ss and sf it stops early).
 
 ## Layout of the repository
 
-- cells/: leaf blocks as xschem schematics (bitcell, rcell, msvl, wsvl, rowdec, column, svlctl, ctl, dff, pgate).
+- cells/: leaf blocks as xschem schematics (bitcell, rcell, msvl, wsvl, rowdec, column, svlctl, ctl, dff, pgate);
+  all but column.sch (hand-written) and dff.sym are typed from device lists with the reason for each size by
+  scripts/sch/<cell>.py (`make generated` retypes them and the other generated files).
 - spice/: the array (typed by scripts/gen_array.py), the top sram16x16 and its estimated wire loads (typed by
   scripts/gen_top.py).
 - benches/: ngspice decks; the whole-macro ones are typed by scripts/gen_benches.py.

@@ -18,7 +18,7 @@ schematics with junction areas and estimated wire loads; nothing here is from an
 | R10 | Follower gate charge every cycle | NCW = ENR: the follower gates switch only at hold entry and exit; power bench | closed: 105.7 uW at tt, 50 MHz (schematic, `signoff sim signoff/sram16x16.toml power --corner tt`), against 150 uW |
 | R11 | Registers under-budgeted in active power | D registers clocked only on writes (latch clock gate in ctl; ctl_seq shows them holding through reads); power bench | closed: 105.7 uW at tt, 50 MHz (schematic, `signoff sim signoff/sram16x16.toml power --corner tt`), against 150 uW |
 | R12 | SA offset: per-device sigma taken as the pair's | input pair 2.0/0.5 um (1.0 um2); benches/sa_offset.sp, 30 samples, bisection | closed: sigma 6.21 mV tt, 5.80 ss, 6.77 ff, 5.93 sf, 6.56 fs against 10 mV (schematic; tt/ss/ff `signoff sim build/dev/h2.toml sa_offset --samples 30`, sf/fs `signoff sim signoff/sram16x16.toml sa_offset --corner sf,fs --samples 30`) |
-| R13 | CI time of whole-macro transients | one cycle timed first (docs/notes/macro-cycle-time.md: about 30 s a 20 ns cycle at tt); benches sized by cycle count; .ic preload where writing is not tested | one cycle measured (30 s at tt); CI expected at 45 to 60 minutes on 8 cores, over the 30 minutes aimed at: the checkerboard's five corners set it (README) |
+| R13 | CI time of whole-macro transients | one cycle timed first (docs/notes/macro-cycle-time.md: about 30 s a 20 ns cycle at tt); benches sized by cycle count; .ic preload where writing is not tested | measured: one cycle about 30 s at tt (docs/notes/macro-cycle-time.md); the whole CI 1,784 s on 8 cores (`bash .ci/run` on a clean clone, README run [G]), set by the checkerboards; at ss and sf they stop early, so a full run will take longer |
 | S1 | A stale RDY could let a word line rise on a hold edge | RDY = ACCESS and CLK and delayed CLK and no NDW pulse; own row rdy_quiet | closed: RDY at most 1.4 mV (ff) in hold and wake cycles at all five corners (svlctl_modes, schematic) |
 | S2 | The checkerboard passed with a broken row decoder | checkerboard writes the inverse as a march (read old word, write inverse, at each address); own row decoder_onehot (rowdec_tb, every address one-hot) | closed: rowdec_errors = 0 at all five corners; checkerboard 512 of 512 at tt with the march |
 | S3 | The model could not fail a write or disturb a read | the rule is in the model's pending row | not built yet (model pending) |

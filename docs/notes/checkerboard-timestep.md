@@ -23,3 +23,7 @@ configuration, then copies of the ss run folder cut to 200 ns and run by ngspice
 - Open: the cause is not found. The lead is the integration method at the cold corners (trap at 5e-4 passed where
   gear at 5e-4 stopped), against tt, where gear at 5e-4 ran the whole 1.42 us and trap at 1e-3 stopped; the next
   step is a whole checkerboard with trap at 5e-4 at every corner, or a slower look at which node moves at 50 ns.
+
+Third place: the retention bench (stretch row; cells preloaded, `uic`, `tran 200p ... 0 2n`) stopped the same way
+within its first 9 ns at tt, ss, sf and fs in CI (`bash .ci/run`), and ran at ff (256 of 256 retained); the hold
+bench, the same deck at its own supply, ran at ff. The retention bench has not given a figure at those corners.
