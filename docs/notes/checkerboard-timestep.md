@@ -20,7 +20,7 @@ configuration, then copies of the ss run folder cut to 200 ns and run by ngspice
   42 ns at sf), again naming xb_clk.net1, so these corners give no checkerboard figure. A kit sg13g2_buf_4 in place
   of the CLK driver's buf_2 stopped at 50.9 ns, and a ramp with its kink moved (99.9 % at 50 ns, 100 % at 60 ns) at
   50.9 ns: neither the driver nor the ramp's corner is the cause. trap at reltol 5e-4 ran through the first 200 ns.
-- Open: the cause is not found. The lead is the integration method at the cold corners (trap at 5e-4 passed where
+- Open: the cause is not found. The likeliest place is the integration method at the cold corners (trap at 5e-4 passed where
   gear at 5e-4 stopped), against tt, where gear at 5e-4 ran the whole 1.42 us and trap at 1e-3 stopped; the next
   step is a whole checkerboard with trap at 5e-4 at every corner, or a slower look at which node moves at 50 ns.
 
