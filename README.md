@@ -69,7 +69,9 @@ corner and gave the same figures (its table: build/signoff/sram16x16/spec/table.
 Trim: code 8 at every corner (first cut: every code 0 to 15 passes both margins at 1.08 V, so the margins do not
 bound it; the trim search is not built). The SVL steps in the typical checkerboard run: V_M about 0.78 V in write
 and VDD in read, V_W at VDD in write and about 0.85-0.9 V in read, V_W at 0 in the hold after power-up
-(docs/svl_levels_tt.png, from run [A]'s tt checkerboard at the design before the last svlctl change).
+(docs/svl_levels_tt.png, schematic, from `signoff sim signoff/sram16x16.toml checkerboard --corner tt` on
+2026-12-23 at the design before the last svlctl change, plotted by scripts/plot_svl.py; run [A]'s tt checkerboard
+of the final design also gave 512 of 512).
 
 ![SVL levels](docs/svl_levels_tt.png)
 
