@@ -9,7 +9,8 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
-JOBS ?= 8
+# one ngspice thread a run; signoff runs as many at once as the machine has cores
+JOBS ?= $(shell nproc)
 
 .PHONY: netlist main test pytest signoff clean generated
 netlist: $(NETLISTS)

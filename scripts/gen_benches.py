@@ -33,10 +33,11 @@ def inv(w):
 class Bench:
     """A list of clock cycles; each cycle is ('hold'|'wake'|'read'|'write'|'idle', addr, data)."""
 
-    def __init__(self, title, t0, ramp=None):
-        self.title, self.t0, self.ramp = title, t0, ramp
+    def __init__(self, title, t0, ramp=None, grid=None):
+        self.title, self.t0, self.ramp, self.grid = title, t0, ramp, grid
         self.cycles = []
         self.stops = []          # (after cycle index, ns of clock stopped)
+        self.dip = None          # (t1, t2, V): the rail steps down to V from t1 to t2 (100 ns slopes)
 
     def add(self, kind, addr=0, data=0):
         self.cycles.append((kind, addr, data))
@@ -86,13 +87,13 @@ class Bench:
         edges, tend = self.edges()
         lv = self.pins()
         o = []
-        if self.ramp:
-            sup = f"PWL(0 0 {self.ramp}n {{vdd}})"
-        else:
-            sup = "{vdd}"
         o.append("* supplies: VDD feeds the macro alone; VDDB feeds the bench's drivers and loads")
-        o.append(f"Vdd VDD 0 {sup}")
-        o.append(f"Vddb VDDB 0 {sup}")
+        if self.grid:
+            o.append(f"* typed in {self.grid} ns pieces where the clock runs: each corner is a breakpoint, which "
+                     "keeps the step short there (docs/notes/checkerboard-timestep.md)")
+        sup = self.supply()
+        o.append(wrap(f"Vdd VDD 0 {sup}"))
+        o.append(wrap(f"Vddb VDDB 0 {sup}"))
         # clock: rises at each edge, falls T/2 later
         pts = [(0.0, 0)]
         for t in edges:
@@ -109,6 +110,36 @@ class Bench:
             o.append(f"Xb_T{i} T{i} sT{i} VDDB 0 sg13g2_buf_2")
         return "\n".join(o), edges, tend
 
+    def supply(self):
+        """The rail: a ramp from 0, or steady; with a dip if given. With a grid, the ramp and every stretch where
+        the clock runs are typed in grid-ns pieces (flat at VDD after the ramp): each corner is a breakpoint, after
+        which ngspice takes a short step, so the step stays short wherever the macro switches, while tmax may be
+        long through a stopped clock."""
+        if not self.ramp:
+            assert not self.dip and not self.grid
+            return "{vdd}"
+        if not self.grid:
+            assert not self.dip
+            return f"PWL(0 0 {self.ramp}n {{vdd}})"
+        edges, tend = self.edges()
+        gaps = [(edges[k] + 2 * T, edges[k] + T + g - T) for k, g in self.stops]   # quiet stretches of a hold
+        n = int(round(self.ramp / self.grid))
+        pts = [(self.ramp * k / n, f"{{vdd*{k / n:.4f}}}" if k else "0") for k in range(n)]
+        t = self.ramp
+        while t <= tend + 1e-9:
+            gap = next((g for g in gaps if g[0] < t < g[1]), None)
+            if gap:
+                if self.dip:
+                    t1, t2, v = self.dip
+                    assert gap[0] < t1 and t2 + 100.0 < gap[1]
+                    pts += [(gap[0], "{vdd}"), (t1, "{vdd}"), (t1 + 100.0, f"{v}"), (t2, f"{v}"),
+                            (t2 + 100.0, "{vdd}")]
+                t = gap[1]
+            pts.append((t, "{vdd}"))
+            t += self.grid
+        pts = [q for i, q in enumerate(pts) if i == 0 or q[0] > pts[i - 1][0] + 1e-6]   # a gap may start on a piece
+        return "PWL(" + " ".join(f"{t:.1f}n {v}" for t, v in pts) + ")"
+
     @staticmethod
     def src(pin, pts):
         body = " ".join(f"{t:.3f}n {{vdd*{v}}}" if v else f"{t:.3f}n 0" for t, v in pts)
@@ -117,15 +148,45 @@ class Bench:
 
 
 
-def dut_and_loads():
+def dut_and_loads(reset_loads=False):
     a = " ".join(f"A{i}" for i in range(4))
     d = " ".join(f"D{c}" for c in range(COLS))
     q = " ".join(f"Q{c}" for c in range(COLS))
     o = [wrap(f"Xdut CLK EN WE {a} {d} {q} T0 T1 T2 T3 VDD 0 sram16x16")]
     o.append("* Q loads: a kit flip-flop's D input and 20 fF of wire on each output")
+    if reset_loads:
+        # From a supply ramp the 16 load flip-flops (clock tied low, nothing to set them) would power up as 16
+        # identical latches resolving in the same step; held in reset they have a defined state. Only their D
+        # input loads Q, and it is the same gate either way.
+        o.append("* (load flip-flops held in reset: a defined power-up state; the D input load is unchanged)")
+    rst = "0" if reset_loads else "VDDB"
     for c in range(COLS):
-        o.append(f"Xld{c} ldq{c} 0 Q{c} VDDB VDDB 0 sg13g2_dfrbpq_1")
+        o.append(f"Xld{c} ldq{c} 0 Q{c} {rst} VDDB 0 sg13g2_dfrbpq_1")
         o.append(f"Cq{c} Q{c} 0 20f")
+    return "\n".join(o)
+
+
+SEED_V = 0.3   # V, the power-up seed on one storage node of each cell (below every corner's Vt)
+
+
+def seeds(words):
+    """.ic lines (with uic) that set each cell's power-up state: 0.3 V at t = 0, when every rail is at 0, on the
+    node that is high in words[r], so the cells power up holding words. Without them the 256 identical cells (and
+    the replica column's) sit at q = qb through the supply ramp and resolve in one step together, where ngspice
+    stops with 'timestep too small' at the cold corners (docs/notes/checkerboard-timestep.md). A cell without
+    mismatch has no preferred side, so the seed only picks one; the hold and retention benches use it as their
+    preload (a full-level .ic with the rails at 0 would drain into V_M)."""
+    o = ["* power-up seeds: each cell powers up on a defined side (see scripts/gen_benches.py, seeds())"]
+    items = []
+    for r in range(ROWS):
+        for c in range(COLS):
+            b = (words[r] >> c) & 1
+            items.append(f"v(xdut.xarr.xc{r}_{c}.{'q' if b else 'qb'})={SEED_V}")
+    # replica column: the two rcells (q tied low) and the 14 load cells on RBL (word line at VSS), qb high
+    for r in range(ROWS):
+        items.append(f"v(xdut.xarr.xr{r}.qb)={SEED_V}")
+    for i in range(0, len(items), 6):
+        o.append(".ic " + " ".join(items[i:i + 6]))
     return "\n".join(o)
 
 
@@ -151,7 +212,9 @@ def header(title, what):
         ".include spice/sram16x16.spice",
         ".include spice/array.spice",
         ".include spice/wireload.spice",
-        ".option reltol=5e-4 method=gear",
+        "* gear at reltol 5e-4 (docs/notes/checkerboard-timestep.md); KLU: the same steps and waveforms as ngspice's",
+        "* Sparse 1.3 in less time (8 % over the first 200 ns of a checkerboard at tt; most time is the models' load)",
+        ".option reltol=5e-4 method=gear klu",
     ])
 
 
@@ -190,10 +253,11 @@ def checkerboard():
     deck = [header("checkerboard: whole macro from a supply ramp, wake, checkerboard and its inverse",
                    "Checkerboard written, then at each address the old word read and its inverse written (a march, "
                    "so that rows sharing a word are caught), then all read: 32 reads x 16 bits = 512 compared."),
-            src, dut_and_loads(),
+            src, dut_and_loads(reset_loads=True), seeds([inv(cb(r)) for r in range(ROWS)]),
             save_line("v(xdut.VM) v(xdut.VW) v(xdut.WL0) v(xdut.WL1) v(xdut.BL0) v(xdut.BLB0) v(xdut.RDY)"),
             ".control",
-            f"tran 200p {tend:.1f}n",
+            # uic: the transient starts from every node at 0 V (all rails at 0 at t = 0) and the seeds
+            f"tran 200p {tend:.1f}n uic",
             strobe_checks(b, edges, reads, "ok"),
             'echo "bits_ok = $&ok"',
             "set wr_vecnames",
@@ -252,32 +316,31 @@ AVG_NS = 1000.0      # over the last microsecond of it
 def hold(ret_vdd=None):
     words = prand_words(7)
     name = "retention" if ret_vdd else "hold"
-    b = Bench(name, t0=20.0)
-    h = b.add("hold")
+    b = Bench(name, t0=100.0, ramp=50.0, grid=1.0)
+    h = b.add("hold")                    # power-up with the pattern seeded, then the clock stops with EN = 0
     b.stops.append((h, HOLD_NS))
     b.add("wake")
     reads = [(b.add("read", r), words[r]) for r in range(ROWS)]
-    src, edges, tend = b.deck_sources()
-    t_h = edges[h]
-    t_meas_end = t_h + T + HOLD_NS - 10.0
-    lines = [header(f"{name}: the whole macro in hold, then wake and read back all 256 bits",
-                    ("Cells preloaded with a pseudo-random pattern; one EN = 0 edge; the clock stops for "
-                     f"{HOLD_NS:.0f} ns; " + ("the macro's current is averaged over the last "
-                                              f"{AVG_NS:.0f} ns of it; " if not ret_vdd else
-                                              f"VDD steps down to {ret_vdd} V through the hold and back; ")
-                     + "then a wake edge and 16 reads."))]
+    t_h = b.edges()[0][h]
     if ret_vdd:
-        # replace the supplies: the rail falls to ret_vdd during the hold and comes back before the wake edge
-        t1, t2 = t_h + 200.0, t_h + T + HOLD_NS - 300.0
-        src = src.replace("Vdd VDD 0 {vdd}", f"Vdd VDD 0 PWL(0 {{vdd}} {t1:.1f}n {{vdd}} {t1 + 100:.1f}n {ret_vdd} "
-                                            f"{t2:.1f}n {ret_vdd} {t2 + 100:.1f}n {{vdd}})")
-        src = src.replace("Vddb VDDB 0 {vdd}", f"Vddb VDDB 0 PWL(0 {{vdd}} {t1:.1f}n {{vdd}} {t1 + 100:.1f}n "
-                                              f"{ret_vdd} {t2:.1f}n {ret_vdd} {t2 + 100:.1f}n {{vdd}})")
-    lines += [src, dut_and_loads(), preload(words),
+        # the rail falls to ret_vdd during the hold and comes back before the wake edge
+        b.dip = (t_h + 200.0, t_h + T + HOLD_NS - 300.0, ret_vdd)
+    src, edges, tend = b.deck_sources()
+    t_meas_end = t_h + T + HOLD_NS - 10.0
+    lines = [header(f"{name}: the whole macro from a supply ramp, held, woken and read back (256 bits)",
+                    ("A pseudo-random pattern set by the power-up seeds (every cell checked at every corner in "
+                     "docs/notes/checkerboard-timestep.md); one EN = 0 edge after the ramp; the "
+                     f"clock stops for {HOLD_NS:.0f} ns; " + ("the macro's current is averaged over the last "
+                                                             f"{AVG_NS:.0f} ns of it; " if not ret_vdd else
+                                                             f"VDD steps down to {ret_vdd} V through the hold and "
+                                                             "back; ")
+                     + "then a wake edge and 16 reads."))]
+    lines += [src, dut_and_loads(reset_loads=True), seeds(words),
               save_line("v(xdut.VM) v(xdut.VW) i(Vdd)"),
-              # tmax 2 ns: with the clock stopped for microseconds the step grows (ngspice caps it at tstep
-              # unless tmax is given); edges are still resolved by the sources' breakpoints and the error control
-              ".control", f"tran 200p {tend:.1f}n 0 2n uic"]
+              # tmax 5 ns: with the clock stopped for microseconds the step grows (ngspice caps it at tstep
+              # unless tmax is given); the supply's 1 ns pieces hold it short through power-up and wherever the
+              # clock runs (the 0.5 ns pieces and 2 ns tmax first used gave the same bits at ss in 25 % more time)
+              ".control", f"tran 200p {tend:.1f}n 0 5n uic"]
     if not ret_vdd:
         lines += [f"meas tran i_hold AVG i(Vdd) FROM={t_meas_end - AVG_NS:.1f}n TO={t_meas_end:.1f}n",
                   f"meas tran vm_hold FIND v(xdut.VM) AT={t_meas_end:.1f}n",

@@ -39,28 +39,31 @@ is [docs/review.md](docs/review.md). Design failures met on the way, each with i
 
 All figures are from ngspice on the leaf schematics (junction areas from the kit's models) with estimated wire
 loads (spice/wireload.spice): the schematic view. The array is not drawn yet, so no figure is from an extracted
-layout, although the specification asks for the extracted array in the access-time and hold rows. Runs, all on
-2026-12-23 at this design: [A] `signoff run signoff/sram16x16.toml -j 5` (checkerboard, access; stopped before its
-hold and retention benches); [B] `signoff sim signoff/sram16x16.toml read_margin|write_margin --corner C --samples 30
---at vdd=1.08,1.32`; [C] `signoff sim ... sa_offset --samples 30` (tt, ss, ff on the column's development
-configuration, sf and fs on signoff/sram16x16.toml); [D] `signoff sim signoff/sram16x16.toml power --corner tt`;
-[E] `signoff sim signoff/sram16x16.toml hold --corner ff`; [F] `signoff sim signoff/sram16x16.toml svlctl_modes
-rowdec_tb`; [G] the whole CI (`bash .ci/run` on a clean clone, 2026-12-24), which ran every bench again at every
-corner and gave the same figures (its table: build/signoff/sram16x16/spec/table.md), SIGNOFF OPEN.
+layout, although the specification asks for the extracted array in the access-time and hold rows. Runs: [A]
+`signoff run signoff/sram16x16.toml -j 5` (2026-12-23; checkerboard, access); [B] `signoff sim
+signoff/sram16x16.toml read_margin|write_margin --corner C --samples 30 --at vdd=1.08,1.32` (2026-12-23); [C]
+`signoff sim ... sa_offset --samples 30` (2026-12-23; tt, ss, ff on the column's development configuration, sf and
+fs on signoff/sram16x16.toml); [D] `signoff sim signoff/sram16x16.toml power --corner tt` (2026-12-23, and again
+2026-12-24 with the same figure); [E] `signoff sim signoff/sram16x16.toml hold --corner ff` (2026-12-24, the bench
+from a supply ramp); [F] `signoff sim signoff/sram16x16.toml svlctl_modes rowdec_tb` (2026-12-23); [R] `signoff
+sim signoff/sram16x16.toml retention --corner tt,ss,ff,sf,fs -j 5` (2026-12-24); [S] the checkerboard deck
+(benches/checkerboard.sp) at each corner, copies of its signoff run folder run by ngspice alone, one core each
+(2026-12-24, docs/notes/checkerboard-timestep.md); [G] the whole CI (`bash .ci/run` on a clean clone, 2026-12-24),
+which runs every bench again at every corner.
 
 | row | limit | figure | where | state | run |
 |-----|-------|--------|-------|-------|-----|
-| function_tt: checkerboard and inverse (march), bits right | 512 of 512 | 512 | tt | met | [A] |
-| function: the same at every corner | 512 of 512 | 512 at tt, ff, fs; no figure at ss, sf (the transient stops at the end of the supply ramp) | all | open (pending) | [A] |
+| function_tt: checkerboard and inverse (march), bits right | 512 of 512 | 512 | tt | met | [A], [S], [G] |
+| function: the same at every corner | 512 of 512 | 512 at tt, ss, ff, sf and fs | all | met | [S], [G] |
 | t_access: clock edge to slowest Q | <= 6.0 ns | 5.28 ns (ss); tt 2.65, ff 1.78, sf 3.39, fs 2.30 | all | met on the schematic | [A] |
 | t_access_4ns (stretch) | <= 4.0 ns | 5.28 ns (ss) | all | unmet, gates nothing | [A] |
 | read_margin, mean - 3 sigma, 30 samples, code 8 | >= 80 mV | 202.8 mV (fs, 1.08 V); tt 284.3, ss 346.0, ff 204.3, sf 349.3 at 1.08 V | all, 1.08 and 1.32 V | met | [B] |
 | write_margin, mean - 3 sigma, 30 samples, code 8 | >= 100 mV | 445.5 mV (ff, 1.08 V) | all, 1.08 and 1.32 V | met | [B] |
 | sa_offset_sigma, 30 samples | <= 10 mV | 6.77 mV (ff); tt 6.21, ss 5.80, sf 5.93, fs 6.56 | all | met | [C] |
-| hold_leakage, whole macro / 256 | <= 400 pA | 571.7 pA (146 nA in all; V_M 0.62 V, V_W 9 mV in hold) | ff, 1.32 V, 85 C | unmet (pending) | [E] |
+| hold_leakage, whole macro / 256 | <= 400 pA | 571.7 pA (146 nA in all; V_M 0.617 V, V_W 9 mV in hold) | ff, 1.32 V, 85 C | unmet (pending) | [E] |
 | hold_retention, bits read back after hold | 256 of 256 | 256 | ff | met | [E] |
 | active_power, 50 MHz, write/read alternating | <= 150 uW | 105.7 uW | tt | met | [D] |
-| retention_0v8 (stretch), bits after a 0.8 V hold | 256 of 256 | 256 at ff; no figure at tt, ss, sf, fs (the transient stops within its first 9 ns, 'timestep too small') | all | not measured, gates nothing | [G] |
+| retention_0v8 (stretch), bits after a 0.8 V hold | 256 of 256 | 256 at tt, ss, ff, sf and fs | all | met (stretch, gates nothing) | [R] |
 | march_model, model_agreement | 0 errors, <= 10 % | not built (no model yet) | | open (pending) | |
 | trim_bench, trim_reset, trim_routed, trim slacks | 0, 0, 0, >= 0 | not built (no trim-search logic yet) | | open (pending) | |
 | rdy_quiet (own row, S1): RDY in hold and wake | <= 50 mV | 1.4 mV (ff) | all | met | [F] |
@@ -88,8 +91,10 @@ On a fresh machine, from the repository's root:
     bash .ci/setup && make test     # the tests: netlists, own tests, signoff run, signoff/pending
 
 `make netlist` writes the leaf cells' SPICE from cells/*.sch into build/ with the kit's xschemrc. CI (.ci/run) runs
-the second command and prints the time it took at its end: 1,784 s (30 minutes) on this machine's 8 cores in run
-[G], set by the checkerboard at tt, ff and fs (about 28 minutes each on one thread; at ss and sf it stops early).
+the second command and prints the time it took at its end. `signoff run` runs as many benches at once as the
+machine has cores (`JOBS`, from nproc), each ngspice on one thread; each bench's time-out is sized for one core. The
+whole-macro transients are most of the time (about 0.44 CPU-minutes a 20 ns cycle; a checkerboard about 28 minutes,
+docs/notes/checkerboard-timestep.md). Run [G] on clean clones: its time is entered here once measured.
 
 ## Layout of the repository
 
