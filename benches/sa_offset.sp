@@ -4,6 +4,7 @@ sa_offset: column sense-amplifier input offset, by bisection on the bitline diff
 * other a few tens of mV below). SAE rises at 1 ns through a kit buffer (4 ns to resolve, about 40 latch time constants at tt); QEN follows it through a second buffer;
 * Q (a kit flip-flop input plus 20 fF of wire) shows the decision: Q = 1 means BL was taken as the higher line.
 * Bisection: 12 steps over -60 .. +60.1 mV (resolution 30 uV; the first step is not exactly 0, where a mismatch-free latch balances), after checking that both ends decide as they must.
+* Each step a 5 ns transient with tstep 20 ps, the step cap (5 ps: offsets within 0.09 mV over 150 samples, twice the time).
 * Mismatch is kept across alterparam and reset, so every step sees the same sample.
 * Prints offset_mv: the signed dv (BL - BLB) at which Q flips.
 
@@ -52,7 +53,7 @@ set fails = 0
 * end points: dv = -60 mV must give Q = 0, dv = +60 mV Q = 1
 alterparam dv = -0.06
 reset
-tran 5p 5n
+tran 20p 5n
 let vdd_v = v(vddp)[0]
 set vddv = "$&vdd_v"
 let qlo = v(q)[length(v(q)) - 1]
@@ -63,7 +64,7 @@ end
 destroy all
 alterparam dv = 0.06
 reset
-tran 5p 5n
+tran 20p 5n
 let qhi = v(q)[length(v(q)) - 1]
 if qhi < 0.8 * $vddv
   echo "sa_offset: dv = +60 mV did not give Q = 1"
@@ -79,7 +80,7 @@ repeat 12
   set midv = "$&mid"
   alterparam dv = $midv
   reset
-  tran 5p 5n
+  tran 20p 5n
   let last = length(v(q)) - 1
   let qm = v(q)[last]
   let sdiff = abs(v(xdut.s)[last] - v(xdut.sb)[last])
