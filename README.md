@@ -48,8 +48,10 @@ fs on signoff/sram16x16.toml); [D] `signoff sim signoff/sram16x16.toml power --c
 from a supply ramp); [F] `signoff sim signoff/sram16x16.toml svlctl_modes rowdec_tb` (2026-12-23); [R] `signoff
 sim signoff/sram16x16.toml retention --corner tt,ss,ff,sf,fs -j 5` (2026-12-24); [S] the checkerboard deck
 (benches/checkerboard.sp) at each corner, copies of its signoff run folder run by ngspice alone, one core each
-(2026-12-24, docs/notes/checkerboard-timestep.md); [G] the whole CI (`bash .ci/run` on a clean clone, 2026-12-24),
-which runs every bench again at every corner.
+(2026-12-24, docs/notes/checkerboard-timestep.md); [G] the whole CI (`bash .ci/run` on two clean clones, 2026-12-24, at
+commit 1f240cc), which ran every bench again at every corner and gave the figures below (its table:
+build/signoff/sram16x16/spec/table.md), SIGNOFF OPEN: 512 of 512 at all five corners, retention 256 at all five,
+t_access 5.28 ns at ss, hold leakage 571.7 pA a bit.
 
 | row | limit | figure | where | state | run |
 |-----|-------|--------|-------|-------|-----|
@@ -94,7 +96,12 @@ On a fresh machine, from the repository's root:
 the second command and prints the time it took at its end. `signoff run` runs as many benches at once as the
 machine has cores (`JOBS`, from nproc), each ngspice on one thread; each bench's time-out is sized for one core. The
 whole-macro transients are most of the time (about 0.44 CPU-minutes a 20 ns cycle; a checkerboard about 28 minutes,
-docs/notes/checkerboard-timestep.md). Run [G] on clean clones: its time is entered here once measured.
+docs/notes/checkerboard-timestep.md). Run [G] on clean clones (commit 1f240cc), both at
+once on this 8-core machine: 2,623 s (44 minutes) on 6 cores (`taskset -c 2-7`), and 7,677 s (128 minutes, 253
+CPU-minutes) on 2 cores (`env HOME= taskset -c 0,1 bash .ci/run`), both SIGNOFF OPEN. The 2-core run is over CI's
+120 minutes: not yet met (review F10). sa_offset has since taken a 20 ps step in place of 5 ps (offsets within
+0.09 mV over its 150 samples, `signoff sim signoff/sram16x16.toml sa_offset --corner tt,ss,ff,sf,fs --samples 30`;
+about 20 CPU-minutes less); the 2-core CI has not been run again since.
 
 ## Layout of the repository
 

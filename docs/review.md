@@ -19,7 +19,7 @@ schematics with junction areas and estimated wire loads; nothing here is from an
 | R10 | Follower gate charge every cycle | NCW = ENR: the follower gates switch only at hold entry and exit; power bench | closed: 105.7 uW at tt, 50 MHz (schematic, `signoff sim signoff/sram16x16.toml power --corner tt`), against 150 uW |
 | R11 | Registers under-budgeted in active power | D registers clocked only on writes (latch clock gate in ctl; ctl_seq shows them holding through reads); power bench | closed: 105.7 uW at tt, 50 MHz (schematic, `signoff sim signoff/sram16x16.toml power --corner tt`), against 150 uW |
 | R12 | SA offset: per-device sigma taken as the pair's | input pair 2.0/0.5 um (1.0 um2); benches/sa_offset.sp, 30 samples, bisection | closed: sigma 6.21 mV tt, 5.80 ss, 6.77 ff, 5.93 sf, 6.56 fs against 10 mV (schematic; tt/ss/ff `signoff sim build/dev/h2.toml sa_offset --samples 30`, sf/fs `signoff sim signoff/sram16x16.toml sa_offset --corner sf,fs --samples 30`) |
-| R13 | CI time of whole-macro transients | one cycle timed first (docs/notes/macro-cycle-time.md: about 30 s a 20 ns cycle at tt); benches sized by cycle count; power-up seeds as the preload where writing is not tested; settings tried for cost in docs/notes/checkerboard-timestep.md | measured: one cycle about 30 s at tt; a whole-macro cycle about 0.44 CPU-minutes, a checkerboard about 28 CPU-minutes; the whole CI: README run [G] |
+| R13 | CI time of whole-macro transients | one cycle timed first (docs/notes/macro-cycle-time.md: about 30 s a 20 ns cycle at tt); benches sized by cycle count; power-up seeds as the preload where writing is not tested; settings tried for cost in docs/notes/checkerboard-timestep.md | measured: one cycle about 30 s at tt; a whole-macro cycle about 0.44 CPU-minutes, a checkerboard about 28 CPU-minutes; the whole CI on clean clones (README run [G]): 44 minutes on 6 cores, 128 minutes on 2 cores (over the 120 allowed) |
 | S1 | A stale RDY could let a word line rise on a hold edge | RDY = ACCESS and CLK and delayed CLK and no NDW pulse; own row rdy_quiet | closed: RDY at most 1.4 mV (ff) in hold and wake cycles at all five corners (svlctl_modes, schematic) |
 | S2 | The checkerboard passed with a broken row decoder | checkerboard writes the inverse as a march (read old word, write inverse, at each address); own row decoder_onehot (rowdec_tb, every address one-hot) | closed: rowdec_errors = 0 at all five corners; checkerboard 512 of 512 at tt with the march |
 | S3 | The model could not fail a write or disturb a read | the rule is in the model's pending row | not built yet (model pending) |
@@ -32,7 +32,7 @@ schematics with junction areas and estimated wire loads; nothing here is from an
 | F7 | Hold figures from unsettled states | not built yet: the hold bench's two windows (within 3 %) and the access bench's hold of 2 us or more | open |
 | F8 | A write right after a read starts with a low word line | not built yet: WLEN of a write waiting for V_W, and the dynamic write-after-read case at sf with mismatch | open |
 | F9 | The trim search has nothing to find | not built yet: the model's march per code at the minimum CLK high time; trim codes stay first-cut (signoff/pending trim-codes) | open |
-| F10 | CI fails on a 2-core machine | Makefile: jobs from nproc (one ngspice thread a run); bench time-outs sized for one core; the whole-macro benches made cheaper without a circuit change (hold and retention: seeds as their preload, no write phase, 1 ns pieces and a 5 ns tmax through the hold; KLU; chgtol, reltol 1e-3, a 400 ps cap and a 14 ns clock tried and not kept, docs/notes/checkerboard-timestep.md) | CI on 2 cores: README run [G] |
+| F10 | CI fails on a 2-core machine | Makefile: jobs from nproc (one ngspice thread a run); bench time-outs sized for one core; the whole-macro benches made cheaper without a circuit change (hold and retention: seeds as their preload, no write phase, 1 ns pieces and a 5 ns tmax through the hold; KLU; sa_offset with a 20 ps step; chgtol, reltol 1e-3, a 400 ps cap and a 14 ns clock tried and not kept, docs/notes/checkerboard-timestep.md) | open: 128 minutes on 2 cores (README run [G], 253 CPU-minutes, with a 6-core CI on the same machine for its first 44 minutes) against 120; sa_offset made cheaper since (about 20 CPU-minutes), not yet rerun on 2 cores |
 
 ## Second review of the plan (S1 to S3), in short
 

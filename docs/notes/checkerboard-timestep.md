@@ -83,3 +83,11 @@ alone (one thread), 5 to 19 runs at once on the 8-core machine; times are user C
   and in CI (README, run [G]). With KLU, hold at ff 571.7 pA a bit, 256 retained; retention at ss and sf 256;
   t_access 5.28 ns at ss (the same figures as with Sparse 1.3; copies of the run folders, and `signoff sim
   signoff/sram16x16.toml access --corner tt,ss,ff,sf,fs`, `... power --corner tt`: 105.7 uW).
+
+## CI time on two cores (2026-12-24)
+
+The whole CI on clean clones of commit 1f240cc (README run [G]), run at once on the 8-core machine: 2,623 s on 6
+cores and 7,677 s (128 minutes, 253 CPU-minutes) on 2 cores, both SIGNOFF OPEN. Per run on 6 cores: checkerboard
+1,296 to 1,384 s, retention and hold about 450 s, power 456 s, access about 150 s; sa_offset about 8 CPU-minutes a
+corner. The 2-core run is over the 120 minutes allowed. Since then sa_offset takes a 20 ps step (offsets within
+0.09 mV over its 150 samples, half the time); the 2-core CI has not been rerun. Still open (F10).
