@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Types out the whole-macro benches: benches/checkerboard.sp, access.sp (+ access.reads), hold.sp, power.sp,
-retention.sp. Their stimulus is a long regular list of clock cycles, so this script types it; the outputs are
+"""Types out the whole-macro benches: benches/checkerboard.sp, access.sp (+ access.reads), access_weak.sp,
+hold.sp, hold_levels.sp, power.sp, retention.sp. Their stimulus is a long regular list of clock cycles, so this script types it; the outputs are
 committed beside it. Run: python3 scripts/gen_benches.py
 
 Every pin of the macro is driven by a kit buffer (sg13g2_buf_2) on the bench supply VDDB from a source with 100 ps
 edges; each Q is loaded by a kit flip-flop's D input (sg13g2_dfrbpq_1) and 20 fF of wire. The macro's own supply
 VDD is a separate source, so its current is the macro's alone. All levels come from {vdd}; TRIM from {trim}.
+Every bench starts from a supply ramp with the cells seeded (seeds()); the supply is typed in 1 ns pieces wherever
+the clock runs, with a 5 ns tmax through stopped-clock stretches (docs/notes/checkerboard-timestep.md).
 """
 import os
 import sys
@@ -14,7 +16,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from spicewrap import wrap  # noqa: E402
 
 
-T = 20.0          # ns, clock period (50 MHz)
+T = 20.0          # ns, clock period (50 MHz): the specification's clock for active power
+T_CB = 14.0       # ns, the checkerboard's period: no row needs 50 MHz there, and the high phase (7 ns) still
+                  # covers the 6 ns access (7 to 9 % less time, docs/notes/checkerboard-timestep.md)
 EDGE = 0.1        # ns, source edge before the kit buffer
 SETUP = 5.0       # ns, inputs change this long before their clock edge
 ROWS, COLS = 16, 16
@@ -33,11 +37,13 @@ def inv(w):
 class Bench:
     """A list of clock cycles; each cycle is ('hold'|'wake'|'read'|'write'|'idle', addr, data)."""
 
-    def __init__(self, title, t0, ramp=None, grid=None):
-        self.title, self.t0, self.ramp, self.grid = title, t0, ramp, grid
+    def __init__(self, title, t0, ramp=None, grid=None, period=T):
+        self.title, self.t0, self.ramp, self.grid, self.period = title, t0, ramp, grid, period
         self.cycles = []
         self.stops = []          # (after cycle index, ns of clock stopped)
         self.dip = None          # (t1, t2, V): the rail steps down to V from t1 to t2 (100 ns slopes)
+        self.force = []          # (t1, t2, level, pins): pins (and CLK if named) held at level from t1 to t2
+        self.ammeters = False    # a 0 V source between each input pin's buffer and the pin: its current
 
     def add(self, kind, addr=0, data=0):
         self.cycles.append((kind, addr, data))
@@ -49,7 +55,7 @@ class Bench:
         gaps = dict(self.stops)
         for k in range(len(self.cycles)):
             out.append(t)
-            t += T + gaps.get(k, 0.0)
+            t += self.period + gaps.get(k, 0.0)
         return out, t
 
     def pins(self):
@@ -83,6 +89,19 @@ class Bench:
                 cur = v
         return pts
 
+    def forced(self, pin, pts):
+        """pts with this pin's forced stretches laid over them (each inside a stopped clock, where the pin is
+        steady)."""
+        for t1, t2, v, names in self.force:
+            if pin not in names:
+                continue
+            before = [q for q in pts if q[0] < t1]
+            after = [q for q in pts if q[0] > t2 + EDGE]
+            assert len(before) + len(after) == len(pts), f"{pin}: a forced stretch covers a change"
+            cur = before[-1][1]
+            pts = before + [(t1, cur), (t1 + EDGE, v), (t2, v), (t2 + EDGE, cur)] + after
+        return pts
+
     def deck_sources(self):
         edges, tend = self.edges()
         lv = self.pins()
@@ -97,17 +116,20 @@ class Bench:
         # clock: rises at each edge, falls T/2 later
         pts = [(0.0, 0)]
         for t in edges:
-            pts += [(t, 0), (t + EDGE, 1), (t + T / 2, 1), (t + T / 2 + EDGE, 0)]
-        o.append(self.src("CLK", pts))
+            pts += [(t, 0), (t + EDGE, 1), (t + self.period / 2, 1), (t + self.period / 2 + EDGE, 0)]
+        o.append(self.src("CLK", self.forced("CLK", pts), self.ammeters))
         for p, levels in lv.items():
-            o.append(self.src(p, self.pwl(levels, edges, levels[0])))
+            o.append(self.src(p, self.forced(p, self.pwl(levels, edges, levels[0])), self.ammeters))
         for i in range(4):
             bit = f"(floor(trim/{2**i})-2*floor(trim/{2**(i+1)}))"
             if self.ramp:
                 o.append(f"Vs_T{i} sT{i} 0 PWL(0 0 {self.ramp}n {{vdd*{bit}}})")
             else:
                 o.append(f"Vs_T{i} sT{i} 0 {{vdd*{bit}}}")
-            o.append(f"Xb_T{i} T{i} sT{i} VDDB 0 sg13g2_buf_2")
+            if self.ammeters:
+                o.append(f"Xb_T{i} bT{i} sT{i} VDDB 0 sg13g2_buf_2\nVi_T{i} bT{i} T{i} 0")
+            else:
+                o.append(f"Xb_T{i} T{i} sT{i} VDDB 0 sg13g2_buf_2")
         return "\n".join(o), edges, tend
 
     def supply(self):
@@ -122,7 +144,8 @@ class Bench:
             assert not self.dip
             return f"PWL(0 0 {self.ramp}n {{vdd}})"
         edges, tend = self.edges()
-        gaps = [(edges[k] + 2 * T, edges[k] + T + g - T) for k, g in self.stops]   # quiet stretches of a hold
+        P = self.period
+        gaps = [(edges[k] + 2 * P, edges[k] + g) for k, g in self.stops]   # quiet stretches of a stopped clock
         n = int(round(self.ramp / self.grid))
         pts = [(self.ramp * k / n, f"{{vdd*{k / n:.4f}}}" if k else "0") for k in range(n)]
         t = self.ramp
@@ -141,9 +164,12 @@ class Bench:
         return "PWL(" + " ".join(f"{t:.1f}n {v}" for t, v in pts) + ")"
 
     @staticmethod
-    def src(pin, pts):
+    def src(pin, pts, ammeter=False):
         body = " ".join(f"{t:.3f}n {{vdd*{v}}}" if v else f"{t:.3f}n 0" for t, v in pts)
         line = f"Vs_{pin} s{pin} 0 PWL({body})"
+        if ammeter:
+            # the pin's current (into the macro when positive) through a 0 V source
+            return wrap(line) + f"\nXb_{pin} b{pin} s{pin} VDDB 0 sg13g2_buf_2\nVi_{pin} b{pin} {pin} 0"
         return wrap(line) + f"\nXb_{pin} {pin} s{pin} VDDB 0 sg13g2_buf_2"
 
 
@@ -174,7 +200,7 @@ def seeds(words):
     node that is high in words[r], so the cells power up holding words. Without them the 256 identical cells (and
     the replica column's) sit at q = qb through the supply ramp and resolve in one step together, where ngspice
     stops with 'timestep too small' at the cold corners (docs/notes/checkerboard-timestep.md). A cell without
-    mismatch has no preferred side, so the seed only picks one; the hold and retention benches use it as their
+    mismatch has no preferred side, so the seed only picks one; every whole-macro bench uses it as its
     preload (a full-level .ic with the rails at 0 would drain into V_M)."""
     o = ["* power-up seeds: each cell powers up on a defined side (see scripts/gen_benches.py, seeds())"]
     items = []
@@ -190,18 +216,9 @@ def seeds(words):
     return "\n".join(o)
 
 
-def preload(words, node_q="q", node_qb="qb"):
-    """.ic lines that preload every data cell: words[r] is row r."""
-    o = ["* preload: every data cell set by .ic (writing is not what this bench tests)"]
-    items = []
-    for r in range(ROWS):
-        for c in range(COLS):
-            b = (words[r] >> c) & 1
-            items.append(f"v(xdut.xarr.xc{r}_{c}.{node_q})={{vdd*{b}}}")
-            items.append(f"v(xdut.xarr.xc{r}_{c}.{node_qb})={{vdd*{1 - b}}}")
-    for i in range(0, len(items), 6):
-        o.append(".ic " + " ".join(items[i:i + 6]))
-    return "\n".join(o)
+def cell_nodes():
+    """Every data cell's two storage nodes, for .save."""
+    return " ".join(f"v(xdut.xarr.xc{r}_{c}.{n})" for r in range(ROWS) for c in range(COLS) for n in ("q", "qb"))
 
 
 def header(title, what):
@@ -213,16 +230,18 @@ def header(title, what):
         ".include spice/array.spice",
         ".include spice/wireload.spice",
         "* gear at reltol 5e-4 (docs/notes/checkerboard-timestep.md); KLU: the same steps and waveforms as ngspice's",
-        "* Sparse 1.3 in less time (8 % over the first 200 ns of a checkerboard at tt; most time is the models' load)",
-        ".option reltol=5e-4 method=gear klu",
+        "* Sparse 1.3 in less time (8 % over the first 200 ns of a checkerboard at tt; most time is the models' load);",
+        "* trtol 12 (default 7): 10 % fewer points, waveforms within a few mV on average at tt and ss (same note)",
+        ".option reltol=5e-4 method=gear klu trtol=12",
     ])
 
 
 def strobe_checks(b, edges, reads, okname):
-    """Control lines comparing each read's 16 bits at a strobe 0.5 ns before the next edge."""
+    """Control lines comparing each read's 16 bits at a strobe 0.5 ns before the next edge (of an unstopped
+    clock)."""
     o = ["meas tran vdd_now FIND v(VDD) AT=%.3fn" % (edges[0] - 1), "let vh = vdd_now/2", f"let {okname} = 0"]
     for n, (k, word) in enumerate(reads):
-        ts = edges[k] + T - 0.5
+        ts = edges[k] + b.period - 0.5
         for c in range(COLS):
             name = f"q_{n}_{c}"
             o.append(f"meas tran {name} FIND v(Q{c}) AT={ts:.3f}n")
@@ -237,7 +256,7 @@ def save_line(extra=""):
 
 
 def checkerboard():
-    b = Bench("checkerboard", t0=100.0, ramp=50.0)
+    b = Bench("checkerboard", t0=100.0, ramp=50.0, period=T_CB)
     b.add("hold")                        # power-up: VDD ramps with EN = 0, one clock: the macro is in hold
     b.add("wake")                        # first EN = 1 edge after hold: wake, no access
     for r in range(ROWS):
@@ -267,37 +286,79 @@ def checkerboard():
     return "\n".join(deck)
 
 
-def access():
+HOLD_ACCESS_NS = 2000.0   # the hold before the first read (F7): V_M at its hold level, VDDP discharged
+READ_IDLE_NS = 500.0      # the clock stopped in read mode before a read (F4): V_W settled at its read level
+WEAK = (15, 15)           # the weak cell of access_weak: row 15 (the critical row), bit 15 (a 0 in 0x5555)
+WEAK_DVT = 3.5 * 3.9e-3 / (0.20 * 0.13) ** 0.5   # V: +3.5 sigma of the access device's Vt (kit: 3.9 mV um/sqrt(WL))
+
+
+def access(weak=False):
+    """Read access time from CLK to the slowest Q, at the V_W levels that are worst for it: the first read after a
+    hold of 2 us (V_M at its hold level, VDDP discharged, V_W from 0), reads that toggle every bit, a read right
+    after a write, a write right after a read, and a read after 0.5 us in read mode (V_W settled). weak=True is the
+    named case access_weak: the same deck with the access device of cell (15, 15), on BL15's side, shifted by
+    +3.5 sigma of Vt, printing that column's bitline split when SAE rises in each read of row 15."""
     words = [0] * ROWS
     words[15], words[0], words[1] = 0x5555, 0xAAAA, 0x5555
     for r in range(2, 15):
         words[r] = cb(r)
-    b = Bench("access", t0=20.0)
-    b.add("hold")
+    name = "access_weak" if weak else "access"
+    b = Bench(name, t0=100.0, ramp=50.0, grid=1.0)
+    h = b.add("hold")                             # power-up with the words seeded, then a real hold
+    b.stops.append((h, HOLD_ACCESS_NS))
     b.add("wake")
-    reads = []
-    reads.append((b.add("read", 15), 0x5555))     # first read after hold, critical row 15
-    reads.append((b.add("read", 0), 0xAAAA))      # every bit toggles
-    reads.append((b.add("read", 1), 0x5555))      # every bit toggles back
+    reads, notes = [], []
+
+    def rd(r, w, note):
+        reads.append((b.add("read", r), w))
+        notes.append(note)
+    rd(15, 0x5555, "first read after a 2 us hold, critical row 15")
+    rd(0, 0xAAAA, "all bits toggle")
+    rd(1, 0x5555, "all bits toggle back")
     b.add("write", 15, 0xAAAA)                    # flips row 15
-    reads.append((b.add("read", 15), 0xAAAA))     # read right after a write: every bit toggles
+    rd(15, 0xAAAA, "read right after a write: every bit toggles")
+    b.add("write", 15, 0x5555)                    # a write right after a read: restores row 15
+    rd(0, 0xAAAA, "read; then the clock stops 0.5 us in read mode")
+    b.stops.append((len(b.cycles) - 1, READ_IDLE_NS))
+    rd(15, 0x5555, "read after 0.5 us in read mode (V_W settled)")
     src, edges, tend = b.deck_sources()
-    with open(os.path.join(HERE, "access.reads"), "w") as f:
-        f.write("# Generated by scripts/gen_benches.py: the reads of benches/access.sp.\n")
-        f.write("# clock edge index (0 = first rising edge of CLK), expected word (hex), what the read shows\n")
-        notes = ["first read after hold", "all bits toggle", "all bits toggle back", "read right after a write"]
-        for (k, w), n in zip(reads, notes):
-            f.write(f"{k} {w:04x} {n}\n")
+    if not weak:
+        with open(os.path.join(HERE, "access.reads"), "w") as f:
+            f.write("# Generated by scripts/gen_benches.py: the reads of benches/access.sp.\n")
+            f.write("# clock edge index (0 = first rising edge of CLK), expected word (hex), what the read shows\n")
+            for (k, w), n in zip(reads, notes):
+                f.write(f"{k} {w:04x} {n}\n")
     q = " ".join(f"v(Q{c})" for c in range(COLS))
-    deck = [header("access: read access time, clock edge to data out, critical row 15, both data values",
-                   "Cells preloaded; hold, wake, then the reads listed in benches/access.reads. meas/access.py "
-                   "reads the waveform and prints t_access_ns (CLK 50 % to the slowest Q 50 %)."),
-            src, dut_and_loads(), preload(words), save_line(),
-            ".control",
-            f"tran 200p {tend:.1f}n uic",
-            "set wr_vecnames",
-            wrap(f"wrdata access_wave.txt v(CLK) v(VDD) {q}"),
-            ".endc", ".end", ""]
+    r, c = WEAK
+    what = ("Cells seeded at power-up; a 2 us hold, a wake, then the reads listed in benches/access.reads. "
+            "meas/access.py reads the waveform and prints t_access_ns (CLK 50 % to the slowest Q 50 %).")
+    if weak:
+        what = (f"As benches/access.sp, with the access device on BL{c}'s side of cell ({r}, {c}) shifted by "
+                f"+3.5 sigma of Vt ({WEAK_DVT * 1e3:.1f} mV: 3.9 mV um / sqrt(0.20 x 0.13 um2)) through its "
+                "delvto; prints the split BLB - BL of that column when SAE rises, in each read of row 15 "
+                "(the cell holds 0, so BL falls through the weak device).")
+    deck = [header(f"{name}: read access time, clock edge to data out, critical row 15, both data values", what),
+            src, dut_and_loads(reset_loads=True), seeds(words),
+            save_line(f"v(xdut.SAE) v(xdut.BL{c}) v(xdut.BLB{c}) v(xdut.VW) v(xdut.VM) v(xdut.VS) v(xdut.RBL)"),
+            ".control"]
+    if weak:
+        deck.append(f"alter @n.xdut.xarr.xc{r}_{c}.xm5.nsg13_lv_nmos[delvto]={WEAK_DVT:.4f}")
+    deck.append(f"tran 200p {tend:.1f}n 0 5n uic")
+    deck += [f"meas tran vdd_now FIND v(VDD) AT={edges[0] - 1:.1f}n", "let vh = vdd_now/2"]
+    if weak:
+        deck.append("let split_min = 10")
+        for n in (0, len(reads) - 1):            # the two reads of row 15 holding 0x5555
+            k, w = reads[n]
+            assert w == words[15]
+            deck += [f"meas tran tsae{n} WHEN v(xdut.SAE)=vh RISE=1 TD={edges[k]:.1f}n",
+                     f"meas tran blb{n} FIND v(xdut.BLB{c}) AT=$&tsae{n}",
+                     f"meas tran bl{n} FIND v(xdut.BL{c}) AT=$&tsae{n}",
+                     f"let blsp{n} = blb{n} - bl{n}",
+                     f"let sp{n} = blsp{n}*1000",
+                     f'echo "split_read{n}_mv = $&sp{n}"',
+                     f"let split_min = split_min + (blsp{n} - split_min)*(blsp{n} lt split_min)"]
+        deck += ["let split_mv = split_min*1000", 'echo "split_mv = $&split_mv"']
+    deck += ["set wr_vecnames", wrap(f"wrdata access_wave.txt v(CLK) v(VDD) {q}"), ".endc", ".end", ""]
     return "\n".join(deck)
 
 
@@ -309,53 +370,136 @@ def prand_words(seed):
     return out
 
 
-HOLD_NS = 4000.0     # clock stopped in hold this long: V_M settles, then the current is averaged
-AVG_NS = 1000.0      # over the last microsecond of it
+INPUTS = ["CLK", "EN", "WE"] + [f"A{i}" for i in range(4)] + [f"D{c}" for c in range(COLS)]
+PHASE_NS = 4000.0    # each hold phase (inputs low, then inputs high): settle, then two windows
+WIN_NS = 1000.0      # the two consecutive windows at the end of each phase (F7: within 3 %)
+RET_NS = 4000.0      # the retention bench's hold
 
 
-def hold(ret_vdd=None):
+def hold(kind):
+    """The whole macro from a supply ramp with a pseudo-random pattern seeded, one EN = 0 edge, and the clock
+    stopped. kind:
+      'hold'        two phases, every input low, then every input high (CLK and EN too; TRIM stays at its
+                    code); in each the current of VDD and of every input pin over two consecutive windows; then a
+                    wake edge and 16 reads (256 bits). Run at ff, where the specification sets hold leakage.
+      'hold_levels' the first phase alone, no read-back: V_M, V_S and V_W in hold, the hold current over two
+                    windows, at every corner and supply limit.
+      'retention'   the rail steps down to 0.8 V through the hold and back; each cell's nodes are compared at
+                    the end, with the rail back at VDD (stretch row)."""
     words = prand_words(7)
-    name = "retention" if ret_vdd else "hold"
-    b = Bench(name, t0=100.0, ramp=50.0, grid=1.0)
+    b = Bench(kind, t0=100.0, ramp=50.0, grid=1.0)
     h = b.add("hold")                    # power-up with the pattern seeded, then the clock stops with EN = 0
-    b.stops.append((h, HOLD_NS))
-    b.add("wake")
-    reads = [(b.add("read", r), words[r]) for r in range(ROWS)]
     t_h = b.edges()[0][h]
-    if ret_vdd:
-        # the rail falls to ret_vdd during the hold and comes back before the wake edge
-        b.dip = (t_h + 200.0, t_h + T + HOLD_NS - 300.0, ret_vdd)
+    t_q = t_h + T                        # the clock is low from here (the hold edge's high phase is over)
+    if kind == "hold":
+        b.stops.append((h, 2 * PHASE_NS))
+        b.ammeters = True
+        # phase 2: every input pin high, from t_q + PHASE_NS until 100 ns before the wake edge
+        # CLK first and last, so that EN never rises or falls while CLK rises (that edge stays a hold edge)
+        b.force.append((t_q + PHASE_NS, t_q + 2 * PHASE_NS - 100.0, 1, ["CLK"]))
+        b.force.append((t_q + PHASE_NS + 10.0, t_q + 2 * PHASE_NS - 110.0, 1, INPUTS[1:]))
+        b.add("wake")
+        reads = [(b.add("read", r), words[r]) for r in range(ROWS)]
+    elif kind == "hold_levels":
+        b.stops.append((h, PHASE_NS))
+        b.add("hold")                    # the run ends 10 ns before this edge (EN stays 0)
+    else:
+        b.stops.append((h, RET_NS))
+        b.add("hold")
+        # the rail falls to 0.8 V during the hold and comes back 300 ns before the end
+        b.dip = (t_h + 200.0, t_q + RET_NS - 400.0, 0.8)
     src, edges, tend = b.deck_sources()
-    t_meas_end = t_h + T + HOLD_NS - 10.0
-    lines = [header(f"{name}: the whole macro from a supply ramp, held, woken and read back (256 bits)",
-                    ("A pseudo-random pattern set by the power-up seeds (every cell checked at every corner in "
-                     "docs/notes/checkerboard-timestep.md); one EN = 0 edge after the ramp; the "
-                     f"clock stops for {HOLD_NS:.0f} ns; " + ("the macro's current is averaged over the last "
-                                                             f"{AVG_NS:.0f} ns of it; " if not ret_vdd else
-                                                             f"VDD steps down to {ret_vdd} V through the hold and "
-                                                             "back; ")
-                     + "then a wake edge and 16 reads."))]
+    if kind != "hold":
+        tend = edges[-1] - 10.0          # the last edge is only the end of the record
+    what = {"hold": ("every input low for %.0f ns, then every input high (CLK and EN too; TRIM at its code) for "
+                     "%.0f ns; in each the macro's current (VDD and the input pins' currents into the macro) over "
+                     "two consecutive %.0f ns windows at its end; then a wake edge and 16 reads."
+                     % (PHASE_NS, PHASE_NS, WIN_NS)),
+            "hold_levels": ("the clock stopped for %.0f ns with every input low; V_M, V_S, V_W and the macro's "
+                            "current over two consecutive %.0f ns windows at its end; no read-back."
+                            % (PHASE_NS, WIN_NS)),
+            "retention": ("VDD steps down to 0.8 V through a %.0f ns hold and back; each cell's q and qb compared "
+                          "at the end (no read-back: the hold bench reads back at ff)." % RET_NS)}[kind]
+    lines = [header(f"{kind}: the whole macro from a supply ramp, then held", what)]
     lines += [src, dut_and_loads(reset_loads=True), seeds(words),
-              save_line("v(xdut.VM) v(xdut.VW) i(Vdd)"),
+              save_line("v(xdut.VM) v(xdut.VS) v(xdut.VW) v(xdut.VDDP) i(Vdd)"
+                        + (" " + cell_nodes() if kind == "retention" else "")),
               # tmax 5 ns: with the clock stopped for microseconds the step grows (ngspice caps it at tstep
               # unless tmax is given); the supply's 1 ns pieces hold it short through power-up and wherever the
-              # clock runs (the 0.5 ns pieces and 2 ns tmax first used gave the same bits at ss in 25 % more time)
+              # clock runs (docs/notes/checkerboard-timestep.md)
               ".control", f"tran 200p {tend:.1f}n 0 5n uic"]
-    if not ret_vdd:
-        lines += [f"meas tran i_hold AVG i(Vdd) FROM={t_meas_end - AVG_NS:.1f}n TO={t_meas_end:.1f}n",
-                  f"meas tran vm_hold FIND v(xdut.VM) AT={t_meas_end:.1f}n",
-                  f"meas tran vw_hold FIND v(xdut.VW) AT={t_meas_end:.1f}n",
-                  "let leak_pa = -i_hold/256*1e12",
+    pins = INPUTS + [f"T{i}" for i in range(4)]
+    phases = [("lo", t_q + PHASE_NS - 20.0)]
+    if kind == "hold":
+        phases.append(("hi", t_q + 2 * PHASE_NS - 130.0))
+    if kind != "retention":
+        lines.append("let settle = 0")
+        lines.append("let leak = 0")
+        for ph, te in phases:
+            w = [(te - 2 * WIN_NS, te - WIN_NS), (te - WIN_NS, te)]
+            for n, (t1, t2) in enumerate(w):
+                lines.append(f"meas tran i_{ph}{n} AVG i(Vdd) FROM={t1:.1f}n TO={t2:.1f}n")
+                lines.append(f"let ia_{ph}{n} = -i_{ph}{n}")
+                if kind == "hold":
+                    # a pin's current counts where it flows into the macro (a low pin's outflow is already in VDD's)
+                    for pn in pins:
+                        lines.append(f"meas tran ip_{ph}{n}_{pn} AVG i(Vi_{pn}) FROM={t1:.1f}n TO={t2:.1f}n")
+                        lines.append(f"let ia_{ph}{n} = ia_{ph}{n} + ip_{ph}{n}_{pn}*(ip_{ph}{n}_{pn} gt 0)")
+            lines += [f"let d_{ph} = 100*abs(ia_{ph}1 - ia_{ph}0)/ia_{ph}1",
+                      f"let settle = settle + (d_{ph} - settle)*(d_{ph} gt settle)",
+                      f"let leak = leak + (ia_{ph}1 - leak)*(ia_{ph}1 gt leak)",
+                      f"let lk_{ph} = ia_{ph}1/256*1e12",
+                      f'echo "leak_{ph}_pa_per_bit = $&lk_{ph}"',
+                      f"meas tran vm_{ph} FIND v(xdut.VM) AT={te:.1f}n",
+                      f"meas tran vs_{ph} FIND v(xdut.VS) AT={te:.1f}n",
+                      f"meas tran vw_{ph} FIND v(xdut.VW) AT={te:.1f}n",
+                      f"meas tran vddp_{ph} FIND v(xdut.VDDP) AT={te:.1f}n",
+                      f"let hr_{ph} = vm_{ph} - vs_{ph}"]
+            if kind == "hold":
+                for c in range(COLS):
+                    lines.append(f"meas tran qx_{ph}_{c} MAX v(Q{c}) FROM={te - 2 * WIN_NS:.1f}n TO={te:.1f}n")
+        lines += ["let leak_pa = leak/256*1e12",
                   'echo "leak_pa_per_bit = $&leak_pa"',
-                  'echo "vm_hold_v = $&vm_hold"',
-                  'echo "vw_hold_v = $&vw_hold"']
-    lines += [strobe_checks(b, edges, reads, "kept"), 'echo "bits_retained = $&kept"', ".endc", ".end", ""]
+                  'echo "settle_pct = $&settle"',
+                  'echo "vm_hold_v = $&vm_lo"',
+                  'echo "vs_hold_v = $&vs_lo"',
+                  'echo "vw_hold_v = $&vw_lo"',
+                  'echo "vddp_hold_v = $&vddp_lo"']
+        if kind == "hold":
+            lines += ["let hr = hr_lo + (hr_hi - hr_lo)*(hr_hi lt hr_lo)",
+                      'echo "vm_minus_vs_v = $&hr"',
+                      "let qmax = 0"]
+            for ph, _ in phases:
+                for c in range(COLS):
+                    lines.append(f"let qmax = qmax + (qx_{ph}_{c} - qmax)*(qx_{ph}_{c} gt qmax)")
+            lines += ['echo "q_hold_max_v = $&qmax"']
+            for ph, _ in phases:
+                lines.append(f"let pin_{ph} = (ia_{ph}1 + i_{ph}1)*1e9")
+                lines.append(f'echo "pins_{ph}_na = $&pin_{ph}"')
+            lines += [strobe_checks(b, edges, reads, "kept"), 'echo "bits_retained = $&kept"']
+        else:
+            lines += ['echo "vm_minus_vs_v = $&hr_lo"']
+    else:
+        te = t_q + RET_NS - 20.0
+        lines += [f"meas tran vdd_end FIND v(VDD) AT={te:.1f}n", f"meas tran vm_end FIND v(xdut.VM) AT={te:.1f}n",
+                  'echo "vm_end_v = $&vm_end"', "let kept = 0"]
+        for r in range(ROWS):
+            for c in range(COLS):
+                bit = (words[r] >> c) & 1
+                n = f"xdut.xarr.xc{r}_{c}"
+                lines.append(f"meas tran q_{r}_{c} FIND v({n}.q) AT={te:.1f}n")
+                lines.append(f"meas tran qb_{r}_{c} FIND v({n}.qb) AT={te:.1f}n")
+                lines.append(f"let d_{r}_{c} = q_{r}_{c} - qb_{r}_{c}")
+                # kept: the stored side is the high one by at least 0.1 V
+                lines.append(f"let kept = kept + (d_{r}_{c} {'gt 0.1' if bit else 'lt -0.1'})")
+        lines += ['echo "bits_retained = $&kept"']
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def power():
     words = prand_words(11)
-    b = Bench("power", t0=20.0)
+    b = Bench("power", t0=100.0, ramp=50.0, grid=1.0)
     b.add("hold")
     b.add("wake")
     b.add("read", 0)                     # first access: settles V_M, V_W into the access modes
@@ -373,8 +517,8 @@ def power():
     deck = [header("power: active power at 50 MHz, alternating write and read of changing data and addresses",
                    f"{n} write/read pairs at {1000 / T:.0f} MHz after a hold, a wake and a warm-up pair; the macro's "
                    "average supply power over the 16 cycles; printed only when every read is right."),
-            src, dut_and_loads(), preload(words), save_line("i(Vdd)"),
-            ".control", f"tran 200p {tend:.1f}n uic",
+            src, dut_and_loads(reset_loads=True), seeds(words), save_line("i(Vdd)"),
+            ".control", f"tran 200p {tend:.1f}n 0 5n uic",
             f"meas tran i_act AVG i(Vdd) FROM={t1:.1f}n TO={t2:.1f}n",
             f"meas tran v_act AVG v(VDD) FROM={t1:.1f}n TO={t2:.1f}n",
             strobe_checks(b, edges, reads, "ok"),
@@ -389,8 +533,8 @@ def power():
 
 
 def main():
-    outs = {"checkerboard.sp": checkerboard(), "access.sp": access(), "hold.sp": hold(),
-            "power.sp": power(), "retention.sp": hold(ret_vdd=0.8)}
+    outs = {"checkerboard.sp": checkerboard(), "access.sp": access(), "access_weak.sp": access(weak=True), "hold.sp": hold("hold"),
+            "hold_levels.sp": hold("hold_levels"), "power.sp": power(), "retention.sp": hold("retention")}
     for fn, text in outs.items():
         with open(os.path.join(HERE, fn), "w") as f:
             f.write(text)

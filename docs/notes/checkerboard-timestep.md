@@ -91,3 +91,21 @@ cores and 7,677 s (128 minutes, 253 CPU-minutes) on 2 cores, both SIGNOFF OPEN. 
 1,296 to 1,384 s, retention and hold about 450 s, power 456 s, access about 150 s; sa_offset about 8 CPU-minutes a
 corner. The 2-core run is over the 120 minutes allowed. Since then sa_offset takes a 20 ps step (offsets within
 0.09 mV over its 150 samples, half the time); the 2-core CI has not been rerun. Still open (F10).
+
+## Cost, second round (2026-12-24): trtol, the checkerboard's period, cheaper hold and retention benches
+
+Copies of the run folders (scripts' headers of the corner, the leaf netlists, the deck) run by ngspice alone, one
+thread each, 4 to 8 runs at once on the 8-core machine; user CPU seconds.
+
+| variant | result | time |
+|---------|--------|------|
+| checkerboard with 1 ns supply pieces wherever the clock runs and a 5 ns tmax (as the hold bench) | 512 at ss and sf | 1,274 s ss, 1,257 s sf: no gain over the 200 ps cap (1,289 s, 1,316 s) |
+| the same with 2 ns pieces | stopped at 44.9 ns at ss (in the ramp) | |
+| checkerboard, first 400 ns, trtol 12 (default 7) | 2,921 points against 3,259 at tt, 2,804 against 3,116 at ss; from 200 ns on V_M within 1.5 mV on average (5.3 mV at most), WL0 0.3 mV, Q0 0.1 mV; bitlines 3-4 mV on average (up to 0.2 V at an edge, where a few ps of shift show) | 318 s against 353 s at tt, 307 against 346 at ss: 10 to 13 % less (kept, for every whole-macro bench) |
+| retention: no wake and no reads; each cell's q and qb compared at the end of the hold with the rail back at VDD | 256 at ss | 104 s against about 450 s |
+| power: from a supply ramp with the seeds as preload, 1 ns pieces, 5 ns tmax | 105.55 uW at tt (105.7 before) | 416 s against about 450 s (kept) |
+
+The checkerboard's clock is 14 ns (T_CB in scripts/gen_benches.py): the function row does not need 50 MHz, the
+high phase of 7 ns covers the 6 ns access, and the earlier 14 ns runs gave 512 at ss, sf and tt in 7 to 9 % less
+time (table above). The access bench keeps 20 ns (its figure is the time from the edge), the power bench 50 MHz
+(the specification's clock for that row).
