@@ -1,14 +1,15 @@
 cell_leak: one bitcell's hold leakage against its supply V_M, from a transient (run at ff, 85 C, 1.32 V)
-* Hold bias: WL = 0, NW = VDD, BL = BLB = 0. In hold the periphery supply is off and the column's precharge and
+* Hold bias: WL = 0, NW = VDD, BL = BLB = 0, V_S = 0 (the pull-down sources at VSS: the leakage without the L-SVL;
+* the array with the L-SVL in hold is in benches/hold_snm.sp and the whole-macro hold bench). In hold the periphery supply is off and the column's precharge and
 * write devices leave the bitlines near 0; holding them at 0 gives the largest access-device leakage (Q side: Vds
 * = V_M), so this is the cell's upper bound. The cell stores 1 (Q high) from .ic. V_M steps through 0.6 .. 1.32 V
 * (a bench source, characterisation only), 200 ns a step; each figure is the average current from V_M plus the
 * pull-up body current from NW over the last 50 ns of its step. qmin_mv checks that the cell kept its 1.
-X1 BL BLB WL VM NW 0 bitcell
+X1 BL BLB WL VM 0 NW 0 bitcell
 * X2: the same cell with each bitline at the level that it floats to with this cell alone (BL at Q = V_M, BLB at
 * QB = 0): no access-device leakage, the lower bound. A real column's floating bitlines, with cells storing both
 * values, lie between.
-X2 VM2 0 WL VM2 NW 0 bitcell
+X2 VM2 0 WL VM2 0 NW 0 bitcell
 Vvm2 VM2 VM 0
 Vdd VDD 0 {vdd}
 Vnw NW VDD 0

@@ -60,22 +60,22 @@ Vs_ck sCK 0 0
 Xff FQ sCK Q VDDB VDDB 0 sg13g2_dfrbpq_1
 
 * the column's 16 cells
-Xc0 BL BLB WL0 VM VDD 0 bitcell
-Xc1 BL BLB 0 VM VDD 0 bitcell
-Xc2 BL BLB 0 VM VDD 0 bitcell
-Xc3 BL BLB 0 VM VDD 0 bitcell
-Xc4 BL BLB 0 VM VDD 0 bitcell
-Xc5 BL BLB 0 VM VDD 0 bitcell
-Xc6 BL BLB 0 VM VDD 0 bitcell
-Xc7 BL BLB 0 VM VDD 0 bitcell
-Xc8 BL BLB 0 VM VDD 0 bitcell
-Xc9 BL BLB 0 VM VDD 0 bitcell
-Xc10 BL BLB 0 VM VDD 0 bitcell
-Xc11 BL BLB 0 VM VDD 0 bitcell
-Xc12 BL BLB 0 VM VDD 0 bitcell
-Xc13 BL BLB 0 VM VDD 0 bitcell
-Xc14 BL BLB 0 VM VDD 0 bitcell
-Xc15 BL BLB 0 VM VDD 0 bitcell
+Xc0 BL BLB WL0 VM 0 VDD 0 bitcell
+Xc1 BL BLB 0 VM 0 VDD 0 bitcell
+Xc2 BL BLB 0 VM 0 VDD 0 bitcell
+Xc3 BL BLB 0 VM 0 VDD 0 bitcell
+Xc4 BL BLB 0 VM 0 VDD 0 bitcell
+Xc5 BL BLB 0 VM 0 VDD 0 bitcell
+Xc6 BL BLB 0 VM 0 VDD 0 bitcell
+Xc7 BL BLB 0 VM 0 VDD 0 bitcell
+Xc8 BL BLB 0 VM 0 VDD 0 bitcell
+Xc9 BL BLB 0 VM 0 VDD 0 bitcell
+Xc10 BL BLB 0 VM 0 VDD 0 bitcell
+Xc11 BL BLB 0 VM 0 VDD 0 bitcell
+Xc12 BL BLB 0 VM 0 VDD 0 bitcell
+Xc13 BL BLB 0 VM 0 VDD 0 bitcell
+Xc14 BL BLB 0 VM 0 VDD 0 bitcell
+Xc15 BL BLB 0 VM 0 VDD 0 bitcell
 * preload: cell 0 holds 1 (so the first write flips it), the others alternate; Q latch holds 1 (the first read
 * must pull it to 0)
 .ic v(xc0.q)={vdd} v(xc0.qb)=0

@@ -11,8 +11,8 @@ iread: bitcell read current against the word-line level V_W, nominal and -3.5 si
 * the access device's size in cells/bitcell.sch
 .param wpg = 0.20 lpg = 0.13
 .param dvt = {3.5*3.9e-3/sqrt(wpg*lpg)}
-X1 BL1 BLB WL1 VM NW 0 bitcell
-X2 BL2 BLB WL2 VM NW 0 bitcell
+X1 BL1 BLB WL1 VM 0 NW 0 bitcell
+X2 BL2 BLB WL2 VM 0 NW 0 bitcell
 Vdd VDD 0 {vdd}
 Vnw NW VDD 0
 Vvm VM VDD 0

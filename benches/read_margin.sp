@@ -39,7 +39,7 @@ Xb_t3 T3 sT3 VDD 0 sg13g2_buf_4
 * word-line driver of the selected row (as the row decoder's), input low
 XPD WL 0 VW VW sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XND WL 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-Xc VDD VDD WL VM VDD 0 QIN QBIN bitcell_ol
+Xc VDD VDD WL VM 0 VDD 0 QIN QBIN bitcell_ol
 Vin QIN 0 PWL(0 0 {t0} 0 {t0+tr} {vdd})
 Vinb QBIN QIN 0
 .control

@@ -36,7 +36,7 @@ XND WL 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 * bitlines (the write driver's levels), following the supply: blsel = 0: BL = 0, BLB = VDD; blsel = 1: the reverse
 Ebl BL 0 VDD 0 {blsel}
 Eblb BLB 0 VDD 0 {1-blsel}
-Xc BL BLB WL VM VDD 0 QIN QBIN bitcell_ol
+Xc BL BLB WL VM 0 VDD 0 QIN QBIN bitcell_ol
 Vin QIN 0 PWL(0 0 {t0} 0 {t0+tr} {vdd})
 Vinb QBIN QIN 0
 .control

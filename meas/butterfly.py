@@ -1,8 +1,10 @@
 """Static read and write margins of a 6T cell from its two half-cell transfer curves (butterfly squares).
 
 Usage: python3 -m meas.butterfly read  [CURVES]
+       python3 -m meas.butterfly hold  [CURVES]
        python3 -m meas.butterfly write [CURVES_BL0 CURVES_BLB0]
-Default files, in $SIGNOFF_DIR (else the current folder): read_curves.txt; write_bl0.txt and write_blb0.txt.
+Default files, in $SIGNOFF_DIR (else the current folder): read_curves.txt; hold_curves.txt; write_bl0.txt and
+write_blb0.txt.
 Each is an ngspice wrdata file (set wr_vecnames) of one .dc sweep of QIN = QBIN, holding v(qin), v(qb) and v(q)
 of bitcell_ol (a column is known by its name without v( ) and without the instance path: v(x1.qb) is qb): curve A is QB against Q = QIN, curve B is Q = v(q) against QB = QBIN.
 
@@ -12,6 +14,8 @@ between the curves with its diagonal along a line of constant u, so its side is 
   read:  the eye of Q = 0 lies at u < um (D > 0 inside it), the eye of Q = 1 at u > um (D < 0), um being the crossing
          of D nearest u = 0 (the metastable point), else 0. eye_q0 = max(D)/sqrt2 on its side, eye_q1 = max(-D)/sqrt2
          on its side; margin = the smaller. A side with no eye gives zero or less.
+  hold:  as read (the same two eyes), from the cell at its hold bias (WL = 0, V_M and V_S from the SVLs in hold);
+         printed as eye_q0_mv, eye_q1_mv and snm_mv (the smaller eye).
   write: BL = 0 writes Q from 1 to 0; on the old state's side (u >= 0) the curves leave an open channel (D > 0) when
          the write flips the cell, or an eye of the old state (D < 0) when it does not. margin_bl0 = min(D)/sqrt2 over
          u >= 0: the side of the square in the lobe that remains, negative (minus the old eye) when the write fails.
@@ -131,16 +135,16 @@ def write_margin(a, b, old_q):
 
 def main(argv):
     run = os.environ.get("SIGNOFF_DIR", ".")
-    if len(argv) < 2 or argv[1] not in ("read", "write"):
+    if len(argv) < 2 or argv[1] not in ("read", "hold", "write"):
         print(__doc__, file=sys.stderr)
         return 2
     try:
-        if argv[1] == "read":
+        if argv[1] in ("read", "hold"):
             if len(argv) not in (2, 3):
-                raise ButterflyError("read takes one curve file")
-            path = argv[2] if len(argv) == 3 else os.path.join(run, "read_curves.txt")
+                raise ButterflyError(f"{argv[1]} takes one curve file")
+            path = argv[2] if len(argv) == 3 else os.path.join(run, f"{argv[1]}_curves.txt")
             e0, e1 = read_eyes(*read_curves(path))
-            out = [("eye_q0_mv", e0), ("eye_q1_mv", e1), ("margin_mv", min(e0, e1))]
+            out = [("eye_q0_mv", e0), ("eye_q1_mv", e1), ("margin_mv" if argv[1] == "read" else "snm_mv", min(e0, e1))]
         else:
             if len(argv) not in (2, 4):
                 raise ButterflyError("write takes two curve files (BL = 0, BLB = 0)")

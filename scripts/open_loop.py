@@ -2,7 +2,7 @@
 
 Usage: python3 scripts/open_loop.py build/bitcell.spice build/bitcell_ol.spice
 
-Reads `.subckt bitcell BL BLB WL VM NW VSS` and writes `.subckt bitcell_ol BL BLB WL VM NW VSS QIN QBIN` with the
+Reads `.subckt bitcell BL BLB WL VM VS NW VSS` and writes `.subckt bitcell_ol BL BLB WL VM VS NW VSS QIN QBIN` with the
 same devices, names and sizes (so a mismatch run draws the same variation for each device), except that the gates
 of the inverter driving QB (gate on Q) go to QIN and the gates of the inverter driving Q (gate on QB) go to QBIN.
 Sweeping QIN = QBIN together in one .dc then gives both half-cell transfer curves, QB(QIN) and Q(QBIN).
@@ -33,7 +33,7 @@ def open_loop(text):
         raise OpenLoopError("expected one '.subckt bitcell' line")
     i0 = start[0]
     ports = lines[i0].split()[2:]
-    if [p.upper() for p in ports] != ["BL", "BLB", "WL", "VM", "NW", "VSS"]:
+    if [p.upper() for p in ports] != ["BL", "BLB", "WL", "VM", "VS", "NW", "VSS"]:
         raise OpenLoopError(f"unexpected bitcell ports {ports}")
     ends = [i for i in range(i0, len(lines)) if re.match(r"\s*\.ends", lines[i], re.I)]
     if not ends:

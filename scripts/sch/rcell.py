@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out cells/rcell.sch: the replica bitcell, the bitcell's devices (scripts/sch/bitcell.py) with Q tied to VSS."""
+"""Types out cells/rcell.sch: the replica bitcell, the bitcell's devices (scripts/sch/bitcell.py) with PD left's gate on VM."""
 from schgen import overrides
 from bitcell import P, cell
 

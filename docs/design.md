@@ -17,9 +17,10 @@ Writing, Low-Voltage Reading, and Low Standby Power Consumption", IEICE Trans. E
 
 | block   | .subckt ports |
 |---------|---------------|
-| bitcell | BL BLB WL VM NW VSS |
-| rcell   | BL BLB WL VM NW VSS (replica bitcell: the bitcell's devices, Q tied to VSS, so it always pulls BL) |
+| bitcell | BL BLB WL VM VS NW VSS (pull-down sources on VS, every nMOS body on VSS, pull-up bodies on NW) |
+| rcell   | BL BLB WL VM VS NW VSS (replica bitcell: the bitcell's devices, left pull-down's gate on VM, so it pulls BL through access device and pull-down in series) |
 | msvl    | CM PDM T0 T1 T2 T3 ENR VM VDD VSS |
+| lsvl    | ENR VS VDD VSS (nSs footer on while ENR = 1; hold clamp: rhigh sink and a diode) |
 | wsvl    | PCW NCW NDW NDB T0 T1 T2 T3 VW VDD VSS |
 | rowdec  | A0 A1 A2 A3 WLEN VW WL0 ... WL15 RWL VDDP VSS |
 | column  | BL BLB PREB WEN D SAE QEN Q VDDP VSS |
@@ -27,7 +28,7 @@ Writing, Low-Voltage Reading, and Low Standby Power Consumption", IEICE Trans. E
 | ctl     | CLK A0 A1 A2 A3 D0 ... D15 WE AR0 AR1 AR2 AR3 DR0 ... DR15 WER PREB WLEN WEN SAE QEN RBL RDY VDDP VSS |
 | dff     | D CK Q VDD VSS (VDD is VDDP inside ctl, VDD in svlctl) |
 | pgate   | PGB VDDP VDD VSS |
-| array   | BL0..15 BLB0..15 WL0..15 RWL RBL CM PDM T0..T3 ENR VM VDD VSS (SPICE, typed by scripts/gen_array.py) |
+| array   | BL0..15 BLB0..15 WL0..15 RWL RBL CM PDM T0..T3 ENR VM VS VDD VSS (SPICE, typed by scripts/gen_array.py; holds msvl, lsvl, the replica column and its dummy column load) |
 | sram16x16 | CLK EN WE A0..A3 D0..D15 Q0..Q15 T0..T3 VDD VSS (SPICE, spice/sram16x16.spice) |
 
 CKP (a buffered clock from ctl to svlctl in the plan) is dropped: svlctl is always on and must see the clock in hold,
