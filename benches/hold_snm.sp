@@ -11,8 +11,12 @@ hold_snm: hold static noise margin (butterfly square) of one bitcell at the hold
 * (.nodeset), so no cell sits at its metastable point. vm_hold / vs_hold: the levels with QIN at 0.
 .include spice/array.spice
 .param code = {trim}
-.param vq1 = {0.55*vdd}
-.param vq0 = 0.15
+.param vq1 = {vdd-0.62}
+.param vq0 = 0.02
+* start the operating point near the hold levels (V_M about VDD - 0.62 V, V_S near 0 where the leakage is small):
+* from far off it can spend many minutes in gmin stepping with pA currents at ss
+.nodeset v(vm)={vdd-0.62} v(vs)=0.02 v(xa.xmsvl.nb)={vdd-0.31} v(rbl)=0.05
+.nodeset v(bl0)=0.03 v(blb0)=0.03 v(bl1)=0.03 v(blb1)=0.03 v(bl2)=0.03 v(blb2)=0.03 v(bl3)=0.03 v(blb3)=0.03 v(bl4)=0.03 v(blb4)=0.03 v(bl5)=0.03 v(blb5)=0.03 v(bl6)=0.03 v(blb6)=0.03 v(bl7)=0.03 v(blb7)=0.03 v(bl8)=0.03 v(blb8)=0.03 v(bl9)=0.03 v(blb9)=0.03 v(bl10)=0.03 v(blb10)=0.03 v(bl11)=0.03 v(blb11)=0.03 v(bl12)=0.03 v(blb12)=0.03 v(bl13)=0.03 v(blb13)=0.03 v(bl14)=0.03 v(blb14)=0.03 v(bl15)=0.03 v(blb15)=0.03
 Vdd VDD 0 {vdd}
 Xa BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RBL CM PDM T0 T1 T2 T3 ENR VM VS VDD 0 array

@@ -17,10 +17,12 @@ if __name__ == "__main__":
            "tens of ps.", -600, -520, 0.3)
     wf, ngf = P["wf"], P["ngf"]
     s.nmos("VS", "ENR", "VSS", wf, "0.13u", ngf, b="VSS", name="MSS", at=(0, -300),
-           why=f"nSs footer {wf}/0.13u, {ngf} fingers: 34 Ohm at ff, Vgs 1.32 V (op, scratch): V_S under 20 mV with a "
-               "full row (16 cells and the replica) reading or being written at ff; minimum L, as a longer one leaks "
-               "more here (reverse short-channel effect); its off current (14 nA at ff, 0.2 V) sinks part of the "
-               "array's leakage in hold")
+           why=f"nSs footer {wf}/0.13u, {ngf} fingers: 34 Ohm at ff, Vgs 1.32 V (op, scratch). A row of 16 cells and the "
+               "4 rcells with WL at VDD and every bitline held at VDD (harsher than any read) lifts V_S to 39 mV at ff "
+               "(scratch transient): over the 20 mV aim, which needs about twice the width, whose off current would "
+               "pull V_S lower in hold at ff, where the hold leakage has no room left (open). Minimum L, as a longer "
+               "one leaks more here (reverse short-channel effect); its off current (14 nA at ff, 0.2 V) sinks part of "
+               "the array's leakage in hold. Wake: V_S from 0.2 V to under 20 mV 0.8 ns after ENR rises (ff)")
     n, wr, lr = int(P["nr"]), float(P["wr"]), float(P["lr"])
     nodes = ["VS"] + [f"RN{i}" for i in range(1, n)] + ["VSS"]
     for i in range(n):

@@ -13,3 +13,6 @@ line at 0, bitlines floating) with msvl and lsvl, ff/85 C/1.32 V, nominal device
   5.0 MOhm typical, about 3.3 MOhm at bcs and 85 C. Its cost is area: 1700 um of 0.5 um poly, a meander beside the
   array of the order of the array's own area. Array with msvl and lsvl at ff/85 C/1.32 V: 53.6 nA from VDD, V_S
   0.125 V (op, scratch).
+
+Whole macro with this L-SVL: `signoff sim signoff/sram16x16.toml hold --corner ff -j 1` (schematic, estimated wire
+loads, ff/85 C/1.32 V): leak_pa_per_bit = 398.58 (limit 400), vm_hold_v = 0.699, 256 bits retained.
