@@ -28,6 +28,7 @@ footer (20/0.13 um, off) and one diode-connected 0.2/0.13 um sg13_lv_nmos, nomin
 | ss -20 C, 1.08   | 0.459   | 0.00004 | 0.458         | 11 pA                 |
 | ss -20 C, 1.32   | 0.624   | 0.00008 | 0.623         | 23 pA                 |
 
-- Open: ff at 1.08 V stays at 0.371 V, short of 0.4 V, and ss at 1.08 V is 0.418-0.48 V across 30 mismatch samples
-  (hold_snm): the M-SVL's hold level is the low side at both. A larger R would raise V_S at ff and lower the first
-  further; V_S at ff (0.11-0.13 V) is below the 0.15-0.3 V window, where it costs leakage (53.6 against 39.9 nA).
+- Open: ff at 1.08 V stays at 0.371 V, short of 0.4 V, and ss at 1.08 V is 0.402-0.489 V across 30 mismatch samples
+  (`signoff sim signoff/sram16x16.toml hold_snm --corner ss --samples 30`, sigma 21 mV): the M-SVL's hold level is
+  the low side at both. The hold SNM there: mean - 3 sigma 99.0 mV (at least 40), samples 97-172 mV.
+- A larger R would raise V_S at ff and lower the first further; V_S at ff (0.11-0.13 V) is below the 0.15-0.3 V window, where it costs leakage (53.6 against 39.9 nA).
