@@ -63,6 +63,6 @@ So F8 is real: WLEN rises while V_W is still about 230 mV under VDD (1.08 V), an
 is at 0.81 to 0.86 V, not at VDD. At sf on the schematic the write still succeeds, 0.2 ns after the word line's
 half-level, with 8.5 ns to spare; the word line reaches VDD (and 10 to 16 mV over it) before it falls. The static
 write-margin bench (word line at VDD) therefore overstates the level the write gets, but not the outcome here.
-Not run: other corners, the supply's upper end, and the write after a long read (V_W settled at its read level: VDD - v_nw, 0.70 to
-0.78 V at sf over the codes by docs/notes/wsvl-read-level.md, against 0.778 V on average here after one read cycle); the bench
-takes one cell, writing 1 to 0 (Q side), per draw.
+Not run: other corners, the supply's upper end, and the write after a long read (V_W settled at its read
+level, VDD - v_nw: 0.70 to 0.78 V at sf over the codes by docs/notes/wsvl-read-level.md, against 0.778 V on
+average here after one read cycle). The bench takes one cell, written from 1 to 0 (BL pulled low), per draw.
