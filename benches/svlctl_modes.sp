@@ -5,10 +5,11 @@ svlctl_modes: svlctl alone with its loads through a mode sequence from power-up
 * Pins are driven by kit buffers (sg13g2_buf_4) from their own supply. WER comes from ctl on VDDP: here its buffer
 * runs from a bench VDDP that is off while ENR = 0 (so WER floats in hold, as in the macro), and it changes 0.4 ns
 * after the CLK edge (ctl_seq gives t_clk_to_wer_ns = 0.36 at ss with its fast WE register: rounded up).
+* svlctl senses VDDP (the wake waits for it) from the bench header xpg below.
 * Loads are the SVL gates and wires as capacitors (estimates): CM 40 fF (pSm), PDM 20 fF (pSmd), PCW 30 fF (pSw),
 * NCW 50 fF (nSw legs and hold switch), NDW 30 fF (nSwd), NDB 10 fF (bleed), PGB the pgate header itself, ENR 20 fF, RDY 15 fF.
 
-xdut clk en wer enr cm pdm pcw ncw ndw ndb pgb rdy vdut 0 svlctl
+xdut clk en wer enr cm pdm pcw ncw ndw ndb pgb rdy vddpx vdut 0 svlctl
 vdut vdut 0 pwl(0 0 100n {vdd})
 vbuf vbuf 0 pwl(0 0 100n {vdd})
 vddp vddpb 0 pwl(0 0 172n 0 173n {vdd} 272n {vdd} 273n 0 292n 0 293n {vdd} 332n {vdd} 333n 0)

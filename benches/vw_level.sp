@@ -5,16 +5,18 @@ vw_level: W-SVL output V_W on entry to read mode, at a word-line edge and 10 us 
 * a 0.4 ns NDW pulse; at 14 ns the driver of WL0 turns on (its input falls) and stays on.
 * vw_pre: V_W just before the edge; vw_edge: its least value in the 3 ns after the edge; droop_mv their difference;
 * vw_10us: V_W 10 us into the read mode (WL0 still high); vnw_10us_mv = VDD - vw_10us.
+* Then a write entry at 10.011 us (PCW and NDB fall): wr_gap*_mv = VDD - V_W 0.5, 1, 2 ns after, t_restore20_ns
+* the time from PCW's fall until V_W is within 20 mV of VDD (pSw restoring C_W from the read level).
 .param code = {trim}
 Vdd VDD 0 {vdd}
 Xw PCW NCW NDW NDB T0 T1 T2 T3 VW VDD 0 wsvl
-Vs_pcw sPCW 0 PWL(0 0 10n 0 10.1n {vdd})
+Vs_pcw sPCW 0 PWL(0 0 10n 0 10.1n {vdd} 10.011u {vdd} 10.0111u 0)
 Xb_pcw PCW sPCW VDD 0 sg13g2_buf_4
 Vs_ncw sNCW 0 {vdd}
 Xb_ncw NCW sNCW VDD 0 sg13g2_buf_4
 Vs_ndw sNDW 0 PWL(0 0 10.1n 0 10.15n {vdd} 10.5n {vdd} 10.55n 0)
 Xb_ndw NDW sNDW VDD 0 sg13g2_buf_4
-Vs_ndb sNDB 0 PWL(0 0 10n 0 10.1n {vdd})
+Vs_ndb sNDB 0 PWL(0 0 10n 0 10.1n {vdd} 10.011u {vdd} 10.0111u 0)
 Xb_ndb NDB sNDB VDD 0 sg13g2_buf_4
 Vs_t0 sT0 0 {vdd*(floor(code/1)-2*floor(code/2))}
 Vs_t1 sT1 0 {vdd*(floor(code/2)-2*floor(code/4))}
@@ -90,10 +92,20 @@ print droop_mv
 meas tran vw_after_ndw min v(vw) from=10n to=13.9n
 meas tran wl0_hi find v(wl0) at=17n
 reset
-tran 1n 10.014u 0 0.5n
+tran 1n 10.017u 0 0.5n
 meas tran vw_10us find v(vw) at=10.01u
 meas tran vdd_v find v(vdd) at=10.01u
 let vnw_10us_mv = (vdd_v - vw_10us)*1000
 print vnw_10us_mv
+* write right after the read (F8): PCW falls at 10.011 us (pSw on, bleed off); V_W left below VDD 0.5, 1, 2 ns later
+meas tran vw_w05 find v(vw) at=10.0115u
+meas tran vw_w1 find v(vw) at=10.012u
+meas tran vw_w2 find v(vw) at=10.013u
+meas tran t_w20_s when v(vw)=vdd_v-0.02 rise=1 from=10.011u
+let wr_gap05_mv = (vdd_v - vw_w05)*1000
+let wr_gap1_mv = (vdd_v - vw_w1)*1000
+let wr_gap2_mv = (vdd_v - vw_w2)*1000
+let t_restore20_ns = t_w20_s*1e9 - 10011.05
+print wr_gap05_mv wr_gap1_mv wr_gap2_mv t_restore20_ns
 .endc
 .end

@@ -4,15 +4,16 @@ levels, the NDW/PDM one-shots and RDY. Sizes in um; key=value arguments try anot
 from schgen import Sch, overrides
 
 P = dict(cm=1.8, ndwa=0.8, ndwp=1.2, cmdc=1.2, readdc=3.5, enrdc=2.5, c1c=3.0, c2c=3.0, pgn=2.0, pgp=1.0,
-         cmdbl=1, nwep=1.5, nwen=0.45, cmpu=1.2, rdn=2, hbn=1.0, hbp=0.15, rdbn=1.0, rdyp=0.6, pdmn=0.8)
+         cmdbl=1, nwep=1.5, nwen=0.45, cmpu=1.2, rdn=2, hbn=1.0, hbp=0.15, rdbn=1.0, rdyp=0.6, pdmn=0.8, vpn=0.15, vpl=2.0, vpp=0.6)
 
 
 if __name__ == "__main__":
     overrides(P, float)
     s = Sch([('CLK','ipin'),('EN','ipin'),('WER','ipin'),('ENR','opin'),('CM','opin'),('PDM','opin'),('PCW','opin'),
-             ('NCW','opin'),('NDW','opin'),('NDB','opin'),('PGB','opin'),('RDY','opin'),('VDD','iopin'),('VSS','iopin')])
+             ('NCW','opin'),('NDW','opin'),('NDB','opin'),('PGB','opin'),('RDY','opin'),('VDDP','ipin'),('VDD','iopin'),('VSS','iopin')])
     s.text('svlctl: SVL mode control, always on from VDD. ENR = EN at CLK rise, ENP = old ENR; READ = ENR.ENP.not(WER.ENR); CM = not READ;')
-    s.text('PDM low pulse as CM rises; PCW = NDB = not(ENR.CM); NCW = ENR; PGB = not ENR; RDY = ENR.ENP.CLK.CLK delayed (t_rdy), and not NDW;')
+    s.text('VPOK (= NCW): set when VDDP is up (skewed NAND on VDDP), held until ENR falls; the W-SVL waits for it at a wake (no word line rises while VDDP is low).')
+    s.text('PDM low pulse as CM rises; PCW = NDB = not(ENR.CM.VPOK); NCW = VPOK; PGB = not ENR; RDY = ENR.ENP.CLK.CLK delayed (t_rdy), and not NDW;')
     s.text('NDW = (READ and CM delayed) or (not ENR and ENR delayed): one complex gate fed by nwe (in parallel with CM) and a driver.')
     s.text('Hold (ENR = 0; ENP = 0, or 1 if the clock stops after the hold edge; CLK either; WER floats): each device that is off in hold')
     s.text('with full VDS sits in a stack with a second off device (ENR doubled where ENR alone cuts the path); the devices that are on in')
@@ -55,9 +56,21 @@ if __name__ == "__main__":
     p = P['ndwp']
     s.g('NDW', [[('ndwb', 0.45)]], [[('ndwb', p), ('ndwb', p)]], why=f'NDW into nSwd (10-50 fF): pMOS {p:g} x2 ({H}), nMOS 0.45 on in hold')
     # levels
-    s.g('PCW', [[('CM', 0.45), ('ENR', 0.45), ('ENR', 0.45)]], [[('ENR', b)], [('CM', b)]], why='PCW into pSw gate (10-50 fF): nMOS 0.45 x3, ENR doubled ('+H+')')
-    s.g('NDB', [[('CM', a), ('ENR', a), ('ENR', a)]], [[('ENR', a)], [('CM', a)]], why='NDB into the bleed gate (small): min, ENR doubled ('+H+')')
-    s.g('NCW', [[('enrb', b)]], [[('enrb', b), ('enrb', b)]], why='NCW into nSw gate and hold switch (~50 fF, changes at hold entry/exit only): 0.3, pMOS '+H)
+    s.g('PCW', [[('CM', 0.45), ('ENR', 0.45), ('NCW', 0.45)]], [[('ENR', b)], [('CM', b)], [('NCW', b)]], why='PCW = not(ENR.CM.VPOK) into pSw gate (10-50 fF): nMOS 0.45 x3, ENR and VPOK both off in hold ('+H+')')
+    s.g('NDB', [[('CM', a), ('ENR', a), ('NCW', a)]], [[('ENR', a)], [('CM', a)], [('NCW', a)]], why='NDB = not(ENR.CM.VPOK) into the bleed gate (small): min, ENR and VPOK both off in hold ('+H+'); bleed holds V_W at 0 until VPOK')
+    # VDDP detector and wake latch: vplb = not(ENR.(VDDP + NCW)); NCW = not vplb is VPOK. At a wake the W-SVL stays
+    # off (pSw off, followers off, bleed on: V_W = 0) until VDDP is up, so the row gates on VDDP hold every word-line
+    # driver's input high before V_W rises; once set, VPOK holds through VDDP's dips in access and clears with ENR.
+    vn, vp = P['vpn'], P['vpp']
+    s.nmos('vplb', 'VDDP', 'vplb_x', vn, l=P['vpl'], why=f'VDDP sense nMOS {vn:g}/{P["vpl"]:g} um, weak (long) against the pMOS: '
+           'vplb falls only once the VDDP pMOS is near its threshold, VDDP about VDD - |Vtp| + 0.1 V')
+    s.nmos('vplb', 'NCW', 'vplb_x', a, why='latch: NCW (VPOK) holds vplb low through dips of VDDP in access')
+    s.nmos('vplb_x', 'ENR', 'vplb_y', a, why='ENR doubled ('+H+'): clears the latch at hold entry')
+    s.nmos('vplb_y', 'ENR', 'VSS', a, why='ENR doubled ('+H+')')
+    s.pmos('vplb', 'ENR', 'VDD', a, why='vplb high whenever ENR = 0: on in hold, no VDS')
+    s.pmos('vplb', 'VDDP', 'vplb_z', vp, why=f'VDDP sense pMOS {vp:g}: strong, so the trip sits high (VDDP low in hold: on, no VDS)')
+    s.pmos('vplb_z', 'NCW', 'VDD', vp, why='latch: in series with the sense pMOS, off once VPOK is set')
+    s.g('NCW', [[('vplb', b)]], [[('vplb', b), ('vplb', b)]], why='NCW = VPOK into nSw gate and hold switch (~50 fF, changes at hold entry/exit only): 0.3, pMOS '+H)
     n_, p_ = P['pgn'], P['pgp']
     s.g('PGB', [[('ENR', n_), ('ENR', n_)]], [[('ENR', p_)]],
         why=f'PGB into the header gate (100-200 fF): nMOS {n_:g} x2 ({H}) falls in <1 ns at ss on wake; pMOS {p_:g} is on in hold')

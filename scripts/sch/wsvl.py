@@ -3,7 +3,7 @@
 the bleed, C_W and four binary trim legs."""
 from schgen import Sch, overrides
 
-P = dict(wpsw="1u", ngpsw=1, wh="1u", ngh=1, wb="3u", wu="3u", lf="1u", wd="4u", ngd=4, lbl="20u", cw="26u")
+P = dict(wpsw="6u", ngpsw=2, wh="1u", ngh=1, wb="3u", wu="3u", lf="1u", wd="4u", ngd=4, lbl="20u", cw="26u")
 MIM_F_UM2 = 1.5  # cap_cmim, fF/um2 (kit figure)
 
 if __name__ == "__main__":
@@ -13,11 +13,15 @@ if __name__ == "__main__":
             note_at=(60, -20), note_size=0.2)
     s.text("W-SVL: word-line driver supply V_W. Write and wake (PCW = 0): pSw holds V_W at VDD. Read (NCW = 1, PCW = 1): "
            "V_W = VDD - Vgs of the nSw followers at the bleed current; NDW (high pulse) lets nSwd drop V_W on entry. "
-           "Hold (NCW = 0): hold switch and followers off, V_W held at 0 by the bleed. Trim legs 1, 2, 4, 8 units on when "
+           "pSw is a stack of two (PCW and NCWB). Hold (NCW = 0): pSw, hold switch and followers off, V_W held at 0 by the bleed. Trim legs 1, 2, 4, 8 units on when "
            "NCW and T(n).", -600, -560, 0.3)
-    s.pmos("VW", "PCW", "VDD", P["wpsw"], "0.13u", P["ngpsw"], b="VDD", name="MPSW", at=(0, -300),
-           why=f"pSw {P['wpsw']}/0.13u: holds V_W at VDD in write and wake; C_W gives each word-line edge its charge, pSw "
-           "restores it within the cycle")
+    s.pmos("PS", "NCWB", "VDD", P["wpsw"], "0.13u", P["ngpsw"], b="VDD", name="MPSWA", at=(-300, -300),
+           why=f"pSw upper {P['wpsw']}/0.13u, gate NCWB (on whenever NCW = 1): with MPSW a stack of two, both off in hold, "
+           "so pSw can be wide (the wake's V_W edge once VDDP is up; a write right after a read) for the hold leakage "
+           "of a narrow single device")
+    s.pmos("VW", "PCW", "PS", P["wpsw"], "0.13u", P["ngpsw"], b="VDD", name="MPSW", at=(0, -300),
+           why=f"pSw {P['wpsw']}/0.13u: holds V_W at VDD in write and wake; the stack of two is about one "
+           f"{float(P['wpsw'][:-1]) / 2:g} um device; C_W gives each word-line edge its charge")
     s.pmos("H", "NCWB", "VDD", P["wh"], "0.13u", P["ngh"], b="VDD", name="MPH", at=(0, -100),
            why=f"hold switch {P['wh']}/0.13u, short channel (higher Vt, less leakage): a pMOS passes VDD whole, so the "
            "followers alone set v_nw; off in hold, so the low-Vt followers cannot leak VDD into the bleed and nSwd")
