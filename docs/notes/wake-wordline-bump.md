@@ -2,12 +2,19 @@
 
 Seen in the typical checkerboard run (`signoff sim signoff/sram16x16.toml checkerboard --corner tt`, plotted in
 docs/svl_levels_tt.png): at the wake edge after the power-up hold, WL0 rises to about 0.4 V for a few ns while no
-access is under way.
+access is under way. benches/wake.sp (svlctl, pgate, iso, ctl, W-SVL and rowdec, each WL and RWL 20 fF; a 600 ns
+hold after the power-up clock, then the wake edge) on the circuit before the fix:
+`signoff sim signoff/sram16x16.toml wake --corner fs`: wl_wake_max_v = 0.351 V (WL0; RWL 0.308 V), limit 0.1 V.
 
-- Cause: at the wake edge svlctl turns pSw on (PCW = 0), so V_W rises to VDD at once, while VDDP is still coming up
-  through the header (several ns). The row gates run on VDDP, so their outputs, the WL drivers' inputs, are still
-  low, and every word-line driver passes part of V_W to its word line until VDDP is up.
-- Effect so far: the hold bench at ff (cells preloaded, hold, wake, 16 reads) reads back 256 of 256; a cell at the
-  hold level of V_M with a 0.4 V word line is not flipped there, but nothing bounds the bump at other corners.
-- Fix (not done yet): keep pSw off at the wake edge until VDDP is up (PCW from a delayed wake), or clamp the word
-  lines while VDDP is low; then a row that bounds the largest word-line voltage in the wake cycle.
+- Cause: at the wake edge svlctl turned pSw on (PCW = 0) and the nSw followers on (NCW = ENR), so V_W rose to VDD
+  at once, while VDDP was still coming up through the header (11-22 ns to 90 %, ff to ss, in this bench). The row
+  gates run on VDDP, so their outputs, the WL drivers' inputs, were still low, and every word-line driver passed
+  part of V_W to its word line until VDDP was up. Gating pSw alone would not do: the followers lift V_W too.
+- Fix: svlctl senses VDDP. vplb = not(ENR.(VDDP + NCW)) is a NAND skewed high (VDDP pMOS 0.6 um against a 0.15/2 um
+  nMOS), latched by NCW and cleared by ENR; NCW = not vplb is VPOK. PCW = NDB = not(ENR.CM.VPOK), NCW = VPOK: at a
+  wake the bleed holds V_W at 0, pSw and the followers stay off until VDDP is up; once set, VPOK holds through dips
+  of VDDP in access. pSw became a stack of two 6 um pMOS (MPSWA gate NCWB, MPSW gate PCW) so that V_W still
+  reaches VDD in the wake cycle at ss: with the 1 um single pSw V_W was at 0.996 V (of 1.08) at the next edge
+  at ss and the first read's word line took 6.9 ns (NDW then pulled V_W from a low start to 0.60 V).
+- Cost: W-SVL hold current `signoff sim signoff/sram16x16.toml wsvl_hold --corner ff`: i_wsvl_hold_na = 14.43
+  (was 12.8 with the 1 um single pSw; line 15 nA).

@@ -8,3 +8,6 @@ Command: `signoff sim build/dev/h1.toml wsvl_hold --corner ff -j 1` (benches/wsv
   NAND-inverter leg drivers) add a few nA.
 - Fix: pSw 1 um (the 1 pF C_W gives each word-line edge its charge, pSw only restores it within the cycle) and the
   hold switch 1 um (it passes the 1 uA read current with a few mV of drop): i_wsvl_hold_na = 12.8, V_W 17 mV.
+- Later: pSw became a stack of two 6 um pMOS (gates PCW and NCWB, both off in hold) for the wake (V_W must reach
+  VDD within the wake cycle once VDDP is up, docs/notes/wake-wordline-bump.md): `signoff sim
+  signoff/sram16x16.toml wsvl_hold --corner ff`: i_wsvl_hold_na = 14.43, V_W 18 mV (line 15 nA).
