@@ -95,7 +95,7 @@ Cpdm PDM 0 20f
 .option reltol=1e-4 method=gear
 .save i(Viso) v(Q0) v(VBUF) v(CLK) v(VDDP) v(VW) v(PCW) v(NCW) v(PGB) v(ENR) v(RDY) v(WLEN) v(RWL) v(WL0) v(WL1) v(WL5) v(WL10) v(WL15)
 + v(WL2) v(WL3) v(WL4) v(WL6) v(WL7) v(WL8) v(WL9) v(WL11) v(WL12) v(WL13) v(WL14)
-.tran 0.1n 790n 0 0.5n
+.tran 0.1n 790n
 .control
 run
 meas tran vsup find v(VBUF) at=700n

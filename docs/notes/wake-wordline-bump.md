@@ -18,3 +18,7 @@ hold after the power-up clock, then the wake edge) on the circuit before the fix
   at ss and the first read's word line took 6.9 ns (NDW then pulled V_W from a low start to 0.60 V).
 - Cost: W-SVL hold current `signoff sim signoff/sram16x16.toml wsvl_hold --corner ff`: i_wsvl_hold_na = 14.43
   (was 12.8 with the 1 um single pSw; line 15 nA).
+- Bench numerics: with tmax 0.5 ns (fewer points through the 600 ns hold) the ss run stopped at 110 ns, at the
+  end of the supply ramp ('timestep too small' at svlctl's ENR flip-flop slave node, the start-up stop seen on the
+  whole-macro benches); with tmax = tstep = 0.1 ns it runs at every corner tried, about 10 CPU-minutes at ss and
+  2-3 at the others.
