@@ -22,3 +22,11 @@ hold after the power-up clock, then the wake edge) on the circuit before the fix
   end of the supply ramp ('timestep too small' at svlctl's ENR flip-flop slave node, the start-up stop seen on the
   whole-macro benches); with tmax = tstep = 0.1 ns it runs at every corner tried, about 10 CPU-minutes at ss and
   2-3 at the others.
+- Open: on the final circuit (pSw 2 x 6 um, iso with NAND inputs) the ss run did not finish within signoff's
+  30 minutes (`signoff sim signoff/sram16x16.toml wake --corner ss`), so the row has no value at ss: a failure
+  until the bench's start-up runs there. The same deck on the first fixed circuit (pSw 1 um, NOR iso) finished
+  at ss in about 11 CPU-minutes with wl_wake_max_v = 2.7 mV. Figures on the final circuit: fs 7.0 mV, and on the
+  earlier states tt 4.3 mV (pSw 1 um), ff 88 mV (pSw 2 x 6 um, NOR iso). At ff the figure is V_W's residual level
+  in a 600 ns hold (76 mV at the wake edge: the bleed is linear below 0.1 V, so V_W settles over microseconds,
+  18 mV at ff when settled) passed to every word line by its driver while VDDP is off, plus ~12 mV coupled as
+  VDDP comes up; no rise from V_W.
