@@ -51,6 +51,7 @@ generated:
 	python3 scripts/gen_benches.py
 	python3 tests/cases/gen_access_cases.py
 	python3 tests/cases/gen_butterfly_cases.py
+	python3 tests/cases/gen_hold_cases.py
 
 clean:
 	rm -rf build

@@ -95,7 +95,12 @@ Cpdm PDM 0 20f
 .option reltol=1e-4 method=gear
 .save i(Viso) v(Q0) v(VBUF) v(CLK) v(VDDP) v(VW) v(PCW) v(NCW) v(PGB) v(ENR) v(RDY) v(WLEN) v(RWL) v(WL0) v(WL1) v(WL5) v(WL10) v(WL15)
 + v(WL2) v(WL3) v(WL4) v(WL6) v(WL7) v(WL8) v(WL9) v(WL11) v(WL12) v(WL13) v(WL14)
-.tran 0.1n 790n
+* svlctl's mode registers (ENR, ENP; no reset: the power-up clock defines them) start on a defined side, as in the
+* whole-macro benches (scripts/gen_benches.py, seeds()): two identical latches left at their metastable point in
+* the ramp resolve together at ss, where the transient stopped. 2 ns tmax: the 0.1 ns step served only the
+* 600 ns hold (docs/notes/wake-wordline-bump.md).
+.ic v(xsvl.xenr.s)={vdd} v(xsvl.xenp.s)={vdd}
+.tran 0.1n 790n 0 2n
 .control
 run
 meas tran vsup find v(VBUF) at=700n

@@ -61,8 +61,11 @@ Vs_T3 sT3 0 PWL(0 0 20n {vdd*(floor(trim/8)-2*floor(trim/16))})
 Xb_T3 T3 sT3 VDDB 0 sg13g2_buf_2
 * the blocks, wired as in spice/sram16x16.spice (VSS is node 0)
 Xpg PGB VDDP VDD 0 pgate
-Xsvl CLK EN WER ENR CM PDM PCW NCW NDW NDB PGB RDY VDD 0 svlctl
-Xctl CLK A0 A1 A2 A3 D0 DX DX DX DX DX DX DX DX DX DX DX DX DX DX DX WE AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3
+Xsvl CLK EN WER ENR CM PDM PCW NCW NDW NDB PGB RDY VDDP VDD 0 svlctl
+* the isolation gates between the pins and ctl, as in the macro (always on; in access they pass the pins)
+Xiso CLK A0 A1 A2 A3 D0 DX DX DX DX DX DX DX DX DX DX DX DX DX DX DX WE PGB CLKI A0I A1I A2I A3I D0I
++ DXI1 DXI2 DXI3 DXI4 DXI5 DXI6 DXI7 DXI8 DXI9 DXI10 DXI11 DXI12 DXI13 DXI14 DXI15 WEI Q0 QX1 QX2 QX3 QX4 QX5 QX6 QX7 QX8 QX9 QX10 QX11 QX12 QX13 QX14 QX15 VDD 0 iso
+Xctl CLKI A0I A1I A2I A3I D0I DXI1 DXI2 DXI3 DXI4 DXI5 DXI6 DXI7 DXI8 DXI9 DXI10 DXI11 DXI12 DXI13 DXI14 DXI15 WEI AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3
 + DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 WER PREB WLEN WEN SAE QEN RBL RDY VDDP 0 ctl
 Xwsvl PCW NCW NDW NDB T0 T1 T2 T3 VW VDD 0 wsvl
 Xmsvl CM PDM T0 T1 T2 T3 ENR VM VDD 0 msvl

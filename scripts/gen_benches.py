@@ -211,6 +211,11 @@ def seeds(words):
     # replica column: the two rcells (q tied low) and the 14 load cells on RBL (word line at VSS), qb high
     for r in range(ROWS):
         items.append(f"v(xdut.xarr.xr{r}.qb)={SEED_V}")
+    # svlctl's two mode registers (ENR, ENP: no reset; the first clock edge with EN = 0 defines them) power up as
+    # two identical latches too: at ss their slave nodes were still resolving 43 ns into the ramp when the
+    # transient stopped (access_weak at ss). Their slave node s is seeded at VDD at t = 0; it shares its charge
+    # with the gates it drives and keeps a defined side (a 0.3 V seed decayed to 45 mV and did nothing).
+    items += ["v(xdut.xsvl.xenr.s)={vdd}", "v(xdut.xsvl.xenp.s)={vdd}"]
     for i in range(0, len(items), 6):
         o.append(".ic " + " ".join(items[i:i + 6]))
     return "\n".join(o)
@@ -230,9 +235,8 @@ def header(title, what):
         ".include spice/array.spice",
         ".include spice/wireload.spice",
         "* gear at reltol 5e-4 (docs/notes/checkerboard-timestep.md); KLU: the same steps and waveforms as ngspice's",
-        "* Sparse 1.3 in less time (8 % over the first 200 ns of a checkerboard at tt; most time is the models' load);",
-        "* trtol 12 (default 7): 10 % fewer points, waveforms within a few mV on average at tt and ss (same note)",
-        ".option reltol=5e-4 method=gear klu trtol=12",
+        "* Sparse 1.3 in less time (8 % over the first 200 ns of a checkerboard at tt; most time is the models' load)",
+        ".option reltol=5e-4 method=gear klu",
     ])
 
 

@@ -101,7 +101,7 @@ thread each, 4 to 8 runs at once on the 8-core machine; user CPU seconds.
 |---------|--------|------|
 | checkerboard with 1 ns supply pieces wherever the clock runs and a 5 ns tmax (as the hold bench) | 512 at ss and sf | 1,274 s ss, 1,257 s sf: no gain over the 200 ps cap (1,289 s, 1,316 s) |
 | the same with 2 ns pieces | stopped at 44.9 ns at ss (in the ramp) | |
-| checkerboard, first 400 ns, trtol 12 (default 7) | 2,921 points against 3,259 at tt, 2,804 against 3,116 at ss; from 200 ns on V_M within 1.5 mV on average (5.3 mV at most), WL0 0.3 mV, Q0 0.1 mV; bitlines 3-4 mV on average (up to 0.2 V at an edge, where a few ps of shift show) | 318 s against 353 s at tt, 307 against 346 at ss: 10 to 13 % less (kept, for every whole-macro bench) |
+| checkerboard, first 400 ns, trtol 12 (default 7) | 2,921 points against 3,259 at tt, 2,804 against 3,116 at ss; from 200 ns on V_M within 1.5 mV on average (5.3 mV at most), WL0 0.3 mV, Q0 0.1 mV; bitlines 3-4 mV on average (up to 0.2 V at an edge, where a few ps of shift show) | 318 s against 353 s at tt, 307 against 346 at ss: 10 to 13 % less; but the whole checkerboard with it stopped at ss at 1,325 ns (432 bits measured), and with it and the 14 ns clock at 187 ns at ss and 283 ns at sf: not kept |
 | retention: no wake and no reads; each cell's q and qb compared at the end of the hold with the rail back at VDD | 256 at ss | 104 s against about 450 s |
 | power: from a supply ramp with the seeds as preload, 1 ns pieces, 5 ns tmax | 105.55 uW at tt (105.7 before) | 416 s against about 450 s (kept) |
 
