@@ -20,7 +20,7 @@ Xsvl CLK EN WER ENR CM PDM PCW NCW NDW NDB PGB RDY VDDP VDD 0 svlctl
 Xpg PGB VDDP VPG 0 pgate
 Rper VDDP 0 12k
 Cvddp VDDP 0 45f
-Xiso CLK A0 A1 A2 A3 D D D D D D D D D D D D D D D D WE PGB CLKI A0I A1I A2I A3I
+Xiso CLK A0 A1 A2 A3 D D D D D D D D D D D D D D D D WE NCW CLKI A0I A1I A2I A3I
 + DI0 DI1 DI2 DI3 DI4 DI5 DI6 DI7 DI8 DI9 DI10 DI11 DI12 DI13 DI14 DI15 WEI
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VISO 0 iso
 Viso VISO 0 pwl(0 0 100n {vdd})

@@ -63,7 +63,7 @@ Xb_T3 T3 sT3 VDDB 0 sg13g2_buf_2
 Xpg PGB VDDP VDD 0 pgate
 Xsvl CLK EN WER ENR CM PDM PCW NCW NDW NDB PGB RDY VDDP VDD 0 svlctl
 * the isolation gates between the pins and ctl, as in the macro (always on; in access they pass the pins)
-Xiso CLK A0 A1 A2 A3 D0 DX DX DX DX DX DX DX DX DX DX DX DX DX DX DX WE PGB CLKI A0I A1I A2I A3I D0I
+Xiso CLK A0 A1 A2 A3 D0 DX DX DX DX DX DX DX DX DX DX DX DX DX DX DX WE NCW CLKI A0I A1I A2I A3I D0I
 + DXI1 DXI2 DXI3 DXI4 DXI5 DXI6 DXI7 DXI8 DXI9 DXI10 DXI11 DXI12 DXI13 DXI14 DXI15 WEI Q0 QX1 QX2 QX3 QX4 QX5 QX6 QX7 QX8 QX9 QX10 QX11 QX12 QX13 QX14 QX15 VDD 0 iso
 Xctl CLKI A0I A1I A2I A3I D0I DXI1 DXI2 DXI3 DXI4 DXI5 DXI6 DXI7 DXI8 DXI9 DXI10 DXI11 DXI12 DXI13 DXI14 DXI15 WEI AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3
 + DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 WER PREB WLEN WEN SAE QEN RBL RDY VDDP 0 ctl

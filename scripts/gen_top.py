@@ -95,8 +95,8 @@ def top(wl_nets):
          wrap(".subckt sram16x16 CLK EN WE " + " ".join(a + d + q + t) + " VDD VSS"),
          "Xpg PGB VDDP VDD VSS pgate",
          "Xsvl CLK EN WER ENR CM PDM PCW NCW NDW NDB PGB RDY VDDP VDD VSS svlctl",
-         "* hold boundary (always on): inputs into the VDDP domain through isolation gates forced low by PGB; Q clamps",
-         wrap("Xiso CLK " + " ".join(a + d) + " WE PGB CLKI " + " ".join(ai + di) + " WEI " + " ".join(q) + " VDD VSS iso"),
+         "* hold boundary (always on): inputs into the VDDP domain through isolation gates forced low until VPOK (NCW: VDDP up); Q clamps",
+         wrap("Xiso CLK " + " ".join(a + d) + " WE NCW CLKI " + " ".join(ai + di) + " WEI " + " ".join(q) + " VDD VSS iso"),
          wrap("Xctl CLKI " + " ".join(ai + di) + " WEI " + " ".join(ar + dr) + " WER PREB WLEN WEN SAE QEN RBL RDY VDDP VSS ctl"),
          "Xwsvl PCW NCW NDW NDB " + " ".join(t) + " VW VDD VSS wsvl",
          wrap("Xrd " + " ".join(ar) + " WLEN VW " + " ".join(wl) + " RWL VDDP VSS rowdec")]

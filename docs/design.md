@@ -26,7 +26,7 @@ Writing, Low-Voltage Reading, and Low Standby Power Consumption", IEICE Trans. E
 | column  | BL BLB PREB WEN D SAE QEN Q VDDP VSS |
 | svlctl  | CLK EN WER ENR CM PDM PCW NCW NDW NDB PGB RDY VDDP VDD VSS (VDDP: sensed, the wake waits for it) |
 | ctl     | CLK A0 A1 A2 A3 D0 ... D15 WE AR0 AR1 AR2 AR3 DR0 ... DR15 WER PREB WLEN WEN SAE QEN RBL RDY VDDP VSS (in the top its inputs are iso's outputs CLKI, AI0..3, DI0..15, WEI) |
-| iso     | CLK A0 A1 A2 A3 D0 ... D15 WE PGB CLKI AI0 ... AI3 DI0 ... DI15 WEI Q0 ... Q15 VDD VSS (always on: isolation gates XI = X and not PGB; Q clamps on while PGB = 1) |
+| iso     | CLK A0 A1 A2 A3 D0 ... D15 WE NCW CLKI AI0 ... AI3 DI0 ... DI15 WEI Q0 ... Q15 VDD VSS (always on: isolation gates XI = X and VPOK (NCW); Q clamps on while NCW = 0) |
 | dff     | D CK Q VDD VSS (VDD is VDDP inside ctl, VDD in svlctl) |
 | pgate   | PGB VDDP VDD VSS |
 | array   | BL0..15 BLB0..15 WL0..15 RWL RBL CM PDM T0..T3 ENR VM VS VDD VSS (SPICE, typed by scripts/gen_array.py; holds msvl, lsvl, the replica column and its dummy column load) |
@@ -50,7 +50,7 @@ At each CLK rise svlctl captures EN into ENR, and the old ENR into ENP. Then
 | NCW    | VPOK (ENR, and VDDP up) | nSw gate and its hold switch: change only at hold entry and exit (R10); at a wake only once VDDP is up |
 | NDW    | high pulse when READ rises, and when ENR falls | nSwd discharges C_W on entry to read or hold |
 | NDB    | READ or not ENR or not VPOK | weak bleed sink on V_W in read and hold (R1), and at a wake until VDDP is up (V_W held at 0) |
-| PGB    | not ENR | periphery header off in hold; forces iso's gates low and turns the Q clamps on |
+| PGB    | not ENR | periphery header off in hold |
 | RDY    | ACCESS and CLK and CLK delayed by t_rdy and no NDW pulse | high once per access edge, after the mode's supplies switched; low between cycles, never high in hold or wake; t_rdy outlasts ENR's fall at a hold edge, so RDY cannot glitch there |
 
 ENR also goes to the M-SVL: in hold only the base leg of nSm is on.
@@ -71,7 +71,8 @@ ENR also goes to the M-SVL: in hold only the base leg of nSm is on.
 - Wake (first EN = 1 edge after hold): PGB falls, VDDP comes up through the header; the W-SVL stays off (V_W held at 0
   by the bleed) until svlctl senses VDDP up (VPOK), so the row gates hold every word-line driver off before V_W rises;
   then V_W to VDD through pSw and the followers; bitlines precharged, no access.
-- Pins: CLK (into ctl), A, D and WE reach ctl through iso's gates, on VDD and forced low while PGB = 1; svlctl takes
-  CLK and EN directly (always on). Q0..Q15 are clamped low by iso while PGB = 1.
+- Pins: CLK (into ctl), A, D and WE reach ctl through iso's gates, on VDD and forced low while VPOK (NCW) = 0: in
+  hold, and at a wake until VDDP is up, so ctl's registers are never clocked on a half-up VDDP (docs/notes/hold-isolation.md);
+  svlctl takes CLK and EN directly (always on). Q0..Q15 are clamped low by iso while VPOK = 0.
 
 The high phase of CLK must therefore cover the access (datasheet: minimum CLK high time).

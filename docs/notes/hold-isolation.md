@@ -17,3 +17,15 @@ driven by the column's latch on VDDP, floats mid-rail into the user's logic.
   low and nothing to access; at a hold edge ctl captures at CLK rise before PGB rises.
 - Figures: see the wake bench (iso on its own supply, 16 inputs high and 5 low in hold, figure iso_hold_na;
   Q0's largest level in hold, q0_hold_max) in docs/notes/wake-wordline-bump.md.
+
+## Enable moved from PGB to VPOK (NCW)
+
+- Seen: the access bench with its first read after a 2 us hold stopped at ss 18 ns after the wake edge ('timestep too
+  small'; access_weak at ss, copies of its run folder with every node written). At the wake VDDP rose over some 15 ns
+  (0.30 V at 4 ns, 0.94 V at 18 ns after CLK); iso passed CLK to ctl as soon as PGB fell, so CLKI rose with VDDP at
+  0.3 V, and ctl's WE register and its 16 D registers, powering up with VDDP, sat at mid-level (ws 0.53 / wsb 0.31 V,
+  every D slave 0.51 V) and resolved together. In silicon a register clocked on a half-up supply may take any state,
+  and WER feeds svlctl's read/write decision.
+- Fix: iso's gates are enabled by svlctl's VPOK latch (NCW: set once VDDP is up, cleared with ENR) instead of not PGB;
+  the Q clamps by ISOB = not NCW. ctl then sees no input and no clock until VDDP is up (about 10 ns after the wake edge
+  at ss, within the wake cycle), and Q stays clamped until the column's latch is powered.
