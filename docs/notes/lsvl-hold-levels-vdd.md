@@ -1,0 +1,52 @@
+# Hold levels: a V_M that follows VDD leaves no room to raise V_S at ff (open)
+
+Runs: scratch operating points (ngspice -b, schematic netlists, nominal devices) of the array in hold with msvl and
+lsvl (ENR = 0, CM = PDM = 1, trim 8, word lines at 0, bitlines floating, checkerboard), corner temperatures.
+
+Committed design (msvl base leg two 0.2/0.13 diodes; lsvl footer, 5 MOhm rhigh, 0.2/0.13 diode):
+
+| corner, VDD | V_M (V) | V_S (V) | V_M - V_S (V) | from VDD |
+|-------------|---------|---------|---------------|----------|
+| ff, 1.32    | 0.672   | 0.125   | 0.547         | 53.5 nA  |
+| ff, 1.08    | 0.483   | 0.112   | 0.371         | 48.1 nA  |
+| fs, 1.08    | 0.440   | 0.057   | 0.383         | 20.5 nA  |
+| tt, 1.08    | 0.486   | 0.004   | 0.482         | 0.79 nA  |
+| ss, 1.08    | 0.459   | 0.00004 | 0.458         | 11 pA    |
+| sf, 1.08    | 0.557   | 0.0005  | 0.557         | 80 pA    |
+
+fs at 1.08 V fails too (0.383 V), besides ff. (A first cut of these runs with the cells' node guesses at 0.6/0.2 V
+found sf at 0.32 V and fs at 0.28 V with the checkerboard cells at their metastable points: an operating point
+artefact; guesses at V_M and V_S give the table.)
+
+Array current from VM against forced V_M and V_S (ff, 85 C, VDD 1.32 V, msvl and lsvl removed), nA:
+
+| V_M \ V_S | 0.10 | 0.15 | 0.20 | 0.25 | 0.30 | 0.35 |
+|-----------|------|------|------|------|------|------|
+| 0.65      | 53.8 | 41.4 | 32.6 | 26.1 | 21.0 | 17.0 |
+| 0.70      | 57.4 | 44.6 | 35.5 | 28.7 | 23.4 | 19.2 |
+| 0.80      | 66.1 | 52.4 | 42.5 | 35.1 | 29.2 | 24.6 |
+| 0.90      | 77.6 | 62.8 | 52.2 | 44.0 | 37.5 | 32.3 |
+| 1.00      | 93.9 | 78.0 | 66.3 | 57.2 | 50.0 | 44.1 |
+
+- V_S is the lever (body bias of the off pull-downs: about x0.6 per 0.1 V); V_M costs about 8 % per 0.1 V.
+- Cause of the conflict: V_M = VDD - (the hold leg's drops), so V_M - V_S at 1.32 V is that at 1.08 V plus about
+  0.18 V. With V_M - V_S >= 0.42 V at ff/1.08 V, ff/1.32 V sits near V_M - V_S = 0.6 V; there the current falls
+  below 43 nA (about 360 pA a bit for the macro) only for V_S >= 0.25-0.3 V, so V_M(ff, 1.08 V) >= 0.7 V.
+- Tried (same runs; 1d = msvl base leg one 0.2/0.13 diode, V_M = VDD - Vgs):
+
+| msvl / lsvl clamp             | ff 1.32: V_S, I    | gap ff 1.08 | gap ss 1.08 | gap sf 1.08 |
+|-------------------------------|--------------------|-------------|-------------|-------------|
+| 1d / rhigh + diode (as now)   | 0.168 V, 71.7 nA   | 0.591       | 0.723       |             |
+| 1d / diode 0.2/0.13, no R     | 0.237 V, 59.6 nA   | 0.527       | 0.504       |             |
+| 1d / two diodes in series     | 0.427 V, 40.8 nA   | 0.371       | 0.314       | 0.326       |
+| 1d / 0.2/0.13 over 2/0.13     | 0.364 V, 45.5 nA   | 0.424       | 0.380       | 0.386       |
+| 1d / diode 0.2/0.5 (lower Vt) | 0.125 V, 81.9 nA   | 0.619       | 0.603       | 0.605       |
+| 1d / footer only              | 0.640 V, 31.1 nA   | 0.211       | 0.204       | 0.139       |
+| V_M = V_S + 3 Vgs (follower)  | 0.088 V, 40.2 nA   | 0.136       | 0.228       |             |
+
+  A diode clamp strong enough for low leakage at ff lets V_S climb at cold (the known cold problem, lsvl-diode-
+  clamp-cold.md), and the rhigh sink that fixes cold pulls V_S down at ff unless it is some 30 MOhm (six times the
+  present 1700 um meander).
+- Not fixed; msvl and lsvl unchanged. What would: a V_S that follows V_M (a clamp referenced to V_M, so V_M - V_S
+  stays near 0.45-0.5 V at both supplies) or a hold level for V_M referenced to VSS rather than VDD; either needs
+  lsvl to see VM (a port; scripts/gen_array.py) and a bias of well under 1 nA at ff.
