@@ -17,9 +17,10 @@ Run: `signoff sim signoff/sram16x16.toml hold_snm --corner ss --samples 30` with
 | ss -20 C 1.08 | 0.45830 V      | 0.46037 V  | 43.6 uV        | 41.7 uV    |
 | ff 85 C 1.32  | 0.67203 V      | 0.67202 V  | 0.124897 V     | 0.124896 V |
 
-- Second failure found on the way: at ff the sweep of the cell under test on VM and VS themselves jumped (curve A
-  not single-valued, meas.butterfly refused it): near its metastable point the open-loop cell draws uA of crowbar
-  current, which pulls V_M down and V_S up through the SVLs (the array leaks 50 nA). A holding cell never draws
+- Second failure found on the way: at ff, with the lumped load and the cell under test on VM and VS themselves, its
+  curves jumped (curve A not single-valued, meas.butterfly refused it): near its metastable point the open-loop
+  cell draws uA of crowbar current, which pulls V_M down and V_S up through the SVLs (the array leaks 50 nA). The
+  full-array bench has the same loading (its ff curves parsed, at 197.6 mV against 215.2 mV at fixed supplies). A holding cell never draws
   it; a static noise margin is taken at fixed supplies. Fix: the cell under test sits on VMT and VST, set to V_M and
   V_S of the operating point (alter) before the sweep; it still shares the bitline pair with the array.
 - Not modelled by the lumped load: the sum of 128 lognormal leakages lies some 10-40 % above 128 nominal ones
