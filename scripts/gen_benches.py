@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Types out the whole-macro benches: benches/checkerboard.sp, access.sp (+ access.reads), access_weak.sp,
-hold.sp, hold_levels.sp, power.sp, retention.sp. Their stimulus is a long regular list of clock cycles, so this script types it; the outputs are
+hold.sp, power.sp, retention.sp. Their stimulus is a long regular list of clock cycles, so this script types it; the outputs are
 committed beside it. Run: python3 scripts/gen_benches.py
 
 Every pin of the macro is driven by a kit buffer (sg13g2_buf_2) on the bench supply VDDB from a source with 100 ps
@@ -234,9 +234,10 @@ def header(title, what):
         ".include spice/sram16x16.spice",
         ".include spice/array.spice",
         ".include spice/wireload.spice",
-        "* gear at reltol 5e-4 (docs/notes/checkerboard-timestep.md); KLU: the same steps and waveforms as ngspice's",
-        "* Sparse 1.3 in less time (8 % over the first 200 ns of a checkerboard at tt; most time is the models' load)",
-        ".option reltol=5e-4 method=gear klu",
+        "* gear at reltol 1e-4 (docs/notes/checkerboard-timestep.md: with the L-SVL's poly resistor (the kit's rhigh)",
+        "* the transient stopped at ss at 5e-4, at reads and at the wake; 5e-4 with an ideal resistor in its place ran);",
+        "* KLU: the same steps and waveforms as ngspice's Sparse 1.3 in less time",
+        ".option reltol=1e-4 method=gear klu",
     ])
 
 
@@ -375,7 +376,9 @@ def prand_words(seed):
 
 
 INPUTS = ["CLK", "EN", "WE"] + [f"A{i}" for i in range(4)] + [f"D{c}" for c in range(COLS)]
-PHASE_NS = 4000.0    # each hold phase (inputs low, then inputs high): settle, then two windows
+PHASE_NS = 8000.0    # the first hold phase (inputs low): V_M and V_S settle (about 6 % apart over 1 us windows after
+                     # 4 us at ff: the levels drift through the array's leakage alone), then two windows
+PHASE2_NS = 4000.0   # the second phase (inputs high), from the settled state
 WIN_NS = 1000.0      # the two consecutive windows at the end of each phase (F7: within 3 %)
 RET_NS = 4000.0      # the retention bench's hold
 
@@ -386,8 +389,6 @@ def hold(kind):
       'hold'        two phases, every input low, then every input high (CLK and EN too; TRIM stays at its
                     code); in each the current of VDD and of every input pin over two consecutive windows; then a
                     wake edge and 16 reads (256 bits). Run at ff, where the specification sets hold leakage.
-      'hold_levels' the first phase alone, no read-back: V_M, V_S and V_W in hold, the hold current over two
-                    windows, at every corner and supply limit.
       'retention'   the rail steps down to 0.8 V through the hold and back; each cell's nodes are compared at
                     the end, with the rail back at VDD (stretch row)."""
     words = prand_words(7)
@@ -396,20 +397,17 @@ def hold(kind):
     t_h = b.edges()[0][h]
     t_q = t_h + T                        # the clock is low from here (the hold edge's high phase is over)
     if kind == "hold":
-        b.stops.append((h, 2 * PHASE_NS))
+        b.stops.append((h, PHASE_NS + PHASE2_NS))
         b.ammeters = True
         # phase 2: every input pin high, from t_q + PHASE_NS until 100 ns before the wake edge
         # CLK first and last, so that EN never rises or falls while CLK rises (that edge stays a hold edge)
-        b.force.append((t_q + PHASE_NS, t_q + 2 * PHASE_NS - 100.0, 1, ["CLK"]))
-        b.force.append((t_q + PHASE_NS + 10.0, t_q + 2 * PHASE_NS - 110.0, 1, INPUTS[1:]))
+        b.force.append((t_q + PHASE_NS, t_q + PHASE_NS + PHASE2_NS - 100.0, 1, ["CLK"]))
+        b.force.append((t_q + PHASE_NS + 10.0, t_q + PHASE_NS + PHASE2_NS - 110.0, 1, INPUTS[1:]))
         b.add("wake")
         reads = [(b.add("read", r), words[r]) for r in range(ROWS)]
-    elif kind == "hold_levels":
-        b.stops.append((h, PHASE_NS))
-        b.add("hold")                    # the run ends 10 ns before this edge (EN stays 0)
     else:
         b.stops.append((h, RET_NS))
-        b.add("hold")
+        b.add("hold")                    # the run ends 10 ns before this edge (EN stays 0)
         # the rail falls to 0.8 V during the hold and comes back 300 ns before the end
         b.dip = (t_h + 200.0, t_q + RET_NS - 400.0, 0.8)
     src, edges, tend = b.deck_sources()
@@ -418,16 +416,15 @@ def hold(kind):
     what = {"hold": ("every input low for %.0f ns, then every input high (CLK and EN too; TRIM at its code) for "
                      "%.0f ns; in each the macro's current (VDD and the input pins' currents into the macro) over "
                      "two consecutive %.0f ns windows at its end; then a wake edge and 16 reads."
-                     % (PHASE_NS, PHASE_NS, WIN_NS)),
-            "hold_levels": ("the clock stopped for %.0f ns with every input low; V_M, V_S, V_W and the macro's "
-                            "current over two consecutive %.0f ns windows at its end; no read-back."
-                            % (PHASE_NS, WIN_NS)),
+                     % (PHASE_NS, PHASE2_NS, WIN_NS)),
             "retention": ("VDD steps down to 0.8 V through a %.0f ns hold and back; each cell's q and qb compared "
                           "at the end (no read-back: the hold bench reads back at ff)." % RET_NS)}[kind]
     lines = [header(f"{kind}: the whole macro from a supply ramp, then held", what)]
     lines += [src, dut_and_loads(reset_loads=True), seeds(words),
               save_line("v(xdut.VM) v(xdut.VS) v(xdut.VW) v(xdut.VDDP) i(Vdd)"
-                        + (" " + cell_nodes() if kind == "retention" else "")),
+                        + (" " + cell_nodes() if kind == "retention" else "")
+                        + (" " + " ".join(f"i(Vi_{pn})" for pn in INPUTS + [f"T{i}" for i in range(4)])
+                           if kind == "hold" else "")),
               # tmax 5 ns: with the clock stopped for microseconds the step grows (ngspice caps it at tstep
               # unless tmax is given); the supply's 1 ns pieces hold it short through power-up and wherever the
               # clock runs (docs/notes/checkerboard-timestep.md)
@@ -435,8 +432,8 @@ def hold(kind):
     pins = INPUTS + [f"T{i}" for i in range(4)]
     phases = [("lo", t_q + PHASE_NS - 20.0)]
     if kind == "hold":
-        phases.append(("hi", t_q + 2 * PHASE_NS - 130.0))
-    if kind != "retention":
+        phases.append(("hi", t_q + PHASE_NS + PHASE2_NS - 130.0))
+    if kind == "hold":
         lines.append("let settle = 0")
         lines.append("let leak = 0")
         for ph, te in phases:
@@ -481,8 +478,6 @@ def hold(kind):
                 lines.append(f"let pin_{ph} = (ia_{ph}1 + i_{ph}1)*1e9")
                 lines.append(f'echo "pins_{ph}_na = $&pin_{ph}"')
             lines += [strobe_checks(b, edges, reads, "kept"), 'echo "bits_retained = $&kept"']
-        else:
-            lines += ['echo "vm_minus_vs_v = $&hr_lo"']
     else:
         te = t_q + RET_NS - 20.0
         lines += [f"meas tran vdd_end FIND v(VDD) AT={te:.1f}n", f"meas tran vm_end FIND v(xdut.VM) AT={te:.1f}n",
@@ -538,7 +533,7 @@ def power():
 
 def main():
     outs = {"checkerboard.sp": checkerboard(), "access.sp": access(), "access_weak.sp": access(weak=True), "hold.sp": hold("hold"),
-            "hold_levels.sp": hold("hold_levels"), "power.sp": power(), "retention.sp": hold("retention")}
+            "power.sp": power(), "retention.sp": hold("retention")}
     for fn, text in outs.items():
         with open(os.path.join(HERE, fn), "w") as f:
             f.write(text)

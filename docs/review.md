@@ -23,16 +23,16 @@ schematics with junction areas and estimated wire loads; nothing here is from an
 | S1 | A stale RDY could let a word line rise on a hold edge | RDY = ACCESS and CLK and delayed CLK and no NDW pulse; own row rdy_quiet | closed: RDY at most 1.4 mV (ff) in hold and wake cycles at all five corners (svlctl_modes, schematic) |
 | S2 | The checkerboard passed with a broken row decoder | checkerboard writes the inverse as a march (read old word, write inverse, at each address); own row decoder_onehot (rowdec_tb, every address one-hot) | closed: rowdec_errors = 0 at all five corners; checkerboard 512 of 512 at tt with the march |
 | S3 | The model could not fail a write or disturb a read | the rule is in the model's pending row | not built yet (model pending) |
-| F1 | Hold leakage is structural: the cells' off pull-down and access devices sit at VGS = 0 | hold bench at ff (leak_pa_per_bit, V_M and V_W in hold); the L-SVL (bitcell VS port, lsvl leaf), V_S in the hold bench and the hold-SNM bench are not built yet | open: 571.7 pA a bit at ff against 400, V_M 0.617 V and V_W 9 mV in hold (hold bench, schematic, `signoff sim signoff/sram16x16.toml hold --corner ff`, 2026-12-24), pending hold_leakage |
-| F2 | Pins back-power the gated periphery in hold; Q floats | not built yet: isolation gates on VDD in front of the VDDP domain, the Q clamp, the hold bench with every input high and every input low | open |
-| F3 | The replica column does not track the data column (weak cell at ss: 21 mV split at the trip) | not built yet: dummy column load on RBL, replica cells through a pull-down, RWL loaded as a word line, and R9's weak-cell access case at ss and sf | open |
-| F4 | t_access taken at a favourable V_W | the access bench reads right after the read-entry pulse only; the level-ended pulse, RDY after its events and the read after 0.5 us in read mode are not built yet | open |
-| F5 | Word lines rise at the wake edge (0.43-0.45 V at fs) | not built yet: pSw waiting for VDDP or word lines clamped while VDDP is low, and the wake word-line row | open |
+| F1 | Hold leakage is structural: the cells' off pull-down and access devices sit at VGS = 0 | the L-SVL: bitcell port VS, leaf lsvl (footer nSs 20/0.13 um, a 5 Mohm rhigh sink, a diode clamp; cells/lsvl.sch), the array with VS; hold bench (two phases, two windows, V_S, V_M - V_S, pin currents, Q); hold_snm bench (V_M and V_S from the real M-SVL and L-SVL with the array's leakage as kit MOS with m=, 30 samples) with the locked-style own rows hold_snm (ss, ff) and hold_headroom (every corner, 1.08 and 1.32 V) | open: hold 599.5 pA a bit at ff, settled (V_M 0.625 V, V_S 0.098 V; hold bench, scratch copy of its run folder, schematic), pending hold_leakage; hold SNM mean - 3 sigma 106.8 mV ss, 167.4 mV ff (met); V_M - V_S 0.269 V at fs/1.08 V, 0.338 V fs/1.32 V, 0.371 V ff/1.08 V, met elsewhere (hold_snm, `signoff sim signoff/sram16x16.toml hold_snm --corner tt,ss,ff,sf,fs --at vdd=1.08,1.32`), pending hold_headroom; docs/notes/lsvl-*.md |
+| F2 | Pins back-power the gated periphery in hold; Q floats | leaf iso (always on): every input into ctl (CLK, A, D, WE) through a gate forced low until VPOK (NCW), 16 Q clamps; hold bench phase 2 with every input high; own row q_low_in_hold | closed in the hold bench at ff: Q at most 2.9 uV in hold, input pins 1.5 nA (EN, CLK high), the two phases' current within 2 % (scratch copy of the hold bench's run folder, schematic); iso alone 8.7 nA at ff, over the plan's 10 nA line with svlctl (pending hold-budget-lines) |
+| F3 | The replica column does not track the data column (weak cell at ss: 21 mV split at the trip) | RBL with a dummy column load, rcells through their pull-down, RWL with a data word line's gate load, K = 4 (docs/notes/replica-k.md); named bench access_weak (+3.5 sigma Vt on cell (15, 15)'s access device by its delvto), own row weak_cell_split (ss, sf) | met at ss: split at SAE 112.9 mV at the read after 0.5 us in read mode, 163.7 mV at the first read after hold, against 50 mV (access_weak, scratch copy of its run folder at reltol 1e-4, schematic); sf in CI |
+| F4 | t_access taken at a favourable V_W | the access bench now reads after a 2 us hold (first read) and after 0.5 us in read mode (V_W settled); NDW ended on V_W's level and RDY after its events are not built | partly: t_access at ss 5.36 ns with the new reads before the L-SVL and iso (scratch run); the level-ended pulse and the event-driven RDY are open (pending read-entry-level-end; docs/notes/svl-level-events.md) |
+| F5 | Word lines rise at the wake edge (0.43-0.45 V at fs) | svlctl's VPOK latch: PCW (pSw) waits until VDDP is up; pSw two 6 um in series; benches/wake.sp, own row wake_wl | closed at fs: 7.0 mV (was 0.351 V), ff 18 mV (wake bench, scratch runs, schematic); ss stopped in the transient 17 ns after the wake edge in two runs (docs/notes/wake-wordline-bump.md); CI's run is the figure |
 | F6 | The checkerboard has no figure at ss and sf | power-up seeds on every cell (`.ic` 0.3 V, `uic`) and the bench load flip-flops held in reset (scripts/gen_benches.py; cause and runs in docs/notes/checkerboard-timestep.md); the checkerboard in CI at all five corners | closed: 512 of 512 at tt, ss, ff, sf and fs, numerically (no circuit change), shown equal at tt against the deck without seeds (docs/notes/checkerboard-timestep.md; copies of the run folder, and CI run [G] of the README) |
-| F7 | Hold figures from unsettled states | not built yet: the hold bench's two windows (within 3 %) and the access bench's hold of 2 us or more | open |
-| F8 | A write right after a read starts with a low word line | not built yet: WLEN of a write waiting for V_W, and the dynamic write-after-read case at sf with mismatch | open |
+| F7 | Hold figures from unsettled states | hold bench: 8 us with inputs low, 4 us with inputs high, two 1 us windows each, own row hold_settled; access bench's first read after a 2 us hold; the hold levels of every corner from an operating point (hold_snm), since the whole macro's V_M takes hundreds of us to settle at tt and ss | closed at ff: windows within 0.011 % (hold bench, scratch copy, schematic) |
+| F8 | A write right after a read starts with a low word line | benches/write_after_read.sp (a slice of the macro: svlctl, iso, ctl, W-SVL, M-SVL, L-SVL, rowdec, one column, row 15's cells), 30 samples at sf; the access bench writes right after a read | open: 0 of 30 cells unwritten at sf (before the L-SVL), but WLEN does not wait for V_W (word line at 0.83-0.89 V at sf); the bench costs 33 CPU-minutes, so its row is not in CI (pending write-after-read-row, write-wl-restore) |
 | F9 | The trim search has nothing to find | not built yet: the model's march per code at the minimum CLK high time; trim codes stay first-cut (signoff/pending trim-codes) | open |
-| F10 | CI fails on a 2-core machine | Makefile: jobs from nproc (one ngspice thread a run); bench time-outs sized for one core; the whole-macro benches made cheaper without a circuit change (hold and retention: seeds as their preload, no write phase, 1 ns pieces and a 5 ns tmax through the hold; KLU; sa_offset with a 20 ps step; chgtol, reltol 1e-3, a 400 ps cap and a 14 ns clock tried and not kept, docs/notes/checkerboard-timestep.md) | open: 128 minutes on 2 cores (README run [G], 253 CPU-minutes, with a 6-core CI on the same machine for its first 44 minutes) against 120; sa_offset made cheaper since (about 20 CPU-minutes), not yet rerun on 2 cores |
+| F10 | CI fails on a 2-core machine | Makefile: jobs from nproc; time-outs sized for one core; benches made cheaper (retention from the cell nodes without reads, sa_offset 9 bisection steps, hold_snm lumped, the checkerboard at 14 ns) | open: the L-SVL's rhigh forced reltol 1e-4 on the whole-macro benches (docs/notes/lsvl-rhigh-numerics.md), about twice their cost; CI times in the README |
 
 ## Second review of the plan (S1 to S3), in short
 
