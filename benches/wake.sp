@@ -97,10 +97,10 @@ Cpdm PDM 0 20f
 + v(WL2) v(WL3) v(WL4) v(WL6) v(WL7) v(WL8) v(WL9) v(WL11) v(WL12) v(WL13) v(WL14)
 * svlctl's mode registers (ENR, ENP; no reset: the power-up clock defines them) start on a defined side, as in the
 * whole-macro benches (scripts/gen_benches.py, seeds()): two identical latches left at their metastable point in
-* the ramp resolve together at ss, where the transient stopped. 2 ns tmax: the 0.1 ns step served only the
-* 600 ns hold (docs/notes/wake-wordline-bump.md).
+* the ramp resolve together at ss, where the transient stopped. tmax 0.5 ns: with 2 ns the transient stopped at ss
+* 8 ns after the wake edge (at reltol 5e-4 and 1e-4 alike); with 0.5 ns it ran (12.5 mV, 767 CPU-s).
 .ic v(xsvl.xenr.s)={vdd} v(xsvl.xenp.s)={vdd}
-.tran 0.1n 790n 0 2n
+.tran 0.1n 790n 0 0.5n
 .control
 run
 meas tran vsup find v(VBUF) at=700n

@@ -12,23 +12,24 @@ static pins TRIM[3:0] set the legs of both SVLs.
 
 ```
  CLK EN WE A[3:0] D[15:0]                                        TRIM[3:0] (static, both SVLs)
-   |  |  |   |      |         always on: array, msvl, wsvl, svlctl, pgate |
+   |  |  |   |      |   always on: array, msvl, lsvl, wsvl, svlctl, iso, pgate   |
+   |  |  |  [iso: gates on VDD, forced low until VDDP is up; Q clamps]           |
    |  +--|---|------|------------------------------+                      |
  +-v-----v---v------v--------------+   WER        +-v----------------------v--+ PGB  +-------+
  | ctl (on VDDP): registers,       |------------->| svlctl: EN capture, wake, |----->| pgate |-> VDDP
- | PREB WLEN WEN SAE QEN           |<--- RDY -----| CM PDM PCW NCW NDW NDB    |      +-------+
+ | PREB WLEN WEN SAE QEN           |<--- RDY -----| VPOK, CM PDM PCW NCW NDW  |      +-------+
  +--+--------+----------+----------+   RBL        +--+----------------+-------+
     | AR     | WLEN     | PREB WEN SAE QEN DR        | PCW NCW NDW NDB | CM PDM ENR
- +--v--------v--+   +---v--------------------------+ +v-------------+ +v-------------+
- | rowdec       |<VW| column x16 (on VDDP): pre-  | | wsvl: pSw,   | | msvl: pSm,   |
- | (on VDDP),   |   | charge, write driver, latch | | nSw legs +   | | nSm legs,    |
- | WL drivers   |   | SA, Q latch                 | | hold switch, | | pSmd         |
- | on VW        |   +--^-----------------------+--+ | nSwd, bleed  | +--+-----------+
- +---+----------+      | BL/BLB x16            | Q[15:0] +----------+    | VM
-     | WL[15:0], RWL   |                                                 |
- +---v-----------------+-------------------------------------------------v---+
- | array: 16 x 16 bitcells + replica column (RBL), n-wells at VDD, with msvl   |
- +---------------------------------------------------------------------------+
+ +--v--------v--+   +---v--------------------------+ +v-------------+ +v-------------+ +-------------+
+ | rowdec       |<VW| column x16 (on VDDP): pre-  | | wsvl: pSw,   | | msvl: pSm,   | | lsvl: nSs   |
+ | (on VDDP),   |   | charge, write driver, latch | | nSw legs +   | | nSm legs,    | | footer,     |
+ | WL drivers   |   | SA, Q latch                 | | hold switch, | | pSmd         | | rhigh sink, |
+ | on VW        |   +--^-----------------------+--+ | nSwd, bleed  | +--+-----------+ | diode clamp |
+ +---+----------+      | BL/BLB x16            | Q[15:0] +----------+    | VM        +--+----------+
+     | WL[15:0], RWL   |                                                 |              | VS
+ +---v-----------------+-------------------------------------------------v--------------v---+
+ | array: 16 x 16 bitcells + replica column (RBL, K = 4) + dummy column load, with msvl and lsvl |
+ +------------------------------------------------------------------------------------------+
 ```
 
 Blocks, ports, the mode logic and the cycle: [docs/design.md](docs/design.md). The plan it follows and its review:
@@ -105,7 +106,8 @@ about 20 CPU-minutes less); the 2-core CI has not been run again since.
 
 ## Layout of the repository
 
-- cells/: leaf blocks as xschem schematics (bitcell, rcell, msvl, wsvl, rowdec, column, svlctl, ctl, dff, pgate);
+- cells/: leaf blocks as xschem schematics (bitcell, rcell, msvl, lsvl, wsvl, rowdec, column, svlctl, ctl, dff,
+  pgate, iso);
   all but column.sch (hand-written) and dff.sym are typed from device lists with the reason for each size by
   scripts/sch/<cell>.py (`make generated` retypes them and the other generated files).
 - spice/: the array (typed by scripts/gen_array.py), the top sram16x16 and its estimated wire loads (typed by

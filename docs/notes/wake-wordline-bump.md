@@ -30,3 +30,10 @@ hold after the power-up clock, then the wake edge) on the circuit before the fix
   in a 600 ns hold (76 mV at the wake edge: the bleed is linear below 0.1 V, so V_W settles over microseconds,
   18 mV at ff when settled) passed to every word line by its driver while VDDP is off, plus ~12 mV coupled as
   VDDP comes up; no rise from V_W.
+
+## Wake bench numerics (2026-12-24, after iso took VPOK)
+
+Copies of the wake bench's run folder at ss (ngspice alone): with svlctl's mode registers seeded and tmax 2 ns the
+transient stopped 8 ns after the wake edge ('timestep too small' at xsvl.xenr.ckb) at reltol 5e-4 and 17 ns after it
+at 1e-4; with tmax 0.5 ns (reltol 1e-4) it ran: wl_wake_max_v 12.5 mV, VPOK 10.2 ns after the wake edge, iso 0.22 nA
+in hold (767 CPU-s). At fs (tmax 2 ns) 9.7 mV, at ff 18 mV.
