@@ -53,11 +53,12 @@ Array current from VM against forced V_M and V_S (ff, 85 C, VDD 1.32 V, msvl and
   diodes to VS fed by an off nMOS (gate on source) from VDD. Each diode then drops only n vT ln(W_bias / W_diode):
   k = 6, 0.15/0.13 diodes, 2 um bias: V_M - V_S 0.31 V at ff/1.08 V, 0.33 V at fs/1.08 V (34.7 nA at ff/1.32 V).
   A larger ratio needs a bias current of several nA at ff.
-- The whole-macro bench reads its levels 4 us after power-up, before V_M has settled at ff:
+- A whole-macro hold_levels bench (a 4 us transient, since removed) read its levels before V_M had settled at ff:
   `signoff sim signoff/sram16x16.toml hold_levels --corner ff --at vdd=1.08,1.32 -j 1`: vm_minus_vs_v 0.4135 V at
   1.08 V (V_M 0.525 V, settle_pct 6.4) and 0.578 V at 1.32 V (leak 398.8 pA a bit); `--corner fs`: 0.618 V at
   1.08 V (V_M 0.684 V), 0.772 V at 1.32 V. The settled operating points above (0.371 V and 0.383 V) are where the
-  levels go; the row passes on the bench only because the bench stops early.
+  levels go; that bench passed the row only because it stopped early; the row now takes the settled levels from the hold_snm bench's
+  operating point at every corner and supply (0.269 V at fs/1.08 V there).
 - Not fixed; msvl and lsvl unchanged. What would: a V_S that follows V_M (a clamp referenced to V_M, so V_M - V_S
   stays near 0.45-0.5 V at both supplies) or a hold level for V_M referenced to VSS rather than VDD; either needs
   lsvl to see VM (a port; scripts/gen_array.py) and a bias of well under 1 nA at ff.
