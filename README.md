@@ -40,44 +40,43 @@ is [docs/review.md](docs/review.md). Design failures met on the way, each with i
 
 All figures are from ngspice on the leaf schematics (junction areas from the kit's models) with estimated wire
 loads (spice/wireload.spice): the schematic view. The array is not drawn yet, so no figure is from an extracted
-layout, although the specification asks for the extracted array in the access-time and hold rows. Runs: [A]
-`signoff run signoff/sram16x16.toml -j 5` (2026-12-23; checkerboard, access); [B] `signoff sim
-signoff/sram16x16.toml read_margin|write_margin --corner C --samples 30 --at vdd=1.08,1.32` (2026-12-23); [C]
-`signoff sim ... sa_offset --samples 30` (2026-12-23; tt, ss, ff on the column's development configuration, sf and
-fs on signoff/sram16x16.toml); [D] `signoff sim signoff/sram16x16.toml power --corner tt` (2026-12-23, and again
-2026-12-24 with the same figure); [E] `signoff sim signoff/sram16x16.toml hold --corner ff` (2026-12-24, the bench
-from a supply ramp); [F] `signoff sim signoff/sram16x16.toml svlctl_modes rowdec_tb` (2026-12-23); [R] `signoff
-sim signoff/sram16x16.toml retention --corner tt,ss,ff,sf,fs -j 5` (2026-12-24); [S] the checkerboard deck
-(benches/checkerboard.sp) at each corner, copies of its signoff run folder run by ngspice alone, one core each
-(2026-12-24, docs/notes/checkerboard-timestep.md); [G] the whole CI (`bash .ci/run` on two clean clones, 2026-12-24, at
-commit 1f240cc), which ran every bench again at every corner and gave the figures below (its table:
-build/signoff/sram16x16/spec/table.md), SIGNOFF OPEN: 512 of 512 at all five corners, retention 256 at all five,
-t_access 5.28 ns at ss, hold leakage 571.7 pA a bit.
+layout, although the specification asks for the extracted array in the access-time and hold rows. Unless a row
+says otherwise the figures are from run [H]: the whole CI (`env HOME= taskset -c 2-7 bash .ci/run` on a clean clone
+of commit 132b48d, 2026-12-24), which ran every bench at every corner (its table:
+build/signoff/sram16x16/spec/table.md), SIGNOFF OPEN, every failure in signoff/pending. Earlier runs: [B] the margin
+benches on the first circuit (2026-12-23); [S] copies of run folders run by ngspice alone
+(docs/notes/checkerboard-timestep.md, docs/notes/lsvl-rhigh-numerics.md).
 
-| row | limit | figure | where | state | run |
-|-----|-------|--------|-------|-------|-----|
-| function_tt: checkerboard and inverse (march), bits right | 512 of 512 | 512 | tt | met | [A], [S], [G] |
-| function: the same at every corner | 512 of 512 | 512 at tt, ss, ff, sf and fs | all | met | [S], [G] |
-| t_access: clock edge to slowest Q | <= 6.0 ns | 5.28 ns (ss); tt 2.65, ff 1.78, sf 3.39, fs 2.30 | all | met on the schematic | [A] |
-| t_access_4ns (stretch) | <= 4.0 ns | 5.28 ns (ss) | all | unmet, gates nothing | [A] |
-| read_margin, mean - 3 sigma, 30 samples, code 8 | >= 80 mV | 202.8 mV (fs, 1.08 V); tt 284.3, ss 346.0, ff 204.3, sf 349.3 at 1.08 V | all, 1.08 and 1.32 V | met | [B] |
-| write_margin, mean - 3 sigma, 30 samples, code 8 | >= 100 mV | 445.5 mV (ff, 1.08 V) | all, 1.08 and 1.32 V | met | [B] |
-| sa_offset_sigma, 30 samples | <= 10 mV | 6.77 mV (ff); tt 6.21, ss 5.80, sf 5.93, fs 6.56 | all | met | [C] |
-| hold_leakage, whole macro / 256 | <= 400 pA | 571.7 pA (146 nA in all; V_M 0.617 V, V_W 9 mV in hold) | ff, 1.32 V, 85 C | unmet (pending) | [E] |
-| hold_retention, bits read back after hold | 256 of 256 | 256 | ff | met | [E] |
-| active_power, 50 MHz, write/read alternating | <= 150 uW | 105.7 uW | tt | met | [D] |
-| retention_0v8 (stretch), bits after a 0.8 V hold | 256 of 256 | 256 at tt, ss, ff, sf and fs | all | met (stretch, gates nothing) | [R] |
-| march_model, model_agreement | 0 errors, <= 10 % | not built (no model yet) | | open (pending) | |
-| trim_bench, trim_reset, trim_routed, trim slacks | 0, 0, 0, >= 0 | not built (no trim-search logic yet) | | open (pending) | |
-| rdy_quiet (own row, S1): RDY in hold and wake | <= 50 mV | 1.4 mV (ff) | all | met | [F] |
-| decoder_onehot (own row, S2): wrong word lines | 0 | 0 | all | met | [F] |
+| row | limit | figure | where | state |
+|-----|-------|--------|-------|-------|
+| function_tt: checkerboard and inverse (march), bits right | 512 of 512 | 512 | tt | met |
+| function: the same at every corner (14 ns clock) | 512 of 512 | 512 at tt, ss, ff, sf and fs | all | met |
+| t_access: clock edge to slowest Q (reads after a 2 us hold, after 0.5 us in read mode, after a write) | <= 6.0 ns | 5.996 ns (ss); tt 2.88, ff 1.87, sf 3.74, fs 2.46 | all | met, 4 ps to spare at ss |
+| t_access_4ns (stretch) | <= 4.0 ns | 5.996 ns (ss) | all | unmet, gates nothing |
+| read_margin, mean - 3 sigma, 30 samples, code 8 | >= 80 mV | 190.2 mV (fs, 1.08 V); ff 192.2, tt 271.6, ss 332.7, sf 337.3 at 1.08 V | all, 1.08 and 1.32 V | met |
+| write_margin, mean - 3 sigma, 30 samples, code 8 | >= 100 mV | 442.3 mV (ff, 1.08 V) | all, 1.08 and 1.32 V | met |
+| sa_offset_sigma, 30 samples | <= 10 mV | 6.76 mV (ff); tt 6.20, ss 5.79, sf 5.94, fs 6.54 | all | met |
+| hold_leakage, whole macro / 256, settled, inputs low and high | <= 400 pA | 599.5 pA (inputs high; 588.6 low); V_M 0.625 V, V_S 0.098 V | ff, 1.32 V, 85 C | unmet (pending) |
+| hold_retention, bits read back after hold | 256 of 256 | 256 | ff | met |
+| active_power, 50 MHz, write/read alternating | <= 150 uW | 109.8 uW | tt | met |
+| retention_0v8 (stretch), cells holding their bit after a 0.8 V hold | 256 of 256 | 256 at tt, ss, ff, sf and fs | all | met (stretch, gates nothing) |
+| march_model, model_agreement | 0 errors, <= 10 % | not built (no model yet) | | open (pending) |
+| trim_bench, trim_reset, trim_routed, trim slacks | 0, 0, 0, >= 0 | not built (no trim-search logic yet) | | open (pending) |
+| rdy_quiet (own row, S1): RDY in hold and wake | <= 50 mV | 1.3 mV (ff) | all | met |
+| decoder_onehot (own row, S2): wrong word lines | 0 | 0 | all | met |
+| hold_headroom (own row, F1): V_M - V_S in hold, settled | >= 0.4 V | 0.269 V (fs, 1.08 V); fs 1.32 V 0.338, ff 1.08 V 0.371; tt, ss, sf 0.46-0.67 | all, 1.08 and 1.32 V | unmet (pending) |
+| hold_snm (F1), mean - 3 sigma, 30 samples | >= 40 mV | 106.8 mV (ss); ff 167.4 | ss, ff | met |
+| weak_cell_split (own row, F3): split at SAE, access device +3.5 sigma | >= 50 mV | 112.9 mV (ss); sf 146.8 | ss, sf | met |
+| hold_settled (own row, F7): two 1 us windows | <= 3 % | 0.011 % | ff | met |
+| q_low_in_hold (own row, F2) | <= 0.1 V | 2.9 uV | ff | met |
+| wake_wl (own row, F5): largest WL or RWL in the wake cycle | <= 0.1 V | 18.0 mV (ff); tt 10.7, ss 12.5, sf 11.9, fs 9.8 | all | met |
 
 Trim: code 8 at every corner (first cut: every code 0 to 15 passes both margins at 1.08 V, so the margins do not
 bound it; the trim search is not built). The SVL steps in the typical checkerboard run: V_M about 0.78 V in write
 and VDD in read, V_W at VDD in write and about 0.85-0.9 V in read, V_W at 0 in the hold after power-up
 (docs/svl_levels_tt.png, schematic, from `signoff sim signoff/sram16x16.toml checkerboard --corner tt` on
-2026-12-23 at the design before the last svlctl change, plotted by scripts/plot_svl.py; run [A]'s tt checkerboard
-of the final design also gave 512 of 512).
+2026-12-23 on the first circuit (before the L-SVL, the isolation gates and the 14 ns checkerboard clock), plotted by
+scripts/plot_svl.py; it was not redrawn for this circuit).
 
 ![SVL levels](docs/svl_levels_tt.png)
 
@@ -95,14 +94,17 @@ On a fresh machine, from the repository's root:
 
 `make netlist` writes the leaf cells' SPICE from cells/*.sch into build/ with the kit's xschemrc. CI (.ci/run) runs
 the second command and prints the time it took at its end. `signoff run` runs as many benches at once as the
-machine has cores (`JOBS`, from nproc), each ngspice on one thread; each bench's time-out is sized for one core. The
-whole-macro transients are most of the time (about 0.44 CPU-minutes a 20 ns cycle; a checkerboard about 28 minutes,
-docs/notes/checkerboard-timestep.md). Run [G] on clean clones (commit 1f240cc), both at
-once on this 8-core machine: 2,623 s (44 minutes) on 6 cores (`taskset -c 2-7`), and 7,677 s (128 minutes, 253
-CPU-minutes) on 2 cores (`env HOME= taskset -c 0,1 bash .ci/run`), both SIGNOFF OPEN. The 2-core run is over CI's
-120 minutes: not yet met (review F10). sa_offset has since taken a 20 ps step in place of 5 ps (offsets within
-0.09 mV over its 150 samples, `signoff sim signoff/sram16x16.toml sa_offset --corner tt,ss,ff,sf,fs --samples 30`;
-about 20 CPU-minutes less); the 2-core CI has not been run again since.
+machine has cores (`JOBS`, from nproc), the whole-macro transients first, each ngspice on one thread; each bench's
+time-out is sized for one core. The whole-macro transients are most of the time: since the L-SVL's poly resistor
+they run at reltol 1e-4 (at 5e-4 they stopped at ss; docs/notes/lsvl-rhigh-numerics.md), and a checkerboard takes
+about 45 minutes of one core.
+
+CI time, measured on clean clones on this 8-core machine, both started at once (commit 132b48d, 2026-12-24):
+- 6 cores (`env HOME= taskset -c 2-7 bash .ci/run`, run [H]): 4,665 s (78 minutes), SIGNOFF OPEN. The aim of 30
+  minutes on 8 cores is not met.
+- 2 cores (`env HOME= taskset -c 0,1 bash .ci/run`): CI_2CORE
+The 2-core CI within 100 minutes (review F10) is not met: the reltol 1e-4 that the rhigh forced roughly doubled the
+whole-macro transients (the first circuit's CI took 128 minutes on 2 cores, run [G] of commit 1f240cc).
 
 ## Layout of the repository
 
@@ -113,5 +115,6 @@ about 20 CPU-minutes less); the 2-core CI has not been run again since.
 - spice/: the array (typed by scripts/gen_array.py), the top sram16x16 and its estimated wire loads (typed by
   scripts/gen_top.py).
 - benches/: ngspice decks; the whole-macro ones are typed by scripts/gen_benches.py.
-- meas/: measurements the project writes (butterfly-square margins, access time), with tests in tests/.
+- meas/: measurements the project writes (butterfly-square margins in read, write and hold, access time), with tests
+  in tests/.
 - signoff/: the configuration, the locked limits (an unchanged copy) and the pending list.

@@ -15,7 +15,7 @@ schematics with junction areas and estimated wire loads; nothing here is from an
 | R6 | Hold to read started V_W from 0 through the follower | wake cycle: pSw on (PCW = 0) drives V_W to VDD; read entry steps it down with NDW | closed: the first read after hold is right with t_access of the read after hold inside the row (access bench, read 0, first after hold: 2.65 ns tt, 5.06 ss, 1.78 ff, 3.34 sf, 2.30 fs; schematic, `signoff run signoff/sram16x16.toml`, 2026-12-23) |
 | R7 | No interlock between the SVLs and the word line | RDY (svlctl) waits for the NDW pulse to end and for a delay sized for pSm; ctl starts WLEN and WEN only on RDY; own row rdy_quiet (RDY below 50 mV through hold and wake edges) | interlock closed by construction and by svlctl_modes at all five corners (t_rdy 1.35 ns tt, 2.23 ss, 1.07 ff; RDY at most 1.4 mV in hold and wake). Open: the read-after-write disturb transient with mismatch at ss and fs is not built; the access bench reads right after a write (read 3) at every corner run |
 | R8 | Read current budgeted for the nominal cell | benches/iread.sp: I_read against V_W for a nominal and a -3.5 sigma access device (+85 mV gate offset) at ss/-20 C/1.08 V; replica with k = 2 | partly closed: at v_nw = 0.3 V the nominal cell sinks 7.9 uA and the -3.5 sigma cell 4.0 uA; the weak cell keeps 0.4 uA up to v_nw = 448 mV, and the settled v_nw at ss is 323 to 394 mV over the codes (schematic, `signoff sim build/dev/h1.toml iread --corner ss`). The plan's v_nw <= 0.3 V at ss is not met at any code; the current it stood for is |
-| R9 | SAE timed for the average cell | replica column: k = 2 rcells on RWL (scripts/gen_array.py), sized for a weak cell at about 1/3 of nominal current | open: the access bench with the access device shifted by -3.5 sigma (a named case) is not built yet |
+| R9 | SAE timed for the average cell | replica column: K = 4 rcells through their pull-down, dummy column load, RWL with a word line's gate load; named bench access_weak (+3.5 sigma Vt on one access device, the +85 mV the plan's -3.5 sigma cell stands for) | closed: split at SAE 112.9 mV ss, 146.8 mV sf against 3 x 10 mV + 20 mV (own row weak_cell_split, README run [H]) |
 | R10 | Follower gate charge every cycle | NCW = ENR: the follower gates switch only at hold entry and exit; power bench | closed: 105.7 uW at tt, 50 MHz (schematic, `signoff sim signoff/sram16x16.toml power --corner tt`), against 150 uW |
 | R11 | Registers under-budgeted in active power | D registers clocked only on writes (latch clock gate in ctl; ctl_seq shows them holding through reads); power bench | closed: 105.7 uW at tt, 50 MHz (schematic, `signoff sim signoff/sram16x16.toml power --corner tt`), against 150 uW |
 | R12 | SA offset: per-device sigma taken as the pair's | input pair 2.0/0.5 um (1.0 um2); benches/sa_offset.sp, 30 samples, bisection | closed: sigma 6.21 mV tt, 5.80 ss, 6.77 ff, 5.93 sf, 6.56 fs against 10 mV (schematic; tt/ss/ff `signoff sim build/dev/h2.toml sa_offset --samples 30`, sf/fs `signoff sim signoff/sram16x16.toml sa_offset --corner sf,fs --samples 30`) |
@@ -23,16 +23,16 @@ schematics with junction areas and estimated wire loads; nothing here is from an
 | S1 | A stale RDY could let a word line rise on a hold edge | RDY = ACCESS and CLK and delayed CLK and no NDW pulse; own row rdy_quiet | closed: RDY at most 1.4 mV (ff) in hold and wake cycles at all five corners (svlctl_modes, schematic) |
 | S2 | The checkerboard passed with a broken row decoder | checkerboard writes the inverse as a march (read old word, write inverse, at each address); own row decoder_onehot (rowdec_tb, every address one-hot) | closed: rowdec_errors = 0 at all five corners; checkerboard 512 of 512 at tt with the march |
 | S3 | The model could not fail a write or disturb a read | the rule is in the model's pending row | not built yet (model pending) |
-| F1 | Hold leakage is structural: the cells' off pull-down and access devices sit at VGS = 0 | the L-SVL: bitcell port VS, leaf lsvl (footer nSs 20/0.13 um, a 5 Mohm rhigh sink, a diode clamp; cells/lsvl.sch), the array with VS; hold bench (two phases, two windows, V_S, V_M - V_S, pin currents, Q); hold_snm bench (V_M and V_S from the real M-SVL and L-SVL with the array's leakage as kit MOS with m=, 30 samples) with the locked-style own rows hold_snm (ss, ff) and hold_headroom (every corner, 1.08 and 1.32 V) | open: hold 599.5 pA a bit at ff, settled (V_M 0.625 V, V_S 0.098 V; hold bench, scratch copy of its run folder, schematic), pending hold_leakage; hold SNM mean - 3 sigma 106.8 mV ss, 167.4 mV ff (met); V_M - V_S 0.269 V at fs/1.08 V, 0.338 V fs/1.32 V, 0.371 V ff/1.08 V, met elsewhere (hold_snm, `signoff sim signoff/sram16x16.toml hold_snm --corner tt,ss,ff,sf,fs --at vdd=1.08,1.32`), pending hold_headroom; docs/notes/lsvl-*.md |
-| F2 | Pins back-power the gated periphery in hold; Q floats | leaf iso (always on): every input into ctl (CLK, A, D, WE) through a gate forced low until VPOK (NCW), 16 Q clamps; hold bench phase 2 with every input high; own row q_low_in_hold | closed in the hold bench at ff: Q at most 2.9 uV in hold, input pins 1.5 nA (EN, CLK high), the two phases' current within 2 % (scratch copy of the hold bench's run folder, schematic); iso alone 8.7 nA at ff, over the plan's 10 nA line with svlctl (pending hold-budget-lines) |
-| F3 | The replica column does not track the data column (weak cell at ss: 21 mV split at the trip) | RBL with a dummy column load, rcells through their pull-down, RWL with a data word line's gate load, K = 4 (docs/notes/replica-k.md); named bench access_weak (+3.5 sigma Vt on cell (15, 15)'s access device by its delvto), own row weak_cell_split (ss, sf) | met at ss: split at SAE 112.9 mV at the read after 0.5 us in read mode, 163.7 mV at the first read after hold, against 50 mV (access_weak, scratch copy of its run folder at reltol 1e-4, schematic); sf in CI |
-| F4 | t_access taken at a favourable V_W | the access bench now reads after a 2 us hold (first read) and after 0.5 us in read mode (V_W settled); NDW ended on V_W's level and RDY after its events are not built | partly: t_access at ss 5.36 ns with the new reads before the L-SVL and iso (scratch run); the level-ended pulse and the event-driven RDY are open (pending read-entry-level-end; docs/notes/svl-level-events.md) |
-| F5 | Word lines rise at the wake edge (0.43-0.45 V at fs) | svlctl's VPOK latch: PCW (pSw) waits until VDDP is up; pSw two 6 um in series; benches/wake.sp, own row wake_wl | closed at fs: 7.0 mV (was 0.351 V), ff 18 mV (wake bench, scratch runs, schematic); ss stopped in the transient 17 ns after the wake edge in two runs (docs/notes/wake-wordline-bump.md); CI's run is the figure |
-| F6 | The checkerboard has no figure at ss and sf | power-up seeds on every cell (`.ic` 0.3 V, `uic`) and the bench load flip-flops held in reset (scripts/gen_benches.py; cause and runs in docs/notes/checkerboard-timestep.md); the checkerboard in CI at all five corners | closed: 512 of 512 at tt, ss, ff, sf and fs, numerically (no circuit change), shown equal at tt against the deck without seeds (docs/notes/checkerboard-timestep.md; copies of the run folder, and CI run [G] of the README) |
-| F7 | Hold figures from unsettled states | hold bench: 8 us with inputs low, 4 us with inputs high, two 1 us windows each, own row hold_settled; access bench's first read after a 2 us hold; the hold levels of every corner from an operating point (hold_snm), since the whole macro's V_M takes hundreds of us to settle at tt and ss | closed at ff: windows within 0.011 % (hold bench, scratch copy, schematic) |
+| F1 | Hold leakage is structural: the cells' off pull-down and access devices sit at VGS = 0 | the L-SVL: bitcell port VS, leaf lsvl (footer nSs 20/0.13 um, a 5 Mohm rhigh sink, a diode clamp; cells/lsvl.sch), the array with VS; hold bench (two phases, two windows, V_S, V_M - V_S, pin currents, Q); hold_snm bench (V_M and V_S from the real M-SVL and L-SVL with the array's leakage as kit MOS with m=, 30 samples) with the locked-style own rows hold_snm (ss, ff) and hold_headroom (every corner, 1.08 and 1.32 V) | open: hold 599.5 pA a bit at ff, settled (V_M 0.625 V, V_S 0.098 V), pending hold_leakage; hold SNM mean - 3 sigma 106.8 mV ss, 167.4 mV ff (met); V_M - V_S 0.269 V at fs/1.08 V, 0.338 V fs/1.32 V, 0.371 V ff/1.08 V, met elsewhere, pending hold_headroom; at fs the hold SNM's mean - 3 sigma is below 0 (a `signoff sim ... hold_snm --corner fs --samples 30` run; fs is not in the row's corners); all schematic, CI run [H] of the README unless named; docs/notes/lsvl-*.md |
+| F2 | Pins back-power the gated periphery in hold; Q floats | leaf iso (always on): every input into ctl (CLK, A, D, WE) through a gate forced low until VPOK (NCW), 16 Q clamps; hold bench phase 2 with every input high; own row q_low_in_hold | closed in the hold bench at ff: Q at most 2.9 uV in hold, input pins 1.5 nA (EN, CLK high), 588.6 pA a bit with inputs low and 599.5 with inputs high (CI run [H], schematic); iso's enable moved to VPOK so that ctl is never clocked on a half-up VDDP (docs/notes/hold-isolation.md); iso alone 8.7 nA at ff, over the plan's 10 nA line with svlctl (pending hold-budget-lines) |
+| F3 | The replica column does not track the data column (weak cell at ss: 21 mV split at the trip) | RBL with a dummy column load, rcells through their pull-down, RWL with a data word line's gate load, K = 4 (docs/notes/replica-k.md); named bench access_weak (+3.5 sigma Vt on cell (15, 15)'s access device by its delvto), own row weak_cell_split (ss, sf) | met: split at SAE 112.9 mV at ss (the read after 0.5 us in read mode; 163.7 mV at the first read after hold), 146.8 mV at sf, against 50 mV (CI run [H], schematic); the replica's K = 4 with the dummy column load cost t_access: 5.996 ns at ss |
+| F4 | t_access taken at a favourable V_W | the access bench now reads after a 2 us hold (first read) and after 0.5 us in read mode (V_W settled); NDW ended on V_W's level and RDY after its events are not built | partly: t_access 5.996 ns at ss with the read after 0.5 us in read mode and the first read after a 2 us hold (CI run [H], schematic; 4 ps to spare); the level-ended pulse and the event-driven RDY are open (pending read-entry-level-end; docs/notes/svl-level-events.md) |
+| F5 | Word lines rise at the wake edge (0.43-0.45 V at fs) | svlctl's VPOK latch: PCW (pSw) waits until VDDP is up; pSw two 6 um in series; benches/wake.sp, own row wake_wl | closed: 18.0 mV at ff, 12.5 ss, 11.9 sf, 10.7 tt, 9.8 fs (was 0.351 V at fs; CI run [H], schematic; the bench needed a 0.5 ns tmax at ss, docs/notes/wake-wordline-bump.md) |
+| F6 | The checkerboard has no figure at ss and sf | power-up seeds on every cell (`.ic` 0.3 V, `uic`) and the bench load flip-flops held in reset (scripts/gen_benches.py; cause and runs in docs/notes/checkerboard-timestep.md); the checkerboard in CI at all five corners | closed: 512 of 512 at tt, ss, ff, sf and fs, numerically (no circuit change), shown equal at tt against the deck without seeds (docs/notes/checkerboard-timestep.md; copies of the run folder, and CI run [G] of the README); on the circuit with the L-SVL and iso (svlctl's mode registers also seeded, reltol 1e-4, a 14 ns clock) again 512 at all five corners (README run [H]) |
+| F7 | Hold figures from unsettled states | hold bench: 8 us with inputs low, 4 us with inputs high, two 1 us windows each, own row hold_settled; access bench's first read after a 2 us hold; the hold levels of every corner from an operating point (hold_snm), since the whole macro's V_M takes hundreds of us to settle at tt and ss | closed at ff: windows within 0.011 % (CI run [H], schematic) |
 | F8 | A write right after a read starts with a low word line | benches/write_after_read.sp (a slice of the macro: svlctl, iso, ctl, W-SVL, M-SVL, L-SVL, rowdec, one column, row 15's cells), 30 samples at sf; the access bench writes right after a read | open: 0 of 30 cells unwritten at sf (before the L-SVL), but WLEN does not wait for V_W (word line at 0.83-0.89 V at sf); the bench costs 33 CPU-minutes, so its row is not in CI (pending write-after-read-row, write-wl-restore) |
 | F9 | The trim search has nothing to find | not built yet: the model's march per code at the minimum CLK high time; trim codes stay first-cut (signoff/pending trim-codes) | open |
-| F10 | CI fails on a 2-core machine | Makefile: jobs from nproc; time-outs sized for one core; benches made cheaper (retention from the cell nodes without reads, sa_offset 9 bisection steps, hold_snm lumped, the checkerboard at 14 ns) | open: the L-SVL's rhigh forced reltol 1e-4 on the whole-macro benches (docs/notes/lsvl-rhigh-numerics.md), about twice their cost; CI times in the README |
+| F10 | CI fails on a 2-core machine | Makefile: jobs from nproc; time-outs sized for one core; benches made cheaper (retention from the cell nodes without reads, sa_offset 9 bisection steps, hold_snm lumped, the checkerboard at 14 ns) | open: the L-SVL's rhigh forced reltol 1e-4 on the whole-macro benches (docs/notes/lsvl-rhigh-numerics.md), about twice their cost: CI 78 minutes on 6 cores (README run [H]); the 2-core time is in the README |
 
 ## Second review of the plan (S1 to S3), in short
 
