@@ -10,7 +10,7 @@ schematics with junction areas and estimated wire loads; nothing here is from an
 | R1 | V_W in read had no defined level (a follower loaded only by leakage creeps up) | wsvl bleed sink (~1 uA, NDB) in read and hold; benches/vw_level.sp at ss and fs; read_margin uses the real W-SVL with its bleed and a WL driver | closed for the level: V_W at the WL edge 0.789 V and 10 us into read 0.744 V at ss, 0.973 / 1.099 V at fs (schematic, `signoff sim build/dev/h1.toml vw_level --corner ss,fs`, code 8; docs/notes/wsvl-read-level.md). Open: the fixed-width NDW entry pulse leaves V_W 56 mV above its settled level for ~100 ns at ss and undershoots at fs |
 | R2 | The W-SVL leaked VDD to ground in hold | pMOS hold switch (off in hold) in series with nSw; benches/wsvl_hold.sp at ff/85 C/1.32 V | closed against its 15 nA line: 12.8 nA (schematic, `signoff sim build/dev/h1.toml wsvl_hold --corner ff`; first cut 21.2 nA, docs/notes/wsvl-hold-current.md) |
 | R3 | The periphery alone spent the hold budget | pgate: two 10 um pMOS in series, off in hold; benches/pgate_tb.sp; hold bench reads back all 256 bits after the wake cycle | header closed against its 15 nA line: 10.0 nA at ff (schematic, `signoff sim build/dev/h3.toml pgate_tb --corner ff`); read-back after wake: 256 of 256 at ff (hold bench, schematic, `signoff sim signoff/sram16x16.toml hold --corner ff`) |
-| R4 | The array's hold leakage was budgeted from VDD - Vt | benches/cell_leak.sp: one cell against V_M at ff/85 C/1.32 V; hold bench | open: 592 pA a cell at V_M = 0.6 V (bitlines at 0, upper bound), 303 pA (bitlines at the nodes), so 272 cells take 82 to 161 nA against the 50 nA line (schematic, docs/notes/cell-hold-leakage.md); whole macro: 571.7 pA a bit at ff, limit 400 (hold bench, schematic, same run), pending |
+| R4 | The array's hold leakage was budgeted from VDD - Vt | benches/cell_leak.sp: one cell against V_M at ff/85 C/1.32 V; hold bench | open: 592 pA a cell at V_M = 0.6 V (bitlines at 0, upper bound), 303 pA (bitlines at the nodes), so 272 cells take 82 to 161 nA against the 50 nA line (schematic, docs/notes/cell-hold-leakage.md); whole macro: 571.7 pA a bit at ff before the L-SVL, 599.5 pA with it (README run [H]), limit 400, pending |
 | R5 | First access after hold on floating bitlines | wake cycle with precharge and no access (svlctl, ctl); SAE armed only if RBL was high when RDY rose (ctl); access bench's first read after hold; checkerboard starts from power-up hold and wake | closed at tt, ss, ff, sf (access bench read 0 right, schematic, signoff run below); the checkerboard's first writes after wake are right at tt, ss, ff, sf and fs (docs/notes/checkerboard-timestep.md) |
 | R6 | Hold to read started V_W from 0 through the follower | wake cycle: pSw on (PCW = 0) drives V_W to VDD; read entry steps it down with NDW | closed: the first read after hold is right with t_access of the read after hold inside the row (access bench, read 0, first after hold: 2.65 ns tt, 5.06 ss, 1.78 ff, 3.34 sf, 2.30 fs; schematic, `signoff run signoff/sram16x16.toml`, 2026-12-23) |
 | R7 | No interlock between the SVLs and the word line | RDY (svlctl) waits for the NDW pulse to end and for a delay sized for pSm; ctl starts WLEN and WEN only on RDY; own row rdy_quiet (RDY below 50 mV through hold and wake edges) | interlock closed by construction and by svlctl_modes at all five corners (t_rdy 1.35 ns tt, 2.23 ss, 1.07 ff; RDY at most 1.4 mV in hold and wake). Open: the read-after-write disturb transient with mismatch at ss and fs is not built; the access bench reads right after a write (read 3) at every corner run |
