@@ -62,3 +62,12 @@ Array current from VM against forced V_M and V_S (ff, 85 C, VDD 1.32 V, msvl and
 - Not fixed; msvl and lsvl unchanged. What would: a V_S that follows V_M (a clamp referenced to V_M, so V_M - V_S
   stays near 0.45-0.5 V at both supplies) or a hold level for V_M referenced to VSS rather than VDD; either needs
   lsvl to see VM (a port; scripts/gen_array.py) and a bias of well under 1 nA at ff.
+
+## The whole macro's hold current by block (ff, 1.32 V, 85 C, every input low, settled)
+
+A copy of the hold bench's run folder from CI run [H] (README) with a 0 V source in the VDD connection of each
+always-on block, averaged over the same 1 us window at the end of the 8 us phase (ngspice alone): the array with
+its M-SVL and L-SVL 81.5 nA, svlctl 38.2 nA, the W-SVL 14.4 nA, pgate (the gated periphery's floor) 9.9 nA, iso
+6.7 nA: 150.7 nA (588.6 pA a bit), V_M 0.625 V, V_S 0.098 V. Against the plan's lines: the array 81.5 against 43,
+svlctl and iso 44.9 against 10; the W-SVL and the header are within theirs. svlctl in the macro takes more than
+its own bench's 15.6 nA (its VDDP sense input and its outputs' loads are there); not split further.
