@@ -97,12 +97,15 @@ the second command and prints the time it took at its end. `signoff run` runs as
 machine has cores (`JOBS`, from nproc), the whole-macro transients first, each ngspice on one thread; each bench's
 time-out is sized for one core. The whole-macro transients are most of the time: since the L-SVL's poly resistor
 they run at reltol 1e-4 (at 5e-4 they stopped at ss; docs/notes/lsvl-rhigh-numerics.md), and a checkerboard takes
-about 45 minutes of one core.
+about 54 minutes of one core.
 
 CI time, measured on clean clones on this 8-core machine, both started at once (commit 132b48d, 2026-12-24):
 - 6 cores (`env HOME= taskset -c 2-7 bash .ci/run`, run [H]): 4,665 s (78 minutes), SIGNOFF OPEN. The aim of 30
   minutes on 8 cores is not met.
-- 2 cores (`env HOME= taskset -c 0,1 bash .ci/run`): CI_2CORE
+- 2 cores (`env HOME= taskset -c 0,1 bash .ci/run`): not finished when this was written: after 97 minutes four of
+  the five checkerboards had given 512. From the 6-core run (each run's wall time on its own core, from its run
+  folder's file times): about 443 CPU-minutes in all, the five checkerboards 272 (54 minutes each), access 52,
+  access_weak 19, wake 18, hold 17, power 16, sa_offset 12, retention 11, the rest 27; on 2 cores about 220 minutes.
 The 2-core CI within 100 minutes (review F10) is not met: the reltol 1e-4 that the rhigh forced roughly doubled the
 whole-macro transients (the first circuit's CI took 128 minutes on 2 cores, run [G] of commit 1f240cc).
 

@@ -27,3 +27,5 @@
   It roughly doubles their cost: CI's 2-core time goes up (review F10 stays open). A resistive sink that is not a
   poly resistor (a long MOS device at a low gate voltage, which needs V_M into lsvl) is the circuit change that
   would remove it; not tried.
+- Cost seen in CI (README run [H], 6 cores): about 443 CPU-minutes in all, the five checkerboards 272 (54 minutes
+  each, against about 22 at reltol 5e-4 before the L-SVL): CI 78 minutes on 6 cores, and about 220 on 2.
