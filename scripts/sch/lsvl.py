@@ -38,6 +38,6 @@ if __name__ == "__main__":
                if i == 0 else "rhigh segment, as RH1")
     s.nmos("VS", "VS", "VSS", P["wd"], P["ld"], 1, b="VSS", name="MD", at=(0, 0),
            why=f"diode clamp {P['wd']}/{P['ld']}: the cell pull-down's size and type, so its Vgs at the array's "
-               "leakage is n vT ln(leaking width / its width): bounds V_S near 0.2-0.3 V at ff, 85 C, and tracks "
-               "the cells over process")
+               "leakage is n vT ln(leaking width / its width): bounds V_S at ff, 85 C (0.10-0.13 V seen there, below "
+               "the plan's 0.15-0.3 V: docs/notes/lsvl-hold-levels-vdd.md), and tracks the cells over process")
     s.write("cells/lsvl.sch")

@@ -109,3 +109,12 @@ The checkerboard's clock is 14 ns (T_CB in scripts/gen_benches.py): the function
 high phase of 7 ns covers the 6 ns access, and the earlier 14 ns runs gave 512 at ss, sf and tt in 7 to 9 % less
 time (table above). The access bench keeps 20 ns (its figure is the time from the edge), the power bench 50 MHz
 (the specification's clock for that row).
+
+## Third occurrence (2026-12-24): svlctl's mode registers at power-up, ctl's registers at a wake
+
+- Seen at ss (access_weak, copies of its run folder with every node written): 43 ns into the ramp svlctl's ENR and
+  ENP registers (no reset; the first clock with EN = 0 defines them) sat with their slave nodes at mid-level and
+  resolved together as the transient stopped. Fix (numerical): their slave node s seeded at VDD at t = 0 with the
+  cells' seeds (scripts/gen_benches.py, seeds()); the wake bench and the write-after-read bench seed them too.
+- Seen next, 18 ns after the wake edge: ctl's WE and D registers clocked while VDDP was at 0.3 V. That one is a
+  circuit fault, fixed in the circuit (iso's gates enabled by VPOK; docs/notes/hold-isolation.md).
