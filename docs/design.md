@@ -76,3 +76,44 @@ ENR also goes to the M-SVL: in hold only the base leg of nSm is on.
   svlctl takes CLK and EN directly (always on). Q0..Q15 are clamped low by iso while VPOK = 0.
 
 The high phase of CLK must therefore cover the access (datasheet: minimum CLK high time).
+
+## Own layout rule check (meas/rules.py)
+
+On IHP the specification asks for two of the kit's rules to be measured by a script of the project's own as well:
+LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the space beside a wide line
+(Metal1 0.22 um beside wider than 0.30 um, Metal2-5 0.24 um beside wider than 0.39 um, each over a run above 1 um;
+0.60 um beside wider than 10 um over a run above 10 um on Metal1-5; TopMetal2 5 um beside wider than 5 um over a run
+above 50 um). `python3 -m meas.rules GDS [--top CELL]` (klayout's Python module) prints lub_nplus_areas, lub_ties,
+lub_violations, lub_max_distance_um, m1_e_violations .. m5_e_violations, m1_f_violations .. m5_f_violations,
+tm2_br_violations and wide_space_violations (their sum) as `name = number`, and each violation's rule and place on
+stderr. It fails (exit 1, nothing printed) on a missing or unreadable file, a missing or ambiguous top cell, or a
+layout with no Activ or no metal. Its header says what it takes from the kit's KLayout deck (layers, derived layers,
+values, the opening that finds wide lines, the projection measure of the run) and where it differs:
+
+- LU.b: a substrate tie is contacted p+ Activ outside NWell and PWell:block; N+ is Activ without pSD or nSD:block,
+  outside NWell and PWell:block. Every part of the N+ must lie within 20 um (Euclidean, a 256-sided polygon
+  inscribed in the circle) of a tie; the kit's deck flags an N+ area only when no part of it comes within its
+  octagon reach, so it passes a long strip whose far end or middle lies beyond 20 um (run here: docs/notes/rules-
+  wide-pair-shielding.md). lub_max_distance_um is the farthest N+ from its nearest tie (bisection to 1 nm); it is
+  left out when there is N+ and no tie, and every N+ area then counts.
+- Wide spacing: as the kit's deck, but unshielded, since with shielding two wide lines hide the gap between them
+  (the kit's deck misses it as well: docs/notes/rules-wide-pair-shielding.md); a violation is one merged place, so
+  one gap counts once per rule.
+
+Tests: tests/test_rules.py on the layouts of tests/cases/rules/ (text, built as GDS at test time, each in four
+orientations through one level of hierarchy): one violation with its place and the same layout just clean for each
+rule, widths at and just over the limit, runs of 0.99, 1.00 and 1.01 um, N+ at 19, 20 and 21 um and at 19.80 and
+20.5 um along a diagonal, two ties at 19 and 26 um, a strip between ties 38 and 42 um apart, an uncontacted tap and
+a tap in NWell, a clean layout on every layer with each space at its limit, and a missing, garbled, truncated or
+empty GDS, a missing or ambiguous top cell and layouts without Activ or without metal, which must fail. A copy of
+the script with a space, width, run or distance doubled or halved, a space, width, run or distance equal to its
+limit flagged, a square or the kit's reach for LU.b, ties without contacts, NWell ignored, Metal1's width on
+Metal2-5, IND ignored or the check shielded fails them (run in /work/scratch/rules on 2026-12-24); the one change
+they do not see is the Euclidean measure in place of the projection one, which differs only at 45-degree edges, not
+drawn here.
+
+Run on the kit's own layouts (2026-12-24, not committed): every one of the 84 standard cells of
+libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds (`--top` each cell): no violation, lub_max_distance_um 0.850 to 1.640
+(sg13g2_inv_1: 1 N+ area, 1 tie, 1.180 um; sg13g2_dfrbp_1: 8 N+ areas, 1 tie, 1.630 um); the kit's
+RM_IHPSG13_1P_256x16_c2_bm_bist SRAM macro: 1704 N+ areas, 413 ties, no violation, lub_max_distance_um 8.920, in 22
+s. The array's layout is not drawn yet, so the macro's own figures are not measured.
