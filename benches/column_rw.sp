@@ -51,7 +51,7 @@ Cl_sae SAE 0 100f
 Xb_qen QEN SAE VDDB 0 sg13g2_buf_4
 Cl_qen QEN 0 100f
 
-Xcol BL BLB PREB WEN D SAE QEN Q VDDP 0 column
+Xcol BL BLB PREB WEN D SAE QEN Q VDDP 0 VDD column
 Cbl BL 0 20f
 Cblb BLB 0 20f
 * Q load: a kit flip-flop's D input and 20 fF of wire

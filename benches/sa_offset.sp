@@ -40,7 +40,7 @@ Vs_sae sSAE 0 PWL(0 0 0.3n 0 0.35n {vdd})
 Xb_sae SAE sSAE VDDB 0 sg13g2_buf_1
 Xb_qen QEN SAE VDDB 0 sg13g2_buf_1
 
-Xdut BL BLB PREB WEN D SAE QEN Q VDDP 0 column
+Xdut BL BLB PREB WEN D SAE QEN Q VDDP 0 VDDP column
 
 * Q load: a kit flip-flop's D input and 20 fF of wire
 Cq Q 0 20f

@@ -73,7 +73,7 @@ Xmsvl CM PDM T0 T1 T2 T3 ENR VM VDD 0 msvl
 Xlsvl ENR VS VDD 0 lsvl
 Xrd AR0 AR1 AR2 AR3 WLEN VW WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDDP 0
 + rowdec
-Xcol0 BL0 BLB0 PREB WEN DR0 SAE QEN Q0 VDDP 0 column
+Xcol0 BL0 BLB0 PREB WEN DR0 SAE QEN Q0 VDDP 0 VDD column
 * Q0's load: a kit flip-flop's D input (held in reset: a defined power-up state) and 20 fF of wire
 Xld0 ldq0 0 Q0 0 VDDB 0 sg13g2_dfrbpq_1
 Cq0 Q0 0 20f

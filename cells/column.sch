@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {column: precharge and equalise (PREB = 0), write pull-downs (WEN), latch sense amplifier isolated from the bitlines while it fires (SAE = 1), Q set/reset latch (QEN), all on VDDP} -300 -400 0 0 0.3 0.3 {}
-T {ports: BL BLB PREB WEN D SAE QEN Q VDDP VSS (docs/design.md). Loads: bitline about 20 fF; Q drives a kit flip-flop input plus about 20 fF of wire.} -300 -360 0 0 0.2 0.2 {}
+T {ports: BL BLB PREB WEN D SAE QEN Q VDDP VSS VDD (docs/design.md). VDD (always on) is only the n-well of the five pMOS on the bitlines (M1, M2, M3, M10, M11): in hold VDDP is near 0 V and a well on VDDP would let them pull the floating bitlines to VDDP, so every cell storing 1 would leak through its access device at VGS = 0; with the well at VDD they are reverse-biased in hold and unchanged in use (VDDP = VDD then). Loads: bitline about 20 fF; Q drives a kit flip-flop input plus about 20 fF of wire.} -300 -360 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=BL}
 C {iopin.sym} -300 -180 0 0 {name=p2 lab=BLB}
 C {ipin.sym} -300 -160 0 0 {name=p3 lab=PREB}
@@ -16,25 +16,26 @@ C {ipin.sym} -300 -80 0 0 {name=p7 lab=QEN}
 C {opin.sym} -300 -60 0 0 {name=p8 lab=Q}
 C {iopin.sym} -300 -40 0 0 {name=p9 lab=VDDP}
 C {iopin.sym} -300 -20 0 0 {name=p10 lab=VSS}
+C {iopin.sym} -300 0 0 0 {name=p11 lab=VDD}
 
 T {--- precharge and equalise: PREB = 0 pulls BL and BLB to VDDP} 0 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDDP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PREB}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=BL}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDP}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 T {0.4/0.13: restores a 20 fF bitline from 0 V to within 10 mV of VDDP in about 0.5 ns at ss; with M2, M3 PREB sees about 3 fF} 40 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=VDDP}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=PREB}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=BLB}
-C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VDDP}
+C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VDD}
 T {0.4/0.13: as M1, for BLB} 440 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=BL}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=PREB}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=BLB}
-C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VDDP}
+C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VDD}
 T {0.3/0.13 equaliser: shares the two lines' charge so they leave precharge equal, whatever M1/M2 mismatch} 840 -50 0 0 0.2 0.2 {}
 
 T {--- write drivers: BL low when WEN and D = 0, BLB low when WEN and D = 1} 0 220 0 0 0.25 0.25 {}
@@ -79,13 +80,13 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M10 l=0.13u w=0.4u ng=1 m=1 model
 C {lab_pin.sym} 20 770 0 1 {name=l37 lab=BL}
 C {lab_pin.sym} -20 800 0 0 {name=l38 lab=SAE}
 C {lab_pin.sym} 20 830 0 1 {name=l39 lab=S}
-C {lab_pin.sym} 20 800 0 1 {name=l40 lab=VDDP}
+C {lab_pin.sym} 20 800 0 1 {name=l40 lab=VDD}
 T {isolation pMOS 0.4/0.13: passes a near-VDDP level well, settles S to BL within 0.1 ns; small so SAE sees about 1 fF each} 40 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 800 0 0 {name=M11 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 770 0 1 {name=l41 lab=BLB}
 C {lab_pin.sym} 380 800 0 0 {name=l42 lab=SAE}
 C {lab_pin.sym} 420 830 0 1 {name=l43 lab=SB}
-C {lab_pin.sym} 420 800 0 1 {name=l44 lab=VDDP}
+C {lab_pin.sym} 420 800 0 1 {name=l44 lab=VDD}
 T {as M10, for BLB} 440 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M12 l=0.4u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l45 lab=VDDP}

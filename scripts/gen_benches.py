@@ -234,8 +234,9 @@ def header(title, what):
         ".include spice/sram16x16.spice",
         ".include spice/array.spice",
         ".include spice/wireload.spice",
-        "* gear at reltol 1e-4 (docs/notes/checkerboard-timestep.md: with the L-SVL's poly resistor (the kit's rhigh)",
-        "* the transient stopped at ss at 5e-4, at reads and at the wake; 5e-4 with an ideal resistor in its place ran);",
+        "* gear at reltol 1e-4 (docs/notes/checkerboard-timestep.md, lsvl-rhigh-numerics.md, lsvl-diode-only.md):",
+        "* without the L-SVL's poly resistor the whole-macro transients still stopped ('timestep too small') at",
+        "* looser tolerances: access_weak at ss at 5e-4, the checkerboard at ss at 5e-4 (642 ns) and at 3e-4 (126 ns).",
         "* KLU: the same steps and waveforms as ngspice's Sparse 1.3 in less time",
         ".option reltol=1e-4 method=gear klu",
     ])

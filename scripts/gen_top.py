@@ -101,7 +101,7 @@ def top(wl_nets):
          "Xwsvl PCW NCW NDW NDB " + " ".join(t) + " VW VDD VSS wsvl",
          wrap("Xrd " + " ".join(ar) + " WLEN VW " + " ".join(wl) + " RWL VDDP VSS rowdec")]
     for c in range(COLS):
-        o.append(f"Xcol{c} BL{c} BLB{c} PREB WEN DR{c} SAE QEN Q{c} VDDP VSS column")
+        o.append(f"Xcol{c} BL{c} BLB{c} PREB WEN DR{c} SAE QEN Q{c} VDDP VSS VDD column")
     o.append(wrap("Xarr " + " ".join(bl + blb + wl) + " RWL RBL CM PDM " + " ".join(t) + " ENR VM VS VDD VSS array"))
     o.append(wrap("Xwl " + " ".join(wl_nets) + " wireload"))
     o.append(".ends sram16x16")

@@ -2,7 +2,7 @@
 """Types out cells/msvl.sch: the M-SVL (cell supply V_M), pSm, pSmd, the nSm base leg and four binary trim legs."""
 from schgen import Sch, overrides
 
-P = dict(wpsm="8u", ngpsm=8, wu="0.3u", wb="0.2u", wpd="2u", ngpd=2)
+P = dict(wpsm="8u", ngpsm=8, wu="0.3u", wb="3u", ngb=3, wpd="2u", ngpd=2)
 
 
 if __name__ == "__main__":
@@ -18,11 +18,14 @@ if __name__ == "__main__":
            "(code 0, ss) to within 50 mV of VDD in 0.8 ns: 0.29 ns at ss from 0.84 V")
     s.pmos("VSS", "PDM", "VM", P["wpd"], "0.13u", P["ngpd"], b="VDD", name="MPSMD", at=(0, -100),
            why=f"pSmd {P['wpd']}/0.13u: pulls C_M down during the PDM pulse; a pMOS to VSS stops near |Vtp| by itself")
-    s.nmos("VDD", "VDD", "NB", P["wb"], "0.13u", 1, b="VSS", name="MB1", at=(0, 150),
-           why=f"nSm base leg, upper diode {P['wb']}/0.13u: two diodes in series set V_M(hold) = VDD - 2 Vgs at the array's "
-           "leakage (lower V_M, less hold leakage; the cell keeps its data far below it)")
-    s.nmos("NB", "NB", "VM", P["wb"], "0.13u", 1, b="VSS", name="MB2", at=(0, 300),
-           why=f"nSm base leg, lower diode {P['wb']}/0.13u: width of least off current, as the cell's")
+    s.nmos("VDD", "VDD", "NB", P["wb"], "0.13u", P["ngb"], b="VSS", name="MB1", at=(0, 150),
+           why=f"nSm base leg, upper diode {P['wb']}/0.13u, {P['ngb']} fingers: two diodes in series set V_M(hold) = VDD - "
+           "2 Vgs at the array's leakage. Wide (15 times a cell's pull-down) so each Vgs sits low in subthreshold: V_M "
+           "0.64-0.74 V at 1.08 V and 0.81-0.91 V at 1.32 V over the five corners, which keeps V_M - V_S >= 0.41 V above "
+           "the L-SVL's diode level (V_S 0.18-0.26 V); 0.2 um diodes gave V_M 0.45-0.52 V at tt and ss (operating "
+           "points, lumped array, docs/notes/lsvl-diode-only.md)")
+    s.nmos("NB", "NB", "VM", P["wb"], "0.13u", P["ngb"], b="VSS", name="MB2", at=(0, 300),
+           why=f"nSm base leg, lower diode {P['wb']}/0.13u, {P['ngb']} fingers: as MB1")
     s.trim_legs(900, "VDD", "VM", P["wu"], "0.13u", "ENR",
                 lambda n, k: f"nSm trim leg {n}: {k} unit(s) of {P['wu']}/0.13u as {k} finger(s); gate high (follower "
                              f"from VDD) when ENR and T{n}; in read its source sits at VDD and it carries nothing",

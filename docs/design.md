@@ -20,10 +20,10 @@ Writing, Low-Voltage Reading, and Low Standby Power Consumption", IEICE Trans. E
 | bitcell | BL BLB WL VM VS NW VSS (pull-down sources on VS, every nMOS body on VSS, pull-up bodies on NW) |
 | rcell   | BL BLB WL VM VS NW VSS (replica bitcell: the bitcell's devices, left pull-down's gate on VM, so it pulls BL through access device and pull-down in series) |
 | msvl    | CM PDM T0 T1 T2 T3 ENR VM VDD VSS |
-| lsvl    | ENR VS VDD VSS (nSs footer on while ENR = 1; hold clamp: rhigh sink and a diode) |
+| lsvl    | ENR VS VDD VSS (nSs footer on while ENR = 1; hold clamp: a diode of a cell pull-down's size; VDD unused inside) |
 | wsvl    | PCW NCW NDW NDB T0 T1 T2 T3 VW VDD VSS |
 | rowdec  | A0 A1 A2 A3 WLEN VW WL0 ... WL15 RWL VDDP VSS |
-| column  | BL BLB PREB WEN D SAE QEN Q VDDP VSS |
+| column  | BL BLB PREB WEN D SAE QEN Q VDDP VSS VDD (VDD: only the n-well of the five pMOS on the bitlines, reverse-biased in hold; docs/notes/lsvl-diode-only.md) |
 | svlctl  | CLK EN WER ENR CM PDM PCW NCW NDW NDB PGB RDY VDDP VDD VSS (VDDP: sensed, the wake waits for it) |
 | ctl     | CLK A0 A1 A2 A3 D0 ... D15 WE AR0 AR1 AR2 AR3 DR0 ... DR15 WER PREB WLEN WEN SAE QEN RBL RDY VDDP VSS (in the top its inputs are iso's outputs CLKI, AI0..3, DI0..15, WEI) |
 | iso     | CLK A0 A1 A2 A3 D0 ... D15 WE NCW CLKI AI0 ... AI3 DI0 ... DI15 WEI Q0 ... Q15 VDD VSS (always on: isolation gates XI = X and VPOK (NCW); Q clamps on while NCW = 0) |
