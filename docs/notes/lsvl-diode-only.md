@@ -44,9 +44,14 @@ then the benches named below. Schematic, estimated wire loads.
 - `signoff sim signoff/sram16x16.toml hold_snm --corner ss,ff,fs,tt,sf`: hold_headroom least 0.4085 V (ss, 1.08 V;
   10 values 0.409-0.720 V), met at every corner and supply (fs was 0.269 V); hold SNM mean - 3 sigma least 92.0 mV
   (at fs, which failed before), met.
+- `signoff sim signoff/sram16x16.toml access --corner ss`: t_access 5.9982 ns (5.9957 before), met with 1.8 ps to
+  spare; access_weak at ss: split 113.0 mV (112.9 before).
 - `signoff sim signoff/sram16x16.toml hold --corner ff`: 498.3 pA a bit (was 599.5), V_M 0.843 V, V_S 0.217 V, VDDP
   8.4 mV, windows within 0.007 %, 256 bits retained, Q 1.3 uV. Still over 400: the rest is the always-on periphery
-  (svlctl and iso 44.9 nA against a 10 nA line in run [H]).
+  (svlctl and iso 44.9 nA against a 10 nA line). By block, a copy of that run folder with a 0 V source in each
+  always-on block's VDD (inputs low, average over 7-8 us): the array with its SVLs 55.1 nA (50.1 nA into VM, 38.9 nA
+  out of VS: 11 nA still leave through the bitlines, into the write drivers' stacks), svlctl 38.2, the W-SVL 14.4,
+  the header 9.9, iso 6.7 nA (124.8 nA from VDD); bitlines at 96-99 mV.
 - Numerics: with the resistor gone, looser tolerances were tried again on the whole-macro benches (scratch copies of
   the signoff run folders, ngspice alone, one thread each): access_weak at ss stopped at 5e-4 (2.784 us, in the
   read after 0.5 us in read mode) and ran at 3e-4 (7.0 min, splits 165.9 and 108.3 mV) and 2e-4 (7.6 min, 167.3 and
