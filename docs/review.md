@@ -23,7 +23,7 @@ schematics with junction areas and estimated wire loads; nothing here is from an
 | S1 | A stale RDY could let a word line rise on a hold edge | RDY = ACCESS and CLK and delayed CLK and no NDW pulse; own row rdy_quiet | closed: RDY at most 1.4 mV (ff) in hold and wake cycles at all five corners (svlctl_modes, schematic) |
 | S2 | The checkerboard passed with a broken row decoder | checkerboard writes the inverse as a march (read old word, write inverse, at each address); own row decoder_onehot (rowdec_tb, every address one-hot) | closed: rowdec_errors = 0 at all five corners; checkerboard 512 of 512 at tt with the march |
 | S3 | The model could not fail a write or disturb a read | the rule is in the model's pending row | not built yet (model pending) |
-| F1 | Hold leakage is structural: the cells' off pull-down and access devices sit at VGS = 0 | the L-SVL: bitcell port VS, leaf lsvl (footer nSs 20/0.13 um, a 5 Mohm rhigh sink, a diode clamp; cells/lsvl.sch), the array with VS; hold bench (two phases, two windows, V_S, V_M - V_S, pin currents, Q); hold_snm bench (V_M and V_S from the real M-SVL and L-SVL with the array's leakage as kit MOS with m=, 30 samples) with the locked-style own rows hold_snm (ss, ff) and hold_headroom (every corner, 1.08 and 1.32 V) | open: hold 599.5 pA a bit at ff, settled (V_M 0.625 V, V_S 0.098 V), pending hold_leakage; hold SNM mean - 3 sigma 106.8 mV ss, 167.4 mV ff (met); V_M - V_S 0.269 V at fs/1.08 V, 0.338 V fs/1.32 V, 0.371 V ff/1.08 V, met elsewhere, pending hold_headroom; at fs the hold SNM's mean - 3 sigma is below 0 (a `signoff sim ... hold_snm --corner fs --samples 30` run; fs is not in the row's corners); all schematic, CI run [H] of the README unless named; docs/notes/lsvl-*.md |
+| F1 | Hold leakage is structural: the cells' off pull-down and access devices sit at VGS = 0 | the L-SVL: bitcell port VS, leaf lsvl (footer nSs 20/0.13 um and a diode of a cell pull-down's size; no resistor since docs/notes/lsvl-diode-only.md), the M-SVL's base leg of two 3/0.13 um diodes, the columns' bitline pMOS with their n-well on VDD (in hold the bitlines were pulled to VDDP's 22 mV, so every cell storing 1 leaked through its access device at VGS = 0); hold bench (two phases, two windows, V_S, V_M - V_S, pin currents, Q); hold_snm bench (V_M and V_S from the real M-SVL and L-SVL with the array's leakage as kit MOS with m=, 30 samples) with the own rows hold_snm (ss, ff) and hold_headroom (every corner, 1.08 and 1.32 V) | open: hold 498.3 pA a bit at ff, settled (V_M 0.843 V, V_S 0.217 V; 599.5 before), pending hold_leakage: by block the array takes 55.1 nA and svlctl with iso 44.9 nA against their 10 nA line; V_M - V_S least 0.4085 V (ss, 1.08 V), met at every corner and supply (was 0.269 V at fs); hold SNM mean - 3 sigma least 92.0 mV (fs; ss, ff, tt and sf higher), met. Schematic; `signoff sim signoff/sram16x16.toml hold --corner ff` and `... hold_snm --corner ss,ff,fs,tt,sf` (docs/notes/lsvl-diode-only.md) |
 | F2 | Pins back-power the gated periphery in hold; Q floats | leaf iso (always on): every input into ctl (CLK, A, D, WE) through a gate forced low until VPOK (NCW), 16 Q clamps; hold bench phase 2 with every input high; own row q_low_in_hold | closed in the hold bench at ff: Q at most 2.9 uV in hold, input pins 1.5 nA (EN, CLK high), 588.6 pA a bit with inputs low and 599.5 with inputs high (CI run [H], schematic); iso's enable moved to VPOK so that ctl is never clocked on a half-up VDDP (docs/notes/hold-isolation.md); in the whole macro at ff iso takes 6.7 nA and svlctl 38.2 nA, over the plan's 10 nA line for both (pending hold_leakage) |
 | F3 | The replica column does not track the data column (weak cell at ss: 21 mV split at the trip) | RBL with a dummy column load, rcells through their pull-down, RWL with a data word line's gate load, K = 4 (docs/notes/replica-k.md); named bench access_weak (+3.5 sigma Vt on cell (15, 15)'s access device by its delvto), own row weak_cell_split (ss, sf) | met: split at SAE 112.9 mV at ss (the read after 0.5 us in read mode; 163.7 mV at the first read after hold), 146.8 mV at sf, against 50 mV (CI run [H], schematic); the replica's K = 4 with the dummy column load cost t_access: 5.996 ns at ss |
 | F4 | t_access taken at a favourable V_W | the access bench now reads after a 2 us hold (first read) and after 0.5 us in read mode (V_W settled); NDW ended on V_W's level and RDY after its events are not built | partly: t_access 5.996 ns at ss with the read after 0.5 us in read mode and the first read after a 2 us hold (CI run [H], schematic; 4 ps to spare); the level-ended pulse and the event-driven RDY are open (pending read-entry-level-end; docs/notes/svl-level-events.md) |
