@@ -13,7 +13,7 @@ if __name__ == "__main__":
             note_at=(60, -20), note_size=0.2)
     s.text("W-SVL: word-line driver supply V_W. Write and wake (PCW = 0): pSw holds V_W at VDD. Read (NCW = 1, PCW = 1): "
            "V_W = VDD - Vgs of the nSw followers at the bleed current; NDW (high pulse) lets nSwd drop V_W on entry. "
-           "pSw is a stack of two (PCW and NCWB). Hold (NCW = 0): pSw, hold switch and followers off, V_W held at 0 by the bleed. Trim legs 1, 2, 4, 8 units on when "
+           "pSw is a stack of two (PCW and NCWB). Hold (NCW = 0): pSw, hold switch and followers off, V_W held at 0 by the clamp (gate NCWB). Trim legs 1, 2, 4, 8 units on when "
            "NCW and T(n).", -600, -560, 0.3)
     s.pmos("PS", "NCWB", "VDD", P["wpsw"], "0.13u", P["ngpsw"], b="VDD", name="MPSWA", at=(-300, -300),
            why=f"pSw upper {P['wpsw']}/0.13u, gate NCWB (on whenever NCW = 1): with MPSW a stack of two, both off in hold, "
@@ -35,7 +35,11 @@ if __name__ == "__main__":
            why=f"nSwd {P['wd']}/0.13u: strong finger, discharges C_W from VDD toward V_W(read) during the NDW pulse")
     s.nmos("VW", "NDB", "VSS", "0.15u", P["lbl"], 1, b="VSS", name="MNBL", at=(0, 850),
            why=f"bleed 0.15u/{P['lbl']}: saturated long device, 0.93 uA (ss) .. 1.27 uA (ff) at V_W = 0.9 V: the follower's "
-           "defined load in read; holds V_W at 0 in hold")
+           "defined load in read; off in write, hold and wake (NDB = READ)")
+    s.nmos("VW", "NCWB", "VSS", "0.3u", "0.13u", 1, b="VSS", name="MNCL", at=(300, 850),
+           why="hold clamp 0.3u/0.13u, gate NCWB (high in hold and at a wake until VPOK): holds V_W at 0 against pSw's off "
+           "current; the bleed is off in hold (its 0.15u x 20u gate at VDD tunnelled 23 nA at ff/85C/1.32V, this one's gate "
+           "is 0.04 um2)")
     cw_pf = MIM_F_UM2 * float(P["cw"][:-1]) ** 2 / 1000
     s.cap("VW", "VSS", P["cw"], P["cw"], name="CW", at=(0, 1050),
           why=f"C_W, MIM {P['cw']} x {P['cw']} (about {cw_pf:.1f} pF): a word-line edge (10 fF of word line and its driver) "

@@ -49,11 +49,14 @@ At each CLK rise svlctl captures EN into ENR, and the old ENR into ENP. Then
 | PCW    | 0 when ENR and not READ and VPOK | pSw on (V_W = VDD) in write and wake (once VDDP is up), off in read and hold |
 | NCW    | VPOK (ENR, and VDDP up) | nSw gate and its hold switch: change only at hold entry and exit (R10); at a wake only once VDDP is up |
 | NDW    | high pulse when READ rises, and when ENR falls | nSwd discharges C_W on entry to read or hold |
-| NDB    | READ or not ENR or not VPOK | weak bleed sink on V_W in read and hold (R1), and at a wake until VDDP is up (V_W held at 0) |
+| NDB    | READ | weak bleed sink on V_W in read (R1); in hold and at a wake until VPOK the W-SVL's clamp (gate NCWB = not NCW, 0.3u/0.13u) holds V_W at 0: the bleed's 3 um2 gate held at VDD tunnelled 23 nA at ff in hold (docs/notes/svlctl-hold-loads.md) |
 | PGB    | not ENR | periphery header off in hold |
-| RDY    | ACCESS and CLK and CLK delayed by t_rdy and no NDW pulse | high once per access edge, after the mode's supplies switched; low between cycles, never high in hold or wake; t_rdy outlasts ENR's fall at a hold edge, so RDY cannot glitch there |
+| RDY    | ACCESS and CLK and CLK delayed by t_rdy and no NDW pulse | high once per access edge, after the mode's supplies switched; low between cycles, never high in hold or wake; t_rdy outlasts ENR's fall at a hold edge, so RDY cannot glitch there. Still a fixed delay, not the plan's events (docs/notes/svl-level-events.md, docs/notes/svl-level-sensors-first-try.md) |
 
 ENR also goes to the M-SVL: in hold only the base leg of nSm is on.
+
+The NDW and RDY drivers run from VDDP (down in hold, so their wide pull-ups leak nothing); their inputs ndwb and rdyb
+are on VDD and hold NDW and RDY low in hold and while VDDP ramps at a wake. The rest of svlctl is on VDD.
 
 ## Cycle (ctl, on VDDP)
 
@@ -67,9 +70,10 @@ ENR also goes to the M-SVL: in hold only the base leg of nSm is on.
 - Write: the write drivers pull BL (D = 0) or BLB (D = 1) low while WEN; the word line is at V_W = VDD and V_M is
   stepped down.
 - CLK fall: RDY falls, then WLEN, WEN; then precharge (PREB = 0) restores the bitlines and RBL.
-- Hold (EN = 0 at the edge): PGB = 1, V_W to 0, V_M steps down, RDY stays low, no word line rises.
+- Hold (EN = 0 at the edge): PGB = 1, V_W to 0 (the NDW pulse, then the W-SVL's clamp; the bleed is off), V_M steps down,
+  RDY stays low, no word line rises.
 - Wake (first EN = 1 edge after hold): PGB falls, VDDP comes up through the header; the W-SVL stays off (V_W held at 0
-  by the bleed) until svlctl senses VDDP up (VPOK), so the row gates hold every word-line driver off before V_W rises;
+  by its clamp) until svlctl senses VDDP up (VPOK), so the row gates hold every word-line driver off before V_W rises;
   then V_W to VDD through pSw and the followers; bitlines precharged, no access.
 - Pins: CLK (into ctl), A, D and WE reach ctl through iso's gates, on VDD and forced low while VPOK (NCW) = 0: in
   hold, and at a wake until VDDP is up, so ctl's registers are never clocked on a half-up VDDP (docs/notes/hold-isolation.md);
