@@ -1,6 +1,7 @@
 # sram16x16: build and check.
 #   make netlist   leaf schematics (cells/*.sch) to SPICE in build/, with the kit's xschemrc
 #   make generated retype the generated sources: schematics (scripts/sch/), array, top, wire loads, benches
+#   make layout    the drawn array (layout/array.tcl, Magic) to build/layout/array.gds, and its LVS schematic
 #   make main      the whole macro at typical: checkerboard bench, prints bits_ok
 #   make test      netlists, own tests, signoff run on every configuration, prints signoff/pending
 SHELL := /bin/bash
@@ -12,7 +13,7 @@ NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 # one ngspice thread a run; signoff runs as many at once as the machine has cores
 JOBS ?= $(shell nproc)
 
-.PHONY: netlist main test pytest signoff clean generated
+.PHONY: netlist main test pytest signoff clean generated layout
 netlist: $(NETLISTS)
 
 # One xschem run a cell; --tcl 'set undo_type memory' lets runs start together.
@@ -55,3 +56,18 @@ generated:
 
 clean:
 	rm -rf build
+
+# The drawn array: Magic, batch, writes build/layout/array.gds (and the .mag cells beside it).
+# Its LVS schematic is spice/array.spice followed by the leaves it instantiates: signoff/array.toml reads one file.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+ARRAY_LEAVES := build/bitcell.spice build/rcell.spice build/msvl.spice build/lsvl.spice
+layout: build/layout/array.gds build/layout/array_sch.spice
+
+build/layout/array.gds: layout/array.tcl layout/bitcell.tcl layout/svl.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/array.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "no GDS written"; tail -20 build/layout/magic.log; exit 1; }
+
+build/layout/array_sch.spice: spice/array.spice $(ARRAY_LEAVES)
+	@mkdir -p build/layout
+	cat $^ > $@
