@@ -150,6 +150,7 @@ for {set k 0} {$k < 8} {incr k} {
     R v1 -0.60 [expr {$ym - 0.10}] -0.40 [expr {$ym + 0.10}]
 }
 R m2 $vmx0 [expr {$Y - 0.20}] $vmx1 [expr {$yvss + 1.60}]
+lab VM m2 $vmx0 [expr {$yvss + 1.40}] $vmx1 [expr {$yvss + 1.60}]
 for {set r 0} {$r < 16} {incr r} {
     set y [ywl $r]
     lab WL$r m1 -1.40 [expr {$y - 0.13}] -0.94 [expr {$y + 0.13}]
