@@ -76,3 +76,45 @@ ENR also goes to the M-SVL: in hold only the base leg of nSm is on.
   svlctl takes CLK and EN directly (always on). Q0..Q15 are clamped low by iso while VPOK = 0.
 
 The high phase of CLK must therefore cover the access (datasheet: minimum CLK high time).
+
+## The drawn array
+
+The array (subcircuit `array` of spice/array.spice) is drawn by one short Magic script, layout/array.tcl
+(`make layout`, batch Magic with the kit's rc file; it writes build/layout/array.gds). layout/bitcell.tcl paints
+the bitcell, its replica variant and the tap cell by hand; layout/svl.tcl paints the M-SVL, the L-SVL and the
+replica's loads as rows of unit fingers. signoff/array.toml (kind analog) holds it to the kit's KLayout DRC deck,
+to LVS against spice/array.spice with its leaves (build/layout/array_sch.spice), and to the locked row on its hold
+leakage (benches/array_hold.sp, on the extracted netlist, capacitance only). Picture: docs/array_layout.png
+(layout/plot_array.py).
+
+Bitcell: 1.65 um (along the word line) by 2.46 um (along the bitlines), 4.06 um2. Rows are mirrored about both
+edges: two rows share each bitline contact (the bottom edge) and each n-well with its V_M line (the top edge).
+Inside a cell, from the bottom: BL and BLB contacts; the word line in poly across both access devices; the n strip
+Q | PD_L | VS | PD_R | QB (one shared source contact on VS); two Metal1 links that cross-couple the inverters (Q to
+the right gate, QB to the left gate, at different heights); the p strip Q | PU_L | VM | PU_R | QB in the n-well.
+Diffusion widens to 0.30 um around each contact and narrows to the device width (0.20 um nMOS, 0.15 um pMOS) at
+the gate; contacts sit 0.14 um from a gate so that the wider part keeps 0.07 um from the poly. Metal2 runs BL, VS
+and BLB vertically over each column; V_M is a Metal1 line along each pair of rows; Metal3 is free over the cells.
+The estimated loads of spice/wireload.spice assumed 2.4 um along the word line and 1.5 um along the bitline; the
+drawn cell is shorter along the word line (1.65) and longer along the bitline (2.46).
+
+Floor plan: word-line contacts WL0..15 (Metal1) and the V_M spine (Metal2) at the left, then a tap column; 16 data
+columns; the replica column, 0.40 um further right (room for the rcell's pull-down gate, which reaches the V_M line
+by a poly and Metal1 path on the cell's outer side), with its word-line contacts on Metal2 (RWL for the 4 rcells at
+rows 0-3, VSS for the other 12); a second tap column. Above the array three Metal3 buses (VS, VDD, VSS) take the
+columns' VS lines and the tap columns' VDD and VSS lines; above them the M-SVL and the L-SVL. Below the replica
+column, its dummy column load and the RWL gate loads. Bitlines, RBL and RWL end at the bottom edge on Metal2.
+Tap columns: a substrate tie (VSS) on every bitline-contact edge and an n-well tie (VDD) in every n-well, at both
+sides of the 17 columns (30 um apart), so every N+ area lies within 15 um of a substrate tie (LU.b, checked by the
+kit's deck through signoff). The n-well is on VDD; V_M and V_S are the cells' own nets.
+
+M-SVL: the trim legs are 15 unit fingers 0.3/0.13 um on one diffusion, VDD and VM alternating; finger k belongs to
+leg 3 - (trailing zeros of k), so leg 3 (8 fingers) takes every odd finger, leg 2 every second even one, and so on,
+each leg spread symmetrically about the centre. pSmd (2 fingers) and pSm (8 fingers) of 1.0/0.13 um share one
+strip. The gating NAND2 and inverter of each leg (0.15/0.13 um) sit in two rows above the legs.
+L-SVL: the footer nSs as 10 fingers of 2.0/0.13 um (VS and VSS alternating), gate on the M-SVL's ENR bus, and the
+diode clamp. Its rhigh sink (10 x 0.5/170 um) is not drawn: the L-SVL's sink is being redrawn as MOS devices.
+
+State (run on this branch): Magic DRC of the flattened array 0 errors; `signoff run signoff/array.toml --only drc`
+passes (KLayout deck, one thread). `signoff extract signoff/array.toml array` matches every device but the ten rhigh
+resistors of the L-SVL's sink, which are not drawn.
