@@ -159,6 +159,16 @@ for {set r 0} {$r < 16} {incr r} {
     lab WL$r m1 -1.40 [expr {$y - 0.13}] -0.94 [expr {$y + 0.13}]
 }
 
+# names of the replica cells' storage nodes (xr<r>_q, xr<r>_qb, as the schematic's xr<r>/q): its 16 cells share
+# every port, so LVS alone cannot tell them apart, and the hold bench sets each one's state by name
+for {set r 0} {$r < 16} {incr r} {
+    set ym [expr {$r % 2 ? ($r + 1) * $Y - 1.43 : $r * $Y + 1.43}]
+    foreach {n dx} {q 0.08 qb 1.22} {
+        box [expr {$xr + $dx - 0.05}]um [expr {$ym - 0.05}]um [expr {$xr + $dx + 0.05}]um [expr {$ym + 0.05}]um
+        label xr${r}_$n c m1
+    }
+}
+
 # ---------------------------------------------------------------- M-SVL, L-SVL, replica loads
 draw_svl
 
