@@ -113,8 +113,32 @@ leg 3 - (trailing zeros of k), so leg 3 (8 fingers) takes every odd finger, leg 
 each leg spread symmetrically about the centre. pSmd (2 fingers) and pSm (8 fingers) of 1.0/0.13 um share one
 strip. The gating NAND2 and inverter of each leg (0.15/0.13 um) sit in two rows above the legs.
 L-SVL: the footer nSs as 10 fingers of 2.0/0.13 um (VS and VSS alternating), gate on the M-SVL's ENR bus, and the
-diode clamp. Its rhigh sink (10 x 0.5/170 um) is not drawn: the L-SVL's sink is being redrawn as MOS devices.
+diode clamp; its rhigh sink (10 x 0.5/170 um in series) as 45 straight pieces of 0.5/37.78 um joined by Metal1, right
+of the array (series pieces merge in LVS). Magic leaves EXTBlock and nSD out of an rhigh's GDS; layout/fix_rhigh.py
+adds them (the body grown by 0.18 um, gaps under 0.31 um closed), as `make layout` runs it. The sink is to become
+MOS devices; the footer stays.
+The replica column's 16 cells share every port, so LVS cannot name their storage nodes: labels xr<r>_q and
+xr<r>_qb on their Metal1 straps give the extracted netlist the schematic's names (the hold bench sets them).
 
-State (run on this branch): Magic DRC of the flattened array 0 errors; `signoff run signoff/array.toml --only drc`
-passes (KLayout deck, one thread). `signoff extract signoff/array.toml array` matches every device but the ten rhigh
-resistors of the L-SVL's sink, which are not drawn.
+State (run on this branch, `make layout`): Magic DRC of the flattened array 0 errors; `signoff run
+signoff/array.toml --only drc` passes (the kit's KLayout deck, one thread, LU.b included); `--only lvs,pex` passes
+(LVS match, every device); array.area_um2 = 6255.6 (the bounding box, with the rhigh bank and the replica loads; the
+cells with their tap columns and buses take 32.5 x 40.6 um). The project's own rule check (meas/rules.py on main, run
+on build/layout/array.gds): no N+ farther than 14.8 um from a substrate tie, no wide-metal spacing violation.
+
+Extracted wiring capacitance (Magic, `signoff extract signoff/array.toml array`, the C elements only; junctions are
+in the device models): BL 12.7 fF (9.3 fF at column 0, the array's edge), BLB 12.6 fF, WL 2.9-3.0 fF, RWL 11.9 fF,
+RBL 16.3 fF (with its strap to the dummy load), VM 107 fF, VS 225 fF, a storage node 0.8 fF. spice/wireload.spice
+estimated BL 5.1 fF, WL 6.9 fF, VM and VS 105 fF each.
+
+Hold leakage of the drawn array alone (benches/array_hold.sp, `signoff sim signoff/array.toml array_hold --corner
+C`, extracted, nominal devices, the rhigh L-SVL), a bit, second 10 ms window:
+
+| corner | leak_pa_per_bit (limit 400) | windows differ | V_M | V_S | bits kept |
+|--------|-----------------------------|----------------|-----|-----|-----------|
+| tt, 1.20 V, 25 C  | 3.34   | 0.00004 % | 0.580 V | 4.2 mV  | 256 |
+| ss, 1.08 V, -20 C | 0.034  | 0.23 %    | 0.473 V | 0.03 mV | 256 |
+| ff, 1.32 V, 85 C  | 208.4  | 0 %       | 0.672 V | 0.125 V | 256 |
+
+The schematic gives the same to 1 % (tt 3.44, ss 0.043 (0.2 % apart), ff 209.2 pA). The macro's hold row (599.5 pA a
+bit at ff, README) counts the periphery as well.
