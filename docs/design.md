@@ -140,5 +140,6 @@ C`, extracted, nominal devices, the rhigh L-SVL), a bit, second 10 ms window:
 | ss, 1.08 V, -20 C | 0.034  | 0.23 %    | 0.473 V | 0.03 mV | 256 |
 | ff, 1.32 V, 85 C  | 208.4  | 0 %       | 0.672 V | 0.125 V | 256 |
 
-The schematic gives the same to 1 % (tt 3.44, ss 0.043 (0.2 % apart), ff 209.2 pA). The macro's hold row (599.5 pA a
+The schematic gave tt 3.44, ff 209.2 pA (within 3 %) and ss 0.043 pA (V_M 0.459 V: at ss the level moves with a
+few fF, since only pA hold it). The macro's hold row (599.5 pA a
 bit at ff, README) counts the periphery as well.
