@@ -12,6 +12,7 @@ import klayout.lay as lay
 
 
 def main(gds="build/layout/array.gds", png="docs/array_layout.png", width=900):
+    width = int(width)
     if not os.path.isfile(gds):
         sys.exit(f"no layout at {gds}: run `make layout`")
     lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
