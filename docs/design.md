@@ -143,3 +143,12 @@ C`, extracted, nominal devices, the rhigh L-SVL), a bit, second 10 ms window:
 The schematic gave tt 3.44, ff 209.2 pA (within 3 %) and ss 0.043 pA (V_M 0.459 V: at ss the level moves with a
 few fF, since only pA hold it). The macro's hold row (599.5 pA a
 bit at ff, README) counts the periphery as well.
+
+Trial of the whole macro with the drawn array (a scratch copy of this tree, not committed): signoff/sram16x16.toml
+given a [[cell]] "array" with layout = "build/layout/array.gds", schematic = "build/layout/array_sch.spice",
+parasitics = "c"; the decks' `.include spice/array.spice` removed; the array's cell nodes named as the extracted
+netlist names them (xdut.xarr.xc<r>_<c>_q, xr<r>_q: signoff maps the DUT's own inner names, not those of a drawn cell
+inside it); spice/wireload.spice without VM and VS, BL and BLB at 1.5 fF (10 um into the column), WL at 0.75 fF
+(5 um from the driver), RWL 5.4 fF (rowdec to the replica column's pin), RBL 1.5 fF. `signoff sim
+signoff/sram16x16.toml access --corner tt -j 1`: t_access 3.243 ns against 2.878 ns with the schematic array and its
+estimated loads (this branch, same command), each read 0.28-0.37 ns slower (bitlines 12.7 fF of wire against 5.1).
