@@ -7,7 +7,7 @@
 #   middle: 16 data columns x 16 rows of bitcells, pitch 1.65 x 2.46, rows mirrored about each edge
 #   right:  the replica column (4 rcells on RWL at rows 0-3, 12 bitcells with their word line at VSS),
 #           its word-line contacts (RWL and the VSS tie on Metal2), a tap column
-#   bottom: BL/BLB/RBL/RWL on Metal2, labelled; the RBL dummy column load and the RWL gate loads
+#   bottom: BL/RBL/RWL on Metal2, BLB on Metal3, labelled; the RBL dummy column load and the RWL gate loads
 #   top:    Metal3 buses VS, VDD, VSS; the M-SVL and the L-SVL above them
 set here [file dirname [file normalize [info script]]]
 source $here/bitcell.tcl
@@ -80,8 +80,8 @@ for {set r 0} {$r < 16} {incr r} {
     R poly [expr {$xr + 1.475}] [expr {$y - 0.065}] [expr {$xr + 1.81}] [expr {$y + 0.065}]
     R poly [expr {$xr + 1.51}] [expr {$y - 0.15}] [expr {$xr + 1.81}] [expr {$y + 0.15}]
     R pc [expr {$xr + 1.58}] [expr {$y - 0.08}] [expr {$xr + 1.74}] [expr {$y + 0.08}]
-    R m1 [expr {$xr + 1.55}] [expr {$y - 0.15}] [expr {$xr + 1.86}] [expr {$y + 0.15}]
-    R v1 [expr {$xr + 1.555}] [expr {$y - 0.10}] [expr {$xr + 1.755}] [expr {$y + 0.10}]
+    R m1 [expr {$xr + 1.55}] [expr {$y - 0.15}] [expr {$xr + 1.88}] [expr {$y + 0.15}]
+    R v1 [expr {$xr + 1.62}] [expr {$y - 0.10}] [expr {$xr + 1.82}] [expr {$y + 0.10}]
     # data word line at the left: poly contact and a Metal1 pad, labelled WL<r>
     R poly -1.32 [expr {$y - 0.065}] 0 [expr {$y + 0.065}]
     R poly -1.32 [expr {$y - 0.15}] -1.02 [expr {$y + 0.15}]
@@ -89,7 +89,7 @@ for {set r 0} {$r < 16} {incr r} {
     R m1 -1.40 [expr {$y - 0.13}] -0.94 [expr {$y + 0.13}]
 }
 # RWL (rows 0-3) down to the bottom edge; the VSS tie (rows 4-15) up to the VSS bus
-R m2 [expr {$xr + 1.555}] -1.20 [expr {$xr + 1.755}] [expr {[ywl 3] + 0.15}]
+R m2 [expr {$xr + 1.62}] -1.20 [expr {$xr + 1.82}] [expr {[ywl 3] + 0.15}]
 
 # ---------------------------------------------------------------- bitlines, buses, labels
 proc lab {name layer x1 y1 x2 y2} {
@@ -102,18 +102,21 @@ set yb -1.20
 for {set c 0} {$c < 16} {incr c} {
     set x [xcol $c]
     R m2 [expr {$x - 0.02}] $yb [expr {$x + 0.18}] 0
-    R m2 [expr {$x + 1.12}] $yb [expr {$x + 1.32}] 0
+    R m3 [expr {$x + 1.12}] $yb [expr {$x + 1.32}] 0
     R m2 [expr {$x - 0.02}] $ytop [expr {$x + 0.18}] [expr {$ytop + 0.15}]
-    R m2 [expr {$x + 1.12}] $ytop [expr {$x + 1.32}] [expr {$ytop + 0.15}]
+    R m3 [expr {$x + 1.12}] $ytop [expr {$x + 1.32}] [expr {$ytop + 0.15}]
     lab BL$c m2 [expr {$x - 0.02}] $yb [expr {$x + 0.18}] [expr {$yb + 0.20}]
-    lab BLB$c m2 [expr {$x + 1.12}] $yb [expr {$x + 1.32}] [expr {$yb + 0.20}]
+    lab BLB$c m3 [expr {$x + 1.12}] $yb [expr {$x + 1.32}] [expr {$yb + 0.20}]
 }
 # replica column: RBL down, its BLB (VDD) up to the VDD bus
 R m2 [expr {$xr - 0.02}] $yb [expr {$xr + 0.18}] 0
 R m2 [expr {$xr - 0.02}] $ytop [expr {$xr + 0.18}] [expr {$ytop + 0.15}]
-R m2 [expr {$xr + 1.12}] -0.15 [expr {$xr + 1.32}] 0
+R m3 [expr {$xr + 1.12}] -0.15 [expr {$xr + 1.32}] 0
+# its BLB (Metal3) down to Metal2 above the array, then up to the VDD bus
+R m3 [expr {$xr + 1.12}] $ytop [expr {$xr + 1.32}] [expr {$ytop + 0.56}]
+R v2 [expr {$xr + 1.12}] [expr {$ytop + 0.31}] [expr {$xr + 1.32}] [expr {$ytop + 0.51}]
 lab RBL m2 [expr {$xr - 0.02}] $yb [expr {$xr + 0.18}] [expr {$yb + 0.20}]
-lab RWL m2 [expr {$xr + 1.555}] $yb [expr {$xr + 1.755}] [expr {$yb + 0.20}]
+lab RWL m2 [expr {$xr + 1.62}] $yb [expr {$xr + 1.82}] [expr {$yb + 0.20}]
 # Metal3 buses above the array: VS, VDD, VSS (1 um wide, 0.4 um apart)
 set bx0 -0.80
 set bx1 [expr {$xt + $T}]
@@ -124,18 +127,23 @@ set yvss [expr {$ytop + 3.60}]
 foreach yy [list $yvd $yvss] { R m3 $bx0 $yy $bx1 [expr {$yy + 1.0}] }
 # the VS bus reaches on to the L-SVL's sink at the right
 R m3 $bx0 $yvs $bvs1 [expr {$yvs + 1.0}]
-# column VS lines (data and replica) up to the VS bus
+# Metal2 lines up to a Metal3 bus (via2)
 proc upto {x0 x1 y0 ybus} {
     R m2 $x0 $y0 $x1 [expr {$ybus + 1.0}]
     R v2 $x0 [expr {$ybus + 0.40}] $x1 [expr {$ybus + 0.60}]
 }
+# column VS lines (Metal4) up to the VS bus (via3)
+proc upto4 {x0 x1 y0 ybus} {
+    R m4 $x0 $y0 $x1 [expr {$ybus + 1.0}]
+    R v3 $x0 [expr {$ybus + 0.40}] $x1 [expr {$ybus + 0.60}]
+}
 for {set c 0} {$c < 16} {incr c} {
     set x [xcol $c]
-    upto [expr {$x + 0.55}] [expr {$x + 0.75}] $ytop $yvs
+    upto4 [expr {$x + 0.55}] [expr {$x + 0.75}] $ytop $yvs
 }
-upto [expr {$xr + 0.55}] [expr {$xr + 0.75}] $ytop $yvs
-upto [expr {$xr + 1.12}] [expr {$xr + 1.32}] $ytop $yvd
-upto [expr {$xr + 1.555}] [expr {$xr + 1.755}] [expr {[ywl 4] - 0.15}] $yvss
+upto4 [expr {$xr + 0.55}] [expr {$xr + 0.75}] $ytop $yvs
+upto [expr {$xr + 1.12}] [expr {$xr + 1.32}] [expr {$ytop + 0.15}] $yvd
+upto [expr {$xr + 1.62}] [expr {$xr + 1.82}] [expr {[ywl 4] - 0.15}] $yvss
 foreach xx [list 0 $xt] {
     upto [expr {$xx + 0.75}] [expr {$xx + 0.95}] $ytop $yvd
     upto [expr {$xx + 0.25}] [expr {$xx + 0.45}] $ytop $yvss

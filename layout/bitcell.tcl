@@ -14,8 +14,8 @@
 #   y 0.285 WL poly, crossing both access tails (nMOS 0.20/0.13)
 #   y 0     BL and BLB contacts (Metal1, via1 to the Metal2 bitlines)
 #
-# Vertical Metal2: BL over the left tail, VS over the cell's centre (via1 on the pull-downs' shared
-# source), BLB over the right tail. Metal3 is free over the array.
+# Vertical lines: BL on Metal2 over the left tail, BLB on Metal3 over the right tail, VS on Metal4 over the
+# cell's centre (a via stack on the pull-downs' shared source): no two of them side by side on one layer.
 # Diffusion is 0.30 um around a contact (Cnt.c) and narrows to the device width at the gate; the
 # contacts sit 0.14 um from a gate (0.11 is the rule) so that the wider part stays 0.07 um from the
 # gate's poly (Gat.d).
@@ -88,8 +88,17 @@ proc paint_core {split} {
     R v1 1.12 -0.10 1.32 0.10
     R v1 0.55 0.71 0.75 0.91
     R m2 -0.02 -0.10 0.18 2.46
-    R m2 0.55 0.00 0.75 2.46
-    R m2 1.12 -0.10 1.32 2.46
+    # VS on Metal4 (via1, via2, via3 stacked on the shared source contact), BLB on Metal3 (via1 and via2 on its
+    # contact): each bitline alone on its layer. With BL, VS and BLB all on Metal2 a bitline ran 0.31 um from the
+    # next column's other bitline and 0.37 um from VS: 12.7 fF of wire against 6 fF now.
+    R m2 0.46 0.62 0.84 1.00
+    R v2 0.55 0.71 0.75 0.91
+    R m3 0.46 0.62 0.84 1.00
+    R v3 0.55 0.71 0.75 0.91
+    R m4 0.55 0.00 0.75 2.46
+    R m2 1.03 -0.19 1.41 0.19
+    R v2 1.12 -0.10 1.32 0.10
+    R m3 1.12 -0.10 1.32 2.46
 }
 
 proc paint_bitcell {} { paint_core 0 }

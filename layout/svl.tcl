@@ -234,11 +234,11 @@ proc draw_svl {} {
     mos_row p [expr {$L0 + 3.7}] -13.0 1.0 0.40 {VDD VDD} {RS} $s2 $g2 1
     R nwell [expr {$L0 - 0.31}] -13.31 [expr {$L0 + 3.7 + 1.08 + 1.47}] -11.69
     # joins: RBL and RWL from the array's Metal2 lines, VSS and VDD from the right tap column's lines
-    foreach {net x} [list RBL [expr {$xr + 0.08}] RWL [expr {$xr + 1.655}] VSS [expr {$xt + 0.35}] VDD [expr {$xt + 0.85}]] {
+    foreach {net x} [list RBL [expr {$xr + 0.08}] RWL [expr {$xr + 1.72}] VSS [expr {$xt + 0.35}] VDD [expr {$xt + 0.85}]] {
         R m2 [expr {$x - 0.10}] -1.30 [expr {$x + 0.10}] 0
     }
     m3join RBL [expr {$xr + 0.08}] {-1.10 -8.7 -13.6} -1.10
-    m3join RWL [expr {$xr + 1.655}] {-1.10 -4.0} -1.10
+    m3join RWL [expr {$xr + 1.72}] {-1.10 -4.0} -1.10
     m3join VSS [expr {$xt + 0.35}] {-1.10 -2.90 -7.6 -10.95} -1.10
     m3join VDD [expr {$xt + 0.85}] {-1.10 -3.45 -8.15 -10.4 -14.7} -1.10
     m3join RS [expr {$xt + 1.60}] {-2.35 -9.25 -11.5 -14.15}
