@@ -1,7 +1,7 @@
 """Draw build/layout/array.gds (from `make layout`) as docs/array_layout.png with the kit's layer colours.
 
 Run from the repository root: $PYTHON_EXE layout/plot_array.py [GDS] [PNG]
-One picture of the whole array with its M-SVL, L-SVL and replica loads; Metal3 and above are hidden so that the
+One picture of the whole array with its M-SVL, L-SVL and replica loads; Metal4 and above are hidden so that the
 cells show.
 """
 import os
@@ -26,7 +26,7 @@ def main(gds="build/layout/array.gds", png="docs/array_layout.png", width=900):
     while not it.at_end():
         p = it.current()
         name = p.source
-        if any(name.startswith(f"{l}/") for l in ("30", "49", "50", "66", "67", "126", "134")):
+        if any(name.startswith(f"{l}/") for l in ("49", "50", "66", "67", "126", "134")):
             p.visible = False
         if name.split("/")[-1].split("@")[0] in ("25",) or "/25" in name:
             p.visible = False
