@@ -93,8 +93,10 @@ Inside a cell, from the bottom: BL and BLB contacts; the word line in poly acros
 Q | PD_L | VS | PD_R | QB (one shared source contact on VS); two Metal1 links that cross-couple the inverters (Q to
 the right gate, QB to the left gate, at different heights); the p strip Q | PU_L | VM | PU_R | QB in the n-well.
 Diffusion widens to 0.30 um around each contact and narrows to the device width (0.20 um nMOS, 0.15 um pMOS) at
-the gate; contacts sit 0.14 um from a gate so that the wider part keeps 0.07 um from the poly. Metal2 runs BL, VS
-and BLB vertically over each column; V_M is a Metal1 line along each pair of rows; Metal3 is free over the cells.
+the gate; contacts sit 0.14 um from a gate so that the wider part keeps 0.07 um from the poly. Each column's
+lines run on their own layers: BL on Metal2, BLB on Metal3 (via1 and via2 on its contact), VS on Metal4 (a via
+stack on the pull-downs' shared source); V_M is a Metal1 line along each pair of rows. With all three on Metal2 a
+bitline ran 0.31 um from the next column's other bitline and 0.37 um from VS (12.7 fF of wire; 7.7 fF now).
 The estimated loads of spice/wireload.spice assumed 2.4 um along the word line and 1.5 um along the bitline; the
 drawn cell is shorter along the word line (1.65) and longer along the bitline (2.46).
 
@@ -102,8 +104,8 @@ Floor plan: word-line contacts WL0..15 (Metal1) and the V_M spine (Metal2) at th
 columns; the replica column, 0.40 um further right (room for the rcell's pull-down gate, which reaches the V_M line
 by a poly and Metal1 path on the cell's outer side), with its word-line contacts on Metal2 (RWL for the 4 rcells at
 rows 0-3, VSS for the other 12); a second tap column. Above the array three Metal3 buses (VS, VDD, VSS) take the
-columns' VS lines and the tap columns' VDD and VSS lines; above them the M-SVL and the L-SVL. Below the replica
-column, its dummy column load and the RWL gate loads. Bitlines, RBL and RWL end at the bottom edge on Metal2.
+columns' VS lines (via3) and the tap columns' VDD and VSS lines (via2); above them the M-SVL and the L-SVL. Below the replica
+column, its dummy column load and the RWL gate loads. BL, RBL and RWL end at the bottom edge on Metal2, BLB on Metal3.
 Tap columns: a substrate tie (VSS) on every bitline-contact edge and an n-well tie (VDD) in every n-well, at both
 sides of the 17 columns (30 um apart), so every N+ area lies within 15 um of a substrate tie (LU.b, checked by the
 kit's deck through signoff). The n-well is on VDD; V_M and V_S are the cells' own nets.
@@ -127,9 +129,9 @@ cells with their tap columns and buses take 32.5 x 40.6 um). The project's own r
 on build/layout/array.gds): no N+ farther than 14.8 um from a substrate tie, no wide-metal spacing violation.
 
 Extracted wiring capacitance (Magic, `signoff extract signoff/array.toml array`, the C elements only; junctions are
-in the device models): BL 12.7 fF (9.3 fF at column 0, the array's edge), BLB 12.6 fF, WL 2.9-3.0 fF, RWL 11.9 fF,
-RBL 16.3 fF (with its strap to the dummy load), VM 107 fF, VS 225 fF, a storage node 0.8 fF. spice/wireload.spice
-estimated BL 5.1 fF, WL 6.9 fF, VM and VS 105 fF each.
+in the device models): BL 7.2-7.7 fF, BLB 5.9-7.3 fF, WL 3.0 fF, RWL 10.9 fF, RBL 13.8 fF (with its strap to
+the dummy load), VM 109 fF, VS 124 fF, a storage node 0.9 fF. spice/wireload.spice estimated BL 5.1 fF, WL 6.9 fF,
+VM and VS 105 fF each.
 
 Hold leakage of the drawn array alone (benches/array_hold.sp, `signoff sim signoff/array.toml array_hold --corner
 C`, extracted, nominal devices, the rhigh L-SVL), a bit, second 10 ms window:
