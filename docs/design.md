@@ -20,10 +20,10 @@ Writing, Low-Voltage Reading, and Low Standby Power Consumption", IEICE Trans. E
 | bitcell | BL BLB WL VM VS NW VSS (pull-down sources on VS, every nMOS body on VSS, pull-up bodies on NW) |
 | rcell   | BL BLB WL VM VS NW VSS (replica bitcell: the bitcell's devices, left pull-down's gate on VM, so it pulls BL through access device and pull-down in series) |
 | msvl    | CM PDM T0 T1 T2 T3 ENR VM VDD VSS |
-| lsvl    | ENR VS VDD VSS (nSs footer on while ENR = 1; hold clamp: rhigh sink and a diode) |
+| lsvl    | ENR VS VDD VSS (nSs footer on while ENR = 1; hold clamp: a diode of a cell pull-down's size; VDD unused inside) |
 | wsvl    | PCW NCW NDW NDB T0 T1 T2 T3 VW VDD VSS |
 | rowdec  | A0 A1 A2 A3 WLEN VW WL0 ... WL15 RWL VDDP VSS |
-| column  | BL BLB PREB WEN D SAE QEN Q VDDP VSS |
+| column  | BL BLB PREB WEN D SAE QEN Q VDDP VSS VDD (VDD: only the n-well of the five pMOS on the bitlines, reverse-biased in hold; docs/notes/lsvl-diode-only.md) |
 | svlctl  | CLK EN WER ENR CM PDM PCW NCW NDW NDB PGB RDY VDDP VDD VSS (VDDP: sensed, the wake waits for it) |
 | ctl     | CLK A0 A1 A2 A3 D0 ... D15 WE AR0 AR1 AR2 AR3 DR0 ... DR15 WER PREB WLEN WEN SAE QEN RBL RDY VDDP VSS (in the top its inputs are iso's outputs CLKI, AI0..3, DI0..15, WEI) |
 | iso     | CLK A0 A1 A2 A3 D0 ... D15 WE NCW CLKI AI0 ... AI3 DI0 ... DI15 WEI Q0 ... Q15 VDD VSS (always on: isolation gates XI = X and VPOK (NCW); Q clamps on while NCW = 0) |
@@ -77,6 +77,46 @@ ENR also goes to the M-SVL: in hold only the base leg of nSm is on.
 
 The high phase of CLK must therefore cover the access (datasheet: minimum CLK high time).
 
+## Own layout rule check (meas/rules.py)
+
+On IHP the specification asks for two of the kit's rules to be measured by a script of the project's own as well:
+LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the space beside a wide line
+(Metal1 0.22 um beside wider than 0.30 um, Metal2-5 0.24 um beside wider than 0.39 um, each over a run above 1 um;
+0.60 um beside wider than 10 um over a run above 10 um on Metal1-5; TopMetal2 5 um beside wider than 5 um over a run
+above 50 um). `python3 -m meas.rules GDS [--top CELL]` (klayout's Python module) prints lub_nplus_areas, lub_ties,
+lub_violations, lub_max_distance_um, m1_e_violations .. m5_e_violations, m1_f_violations .. m5_f_violations,
+tm2_br_violations and wide_space_violations (their sum) as `name = number`, and each violation's rule and place on
+stderr. It fails (exit 1, nothing printed) on a missing or unreadable file, a missing or ambiguous top cell, or a
+layout with no Activ or no metal. Its header says what it takes from the kit's KLayout deck (layers, derived layers,
+values, the opening that finds wide lines, the projection measure of the run) and where it differs:
+
+- LU.b: a substrate tie is contacted p+ Activ outside NWell and PWell:block; N+ is Activ without pSD or nSD:block,
+  outside NWell and PWell:block. Every part of the N+ must lie within 20 um (Euclidean, a 256-sided polygon
+  inscribed in the circle) of a tie; the kit's deck flags an N+ area only when no part of it comes within its
+  octagon reach, so it passes a long strip whose far end or middle lies beyond 20 um (run here: docs/notes/rules-
+  wide-pair-shielding.md). lub_max_distance_um is the farthest N+ from its nearest tie (bisection to 1 nm); it is
+  left out when there is N+ and no tie, and every N+ area then counts.
+- Wide spacing: as the kit's deck, but unshielded, since with shielding two wide lines hide the gap between them
+  (the kit's deck misses it as well: docs/notes/rules-wide-pair-shielding.md); a violation is one merged place, so
+  one gap counts once per rule.
+
+Tests: tests/test_rules.py on the layouts of tests/cases/rules/ (text, built as GDS at test time, each in four
+orientations through one level of hierarchy): one violation with its place and the same layout just clean for each
+rule, widths at and just over the limit, runs of 0.99, 1.00 and 1.01 um, N+ at 19, 20 and 21 um and at 19.80 and
+20.5 um along a diagonal, two ties at 19 and 26 um, a strip between ties 38 and 42 um apart, an uncontacted tap and
+a tap in NWell, a clean layout on every layer with each space at its limit, and a missing, garbled, truncated or
+empty GDS, a missing or ambiguous top cell and layouts without Activ or without metal, which must fail. A copy of
+the script with a space, width, run or distance doubled or halved, a space, width, run or distance equal to its
+limit flagged, a square or the kit's reach for LU.b, ties without contacts, NWell ignored, Metal1's width on
+Metal2-5, IND ignored or the check shielded fails them (run in /work/scratch/rules on 2026-12-24); the one change
+they do not see is the Euclidean measure in place of the projection one, which differs only at 45-degree edges, not
+drawn here.
+
+Run on the kit's own layouts (2026-12-24, not committed): every one of the 84 standard cells of
+libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds (`--top` each cell): no violation, lub_max_distance_um 0.850 to 1.640
+(sg13g2_inv_1: 1 N+ area, 1 tie, 1.180 um; sg13g2_dfrbp_1: 8 N+ areas, 1 tie, 1.630 um); the kit's
+RM_IHPSG13_1P_256x16_c2_bm_bist SRAM macro: 1704 N+ areas, 413 ties, no violation, lub_max_distance_um 8.920, in 22
+s. The array's layout is not drawn yet, so the macro's own figures are not measured.
 ## The drawn array
 
 The array (subcircuit `array` of spice/array.spice) is drawn by one short Magic script, layout/array.tcl
