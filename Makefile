@@ -57,19 +57,16 @@ generated:
 clean:
 	rm -rf build
 
-# The drawn array: Magic, batch, writes build/layout/array.gds (and the .mag cells beside it); fix_rhigh.py adds
-# the layers that Magic leaves out of an rhigh resistor (EXTBlock, nSD), with the kit's KLayout Python.
-PYTHON_EXE ?= python3
+# The drawn array: Magic, batch, writes build/layout/array.gds (and the .mag cells beside it).
 # Its LVS schematic is spice/array.spice followed by the leaves it instantiates: signoff/array.toml reads one file.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 ARRAY_LEAVES := build/bitcell.spice build/rcell.spice build/msvl.spice build/lsvl.spice
 layout: build/layout/array.gds build/layout/array_sch.spice
 
-build/layout/array.gds: layout/array.tcl layout/bitcell.tcl layout/svl.tcl layout/fix_rhigh.py
+build/layout/array.gds: layout/array.tcl layout/bitcell.tcl layout/svl.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/array.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { echo "no GDS written"; tail -20 build/layout/magic.log; exit 1; }
-	$(PYTHON_EXE) layout/fix_rhigh.py $@
 
 build/layout/array_sch.spice: spice/array.spice $(ARRAY_LEAVES)
 	@mkdir -p build/layout

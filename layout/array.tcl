@@ -120,13 +120,10 @@ lab RWL m2 [expr {$xr + 1.62}] $yb [expr {$xr + 1.82}] [expr {$yb + 0.20}]
 # Metal3 buses above the array: VS, VDD, VSS (1 um wide, 0.4 um apart)
 set bx0 -0.80
 set bx1 [expr {$xt + $T}]
-set bvs1 [expr {$xt + 3.0}]
 set yvs [expr {$ytop + 0.80}]
 set yvd [expr {$ytop + 2.20}]
 set yvss [expr {$ytop + 3.60}]
-foreach yy [list $yvd $yvss] { R m3 $bx0 $yy $bx1 [expr {$yy + 1.0}] }
-# the VS bus reaches on to the L-SVL's sink at the right
-R m3 $bx0 $yvs $bvs1 [expr {$yvs + 1.0}]
+foreach yy [list $yvs $yvd $yvss] { R m3 $bx0 $yy $bx1 [expr {$yy + 1.0}] }
 # Metal2 lines up to a Metal3 bus (via2)
 proc upto {x0 x1 y0 ybus} {
     R m2 $x0 $y0 $x1 [expr {$ybus + 1.0}]

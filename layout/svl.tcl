@@ -156,11 +156,12 @@ proc draw_svl {} {
         lappend gts G[expr {3 - $z}]
     }
     set yA [dict create VSS $Y0 VDD [expr {$Y0 + 0.55}] VM [expr {$Y0 + 1.10}] NB [expr {$Y0 + 1.65}]]
+    # the base leg's gate buses reuse the levels of G2 and G3, whose buses end left of it
     set gA [dict create G0 [expr {$Y0 + 3.30}] G1 [expr {$Y0 + 3.85}] G2 [expr {$Y0 + 4.40}] G3 [expr {$Y0 + 4.95}] \
-                VDD [expr {$Y0 + 3.30}] NB [expr {$Y0 + 3.85}]]
+                VDD [expr {$Y0 + 4.40}] NB [expr {$Y0 + 4.95}]]
     mos_row n $MX [expr {$Y0 + 2.20}] 0.30 0.13 $regs $gts $yA $gA 0
-    mos_row n [expr {$MX + 8.70}] [expr {$Y0 + 2.20}] 0.20 0.13 {VDD NB VM} {VDD NB} $yA $gA 1
-    m3join NB [expr {$MX + 9.25}] [list [dict get $yA NB] [dict get $gA NB]]
+    mos_row n [expr {$MX + 8.70}] [expr {$Y0 + 2.20}] 1.0 0.13 {VDD NB VDD NB VM NB VM} {VDD VDD VDD NB NB NB} $yA $gA 1
+    m3join NB [expr {$MX + 10.80}] [list [dict get $yA NB] [dict get $gA NB]]
     # bands B and C, one 3.0 um slot a leg
     set yB [expr {$Y0 + 7.90}]
     set yC [expr {$Y0 + 12.30}]
@@ -198,7 +199,7 @@ proc draw_svl {} {
 
     # ------------------------------------------------------------ L-SVL, above the buses, right of the M-SVL
     # footer nSs: 10 fingers 2.0/0.13 (VS and VSS alternate), gate ENR on the M-SVL's ENR bus;
-    # diode clamp MD 0.2/0.13
+    # hold clamp: the diode MD 0.2/0.13 (a cell pull-down's size)
     set LX 15.5
     set yL [expr {$Y0 + 6.60}]
     set sdL [dict create VSS [expr {$Y0 + 5.45}] VS [expr {$Y0 + 6.00}]]
@@ -242,45 +243,6 @@ proc draw_svl {} {
     m3join VSS [expr {$xt + 0.35}] {-1.10 -2.90 -7.6 -10.95} -1.10
     m3join VDD [expr {$xt + 0.85}] {-1.10 -3.45 -8.15 -10.4 -14.7} -1.10
     m3join RS [expr {$xt + 1.60}] {-2.35 -9.25 -11.5 -14.15}
-    # the L-SVL's sink, 10 x rhigh 0.5/170 um in series from VS to VSS, drawn as 45 straight pieces of 37.78 um
-    # (same length and width in all; series pieces merge in LVS), 1.0 um apart, right of the array
-    rhigh_chain [expr {$xt + 2.5}] 0.0 45 37.78
     flushbus
 }
 
-# rhigh pieces: N vertical strips 0.5 um wide, body L long from y0, joined end to end by Metal1 (top, bottom
-# alternating); the first piece's top end to the VS bus (Metal3 above the array), the last one's bottom end to VSS
-proc rhigh_chain {x0 y0 n l} {
-    global ytop
-    set yt [expr {$y0 + $l}]
-    for {set i 0} {$i < $n} {incr i} {
-        set x [expr {$x0 + $i * 1.0}]
-        R xres $x $y0 [expr {$x + 0.5}] $yt
-        # ends: 0.28 um of poly to the contact, 0.16 um cut, 0.07 um beyond
-        R poly $x $yt [expr {$x + 0.5}] [expr {$yt + 0.51}]
-        R poly $x [expr {$y0 - 0.51}] [expr {$x + 0.5}] $y0
-        R pc [expr {$x + 0.17}] [expr {$yt + 0.28}] [expr {$x + 0.33}] [expr {$yt + 0.44}]
-        R pc [expr {$x + 0.17}] [expr {$y0 - 0.44}] [expr {$x + 0.33}] [expr {$y0 - 0.28}]
-        R m1 [expr {$x + 0.12}] [expr {$yt + 0.28}] [expr {$x + 0.38}] [expr {$yt + 0.44}]
-        R m1 [expr {$x + 0.12}] [expr {$y0 - 0.44}] [expr {$x + 0.38}] [expr {$y0 - 0.28}]
-        # joins: piece i to i+1 at the bottom for even i, at the top for odd i
-        if {$i < $n - 1} {
-            if {$i % 2 == 0} {
-                R m1 [expr {$x + 0.12}] [expr {$y0 - 0.44}] [expr {$x + 1.38}] [expr {$y0 - 0.28}]
-            } else {
-                R m1 [expr {$x + 0.12}] [expr {$yt + 0.28}] [expr {$x + 1.38}] [expr {$yt + 0.44}]
-            }
-        }
-    }
-    # first piece's top end: via1 up to Metal2, Metal3 to the VS bus
-    set xa [expr {$x0 + 0.25}]
-    R m1 [expr {$xa - 0.155}] [expr {$yt + 0.28}] [expr {$xa + 0.155}] [expr {$yt + 0.70}]
-    via1at VS $xa [expr {$yt + 0.60}]
-    m3join VS $xa [list [expr {$yt + 0.60}]]
-    R m3 [expr {$xa - 0.10}] [expr {$yt + 0.45}] [expr {$xa + 0.10}] [expr {$ytop + 1.8}]
-    # last piece's bottom end down to the VSS bus of the replica loads (y -7.6)
-    set xb [expr {$x0 + ($n - 1) * 1.0 + 0.25}]
-    R m1 [expr {$xb - 0.155}] [expr {$y0 - 0.90}] [expr {$xb + 0.155}] [expr {$y0 - 0.28}]
-    via1at VSS $xb [expr {$y0 - 0.80}]
-    m3join VSS $xb [list [expr {$y0 - 0.80}] -7.6]
-}
