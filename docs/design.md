@@ -152,39 +152,39 @@ kit's deck through signoff). The n-well is on VDD; V_M and V_S are the cells' ow
 
 M-SVL: the trim legs are 15 unit fingers 0.3/0.13 um on one diffusion, VDD and VM alternating; finger k belongs to
 leg 3 - (trailing zeros of k), so leg 3 (8 fingers) takes every odd finger, leg 2 every second even one, and so on,
-each leg spread symmetrically about the centre. pSmd (2 fingers) and pSm (8 fingers) of 1.0/0.13 um share one
-strip. The gating NAND2 and inverter of each leg (0.15/0.13 um) sit in two rows above the legs.
+each leg spread symmetrically about the centre. The base leg's two diodes (3 x 1.0/0.13 um each) share one strip
+through NB. pSmd (2 fingers) and pSm (8 fingers) of 1.0/0.13 um share one strip. The gating NAND2 and inverter of
+each leg (0.15/0.13 um) sit in two rows above the legs.
 L-SVL: the footer nSs as 10 fingers of 2.0/0.13 um (VS and VSS alternating), gate on the M-SVL's ENR bus, and the
-diode clamp; its rhigh sink (10 x 0.5/170 um in series) as 45 straight pieces of 0.5/37.78 um joined by Metal1, right
-of the array (series pieces merge in LVS). Magic leaves EXTBlock and nSD out of an rhigh's GDS; layout/fix_rhigh.py
-adds them (the body grown by 0.18 um, gaps under 0.31 um closed), as `make layout` runs it. The sink is to become
-MOS devices; the footer stays.
+diode clamp (0.2/0.13 um). (Before main's L-SVL change its rhigh sink, 10 x 0.5/170 um, was drawn as 45 straight
+pieces beside the array, with EXTBlock and nSD added to the GDS after Magic: the sink alone was larger than the
+array.)
 The replica column's 16 cells share every port, so LVS cannot name their storage nodes: labels xr<r>_q and
 xr<r>_qb on their Metal1 straps give the extracted netlist the schematic's names (the hold bench sets them).
 
-State (run on this branch, `make layout`): Magic DRC of the flattened array 0 errors; `signoff run
-signoff/array.toml --only drc` passes (the kit's KLayout deck, one thread, LU.b included); `--only lvs,pex` passes
-(LVS match, every device); array.area_um2 = 6255.6 (the bounding box, with the rhigh bank and the replica loads; the
-cells with their tap columns and buses take 32.5 x 40.6 um). The project's own rule check (meas/rules.py on main, run
-on build/layout/array.gds): no N+ farther than 14.8 um from a substrate tie, no wide-metal spacing violation.
+State (run on this branch after merging main's L-SVL, `make layout`): Magic DRC of the flattened array 0 errors;
+`signoff run signoff/array.toml --only drc,lvs,pex -j 1` passes (the kit's KLayout deck on one thread, LU.b
+included; LVS matches every device); array.area_um2 = 4136.2 (the bounding box with the M-SVL, L-SVL and replica
+loads; the cells with their tap columns and buses take 32.5 x 40.6 um). The project's rule check (`python3 -m
+meas.rules build/layout/array.gds --top array`): lub_violations 0, lub_max_distance_um 14.835, wide_space_violations
+0.
 
 Extracted wiring capacitance (Magic, `signoff extract signoff/array.toml array`, the C elements only; junctions are
-in the device models): BL 7.2-7.7 fF, BLB 5.9-7.3 fF, WL 3.0 fF, RWL 10.9 fF, RBL 13.8 fF (with its strap to
-the dummy load), VM 109 fF, VS 124 fF, a storage node 0.9 fF. spice/wireload.spice estimated BL 5.1 fF, WL 6.9 fF,
-VM and VS 105 fF each.
+in the device models): BL 7.2-7.7 fF, BLB 5.9-7.3 fF, WL 3.0 fF, RWL 10.9 fF, RBL 13.8 fF (with its strap to the
+dummy load), VM 110 fF, VS 124 fF, a storage node 0.9 fF. spice/wireload.spice estimated BL 5.1 fF, WL 6.9 fF, VM
+and VS 105 fF each.
 
 Hold leakage of the drawn array alone (benches/array_hold.sp, `signoff sim signoff/array.toml array_hold --corner
-C`, extracted, nominal devices, the rhigh L-SVL), a bit, second 10 ms window:
+C`, extracted, nominal devices, main's L-SVL of footer and diode), a bit, second 10 ms window:
 
-| corner | leak_pa_per_bit (limit 400) | windows differ | V_M | V_S | bits kept |
-|--------|-----------------------------|----------------|-----|-----|-----------|
-| tt, 1.20 V, 25 C  | 3.34   | 0.00004 % | 0.580 V | 4.2 mV  | 256 |
-| ss, 1.08 V, -20 C | 0.034  | 0.23 %    | 0.473 V | 0.03 mV | 256 |
-| ff, 1.32 V, 85 C  | 208.4  | 0 %       | 0.672 V | 0.125 V | 256 |
+| corner | leak_pa_per_bit (limit 400) | windows differ | V_M | V_S | V_M - V_S | bits kept |
+|--------|-----------------------------|----------------|-----|-----|-----------|-----------|
+| tt, 1.20 V, 25 C  | 1.64   | 0.0004 % | 0.818 V | 0.177 V | 0.641 V | 256 |
+| ss, 1.08 V, -20 C | 0.032  | 0.36 %   | 0.648 V | 0.221 V | 0.427 V | 256 |
+| ff, 1.32 V, 85 C  | 188.8  | 0 %      | 0.857 V | 0.224 V | 0.634 V | 256 |
 
-The schematic gave tt 3.44, ff 209.2 pA (within 3 %) and ss 0.043 pA (V_M 0.459 V: at ss the level moves with a
-few fF, since only pA hold it). The macro's hold row (599.5 pA a
-bit at ff, README) counts the periphery as well.
+With the earlier L-SVL (rhigh sink, 0.2 um base diodes) the same bench gave tt 3.34, ss 0.034, ff 208.4 pA
+(extracted) and tt 3.44, ss 0.043, ff 209.2 pA (schematic). The macro's hold row counts the periphery as well.
 
 Trial of the whole macro with the drawn array (a scratch copy of this tree, not committed): signoff/sram16x16.toml
 given a [[cell]] "array" with layout = "build/layout/array.gds", schematic = "build/layout/array_sch.spice",

@@ -1,7 +1,7 @@
 # array_hold: the starting state of a hold transient of the whole array
 
 Run: `signoff sim signoff/array.toml array_hold --corner CORNER --schematic` (schematic netlists of the array, its
-leaves, msvl and lsvl with its rhigh sink; nominal devices), tt, ss and ff.
+leaves, msvl and lsvl as they were then, with the rhigh sink; nominal devices), tt, ss and ff.
 
 - First cut: an operating point with .nodeset on every cell node at its stored level (V_M near VDD - 0.6 V, V_S
   near 0.1 V), then a 3 us transient from it. tt: 42.96 pA a bit, both windows equal, but 120 of 256 cells held
