@@ -223,11 +223,12 @@ proc draw_svl {} {
     set v13 {}; set d13 {}; set rw {}
     for {set i 0} {$i < 13} {incr i} { lappend v13 VSS; lappend d13 VDD }
     for {set i 0} {$i < 12} {incr i} { lappend rw RWL }
-    mos_row n $L0 -7.0 0.20 0.13 $v13 $rw $s1 $g1 1
-    mos_row n [expr {$L0 + 8.6}] -7.0 0.20 0.13 $d13 $rw $s1 $g1 0
-    mos_row n [expr {$L0 + 16.4}] -7.0 0.70 0.13 {RBL RWN VSS} {VDD VSS} $s1 $g1 0
-    mos_row n [expr {$L0 + 18.4}] -7.0 2.0 0.50 {RS VSS} {VSS} $s1 $g1 0
-    mos_row n [expr {$L0 + 20.2}] -7.0 2.0 0.50 {VDD VDD} {RS} $s1 $g1 1
+    # the devices on RBL first, right under its line, so that RBL carries no more wire than a data bitline
+    mos_row n $L0 -7.0 0.70 0.13 {RBL RWN VSS} {VDD VSS} $s1 $g1 0
+    mos_row n [expr {$L0 + 2.0}] -7.0 2.0 0.50 {RS VSS} {VSS} $s1 $g1 0
+    mos_row n [expr {$L0 + 3.8}] -7.0 2.0 0.50 {VDD VDD} {RS} $s1 $g1 1
+    mos_row n [expr {$L0 + 6.8}] -7.0 0.20 0.13 $v13 $rw $s1 $g1 1
+    mos_row n [expr {$L0 + 15.8}] -7.0 0.20 0.13 $d13 $rw $s1 $g1 0
     set g2 [dict create VDD -10.4 VSS -10.95 RS -11.5]
     set s2 [dict create RBL -13.6 RS -14.15 VDD -14.7]
     mos_row p $L0 -13.0 0.40 0.13 {RBL RBL RS} {VDD VSS} $s2 $g2 0
