@@ -145,7 +145,7 @@ columns; the replica column, 0.40 um further right (room for the rcell's pull-do
 by a poly and Metal1 path on the cell's outer side), with its word-line contacts on Metal2 (RWL for the 4 rcells at
 rows 0-3, VSS for the other 12); a second tap column. Above the array three Metal3 buses (VS, VDD, VSS) take the
 columns' VS lines (via3) and the tap columns' VDD and VSS lines (via2); above them the M-SVL and the L-SVL. Below the replica
-column, its dummy column load and the RWL gate loads. BL, RBL and RWL end at the bottom edge on Metal2, BLB on Metal3.
+column, its dummy column load (the devices on RBL first, under its line) and the RWL gate loads. BL, RBL and RWL end at the bottom edge on Metal2, BLB on Metal3.
 Tap columns: a substrate tie (VSS) on every bitline-contact edge and an n-well tie (VDD) in every n-well, at both
 sides of the 17 columns (30 um apart), so every N+ area lies within 15 um of a substrate tie (LU.b, checked by the
 kit's deck through signoff). The n-well is on VDD; V_M and V_S are the cells' own nets.
@@ -164,14 +164,15 @@ xr<r>_qb on their Metal1 straps give the extracted netlist the schematic's names
 
 State (run on this branch after merging main's L-SVL, `make layout`): Magic DRC of the flattened array 0 errors;
 `signoff run signoff/array.toml --only drc,lvs,pex -j 1` passes (the kit's KLayout deck on one thread, LU.b
-included; LVS matches every device); array.area_um2 = 4136.2 (the bounding box with the M-SVL, L-SVL and replica
+included; LVS matches every device); array.area_um2 = 4170.3 (the bounding box with the M-SVL, L-SVL and replica
 loads; the cells with their tap columns and buses take 32.5 x 40.6 um). The project's rule check (`python3 -m
 meas.rules build/layout/array.gds --top array`): lub_violations 0, lub_max_distance_um 14.835, wide_space_violations
 0.
 
 Extracted wiring capacitance (Magic, `signoff extract signoff/array.toml array`, the C elements only; junctions are
-in the device models): BL 7.2-7.7 fF, BLB 5.9-7.3 fF, WL 3.0 fF, RWL 10.9 fF, RBL 13.8 fF (with its strap to the
-dummy load), VM 110 fF, VS 124 fF, a storage node 0.9 fF. spice/wireload.spice estimated BL 5.1 fF, WL 6.9 fF, VM
+in the device models): BL 7.2-7.7 fF, BLB 5.9-7.3 fF, WL 3.0 fF, RWL 9.5 fF (its gate loads' buses: a data WL's
+32 gates lie along 28 um of poly, RWL's 24 loads in two finger rows), RBL 8.1 fF (its dummy load right under its
+line), VM 110 fF, VS 124 fF, a storage node 0.9 fF. spice/wireload.spice estimated BL 5.1 fF, WL 6.9 fF, VM
 and VS 105 fF each.
 
 Hold leakage of the drawn array alone (benches/array_hold.sp, `signoff sim signoff/array.toml array_hold --corner
@@ -180,7 +181,7 @@ C`, extracted, nominal devices, main's L-SVL of footer and diode), a bit, second
 | corner | leak_pa_per_bit (limit 400) | windows differ | V_M | V_S | V_M - V_S | bits kept |
 |--------|-----------------------------|----------------|-----|-----|-----------|-----------|
 | tt, 1.20 V, 25 C  | 1.64   | 0.0004 % | 0.818 V | 0.177 V | 0.641 V | 256 |
-| ss, 1.08 V, -20 C | 0.032  | 0.36 %   | 0.648 V | 0.221 V | 0.427 V | 256 |
+| ss, 1.08 V, -20 C | 0.032  | 0.34 %   | 0.648 V | 0.221 V | 0.427 V | 256 |
 | ff, 1.32 V, 85 C  | 188.8  | 0 %      | 0.857 V | 0.224 V | 0.634 V | 256 |
 
 With the earlier L-SVL (rhigh sink, 0.2 um base diodes) the same bench gave tt 3.34, ss 0.034, ff 208.4 pA
