@@ -144,9 +144,9 @@ Floor plan: word-line contacts WL0..15 (Metal1) and the V_M spine (Metal2) at th
 columns; the replica column, 0.40 um further right (room for the rcell's pull-down gate, which reaches the V_M line
 by a poly and Metal1 path on the cell's outer side), with its word-line contacts on Metal2 (RWL for the 4 rcells at
 rows 0-3, VSS for the other 12); a second tap column. Above the array three Metal3 buses (VS, VDD, VSS) take the
-columns' VS lines (via3) and the tap columns' VDD and VSS lines (via2); above them the M-SVL and the L-SVL. Below the replica
-column, its dummy column load (the devices on RBL first, under its line) and the RWL gate loads. BL, RBL and RWL
-end at the bottom edge on Metal2, BLB on Metal3.
+columns' VS lines (via3) and the tap columns' VDD and VSS lines (via2); above them the M-SVL and the L-SVL. Below
+the replica column, its dummy column load (the devices on RBL first, under its line) and the RWL gate loads. BL,
+RBL and RWL end at the bottom edge on Metal2, BLB on Metal3.
 Tap columns: a substrate tie (VSS) on every bitline-contact edge and an n-well tie (VDD) in every n-well, at both
 sides of the 17 columns (30 um apart), so every N+ area lies within 15 um of a substrate tie (LU.b, checked by the
 kit's deck through signoff). The n-well is on VDD; V_M and V_S are the cells' own nets.
