@@ -121,3 +121,82 @@ libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds (`--top` each cell): no violation
 (sg13g2_inv_1: 1 N+ area, 1 tie, 1.180 um; sg13g2_dfrbp_1: 8 N+ areas, 1 tie, 1.630 um); the kit's
 RM_IHPSG13_1P_256x16_c2_bm_bist SRAM macro: 1704 N+ areas, 413 ties, no violation, lub_max_distance_um 8.920, in 22
 s. The array's layout is not drawn yet, so the macro's own figures are not measured.
+## The drawn array
+
+The array (subcircuit `array` of spice/array.spice) is drawn by one short Magic script, layout/array.tcl
+(`make layout`, batch Magic with the kit's rc file; it writes build/layout/array.gds). layout/bitcell.tcl paints
+the bitcell, its replica variant and the tap cell by hand; layout/svl.tcl paints the M-SVL, the L-SVL and the
+replica's loads as rows of unit fingers. signoff/array.toml (kind analog) holds it to the kit's KLayout DRC deck,
+to LVS against spice/array.spice with its leaves (build/layout/array_sch.spice), and to the locked row on its hold
+leakage (benches/array_hold.sp, on the extracted netlist, capacitance only). Picture: docs/array_layout.png
+(layout/plot_array.py).
+
+Bitcell: 1.65 um (along the word line) by 2.46 um (along the bitlines), 4.06 um2. Rows are mirrored about both
+edges: two rows share each bitline contact (the bottom edge) and each n-well with its V_M line (the top edge).
+Inside a cell, from the bottom: BL and BLB contacts; the word line in poly across both access devices; the n strip
+Q | PD_L | VS | PD_R | QB (one shared source contact on VS); two Metal1 links that cross-couple the inverters (Q to
+the right gate, QB to the left gate, at different heights); the p strip Q | PU_L | VM | PU_R | QB in the n-well.
+Diffusion widens to 0.30 um around each contact and narrows to the device width (0.20 um nMOS, 0.15 um pMOS) at
+the gate; contacts sit 0.14 um from a gate so that the wider part keeps 0.07 um from the poly. Each column's
+lines run on their own layers: BL on Metal2, BLB on Metal3 (via1 and via2 on its contact), VS on Metal4 (a via
+stack on the pull-downs' shared source); V_M is a Metal1 line along each pair of rows. With all three on Metal2 a
+bitline ran 0.31 um from the next column's other bitline and 0.37 um from VS (12.7 fF of wire; 7.7 fF now).
+The estimated loads of spice/wireload.spice assumed 2.4 um along the word line and 1.5 um along the bitline; the
+drawn cell is shorter along the word line (1.65) and longer along the bitline (2.46).
+
+Floor plan: word-line contacts WL0..15 (Metal1) and the V_M spine (Metal2) at the left, then a tap column; 16 data
+columns; the replica column, 0.40 um further right (room for the rcell's pull-down gate, which reaches the V_M line
+by a poly and Metal1 path on the cell's outer side), with its word-line contacts on Metal2 (RWL for the 4 rcells at
+rows 0-3, VSS for the other 12); a second tap column. Above the array three Metal3 buses (VS, VDD, VSS) take the
+columns' VS lines (via3) and the tap columns' VDD and VSS lines (via2); above them the M-SVL and the L-SVL. Below
+the replica column, its dummy column load (the devices on RBL first, under its line) and the RWL gate loads. BL,
+RBL and RWL end at the bottom edge on Metal2, BLB on Metal3.
+Tap columns: a substrate tie (VSS) on every bitline-contact edge and an n-well tie (VDD) in every n-well, at both
+sides of the 17 columns (30 um apart), so every N+ area lies within 15 um of a substrate tie (LU.b, checked by the
+kit's deck through signoff). The n-well is on VDD; V_M and V_S are the cells' own nets.
+
+M-SVL: the trim legs are 15 unit fingers 0.3/0.13 um on one diffusion, VDD and VM alternating; finger k belongs to
+leg 3 - (trailing zeros of k), so leg 3 (8 fingers) takes every odd finger, leg 2 every second even one, and so on,
+each leg spread symmetrically about the centre. The base leg's two diodes (3 x 1.0/0.13 um each) share one strip
+through NB. pSmd (2 fingers) and pSm (8 fingers) of 1.0/0.13 um share one strip. The gating NAND2 and inverter of
+each leg (0.15/0.13 um) sit in two rows above the legs.
+L-SVL: the footer nSs as 10 fingers of 2.0/0.13 um (VS and VSS alternating), gate on the M-SVL's ENR bus, and the
+diode clamp (0.2/0.13 um). (Before main's L-SVL change its rhigh sink, 10 x 0.5/170 um, was drawn as 45 straight
+pieces beside the array, with EXTBlock and nSD added to the GDS after Magic: the sink alone was larger than the
+array.)
+The replica column's 16 cells share every port, so LVS cannot name their storage nodes: labels xr<r>_q and
+xr<r>_qb on their Metal1 straps give the extracted netlist the schematic's names (the hold bench sets them).
+
+State (run on this branch after merging main's L-SVL, `make layout`): Magic DRC of the flattened array 0 errors;
+`signoff run signoff/array.toml --only drc,lvs,pex -j 1` passes (the kit's KLayout deck on one thread, LU.b
+included; LVS matches every device); array.area_um2 = 4170.3 (the bounding box with the M-SVL, L-SVL and replica
+loads; the cells with their tap columns and buses take 32.5 x 40.6 um). The project's rule check (`python3 -m
+meas.rules build/layout/array.gds --top array`): lub_violations 0, lub_max_distance_um 14.835, wide_space_violations
+0.
+
+Extracted wiring capacitance (Magic, `signoff extract signoff/array.toml array`, the C elements only; junctions are
+in the device models): BL 7.2-7.7 fF, BLB 5.9-7.3 fF, WL 3.0 fF, RWL 9.5 fF (its gate loads' buses: a data WL's
+32 gates lie along 28 um of poly, RWL's 24 loads in two finger rows), RBL 8.1 fF (its dummy load right under its
+line), VM 110 fF, VS 124 fF, a storage node 0.9 fF. spice/wireload.spice estimated BL 5.1 fF, WL 6.9 fF, VM
+and VS 105 fF each.
+
+Hold leakage of the drawn array alone (benches/array_hold.sp, `signoff sim signoff/array.toml array_hold --corner
+C`, extracted, nominal devices, main's L-SVL of footer and diode), a bit, second 10 ms window:
+
+| corner | leak_pa_per_bit (limit 400) | windows differ | V_M | V_S | V_M - V_S | bits kept |
+|--------|-----------------------------|----------------|-----|-----|-----------|-----------|
+| tt, 1.20 V, 25 C  | 1.64   | 0.0004 % | 0.818 V | 0.177 V | 0.641 V | 256 |
+| ss, 1.08 V, -20 C | 0.032  | 0.34 %   | 0.648 V | 0.221 V | 0.427 V | 256 |
+| ff, 1.32 V, 85 C  | 188.8  | 0 %      | 0.857 V | 0.224 V | 0.634 V | 256 |
+
+With the earlier L-SVL (rhigh sink, 0.2 um base diodes) the same bench gave tt 3.34, ss 0.034, ff 208.4 pA
+(extracted) and tt 3.44, ss 0.043, ff 209.2 pA (schematic). The macro's hold row counts the periphery as well.
+
+Trial of the whole macro with the drawn array (a scratch copy of this tree, not committed): signoff/sram16x16.toml
+given a [[cell]] "array" with layout = "build/layout/array.gds", schematic = "build/layout/array_sch.spice",
+parasitics = "c"; the decks' `.include spice/array.spice` removed; the array's cell nodes named as the extracted
+netlist names them (xdut.xarr.xc<r>_<c>_q, xr<r>_q: signoff maps the DUT's own inner names, not those of a drawn cell
+inside it); spice/wireload.spice without VM and VS, BL and BLB at 1.5 fF (10 um into the column), WL at 0.75 fF
+(5 um from the driver), RWL 5.4 fF (rowdec to the replica column's pin), RBL 1.5 fF. `signoff sim
+signoff/sram16x16.toml access --corner tt -j 1`: t_access 3.243 ns against 2.878 ns with the schematic array and its
+estimated loads (this branch, same command), each read 0.28-0.37 ns slower (bitlines 12.7 fF of wire against 5.1).
