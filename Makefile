@@ -3,7 +3,8 @@
 #   make generated retype the generated sources: schematics (scripts/sch/), array, top, wire loads, benches
 #   make layout    the drawn array (layout/array.tcl, Magic) to build/layout/array.gds, and its LVS schematic
 #   make main      the whole macro at typical: checkerboard bench, prints bits_ok
-#   make test      netlists, own tests, signoff run on every configuration, prints signoff/pending
+#   make rules     the own LU.b and wide-metal spacing check (meas/rules.py) on the drawn array; fails on a violation
+#   make test      netlists, own tests, the own layout rule check, signoff run on every configuration, prints signoff/pending
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -13,7 +14,7 @@ NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 # one ngspice thread a run; signoff runs as many at once as the machine has cores
 JOBS ?= $(shell nproc)
 
-.PHONY: netlist main test pytest signoff clean generated layout
+.PHONY: netlist main test pytest signoff clean generated layout rules
 netlist: $(NETLISTS)
 
 # One xschem run a cell; --tcl 'set undo_type memory' lets runs start together.
@@ -38,12 +39,22 @@ main: netlist
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	@rc=0; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  signoff run $$c -j $(JOBS) || rc=1; done; \
 	echo "--- signoff/pending (open items, printed by CI)"; cat signoff/pending; exit $$rc
 
-test: netlist pytest signoff
+# signoff's command benches must read $$SIGNOFF_NETLIST, which a geometric check of the GDS has none of (signoff/pending,
+# tool: row), so the check runs here and fails the build on any violation or on a figure it does not print.
+rules: build/layout/array.gds
+	@python3 -m meas.rules build/layout/array.gds --top array > build/layout/rules.txt || { cat build/layout/rules.txt; exit 1; }
+	@cat build/layout/rules.txt
+	@for f in lub_violations wide_space_violations; do \
+	  grep -Eq "^$$f = 0$$" build/layout/rules.txt || { echo "rules: $$f not 0 (or not printed)"; exit 1; }; done
+	@awk '/^lub_max_distance_um = /{found=1; if ($$3+0 > 20) bad=1} END{exit !(found && !bad)}' build/layout/rules.txt \
+	  || { echo "rules: lub_max_distance_um over 20 um or not printed"; exit 1; }
+
+test: netlist pytest rules signoff
 
 generated:
 	python3 scripts/sch/all.py
