@@ -36,3 +36,13 @@ sg13_lv_nmos 1 um wide at ff/85 C/1.32 V leaks 1.9 nA at L = 0.13 um, 2.7 at 0.1
 short-channel effect of the halo implants). What would reach 10 nA (not done): iso's input gates on VDDP (a pin
 then meets only gate oxide of a VDDP device, no junction; forced low by NCW while VDDP ramps), about -6 nA; the
 read/write decision and one-shots on VDDP with ENR-gated level outputs, as docs/notes/svlctl-hold-leakage.md says.
+
+Checks after the change (schematic, 2026-12-24): `signoff sim signoff/sram16x16.toml svlctl_modes --corner X`:
+t_rdy_ns / t_rdy8_ns = 2.06 / 2.12 (ss), 1.18 / 1.24 (tt), 0.95 / 0.89 (ff), 1.41 / 1.56 (sf), 1.09 / 1.10 (fs);
+rdy_in_hold 0.7-1.2 mV at all five (row rdy_quiet met); svlctl's own hold current in that bench at ff 13.0 / 11.6 nA
+(was 15.6 / 14.2). `... access --corner ss`: t_access 5.873 ns (was 5.996). `... wake --corner fs`: wake_wl 9.2 mV,
+rdy_wake_max 1.9 mV. `... rowdec_tb --corner ss`: rowdec_errors 0. `... wsvl_hold --corner ff` (its NDB now falls at
+the hold entry, as svlctl's): i_wsvl_hold_na 14.54 (was 14.43), V_W 0.02 mV in hold (was 18 mV). `... vw_level
+--corner ss,fs`: unchanged (its pulses are the bench's). Not run: the whole-macro hold, checkerboard and
+write_after_read benches. The first 300 ns of the hold bench's deck at ff (its run folder cut short, ngspice alone)
+took 97 s against 84 s with the previous svlctl and wsvl.
