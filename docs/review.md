@@ -7,7 +7,7 @@ schematics with junction areas and estimated wire loads; nothing here is from an
 
 | id | finding (short) | covered by | state |
 |----|-----------------|------------|-------|
-| R1 | V_W in read had no defined level (a follower loaded only by leakage creeps up) | wsvl bleed sink (~1 uA, NDB) in read and hold; benches/vw_level.sp at ss and fs; read_margin uses the real W-SVL with its bleed and a WL driver | closed for the level: V_W at the WL edge 0.789 V and 10 us into read 0.744 V at ss, 0.973 / 1.099 V at fs (schematic, `signoff sim build/dev/h1.toml vw_level --corner ss,fs`, code 8; docs/notes/wsvl-read-level.md). Open: the fixed-width NDW entry pulse leaves V_W 56 mV above its settled level for ~100 ns at ss and undershoots at fs |
+| R1 | V_W in read had no defined level (a follower loaded only by leakage creeps up) | wsvl bleed sink (~1 uA, NDB) in read and hold; benches/vw_level.sp at ss and fs; read_margin uses the real W-SVL with its bleed and a WL driver | closed for the level: V_W at the WL edge 0.789 V and 10 us into read 0.744 V at ss, 0.973 / 1.099 V at fs (schematic, `signoff sim build/dev/h1.toml vw_level --corner ss,fs`, code 8; docs/notes/wsvl-read-level.md). Open: the fixed-width NDW entry pulse leaves V_W 56 mV above its settled level for ~100 ns at ss and undershoots at fs; since docs/notes/svlctl-hold-loads.md the bleed is on in read only and a 0.3/0.13 um clamp holds V_W at 0 in hold (wsvl_hold at ff: 14.54 nA, V_W 0.02 mV), a departure from the plan's mode table (bleed on in hold) |
 | R2 | The W-SVL leaked VDD to ground in hold | pMOS hold switch (off in hold) in series with nSw; benches/wsvl_hold.sp at ff/85 C/1.32 V | closed against its 15 nA line: 12.8 nA (schematic, `signoff sim build/dev/h1.toml wsvl_hold --corner ff`; first cut 21.2 nA, docs/notes/wsvl-hold-current.md) |
 | R3 | The periphery alone spent the hold budget | pgate: two 10 um pMOS in series, off in hold; benches/pgate_tb.sp; hold bench reads back all 256 bits after the wake cycle | header closed against its 15 nA line: 10.0 nA at ff (schematic, `signoff sim build/dev/h3.toml pgate_tb --corner ff`); read-back after wake: 256 of 256 at ff (hold bench, schematic, `signoff sim signoff/sram16x16.toml hold --corner ff`) |
 | R4 | The array's hold leakage was budgeted from VDD - Vt | benches/cell_leak.sp: one cell against V_M at ff/85 C/1.32 V; hold bench | open: 592 pA a cell at V_M = 0.6 V (bitlines at 0, upper bound), 303 pA (bitlines at the nodes), so 272 cells take 82 to 161 nA against the 50 nA line (schematic, docs/notes/cell-hold-leakage.md); whole macro: 571.7 pA a bit at ff before the L-SVL, 599.5 pA with it (README run [H]), limit 400, pending |
@@ -23,10 +23,10 @@ schematics with junction areas and estimated wire loads; nothing here is from an
 | S1 | A stale RDY could let a word line rise on a hold edge | RDY = ACCESS and CLK and delayed CLK and no NDW pulse; own row rdy_quiet | closed: RDY at most 1.4 mV (ff) in hold and wake cycles at all five corners (svlctl_modes, schematic) |
 | S2 | The checkerboard passed with a broken row decoder | checkerboard writes the inverse as a march (read old word, write inverse, at each address); own row decoder_onehot (rowdec_tb, every address one-hot) | closed: rowdec_errors = 0 at all five corners; checkerboard 512 of 512 at tt with the march |
 | S3 | The model could not fail a write or disturb a read | the rule is in the model's pending row | not built yet (model pending) |
-| F1 | Hold leakage is structural: the cells' off pull-down and access devices sit at VGS = 0 | the L-SVL: bitcell port VS, leaf lsvl (footer nSs 20/0.13 um and a diode of a cell pull-down's size; no resistor since docs/notes/lsvl-diode-only.md), the M-SVL's base leg of two 3/0.13 um diodes, the columns' bitline pMOS with their n-well on VDD (in hold the bitlines were pulled to VDDP's 22 mV, so every cell storing 1 leaked through its access device at VGS = 0); hold bench (two phases, two windows, V_S, V_M - V_S, pin currents, Q); hold_snm bench (V_M and V_S from the real M-SVL and L-SVL with the array's leakage as kit MOS with m=, 30 samples) with the own rows hold_snm (ss, ff) and hold_headroom (every corner, 1.08 and 1.32 V) | open: hold 498.3 pA a bit at ff, settled (V_M 0.843 V, V_S 0.217 V; 599.5 before), pending hold_leakage: by block the array takes 55.1 nA and svlctl with iso 44.9 nA against their 10 nA line; V_M - V_S least 0.4085 V (ss, 1.08 V), met at every corner and supply (was 0.269 V at fs); hold SNM mean - 3 sigma least 92.0 mV (fs; ss, ff, tt and sf higher), met. Schematic; `signoff sim signoff/sram16x16.toml hold --corner ff` and `... hold_snm --corner ss,ff,fs,tt,sf` (docs/notes/lsvl-diode-only.md) |
-| F2 | Pins back-power the gated periphery in hold; Q floats | leaf iso (always on): every input into ctl (CLK, A, D, WE) through a gate forced low until VPOK (NCW), 16 Q clamps; hold bench phase 2 with every input high; own row q_low_in_hold | closed in the hold bench at ff: Q at most 2.9 uV in hold, input pins 1.5 nA (EN, CLK high), 588.6 pA a bit with inputs low and 599.5 with inputs high (CI run [H], schematic); iso's enable moved to VPOK so that ctl is never clocked on a half-up VDDP (docs/notes/hold-isolation.md); in the whole macro at ff iso takes 6.7 nA and svlctl 38.2 nA, over the plan's 10 nA line for both (pending hold_leakage) |
+| F1 | Hold leakage is structural: the cells' off pull-down and access devices sit at VGS = 0 | the L-SVL: bitcell port VS, leaf lsvl (footer nSs 20/0.13 um and a diode of a cell pull-down's size; no resistor since docs/notes/lsvl-diode-only.md), the M-SVL's base leg of two 3/0.13 um diodes, the columns' bitline pMOS with their n-well on VDD (in hold the bitlines were pulled to VDDP's 22 mV, so every cell storing 1 leaked through its access device at VGS = 0); hold bench (two phases, two windows, V_S, V_M - V_S, pin currents, Q); hold_snm bench (V_M and V_S from the real M-SVL and L-SVL with the array's leakage as kit MOS with m=, 30 samples) with the own rows hold_snm (ss, ff) and hold_headroom (every corner, 1.08 and 1.32 V) | met on the schematic: hold 395.5 pA a bit at ff, settled (limit 400; 498.3 with the old svlctl and W-SVL bleed, 599.5 before the L-SVL change; `signoff sim signoff/sram16x16.toml hold --corner ff`); by block before the svlctl change the array took 55.1 nA; the drawn array alone, extracted: 188.8 pA a bit at ff (array_hold, signoff/array.toml, met); V_M - V_S least 0.4085 V (ss, 1.08 V), met at every corner and supply (was 0.269 V at fs); hold SNM mean - 3 sigma least 92.0 mV (fs; ss, ff, tt and sf higher), met. Schematic; `signoff sim signoff/sram16x16.toml hold --corner ff` and `... hold_snm --corner ss,ff,fs,tt,sf` (docs/notes/lsvl-diode-only.md) |
+| F2 | Pins back-power the gated periphery in hold; Q floats | leaf iso (always on): every input into ctl (CLK, A, D, WE) through a gate forced low until VPOK (NCW), 16 Q clamps; hold bench phase 2 with every input high; own row q_low_in_hold | closed in the hold bench at ff: Q at most 2.9 uV in hold, input pins 1.5 nA (EN, CLK high), 588.6 pA a bit with inputs low and 599.5 with inputs high (CI run [H], schematic); iso's enable moved to VPOK so that ctl is never clocked on a half-up VDDP (docs/notes/hold-isolation.md); in the whole macro at ff iso takes 6.7 nA and svlctl 38.2 nA, over the plan's 10 nA line for both (pending hold_leakage); after svlctl's change (the W-SVL bleed gate no longer held at VDD in hold: 23.4 nA of svlctl's 38.2 went into its gate tunnelling) svlctl 13.2 nA and iso 6.5 nA (benches/aon_hold.sp at ff, docs/notes/svlctl-hold-loads.md), still over their 10 nA line, inside the macro's limit |
 | F3 | The replica column does not track the data column (weak cell at ss: 21 mV split at the trip) | RBL with a dummy column load, rcells through their pull-down, RWL with a data word line's gate load, K = 4 (docs/notes/replica-k.md); named bench access_weak (+3.5 sigma Vt on cell (15, 15)'s access device by its delvto), own row weak_cell_split (ss, sf) | met: split at SAE 112.9 mV at ss (the read after 0.5 us in read mode; 163.7 mV at the first read after hold), 146.8 mV at sf, against 50 mV (CI run [H], schematic); the replica's K = 4 with the dummy column load cost t_access: 5.996 ns at ss |
-| F4 | t_access taken at a favourable V_W | the access bench now reads after a 2 us hold (first read) and after 0.5 us in read mode (V_W settled); NDW ended on V_W's level and RDY after its events are not built | partly: t_access 5.996 ns at ss with the read after 0.5 us in read mode and the first read after a 2 us hold (CI run [H], schematic; 4 ps to spare); the level-ended pulse and the event-driven RDY are open (pending read-entry-level-end; docs/notes/svl-level-events.md) |
+| F4 | t_access taken at a favourable V_W | the access bench now reads after a 2 us hold (first read) and after 0.5 us in read mode (V_W settled); NDW ended on V_W's level and RDY after its events are not built | partly: t_access 5.996 ns at ss with the read after 0.5 us in read mode and the first read after a 2 us hold (CI run [H], schematic; 4 ps to spare); the level-ended pulse and the event-driven RDY are open (pending read-entry-level-end; docs/notes/svl-level-events.md); RDY's drivers on VDDP: CLK to RDY 2.06 ns at ss (plan 1.2), t_access 5.872 ns at ss (`signoff sim signoff/sram16x16.toml access --corner ss`); level sensors tried, not working in the transient (docs/notes/svl-level-sensors-first-try.md) |
 | F5 | Word lines rise at the wake edge (0.43-0.45 V at fs) | svlctl's VPOK latch: PCW (pSw) waits until VDDP is up; pSw two 6 um in series; benches/wake.sp, own row wake_wl | closed: 18.0 mV at ff, 12.5 ss, 11.9 sf, 10.7 tt, 9.8 fs (was 0.351 V at fs; CI run [H], schematic; the bench needed a 0.5 ns tmax at ss, docs/notes/wake-wordline-bump.md) |
 | F6 | The checkerboard has no figure at ss and sf | power-up seeds on every cell (`.ic` 0.3 V, `uic`) and the bench load flip-flops held in reset (scripts/gen_benches.py; cause and runs in docs/notes/checkerboard-timestep.md); the checkerboard in CI at all five corners | closed: 512 of 512 at tt, ss, ff, sf and fs, numerically (no circuit change), shown equal at tt against the deck without seeds (docs/notes/checkerboard-timestep.md; copies of the run folder, and CI run [G] of the README); on the circuit with the L-SVL and iso (svlctl's mode registers also seeded, reltol 1e-4, a 14 ns clock) again 512 at all five corners (README run [H]) |
 | F7 | Hold figures from unsettled states | hold bench: 8 us with inputs low, 4 us with inputs high, two 1 us windows each, own row hold_settled; access bench's first read after a 2 us hold; the hold levels of every corner from an operating point (hold_snm), since the whole macro's V_M takes hundreds of us to settle at tt and ss | closed at ff: windows within 0.011 % (CI run [H], schematic) |
