@@ -23,8 +23,8 @@ static pins TRIM[3:0] set the legs of both SVLs.
  +--v--------v--+   +---v--------------------------+ +v-------------+ +v-------------+ +-------------+
  | rowdec       |<VW| column x16 (on VDDP): pre-  | | wsvl: pSw,   | | msvl: pSm,   | | lsvl: nSs   |
  | (on VDDP),   |   | charge, write driver, latch | | nSw legs +   | | nSm legs,    | | footer,     |
- | WL drivers   |   | SA, Q latch                 | | hold switch, | | pSmd         | | rhigh sink, |
- | on VW        |   +--^-----------------------+--+ | nSwd, bleed  | +--+-----------+ | diode clamp |
+ | WL drivers   |   | SA, Q latch                 | | hold switch, | | pSmd         | | diode clamp |
+ | on VW        |   +--^-----------------------+--+ | nSwd, bleed  | +--+-----------+ |             |
  +---+----------+      | BL/BLB x16            | Q[15:0] +----------+    | VM        +--+----------+
      | WL[15:0], RWL   |                                                 |              | VS
  +---v-----------------+-------------------------------------------------v--------------v---+
@@ -82,7 +82,7 @@ scripts/plot_svl.py; it was not redrawn for this circuit).
 
 ## Use
 
-Required tools: ngspice, xschem and `signoff`, with the IHP SG13G2 kit under $PDK_ROOT (/opt/pdk). `signoff` is
+Required tools: ngspice, xschem, Magic, netgen, KLayout (with its Python module) and `signoff`, with the IHP SG13G2 kit under $PDK_ROOT (/opt/pdk). `signoff` is
 the project's sign-off: it runs the benches at every corner and holds each figure to the locked specification. Only
 its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in
 signoff/pending (printed at the end of every test run), and `SIGNOFF FAIL` fails CI.
@@ -90,14 +90,15 @@ signoff/pending (printed at the end of every test run), and `SIGNOFF FAIL` fails
 On a fresh machine, from the repository's root:
 
     bash .ci/setup && make main     # the main job: the whole macro at typical, checkerboard; prints bits_ok
-    bash .ci/setup && make test     # the tests: netlists, own tests, signoff run, signoff/pending
+    bash .ci/setup && make test     # the tests: netlists, own tests, the drawn array and its own rule
+                                    # check, signoff run on each configuration, signoff/pending
 
 `make netlist` writes the leaf cells' SPICE from cells/*.sch into build/ with the kit's xschemrc. CI (.ci/run) runs
 the second command and prints the time it took at its end. `signoff run` runs as many benches at once as the
 machine has cores (`JOBS`, from nproc), the whole-macro transients first, each ngspice on one thread; each bench's
-time-out is sized for one core. The whole-macro transients are most of the time: since the L-SVL's poly resistor
-they run at reltol 1e-4 (at 5e-4 they stopped at ss; docs/notes/lsvl-rhigh-numerics.md), and a checkerboard takes
-about 54 minutes of one core.
+time-out is sized for one core. The whole-macro transients are most of the time: they run at reltol 1e-4 (at 5e-4
+and 3e-4 the checkerboard and access_weak stopped at ss, also after the L-SVL lost its poly resistor;
+docs/notes/lsvl-diode-only.md), and a checkerboard takes about 54 minutes of one core.
 
 CI time, measured on clean clones on this 8-core machine, both started at once (commit 132b48d, 2026-12-24):
 - 6 cores (`env HOME= taskset -c 2-7 bash .ci/run`, run [H]): 4,665 s (78 minutes), SIGNOFF OPEN. The aim of 30
@@ -118,6 +119,11 @@ whole-macro transients (the first circuit's CI took 128 minutes on 2 cores, run 
 - spice/: the array (typed by scripts/gen_array.py), the top sram16x16 and its estimated wire loads (typed by
   scripts/gen_top.py).
 - benches/: ngspice decks; the whole-macro ones are typed by scripts/gen_benches.py.
-- meas/: measurements the project writes (butterfly-square margins in read, write and hold, access time), with tests
-  in tests/.
+- meas/: measurements the project writes (butterfly-square margins in read, write and hold, access time, and
+  meas/rules.py: the kit's LU.b and wide-metal spacing rules measured on a GDS), with tests in tests/.
+- layout/: the drawn array as short Magic Tcl scripts (array.tcl, the hand-painted bitcell in bitcell.tcl, the M-SVL,
+  L-SVL and replica loads in svl.tcl); `make layout` writes build/layout/array.gds (not committed);
+  layout/plot_array.py draws docs/array_layout.png from it. signoff/array.toml judges it: DRC (the kit's KLayout
+  deck), LVS (Magic and netgen against spice/array.spice with its leaves), extraction (capacitance) and the locked
+  row on the drawn array's hold leakage (benches/array_hold.sp). `make rules` runs meas/rules.py on it.
 - signoff/: the configuration, the locked limits (an unchanged copy) and the pending list.
