@@ -188,11 +188,13 @@ C`, extracted, nominal devices, main's L-SVL of footer and diode), a bit, second
 With the earlier L-SVL (rhigh sink, 0.2 um base diodes) the same bench gave tt 3.34, ss 0.034, ff 208.4 pA
 (extracted) and tt 3.44, ss 0.043, ff 209.2 pA (schematic). The macro's hold row counts the periphery as well.
 
-Trial of the whole macro with the drawn array (a scratch copy of this tree, not committed): signoff/sram16x16.toml
-given a [[cell]] "array" with layout = "build/layout/array.gds", schematic = "build/layout/array_sch.spice",
-parasitics = "c"; the decks' `.include spice/array.spice` removed; the array's cell nodes named as the extracted
-netlist names them (xdut.xarr.xc<r>_<c>_q, xr<r>_q: signoff maps the DUT's own inner names, not those of a drawn cell
-inside it); spice/wireload.spice without VM and VS, BL and BLB at 1.5 fF (10 um into the column), WL at 0.75 fF
-(5 um from the driver), RWL 5.4 fF (rowdec to the replica column's pin), RBL 1.5 fF. `signoff sim
-signoff/sram16x16.toml access --corner tt -j 1`: t_access 3.243 ns against 2.878 ns with the schematic array and its
-estimated loads (this branch, same command), each read 0.28-0.37 ns slower (bitlines 12.7 fF of wire against 5.1).
+Trial of the whole macro with the drawn array (a scratch copy of this tree after merging main, not committed):
+signoff/sram16x16.toml given a [[cell]] "array" with layout = "build/layout/array.gds", schematic =
+"build/layout/array_sch.spice", parasitics = "c"; the decks' `.include spice/array.spice` removed; the array's cell
+nodes named as the extracted netlist names them (xdut.xarr.xc<r>_<c>_q, xr<r>_q: signoff maps the DUT's own inner
+names, not those of a drawn cell inside it); spice/wireload.spice without VM and VS, BL and BLB at 1.5 fF (10 um
+into the column), WL at 0.75 fF (5 um from the driver), RWL 5.4 fF (rowdec to the replica column's pin), RBL 1.5 fF.
+`signoff sim signoff/sram16x16.toml access --corner tt -j 1`: t_access 3.109 ns against 2.880 ns with the schematic
+array and its estimated loads (this branch, same command); each read 0.17-0.23 ns slower. An earlier cut (bitlines
+of 12.7 fF, RBL 13.8 fF) gave 3.243 ns. The same trial at ss (earlier cut) stopped at 2.14 us, 'timestep too small'
+at the bench's CLK buffer (the numerics of review F6), with no figure.
