@@ -14,12 +14,15 @@ array_hold: hold current of the drawn array alone (16 x 16 cells, replica and du
 * Figure: the current from VDD (every device of the array on VDD: n-well, M-SVL, L-SVL, dummy loads, replica BLB)
 * averaged over two consecutive 10 ms windows, 20-30 ms and 30-40 ms; each window divided by 256 and printed, with their
 * difference; leak_pa_per_bit is the second window. The bench's sources CM, PDM, ENR, T0..T3 are ideal (gate loads only).
-* Nodes are named as in the schematic (xdut.xc<r>_<c>.q); signoff maps them onto the extracted netlist.
+* Nodes are named as in the schematic (xdut.xc<r>_<c>.q); signoff maps them onto the extracted netlist (the replica
+* cells' by their labels in the layout, xr<r>_q and xr<r>_qb, as LVS cannot tell those 16 cells apart).
 * Typed once by a short loop (cells row by row); spice/array.spice is the reference for the names.
-* gear: the kit's MOS with the L-SVL's rhigh stopped trapezoidal runs ('timestep too small', ff, at a cell node)
+* gear: with the L-SVL's earlier rhigh sink, a trapezoidal run stopped at ff ('timestep too small' at a cell node)
 .option method=gear reltol=1e-4
 Vdd VDD 0 {vdd}
-Xdut BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
+Xdut BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
++ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
+* word lines WL0..WL15 and RWL at 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RBL CM PDM T0 T1 T2 T3 ENR VM VS VDD 0 array
 Vcm CM 0 {vdd}
 Vpdm PDM 0 {vdd}
