@@ -196,5 +196,6 @@ names, not those of a drawn cell inside it); spice/wireload.spice without VM and
 into the column), WL at 0.75 fF (5 um from the driver), RWL 5.4 fF (rowdec to the replica column's pin), RBL 1.5 fF.
 `signoff sim signoff/sram16x16.toml access --corner tt -j 1`: t_access 3.109 ns against 2.880 ns with the schematic
 array and its estimated loads (this branch, same command); each read 0.17-0.23 ns slower. An earlier cut (bitlines
-of 12.7 fF, RBL 13.8 fF) gave 3.243 ns. The same trial at ss (earlier cut) stopped at 2.14 us, 'timestep too small'
-at the bench's CLK buffer (the numerics of review F6), with no figure.
+of 12.7 fF, RBL 13.8 fF) gave 3.243 ns. At ss (`--corner ss`, same copy): t_access 6.879 ns (reads 6.30-6.88 ns),
+over the 6.0 ns limit; the earlier cut's run there had stopped at 2.14 us, 'timestep too small' at the bench's CLK
+buffer (the numerics of review F6).
