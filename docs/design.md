@@ -197,5 +197,5 @@ into the column), WL at 0.75 fF (5 um from the driver), RWL 5.4 fF (rowdec to th
 `signoff sim signoff/sram16x16.toml access --corner tt -j 1`: t_access 3.109 ns against 2.880 ns with the schematic
 array and its estimated loads (this branch, same command); each read 0.17-0.23 ns slower. An earlier cut (bitlines
 of 12.7 fF, RBL 13.8 fF) gave 3.243 ns. At ss (`--corner ss`, same copy): t_access 6.879 ns (reads 6.30-6.88 ns),
-over the 6.0 ns limit, against 5.998 ns with the schematic array (this branch, same command); the earlier cut's run there had stopped at 2.14 us, 'timestep too small' at the bench's CLK
-buffer (the numerics of review F6).
+over the 6.0 ns limit, against 5.998 ns with the schematic array (this branch, same command); the earlier cut's
+run there had stopped at 2.14 us, 'timestep too small' at the bench's CLK buffer (the numerics of review F6).
