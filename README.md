@@ -38,38 +38,46 @@ is [docs/review.md](docs/review.md). Design failures met on the way, each with i
 
 ## Results
 
-All figures are from ngspice on the leaf schematics (junction areas from the kit's models) with estimated wire
-loads (spice/wireload.spice): the schematic view. The array is not drawn yet, so no figure is from an extracted
-layout, although the specification asks for the extracted array in the access-time and hold rows. Unless a row
-says otherwise the figures are from run [H]: the whole CI (`env HOME= taskset -c 2-7 bash .ci/run` on a clean clone
-of commit 132b48d, 2026-12-24), which ran every bench at every corner (its table:
-build/signoff/sram16x16/spec/table.md), SIGNOFF OPEN, every failure in signoff/pending. Earlier runs: [B] the margin
-benches on the first circuit (2026-12-23); [S] copies of run folders run by ngspice alone
-(docs/notes/checkerboard-timestep.md, docs/notes/lsvl-rhigh-numerics.md).
+All sram16x16 figures are from ngspice on the leaf schematics (junction areas from the kit's models) with
+estimated wire loads (spice/wireload.spice): the schematic view. The array is drawn and extracted in its own
+configuration (signoff/array.toml, below), but the macro's benches do not simulate the extracted array yet
+(signoff/pending, array-extracted-in-macro), although the specification asks for it in the access-time and hold
+rows. Unless a row says otherwise the figures are from run [I]: the whole CI (`env HOME= bash .ci/run` on a clean
+clone of commit d61ae94, 8 cores, 2026-12-24), which ran every bench at every corner and ended SIGNOFF FAIL on one
+item only: the pending row of hold_leakage, which that run met, had not been removed (it is removed since; no
+circuit, bench or configuration changed after d61ae94). Earlier runs: [H] the CI of commit 132b48d; [B] the margin
+benches on the first circuit (2026-12-23); [S] copies of run folders run by ngspice alone (docs/notes/).
 
 | row | limit | figure | where | state |
 |-----|-------|--------|-------|-------|
 | function_tt: checkerboard and inverse (march), bits right | 512 of 512 | 512 | tt | met |
 | function: the same at every corner (14 ns clock) | 512 of 512 | 512 at tt, ss, ff, sf and fs | all | met |
-| t_access: clock edge to slowest Q (reads after a 2 us hold, after 0.5 us in read mode, after a write) | <= 6.0 ns | 5.996 ns (ss); tt 2.88, ff 1.87, sf 3.74, fs 2.46 | all | met, 4 ps to spare at ss |
-| t_access_4ns (stretch) | <= 4.0 ns | 5.996 ns (ss) | all | unmet, gates nothing |
-| read_margin, mean - 3 sigma, 30 samples, code 8 | >= 80 mV | 190.2 mV (fs, 1.08 V); ff 192.2, tt 271.6, ss 332.7, sf 337.3 at 1.08 V | all, 1.08 and 1.32 V | met |
-| write_margin, mean - 3 sigma, 30 samples, code 8 | >= 100 mV | 442.3 mV (ff, 1.08 V) | all, 1.08 and 1.32 V | met |
-| sa_offset_sigma, 30 samples | <= 10 mV | 6.76 mV (ff); tt 6.20, ss 5.79, sf 5.94, fs 6.54 | all | met |
-| hold_leakage, whole macro / 256, settled, inputs low and high | <= 400 pA | 599.5 pA (inputs high; 588.6 low); V_M 0.625 V, V_S 0.098 V | ff, 1.32 V, 85 C | unmet (pending) |
+| t_access: clock edge to slowest Q (reads after a 2 us hold, after 0.5 us in read mode, after a write) | <= 6.0 ns | 5.872 ns (ss); least 1.838 (ff) | all | met (schematic array; 6.879 ns at ss in a trial with the extracted array, docs/design.md) |
+| t_access_4ns (stretch) | <= 4.0 ns | 5.872 ns (ss) | all | unmet, gates nothing |
+| read_margin, mean - 3 sigma, 30 samples, code 8 | >= 80 mV | 182.7 mV (fs, 1.08 V) | all, 1.08 and 1.32 V | met |
+| write_margin, mean - 3 sigma, 30 samples, code 8 | >= 100 mV | 445.9 mV (ff, 1.08 V) | all, 1.08 and 1.32 V | met |
+| sa_offset_sigma, 30 samples | <= 10 mV | 6.76 mV (ff); least 5.79 | all | met |
+| hold_leakage, whole macro / 256, settled, inputs low and high | <= 400 pA | 395.5 pA | ff, 1.32 V, 85 C | met |
 | hold_retention, bits read back after hold | 256 of 256 | 256 | ff | met |
-| active_power, 50 MHz, write/read alternating | <= 150 uW | 109.8 uW | tt | met |
-| retention_0v8 (stretch), cells holding their bit after a 0.8 V hold | 256 of 256 | 256 at tt, ss, ff, sf and fs | all | met (stretch, gates nothing) |
+| active_power, 50 MHz, write/read alternating | <= 150 uW | 109.9 uW | tt | met |
+| retention_0v8 (stretch), cells holding their bit after a 0.8 V hold | 256 of 256 | 256 | all | met (stretch, gates nothing) |
 | march_model, model_agreement | 0 errors, <= 10 % | not built (no model yet) | | open (pending) |
 | trim_bench, trim_reset, trim_routed, trim slacks | 0, 0, 0, >= 0 | not built (no trim-search logic yet) | | open (pending) |
-| rdy_quiet (own row, S1): RDY in hold and wake | <= 50 mV | 1.3 mV (ff) | all | met |
+| rdy_quiet (own row, S1): RDY in hold and wake | <= 50 mV | 1.2 mV (ff) | all | met |
 | decoder_onehot (own row, S2): wrong word lines | 0 | 0 | all | met |
-| hold_headroom (own row, F1): V_M - V_S in hold, settled | >= 0.4 V | 0.269 V (fs, 1.08 V); fs 1.32 V 0.338, ff 1.08 V 0.371; tt, ss, sf 0.46-0.67 | all, 1.08 and 1.32 V | unmet (pending) |
-| hold_snm (F1), mean - 3 sigma, 30 samples | >= 40 mV | 106.8 mV (ss); ff 167.4 | ss, ff | met |
-| weak_cell_split (own row, F3): split at SAE, access device +3.5 sigma | >= 50 mV | 112.9 mV (ss); sf 146.8 | ss, sf | met |
-| hold_settled (own row, F7): two 1 us windows | <= 3 % | 0.011 % | ff | met |
-| q_low_in_hold (own row, F2) | <= 0.1 V | 2.9 uV | ff | met |
-| wake_wl (own row, F5): largest WL or RWL in the wake cycle | <= 0.1 V | 18.0 mV (ff); tt 10.7, ss 12.5, sf 11.9, fs 9.8 | all | met |
+| hold_headroom (own row, F1): V_M - V_S in hold, settled | >= 0.4 V | 0.4085 V (ss, 1.08 V); greatest 0.720 | all, 1.08 and 1.32 V | met |
+| hold_snm (F1), mean - 3 sigma, 30 samples | >= 40 mV | 102.8 mV (ss); greatest 284.2 | ss, ff | met |
+| weak_cell_split (own row, F3): split at SAE, access device +3.5 sigma | >= 50 mV | 112.3 mV (ss); sf 144.8 | ss, sf | met |
+| hold_settled (own row, F7): two 1 us windows | <= 3 % | 0.012 % | ff | met |
+| q_low_in_hold (own row, F2) | <= 0.1 V | 1.3 uV | ff | met |
+| wake_wl (own row, F5): largest WL or RWL in the wake cycle | <= 0.1 V | 12.4 mV (ss); least 8.9 | all | met |
+
+The drawn array (signoff/array.toml, run [I]): DRC clean (the kit's KLayout deck), LVS match, 4,170 um2;
+array_hold_leakage (locked, extracted) 188.8 pA a bit at ff, least 0.032 (ss; 1.64 at tt in the drawing's own run, docs/design.md), limit 400; the own LU.b and
+wide-metal check (`make rules`): 0 violations, farthest N+ 14.8 um from a substrate tie. Its three own rows stand in
+signoff/pending with a 'tool:' reason (signoff runs a command bench only if it reads a netlist).
+
+![The drawn array](docs/array_layout.png)
 
 Trim: code 8 at every corner (first cut: every code 0 to 15 passes both margins at 1.08 V, so the margins do not
 bound it; the trim search is not built). The SVL steps in the typical checkerboard run: V_M about 0.78 V in write
@@ -100,15 +108,16 @@ time-out is sized for one core. The whole-macro transients are most of the time:
 and 3e-4 the checkerboard and access_weak stopped at ss, also after the L-SVL lost its poly resistor;
 docs/notes/lsvl-diode-only.md), and a checkerboard takes about 54 minutes of one core.
 
-CI time, measured on clean clones on this 8-core machine, both started at once (commit 132b48d, 2026-12-24):
-- 6 cores (`env HOME= taskset -c 2-7 bash .ci/run`, run [H]): 4,665 s (78 minutes), SIGNOFF OPEN. The aim of 30
-  minutes on 8 cores is not met.
-- 2 cores (`env HOME= taskset -c 0,1 bash .ci/run`): not finished when this was written: after 97 minutes four of
-  the five checkerboards had given 512. From the 6-core run (each run's wall time on its own core, from its run
-  folder's file times): about 443 CPU-minutes in all, the five checkerboards 272 (54 minutes each), access 52,
-  access_weak 19, wake 18, hold 17, power 16, sa_offset 12, retention 11, the rest 27; on 2 cores about 220 minutes.
-The 2-core CI within 100 minutes (review F10) is not met: the reltol 1e-4 that the rhigh forced roughly doubled the
-whole-macro transients (the first circuit's CI took 128 minutes on 2 cores, run [G] of commit 1f240cc).
+CI time, measured on clean clones of this 8-core machine:
+- run [I] (commit d61ae94, 2026-12-24, `env HOME= bash .ci/run`, 8 jobs, helpers' runs on the same machine): 3,751 s
+  (62.5 minutes; signoff's spec group of sram16x16 3,708 s): over the aim of 30 minutes on 8 cores. Its five
+  checkerboards ran side by side for 50 minutes each.
+- run [H] (commit 132b48d, 6 cores): 4,665 s; from its per-run times about 443 CPU-minutes in all, the five
+  checkerboards 272, access 52, access_weak 19, wake 18, hold 17, power 16, sa_offset 12, retention 11, the rest 27.
+- 2 cores: not measured on this circuit; from run [H]'s CPU time it needs about 220 minutes, over the 120 allowed.
+The 2-core CI within 100 minutes (review F10) is not met: the whole-macro transients need reltol 1e-4 (looser
+tolerances stopped them, with and without the L-SVL's former poly resistor), and a checkerboard costs about 54
+minutes of one core.
 
 ## Layout of the repository
 
