@@ -7,6 +7,7 @@ import sys
 import pytest
 
 from meas.butterfly import ButterflyError, read_curves, read_eyes, write_margin
+from figlines import figures
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -22,12 +23,6 @@ def run(*args):
                           env={k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"})
 
 
-def figures(out):
-    res = {}
-    for ln in out.splitlines():
-        name, _, val = ln.partition(" = ")
-        res[name] = float(val)
-    return res
 
 
 def test_ideal_steps():

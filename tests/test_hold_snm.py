@@ -7,6 +7,7 @@ import sys
 import pytest
 
 from meas.butterfly import read_curves, read_eyes
+from figlines import figures
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -23,9 +24,6 @@ def run(*args, env_dir=None):
     return subprocess.run([sys.executable, "-m", "meas.butterfly", *args], cwd=ROOT, capture_output=True, text=True,
                           env=env)
 
-
-def figures(out):
-    return {ln.partition(" = ")[0]: float(ln.partition(" = ")[2]) for ln in out.splitlines()}
 
 
 def test_hold_eyes_known_answer_both_orders():

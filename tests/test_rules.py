@@ -16,6 +16,7 @@ import pytest
 db = pytest.importorskip("klayout.db")
 
 from meas.rules import RulesError, measure  # noqa: E402
+from figlines import figures
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "rules")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -123,12 +124,6 @@ def run(*args):
     return subprocess.run([sys.executable, "-m", "meas.rules", *args], cwd=ROOT, capture_output=True, text=True)
 
 
-def figures(out):
-    res = {}
-    for ln in out.splitlines():
-        name, _, val = ln.partition(" = ")
-        res[name] = float(val)
-    return res
 
 
 def test_command_line(tmp_path):
