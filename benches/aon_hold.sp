@@ -7,7 +7,8 @@ aon_hold: hold current of the always-on control (svlctl, iso) with their real lo
 * V_S 0.10 V: the whole macro at ff), V_M 456 fF; VDDP with the gated periphery as a resistor that leaves VDDP at
 * the whole macro's 23 mV in hold (pgate's 9.9 nA); WER and RDY: ctl on VDDP (WER held low through 10 Mohm, RDY
 * loads 10 fF); word lines: their drivers are off with V_W at 0, left out.
-* Sequence: VDD ramps in 50 ns with EN = 0, one CLK edge at 100 ns (hold), then inputs low (CLK, EN, A, D, WE) and
+* Pins: CLK and EN each through a kit buffer; the 21 address, data and WE inputs through one shared kit buffer (all
+* low, static in the windows). Sequence: VDD ramps in 50 ns with EN = 0, one CLK edge at 100 ns (hold), then inputs low (CLK, EN, A, D, WE) and
 * TRIM at {trim}. Figures: the current of each supply averaged over two consecutive windows (1.5-2.0 us, 2.0-2.5 us).
 *  svlctl_hold_na, iso_hold_na, aon_hold_na (their sum): the second window; aon_settle_pct: the windows' difference;
 *  vddp_v: VDDP in hold (the whole macro: 23 mV).
@@ -15,9 +16,14 @@ aon_hold: hold current of the always-on control (svlctl, iso) with their real lo
 Vdd VDD 0 PWL(0 0 50n {vdd})
 Vsv VSV 0 PWL(0 0 50n {vdd})
 Vis VIS 0 PWL(0 0 50n {vdd})
-Vclk CLK 0 PWL(0 0 100n 0 100.1n {vdd} 110n {vdd} 110.1n 0)
-Ven EN 0 0
-Vlo LO 0 0
+* pins as in the macro's benches: a 0.1 ns source edge through a kit buffer (sg13g2_buf_2) on the bench's own supply
+Vddb VDDB 0 PWL(0 0 50n {vdd})
+Vs_CLK sCLK 0 PWL(0 0 100n 0 100.1n {vdd} 110n {vdd} 110.1n 0)
+Xb_CLK CLK sCLK VDDB 0 sg13g2_buf_2
+Vs_EN sEN 0 0
+Xb_EN EN sEN VDDB 0 sg13g2_buf_2
+Vs_LO sLO 0 0
+Xb_LO LO sLO VDDB 0 sg13g2_buf_2
 Vt0 T0 0 PWL(0 0 50n {vdd*(floor(code/1)-2*floor(code/2))})
 Vt1 T1 0 PWL(0 0 50n {vdd*(floor(code/2)-2*floor(code/4))})
 Vt2 T2 0 PWL(0 0 50n {vdd*(floor(code/4)-2*floor(code/8))})
