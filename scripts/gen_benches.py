@@ -4,10 +4,12 @@ hold.sp, power.sp, retention.sp. Their stimulus is a long regular list of clock 
 committed beside it. Run: python3 scripts/gen_benches.py
 
 Every pin of the macro is driven by a kit buffer (sg13g2_buf_2) on the bench supply VDDB from a source with 100 ps
-edges; each Q is loaded by a kit flip-flop's D input (sg13g2_dfrbpq_1) and 20 fF of wire. The macro's own supply
-VDD is a separate source, so its current is the macro's alone. All levels come from {vdd}; TRIM from {trim}.
-Every bench starts from a supply ramp with the cells seeded (seeds()); the supply is typed in 1 ns pieces wherever
-the clock runs, with a 5 ns tmax through stopped-clock stretches (docs/notes/checkerboard-timestep.md).
+edges; each Q is loaded by a kit buffer's input (sg13g2_buf_1, heavier than a flip-flop's D pin) and 20 fF of wire.
+The macro's own supply VDD is a separate source, so its current is the macro's alone. All levels come from {vdd};
+TRIM from {trim}. Inputs change at the CLK fall before the edge that takes them. Every bench starts from a supply
+ramp with the cells seeded (seeds()); the supply is typed in 1 ns pieces through the ramp (in the access, hold,
+power and retention benches wherever the clock runs), with a longer tmax elsewhere
+(docs/notes/checkerboard-timestep.md).
 """
 import os
 import sys
@@ -19,8 +21,11 @@ from spicewrap import wrap  # noqa: E402
 T = 20.0          # ns, clock period (50 MHz): the specification's clock for active power
 T_CB = 14.0       # ns, the checkerboard's period: no row needs 50 MHz there, and the high phase (7 ns) still
                   # covers the 6 ns access (7 to 9 % less time, docs/notes/checkerboard-timestep.md)
+WAKE_NS = 20.0            # the wake cycle (the first edge with EN = 1 after a hold) lasts 20 ns in every bench: VPOK
+                          # comes about 10 ns after its edge at ss, and a 14 ns wake left the first read at 6.4 ns
 EDGE = 0.1        # ns, source edge before the kit buffer
-SETUP = 5.0       # ns, inputs change this long before their clock edge
+# Inputs change at the CLK fall before the edge that takes them (a setup of half a period): the macro's switching
+# at the fall and the inputs' own then make one burst of short time steps instead of two (CPU time, review F10).
 ROWS, COLS = 16, 16
 HERE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches")
 
@@ -37,8 +42,9 @@ def inv(w):
 class Bench:
     """A list of clock cycles; each cycle is ('hold'|'wake'|'read'|'write'|'idle', addr, data)."""
 
-    def __init__(self, title, t0, ramp=None, grid=None, period=T):
+    def __init__(self, title, t0, ramp=None, grid=None, period=T, grid_until=None):
         self.title, self.t0, self.ramp, self.grid, self.period = title, t0, ramp, grid, period
+        self.grid_until = grid_until   # ns: the grid ends here (None: it runs to the end)
         self.cycles = []
         self.stops = []          # (after cycle index, ns of clock stopped)
         self.dip = None          # (t1, t2, V): the rail steps down to V from t1 to t2 (100 ns slopes)
@@ -78,12 +84,13 @@ class Bench:
         return lv
 
     def pwl(self, levels, edges, start):
-        """PWL points in ns for a pin whose level for cycle k holds at edge k (changes SETUP before it)."""
+        """PWL points in ns for a pin whose level for cycle k holds at edge k: it changes at the CLK fall half a period
+        before that edge (inside a stopped clock, half a period before the edge too)."""
         pts = [(0.0, start)]
         cur = start
         for k, v in enumerate(levels):
             if v != cur:
-                tc = edges[k] - SETUP
+                tc = edges[k] - self.period / 2
                 pts.append((tc, cur))
                 pts.append((tc + EDGE, v))
                 cur = v
@@ -107,7 +114,11 @@ class Bench:
         lv = self.pins()
         o = []
         o.append("* supplies: VDD feeds the macro alone; VDDB feeds the bench's drivers and loads")
-        if self.grid:
+        if self.grid and self.grid_until:
+            o.append(f"* typed in {self.grid} ns pieces through the ramp, the power-up hold and the wake (to "
+                     f"{self.grid_until:.0f} ns): each corner is a breakpoint, which keeps the step short while the "
+                     "latches power up (docs/notes/checkerboard-timestep.md); flat after it")
+        elif self.grid:
             o.append(f"* typed in {self.grid} ns pieces where the clock runs: each corner is a breakpoint, which "
                      "keeps the step short there (docs/notes/checkerboard-timestep.md)")
         sup = self.supply()
@@ -149,7 +160,8 @@ class Bench:
         n = int(round(self.ramp / self.grid))
         pts = [(self.ramp * k / n, f"{{vdd*{k / n:.4f}}}" if k else "0") for k in range(n)]
         t = self.ramp
-        while t <= tend + 1e-9:
+        last = tend if self.grid_until is None else min(tend, self.grid_until)
+        while t <= last + 1e-9:
             gap = next((g for g in gaps if g[0] < t < g[1]), None)
             if gap:
                 if self.dip:
@@ -174,20 +186,18 @@ class Bench:
 
 
 
-def dut_and_loads(reset_loads=False):
+def dut_and_loads():
     a = " ".join(f"A{i}" for i in range(4))
     d = " ".join(f"D{c}" for c in range(COLS))
     q = " ".join(f"Q{c}" for c in range(COLS))
     o = [wrap(f"Xdut CLK EN WE {a} {d} {q} T0 T1 T2 T3 VDD 0 sram16x16")]
-    o.append("* Q loads: a kit flip-flop's D input and 20 fF of wire on each output")
-    if reset_loads:
-        # From a supply ramp the 16 load flip-flops (clock tied low, nothing to set them) would power up as 16
-        # identical latches resolving in the same step; held in reset they have a defined state. Only their D
-        # input loads Q, and it is the same gate either way.
-        o.append("* (load flip-flops held in reset: a defined power-up state; the D input load is unchanged)")
-    rst = "0" if reset_loads else "VDDB"
+    # A kit buffer's input in place of a flip-flop's D pin: 2.26 fF against 1.42 fF (the kit's typical Liberty,
+    # sg13g2_buf_1 A and sg13g2_dfrbpq_1 D), so the load is heavier, with 4 devices a bit instead of 32 (about a
+    # tenth of the whole-macro benches' device evaluations; CI time, review F10).
+    o.append("* Q loads: a kit buffer's input (sg13g2_buf_1, 2.26 fF; a flip-flop's D pin is 1.42 fF) and 20 fF of "
+             "wire on each output")
     for c in range(COLS):
-        o.append(f"Xld{c} ldq{c} 0 Q{c} {rst} VDDB 0 sg13g2_dfrbpq_1")
+        o.append(f"Xld{c} ldq{c} Q{c} VDDB 0 sg13g2_buf_1")
         o.append(f"Cq{c} Q{c} 0 20f")
     return "\n".join(o)
 
@@ -226,7 +236,16 @@ def cell_nodes():
     return " ".join(f"v(xdut.xarr.xc{r}_{c}.{n})" for r in range(ROWS) for c in range(COLS) for n in ("q", "qb"))
 
 
-def header(title, what):
+# Integration tolerances of the whole-macro transients (gear, KLU). Never ngspice's default 1e-3: there the tt
+# checkerboard flipped all 16 cells of an unselected row inside one 155 ps step, an integration error and no
+# physical path (review F16, docs/notes/reltol-latch-flip.md). 3e-4 where the bench's figures are counts or levels
+# (shown equal to 1e-4 at tt and ss in that note); 1e-4 where a time is the figure (the access bench's t_access).
+RELTOL_COUNT = "3e-4"
+RELTOL_TIME = "1e-4"
+
+
+def header(title, what, reltol, more=""):
+    why = {RELTOL_COUNT: "its figures are counts or levels", RELTOL_TIME: "a time is its figure"}[reltol]
     return "\n".join([
         f"{title}",
         "* Generated by scripts/gen_benches.py (do not edit by hand; run the script).",
@@ -234,11 +253,9 @@ def header(title, what):
         ".include spice/sram16x16.spice",
         ".include spice/array.spice",
         ".include spice/wireload.spice",
-        "* gear at reltol 1e-4 (docs/notes/checkerboard-timestep.md, lsvl-rhigh-numerics.md, lsvl-diode-only.md):",
-        "* without the L-SVL's poly resistor the whole-macro transients still stopped ('timestep too small') at",
-        "* looser tolerances: access_weak at ss at 5e-4, the checkerboard at ss at 5e-4 (642 ns) and at 3e-4 (126 ns).",
-        "* KLU: the same steps and waveforms as ngspice's Sparse 1.3 in less time",
-        ".option reltol=1e-4 method=gear klu",
+        f"* gear at reltol {reltol}: {why}; never looser than 3e-4 (at ngspice's default 1e-3 a latch flipped in one",
+        "* large step, docs/notes/reltol-latch-flip.md). KLU: the same steps and waveforms as Sparse 1.3, less time",
+        f".option reltol={reltol} method=gear klu{more}",
     ])
 
 
@@ -264,7 +281,7 @@ def save_line(extra=""):
 def checkerboard():
     b = Bench("checkerboard", t0=100.0, ramp=50.0, period=T_CB)
     b.add("hold")                        # power-up: VDD ramps with EN = 0, one clock: the macro is in hold
-    b.add("wake")                        # first EN = 1 edge after hold: wake, no access
+    b.stops.append((b.add("wake"), WAKE_NS - T_CB))   # first EN = 1 edge after hold: wake, no access
     for r in range(ROWS):
         b.add("write", r, cb(r))
     reads = []
@@ -275,10 +292,21 @@ def checkerboard():
         reads.append((b.add("read", r), inv(cb(r))))
     src, edges, tend = b.deck_sources()
     assert len(reads) * COLS == 512
+    # the reads for meas/access.py, which prints the slowest of them (CLK to the last Q) as t_access_ns (review
+    # F17: the march's last reads, back to back with every Q toggling, are the slowest the macro makes)
+    with open(os.path.join(HERE, "checkerboard.reads"), "w") as f:
+        f.write("# Generated by scripts/gen_benches.py: the reads of benches/checkerboard.sp.\n")
+        f.write("# clock edge index (0 = first rising edge of CLK), expected word (hex)\n")
+        for k, w in reads:
+            f.write(f"{k} {w:04x}\n")
     deck = [header("checkerboard: whole macro from a supply ramp, wake, checkerboard and its inverse",
                    "Checkerboard written, then at each address the old word read and its inverse written (a march, "
-                   "so that rows sharing a word are caught), then all read: 32 reads x 16 bits = 512 compared."),
-            src, dut_and_loads(reset_loads=True), seeds([inv(cb(r)) for r in range(ROWS)]),
+                   "so that rows sharing a word are caught), then all read: 32 reads x 16 bits = 512 compared; "
+                   "meas/access.py prints the slowest read (CLK 50 % to the last Q 50 %) from the waveform.",
+                   RELTOL_COUNT, " trtol=12"),
+            "* trtol 12 (ngspice's 7): fewer steps; the same 512 bits at tt and ss, and slowest reads within 25 ps",
+            "* of reltol 1e-4 with trtol 7 (docs/notes/reltol-latch-flip.md)",
+            src, dut_and_loads(), seeds([inv(cb(r)) for r in range(ROWS)]),
             save_line("v(xdut.VM) v(xdut.VW) v(xdut.WL0) v(xdut.WL1) v(xdut.BL0) v(xdut.BLB0) v(xdut.RDY)"),
             ".control",
             # uic: the transient starts from every node at 0 V (all rails at 0 at t = 0) and the seeds
@@ -286,8 +314,8 @@ def checkerboard():
             strobe_checks(b, edges, reads, "ok"),
             'echo "bits_ok = $&ok"',
             "set wr_vecnames",
-            f"wrdata checkerboard_wave.txt v(CLK) v(xdut.VM) v(xdut.VW) v(xdut.WL0) v(xdut.BL0) v(xdut.BLB0)"
-            " v(Q0) v(VDD)",
+            wrap("wrdata checkerboard_wave.txt v(CLK) v(VDD) " + " ".join(f"v(Q{c})" for c in range(COLS))
+                 + " v(xdut.VM) v(xdut.VW) v(xdut.WL0) v(xdut.BL0) v(xdut.BLB0)"),
             ".endc", ".end", ""]
     return "\n".join(deck)
 
@@ -300,8 +328,9 @@ WEAK_DVT = 3.5 * 3.9e-3 / (0.20 * 0.13) ** 0.5   # V: +3.5 sigma of the access d
 
 def access(weak=False):
     """Read access time from CLK to the slowest Q, at the V_W levels that are worst for it: the first read after a
-    hold of 2 us (V_M at its hold level, VDDP discharged, V_W from 0), reads that toggle every bit, a read right
-    after a write, a write right after a read, and a read after 0.5 us in read mode (V_W settled). weak=True is the
+    hold of 2 us (V_M at its hold level, VDDP discharged, V_W from 0), a read right after a write, a write right
+    after a read, a read after 0.5 us in read mode (V_W settled), and four reads back to back after it, each
+    toggling every Q (review F17; they took the place of two toggling reads right after the first). weak=True is the
     named case access_weak: the same deck with the access device of cell (15, 15), on BL15's side, shifted by
     +3.5 sigma of Vt, printing that column's bitline split when SAE rises in each read of row 15."""
     words = [0] * ROWS
@@ -309,24 +338,27 @@ def access(weak=False):
     for r in range(2, 15):
         words[r] = cb(r)
     name = "access_weak" if weak else "access"
-    b = Bench(name, t0=100.0, ramp=50.0, grid=1.0)
+    # the checkerboard's clock (14 ns): the fastest the macro runs at in these benches, so the restore after a
+    # write and the back-to-back reads have the least time
+    b = Bench(name, t0=100.0, ramp=50.0, grid=1.0, period=T_CB)
     h = b.add("hold")                             # power-up with the words seeded, then a real hold
     b.stops.append((h, HOLD_ACCESS_NS))
-    b.add("wake")
+    b.stops.append((b.add("wake"), WAKE_NS - T_CB))
     reads, notes = [], []
 
     def rd(r, w, note):
         reads.append((b.add("read", r), w))
         notes.append(note)
     rd(15, 0x5555, "first read after a 2 us hold, critical row 15")
-    rd(0, 0xAAAA, "all bits toggle")
-    rd(1, 0x5555, "all bits toggle back")
     b.add("write", 15, 0xAAAA)                    # flips row 15
     rd(15, 0xAAAA, "read right after a write: every bit toggles")
     b.add("write", 15, 0x5555)                    # a write right after a read: restores row 15
     rd(0, 0xAAAA, "read; then the clock stops 0.5 us in read mode")
     b.stops.append((len(b.cycles) - 1, READ_IDLE_NS))
     rd(15, 0x5555, "read after 0.5 us in read mode (V_W settled)")
+    for _ in range(2):                            # review F17: the march's last reads were the slowest
+        rd(0, 0xAAAA, "back to back in read mode, every Q toggles")
+        rd(15, 0x5555, "back to back in read mode, every Q toggles")
     src, edges, tend = b.deck_sources()
     if not weak:
         with open(os.path.join(HERE, "access.reads"), "w") as f:
@@ -343,8 +375,9 @@ def access(weak=False):
                 f"+3.5 sigma of Vt ({WEAK_DVT * 1e3:.1f} mV: 3.9 mV um / sqrt(0.20 x 0.13 um2)) through its "
                 "delvto; prints the split BLB - BL of that column when SAE rises, in each read of row 15 "
                 "(the cell holds 0, so BL falls through the weak device).")
-    deck = [header(f"{name}: read access time, clock edge to data out, critical row 15, both data values", what),
-            src, dut_and_loads(reset_loads=True), seeds(words),
+    deck = [header(f"{name}: read access time, clock edge to data out, critical row 15, both data values", what,
+                   RELTOL_COUNT if weak else RELTOL_TIME),
+            src, dut_and_loads(), seeds(words),
             save_line(f"v(xdut.SAE) v(xdut.BL{c}) v(xdut.BLB{c}) v(xdut.VW) v(xdut.VM) v(xdut.VS) v(xdut.RBL)"),
             ".control"]
     if weak:
@@ -352,16 +385,17 @@ def access(weak=False):
     deck.append(f"tran 200p {tend:.1f}n 0 5n uic")
     deck += [f"meas tran vdd_now FIND v(VDD) AT={edges[0] - 1:.1f}n", "let vh = vdd_now/2"]
     if weak:
-        deck.append("let split_min = 10")
-        for n in (0, len(reads) - 1):            # the two reads of row 15 holding 0x5555
+        row15 = [n for n, (k, w) in enumerate(reads) if b.cycles[k][1] == 15 and w == words[15]]
+        assert len(row15) == 4                   # after the hold, after 0.5 us in read, two back to back
+        for n in row15:                          # the reads of row 15 holding 0x5555 (the weak cell holds 0)
             k, w = reads[n]
-            assert w == words[15]
             deck += [f"meas tran tsae{n} WHEN v(xdut.SAE)=vh RISE=1 TD={edges[k]:.1f}n",
                      f"meas tran blb{n} FIND v(xdut.BLB{c}) AT=$&tsae{n}",
                      f"meas tran bl{n} FIND v(xdut.BL{c}) AT=$&tsae{n}",
                      f"let blsp{n} = blb{n} - bl{n}",
                      f"let sp{n} = blsp{n}*1000",
                      f'echo "split_read{n}_mv = $&sp{n}"',
+                     f"let split_min = blsp{n}" if n == row15[0] else
                      f"let split_min = split_min + (blsp{n} - split_min)*(blsp{n} lt split_min)"]
         deck += ["let split_mv = split_min*1000", 'echo "split_mv = $&split_mv"']
     deck += ["set wr_vecnames", wrap(f"wrdata access_wave.txt v(CLK) v(VDD) {q}"), ".endc", ".end", ""]
@@ -420,16 +454,17 @@ def hold(kind):
                      % (PHASE_NS, PHASE2_NS, WIN_NS)),
             "retention": ("VDD steps down to 0.8 V through a %.0f ns hold and back; each cell's q and qb compared "
                           "at the end (no read-back: the hold bench reads back at ff)." % RET_NS)}[kind]
-    lines = [header(f"{kind}: the whole macro from a supply ramp, then held", what)]
-    lines += [src, dut_and_loads(reset_loads=True), seeds(words),
+    lines = [header(f"{kind}: the whole macro from a supply ramp, then held", what, RELTOL_COUNT)]
+    lines += [src, dut_and_loads(), seeds(words),
               save_line("v(xdut.VM) v(xdut.VS) v(xdut.VW) v(xdut.VDDP) i(Vdd)"
                         + (" " + cell_nodes() if kind == "retention" else "")
                         + (" " + " ".join(f"i(Vi_{pn})" for pn in INPUTS + [f"T{i}" for i in range(4)])
                            if kind == "hold" else "")),
-              # tmax 5 ns: with the clock stopped for microseconds the step grows (ngspice caps it at tstep
-              # unless tmax is given); the supply's 1 ns pieces hold it short through power-up and wherever the
-              # clock runs (docs/notes/checkerboard-timestep.md)
-              ".control", f"tran 200p {tend:.1f}n 0 5n uic"]
+              # tmax 20 ns in the hold bench, 5 ns in the retention bench: with the clock stopped for microseconds
+              # the step grows (ngspice caps it at tstep unless tmax is given); the supply's 1 ns pieces hold it
+              # short through power-up and wherever the clock runs (docs/notes/checkerboard-timestep.md). The hold
+              # bench's 12 us of hold gave the same current at 20 ns as at 5 (docs/notes/reltol-latch-flip.md)
+              ".control", f"tran 200p {tend:.1f}n 0 {'20n' if kind == 'hold' else '5n'} uic"]
     pins = INPUTS + [f"T{i}" for i in range(4)]
     phases = [("lo", t_q + PHASE_NS - 20.0)]
     if kind == "hold":
@@ -516,8 +551,8 @@ def power():
     t1, t2 = edges[first], edges[first] + 2 * n * T
     deck = [header("power: active power at 50 MHz, alternating write and read of changing data and addresses",
                    f"{n} write/read pairs at {1000 / T:.0f} MHz after a hold, a wake and a warm-up pair; the macro's "
-                   "average supply power over the 16 cycles; printed only when every read is right."),
-            src, dut_and_loads(reset_loads=True), seeds(words), save_line("i(Vdd)"),
+                   "average supply power over the 16 cycles; printed only when every read is right.", RELTOL_COUNT),
+            src, dut_and_loads(), seeds(words), save_line("i(Vdd)"),
             ".control", f"tran 200p {tend:.1f}n 0 5n uic",
             f"meas tran i_act AVG i(Vdd) FROM={t1:.1f}n TO={t2:.1f}n",
             f"meas tran v_act AVG v(VDD) FROM={t1:.1f}n TO={t2:.1f}n",

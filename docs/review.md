@@ -1,7 +1,8 @@
 # sram16x16: review table
 
 Each finding of the plan's design review (R1 to R13, ../shared/design-review.md), of its second review (S1 to S3)
-and of the review of the first circuit (F1 to F10), the bench, case or test that covers it, and its state with the
+of the review of the first circuit (F1 to F10), of the review of the drawn circuit and of revision 2 (F11 to F15,
+G1 to G3) and of the CPU-time measurement (F16, F17), the bench, case or test that covers it, and its state with the
 run that showed it. "Schematic" means the leaf
 schematics with junction areas and estimated wire loads; nothing here is from an extracted layout yet.
 
@@ -33,6 +34,16 @@ schematics with junction areas and estimated wire loads; nothing here is from an
 | F8 | A write right after a read starts with a low word line | benches/write_after_read.sp (a slice of the macro: svlctl, iso, ctl, W-SVL, M-SVL, L-SVL, rowdec, one column, row 15's cells), 30 samples at sf; the access bench writes right after a read | open: 0 of 30 cells unwritten at sf (before the L-SVL), but WLEN does not wait for V_W (word line at 0.83-0.89 V at sf); the bench costs 33 CPU-minutes, so its row is not in CI (pending write-after-read-row, write-wl-restore) |
 | F9 | The trim search has nothing to find | not built yet: the model's march per code at the minimum CLK high time; trim codes stay first-cut (signoff/pending trim-codes) | open |
 | F10 | CI fails on a 2-core machine | Makefile: jobs from nproc; time-outs sized for one core; benches made cheaper (retention from the cell nodes without reads, sa_offset 9 bisection steps, hold_snm lumped, the checkerboard at 14 ns) | open: the L-SVL's rhigh forced reltol 1e-4 on the whole-macro benches (docs/notes/lsvl-rhigh-numerics.md), about twice their cost: CI 78 minutes on 6 cores (README run [H]); the 2-core time is in the README; the L-SVL's resistor is gone (docs/notes/lsvl-diode-only.md) but the checkerboard still stopped at ss at reltol 5e-4 and 3e-4, so the benches stay at 1e-4: CI run [I] took 62.5 minutes on 8 cores (README); the 2-core run was not repeated (about 220 minutes estimated) |
+| F11 | t_access misses 6 ns at ss once the array is extracted (6.88 ns; supplies' step paid on every read) | not built: revision 2's read path (reads that wait for no supply, latches open while CLK is low, WL drivers of 1.2 um, K and the SAE chain set together) and the macro on the extracted array | open (signoff/pending: array-extracted-in-macro, sram16x16:spec:t_access) |
+| F12 | The trim code does not move the write level | not built: write sink and write base leg, followers at a defined load; the SVL bench | open |
+| F13 | Benches taken at conditions the macro never sees | not built: margins at the macro's own levels, the decoder's bench with a word line's real load, wire loads on every control net, the table in docs/design.md | open |
+| F14 | Word lines float in hold; the real hold is not read at ss | not built: WL and RWL clamps (NCWB), the RBL precharge's well on VDD, the real-hold access case | open |
+| F15 | Levels set by fixed-width pulses | not built: the SVL bench's bands (V_W at the next CLK rise after a write, V_M at the write's word-line rise) | open (signoff/pending: read-entry-level-end, write-wl-restore) |
+| G1 | Equal trim steps cannot come from binary-weighted legs | not built: followers in weak inversion with a small base leg; the SVL bench's levels at codes 0, 4, 8, 12, 15 | open |
+| G2 | Word lines rise at hold edges and in wake cycles (revision 2's WLEN) | not built: WLEN and WEN only when ACCESS; wake_wl with a clock slower than VPOK; the hold bench's hold edge with WE low | open (the built circuit's wake_wl: 12.4 mV at ss, met; README run [J]) |
+| G3 | One nSm base leg cannot be the hold path and the write base leg | not built: a separate write base leg | open |
+| F16 | A latch flips in one large step at ngspice's default tolerance (tt, reltol 1e-3: 496 of 512) | every whole-macro bench at reltol 3e-4 or tighter with the reason beside the option (scripts/gen_benches.py: RELTOL_COUNT 3e-4 for counts and levels, RELTOL_TIME 1e-4 for the access bench's t_access); the evidence and the 3e-4 against 1e-4 comparison at tt and ss in docs/notes/reltol-latch-flip.md | closed: the checkerboards at 3e-4 (trtol 12) give 512 at every corner (README run [J]); at tt and ss the same bits as at 1e-4 (the note) |
+| F17 | The access bench missed the slowest read (the checkerboard's back-to-back reads: 6.21-6.23 ns at ss against 5.872) | the access bench reads four times back to back in read mode after 0.5 us there, every Q toggling, at the checkerboard's 14 ns clock; the checkerboard prints its slowest read through meas/access.py (own row slowest_read, <= 6.0 ns) | shown, not mended: t_access 6.246 ns at ss (its back-to-back reads), the checkerboard's slowest read 6.204 ns at ss (schematic; `signoff sim signoff/sram16x16.toml access --corner ss` and the checkerboard at ss, copies run by ngspice alone, docs/notes/reltol-latch-flip.md); both rows in signoff/pending until revision 2's read path |
 
 ## Second review of the plan (S1 to S3), in short
 
