@@ -101,7 +101,7 @@ Cpdm PDM 0 20f
 * 8 ns after the wake edge (at reltol 5e-4 and 1e-4 alike); with 0.5 ns it ran (12.5 mV, 767 CPU-s).
 * uic: the transient starts from 0 V everywhere (every supply is 0 at t = 0) with the seeds, as the whole-macro
 * benches do, in place of an operating point with the seeds held: at ss the same 12.43 mV in 61 CPU-s against
-* 711 (docs/notes/reltol-latch-flip.md, CI time).
+* 711 s of a loaded machine (docs/notes/reltol-latch-flip.md, CI time).
 .ic v(xsvl.xenr.s)={vdd} v(xsvl.xenp.s)={vdd}
 .tran 0.1n 790n 0 0.5n uic
 .control

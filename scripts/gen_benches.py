@@ -7,9 +7,9 @@ Every pin of the macro is driven by a kit buffer (sg13g2_buf_2) on the bench sup
 edges; each Q is loaded by a kit buffer's input (sg13g2_buf_1, heavier than a flip-flop's D pin) and 20 fF of wire.
 The macro's own supply VDD is a separate source, so its current is the macro's alone. All levels come from {vdd};
 TRIM from {trim}. Inputs change at the CLK fall before the edge that takes them. Every bench starts from a supply
-ramp with the cells seeded (seeds()); the supply is typed in 1 ns pieces through the ramp (in the access, hold,
-power and retention benches wherever the clock runs), with a longer tmax elsewhere
-(docs/notes/checkerboard-timestep.md).
+ramp with the cells seeded (seeds()). The checkerboard's supply is one 50 ns ramp, with ngspice's step capped at
+tstep (200 ps); in the other benches it is typed in 1 ns pieces wherever the clock runs, with a longer tmax through
+stopped-clock stretches (docs/notes/checkerboard-timestep.md).
 """
 import os
 import sys
@@ -42,9 +42,8 @@ def inv(w):
 class Bench:
     """A list of clock cycles; each cycle is ('hold'|'wake'|'read'|'write'|'idle', addr, data)."""
 
-    def __init__(self, title, t0, ramp=None, grid=None, period=T, grid_until=None):
+    def __init__(self, title, t0, ramp=None, grid=None, period=T):
         self.title, self.t0, self.ramp, self.grid, self.period = title, t0, ramp, grid, period
-        self.grid_until = grid_until   # ns: the grid ends here (None: it runs to the end)
         self.cycles = []
         self.stops = []          # (after cycle index, ns of clock stopped)
         self.dip = None          # (t1, t2, V): the rail steps down to V from t1 to t2 (100 ns slopes)
@@ -114,11 +113,7 @@ class Bench:
         lv = self.pins()
         o = []
         o.append("* supplies: VDD feeds the macro alone; VDDB feeds the bench's drivers and loads")
-        if self.grid and self.grid_until:
-            o.append(f"* typed in {self.grid} ns pieces through the ramp, the power-up hold and the wake (to "
-                     f"{self.grid_until:.0f} ns): each corner is a breakpoint, which keeps the step short while the "
-                     "latches power up (docs/notes/checkerboard-timestep.md); flat after it")
-        elif self.grid:
+        if self.grid:
             o.append(f"* typed in {self.grid} ns pieces where the clock runs: each corner is a breakpoint, which "
                      "keeps the step short there (docs/notes/checkerboard-timestep.md)")
         sup = self.supply()
@@ -160,8 +155,7 @@ class Bench:
         n = int(round(self.ramp / self.grid))
         pts = [(self.ramp * k / n, f"{{vdd*{k / n:.4f}}}" if k else "0") for k in range(n)]
         t = self.ramp
-        last = tend if self.grid_until is None else min(tend, self.grid_until)
-        while t <= last + 1e-9:
+        while t <= tend + 1e-9:
             gap = next((g for g in gaps if g[0] < t < g[1]), None)
             if gap:
                 if self.dip:
@@ -254,7 +248,8 @@ def header(title, what, reltol, more=""):
         ".include spice/array.spice",
         ".include spice/wireload.spice",
         f"* gear at reltol {reltol}: {why}; never looser than 3e-4 (at ngspice's default 1e-3 a latch flipped in one",
-        "* large step, docs/notes/reltol-latch-flip.md). KLU: the same steps and waveforms as Sparse 1.3, less time",
+        "* large step, docs/notes/reltol-latch-flip.md). KLU: less time than Sparse 1.3 (not the same steps; both",
+        "* stop now and then with 'timestep too small', the same note)",
         f".option reltol={reltol} method=gear klu{more}",
     ])
 

@@ -33,7 +33,7 @@ schematics with junction areas and estimated wire loads; nothing here is from an
 | F7 | Hold figures from unsettled states | hold bench: 8 us with inputs low, 4 us with inputs high, two 1 us windows each, own row hold_settled; access bench's first read after a 2 us hold; the hold levels of every corner from an operating point (hold_snm), since the whole macro's V_M takes hundreds of us to settle at tt and ss | closed at ff: windows within 0.011 % (CI run [H], schematic) |
 | F8 | A write right after a read starts with a low word line | benches/write_after_read.sp (a slice of the macro: svlctl, iso, ctl, W-SVL, M-SVL, L-SVL, rowdec, one column, row 15's cells), 30 samples at sf; the access bench writes right after a read | open: 0 of 30 cells unwritten at sf (before the L-SVL), but WLEN does not wait for V_W (word line at 0.83-0.89 V at sf); the bench costs 33 CPU-minutes, so its row is not in CI (pending write-after-read-row, write-wl-restore) |
 | F9 | The trim search has nothing to find | not built yet: the model's march per code at the minimum CLK high time; trim codes stay first-cut (signoff/pending trim-codes) | open |
-| F10 | CI fails on a 2-core machine | Makefile: jobs from nproc; time-outs sized for one core; benches made cheaper (retention from the cell nodes without reads, sa_offset 9 bisection steps, hold_snm lumped, the checkerboard at 14 ns) | open: the L-SVL's rhigh forced reltol 1e-4 on the whole-macro benches (docs/notes/lsvl-rhigh-numerics.md), about twice their cost: CI 78 minutes on 6 cores (README run [H]); the 2-core time is in the README; the L-SVL's resistor is gone (docs/notes/lsvl-diode-only.md) but the checkerboard still stopped at ss at reltol 5e-4 and 3e-4, so the benches stay at 1e-4: CI run [I] took 62.5 minutes on 8 cores (README); the 2-core run was not repeated (about 220 minutes estimated) |
+| F10 | CI fails on a 2-core machine | Makefile: jobs from nproc; time-outs about three times each run's one-core CPU time; benches made cheaper with no circuit change (inputs at the CLK fall, reltol 3e-4 on the count and level benches, trtol 12 on the checkerboard, a kit buffer's input as Q's load, the wake bench from uic, the hold bench's tmax 20 ns; earlier: retention from the cell nodes, sa_offset 9 bisection steps, hold_snm lumped, the checkerboard at 14 ns); docs/notes/reltol-latch-flip.md | closed: the whole CI on a clean clone of 9ea93d3 took 1,551 s on 8 cores (README run [J], about 181 CPU-minutes of simulation, the five checkerboards 90) and 5,468 s = 91.1 minutes pinned to two cores (`taskset -c 0,1`, run [J2]), SIGNOFF OPEN both, with the same figures; every checkerboard ran at every corner |
 | F11 | t_access misses 6 ns at ss once the array is extracted (6.88 ns; supplies' step paid on every read) | not built: revision 2's read path (reads that wait for no supply, latches open while CLK is low, WL drivers of 1.2 um, K and the SAE chain set together) and the macro on the extracted array | open (signoff/pending: array-extracted-in-macro, sram16x16:spec:t_access) |
 | F12 | The trim code does not move the write level | not built: write sink and write base leg, followers at a defined load; the SVL bench | open |
 | F13 | Benches taken at conditions the macro never sees | not built: margins at the macro's own levels, the decoder's bench with a word line's real load, wire loads on every control net, the table in docs/design.md | open |

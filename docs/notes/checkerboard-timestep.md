@@ -38,6 +38,8 @@ macro from a supply ramp; then copies of its run folder cut to 700 ns and run by
      pattern, so its first writes flip every cell.
   2. The 16 bench load flip-flops held in reset (RESET_B low): a defined state; only their D input loads Q, the same
      gate as before.
+     (Since 2026-12-25 Q is loaded by a kit buffer's input instead, a heavier load with no latch in it:
+     reltol-latch-flip.md.)
   3. The hold and retention benches start from the same supply ramp instead of a steady supply with `uic`; the
      seeds are their preload (a full-level `.ic` with the rails at 0 would drain into V_M). Copies of the deck run
      to 130 ns (ramp, the power-up hold edge) held all 256 cells on their seeded side at 125 ns at tt, ss, ff, sf

@@ -35,21 +35,30 @@ Fix: every whole-macro bench at reltol 3e-4 or tighter, never the default, with 
 | retention tt | 256 | 256 | 86 / 83 |
 | retention ss | stopped at 46.4 ns ('timestep too small') | 256 | 43 / 86 |
 
-Counts are the same wherever both ran; levels within 0.8 mV, currents and powers within 0.05 %. The checkerboard's
-slowest read (an own row, slowest_read) moves by 17 to 22 ps (0.3 to 0.6 %) at 3e-4 and trtol 12: it is printed
-and held to 6.0 ns, but t_access itself is the access bench's, at 1e-4.
+Counts are the same wherever both ran; levels within 0.8 mV, currents and powers within 0.05 %. The hold bench's
+tmax (20 ns in place of 5 ns through its 12 us of hold, at 3e-4): 395.513 pA a bit, settle 0.01182 % against
+0.01190 %, 256 retained, 425 against 518 CPU-s.
+
+The committed checkerboard (3e-4, trtol 12, buffer loads, a 20 ns wake cycle) in CI run [J] of the README (the
+whole CI on 8 cores): 512 at tt, ss, ff, sf and fs in 1,041 to 1,118 s each; its slowest read 2.8255 ns at tt and
+6.2041 ns at ss, against 2.8262 and 6.2261 ns at reltol 1e-4 (trtol 7, flip-flop loads) above: 0.7 and 22 ps
+earlier. That row (slowest_read) is printed and held to 6.0 ns; t_access itself is the access bench's, at 1e-4.
 
 ## 'Timestep too small' is not a tolerance matter
 
-Both tolerances stopped somewhere: the ss checkerboard at 3e-4 (440.4 ns, 4.3 ns after a read's clock edge, as the
-sense amplifiers fire) and the ss retention bench at 1e-4 (46.4 ns, in the supply ramp), each 'trouble with node
+Both tolerances stopped somewhere: the ss checkerboard at 3e-4 (440.4 ns, 4.3 ns after a read's clock edge, about when the
+replica trips and SAE rises at ss; not located further) and the ss retention bench at 1e-4 (46.4 ns, in the supply ramp), each 'trouble with node
 xb_clk.net1' (the bench's CLK buffer: only the first node in order once every node fails). In the retention case
 (all nodes saved, same stop): the last accepted step was 216 ps, with svlctl's ENR register resolving from near
 its metastable point (s 0.55 V, sb 0.39 V, 0.1 V/ns); the next step failed Newton and every step cut from it
 (to 6e-21 s) failed too, with itl4 at 30 or 100 alike. A slow latch does not need that: the stop depends on the
 exact sequence of steps. The same deck ran with rshunt 1e14, with cshunt 1e-18 F, with maxord 1, without KLU and at
-3e-4, and stopped with rshunt 1e12 and with trtol 12. So each deck is run at every corner before it is committed;
-ngspice is deterministic, so CI repeats what was run.
+3e-4, and stopped with rshunt 1e12 and with trtol 12. Without KLU is no cure either: a checkerboard at ss (3e-4,
+trtol 12, a 1 ns tmax after the wake) stopped at 776.1 ns with Sparse 1.3 and at 412.2 ns with KLU. Trap at 3e-4 and
+trtol 12 stopped the checkerboard at sf (612.8 ns). So each deck is run at every corner before it is committed
+(every deck of CI run [J] ran through at every corner); ngspice is deterministic, so CI repeats what was run. The
+next change to any circuit may move a stop into some corner: the first thing to try is another tolerance or trtol
+on that bench alone, shown equal as above.
 
 ## CI time
 
@@ -62,8 +71,10 @@ no change to any circuit:
 - Q loaded by a kit buffer's input in place of a kit flip-flop (heavier: 2.26 against 1.42 fF; 4 devices a bit
   instead of 32): 1,322 against 1,453 CPU-s at tt, the slowest read 3.4 ps later;
 - the wake bench from `uic` with its seeds in place of an operating point: 12.434 against 12.429 mV at ss in 61
-  against 711 CPU-s; 10.695 against 10.696 mV at tt;
-- reltol 3e-4 on the count and level benches (table above).
-Tried and not kept: trap at 3e-4 (1,138 CPU-s at tt, 512, slowest read 2.8354 ns) ; a 1 ns tmax after the wake on
-the checkerboard, with the supply typed in 1 ns pieces through power-up (stopped at 412.2 ns at ss, 'timestep too
-small').
+  CPU-s against 711 s (the latter wall time on a loaded machine); 10.695 against 10.696 mV at tt;
+- reltol 3e-4 on the count and level benches (table above);
+- the access bench's two toggling reads right after the first read after hold dropped (the back-to-back reads
+  toggle every Q too), the hold bench's tmax 20 ns.
+Tried and not kept: trap at 3e-4 (1,138 CPU-s at tt, 512, slowest read 2.8354 ns; stopped at sf); a 1 ns tmax after
+the wake on the checkerboard, with the supply typed in 1 ns pieces through power-up (stopped at 412.2 ns at ss,
+'timestep too small').
