@@ -44,7 +44,8 @@ configuration (signoff/array.toml, below), but the macro's benches do not simula
 (signoff/pending, array-extracted-in-macro), although the specification asks for it in the access-time and hold
 rows. Unless a row says otherwise the figures are from run [J]: the whole CI (`env HOME= bash .ci/run` on a clean
 clone of commit 9ea93d3, 8 cores, 2026-12-25), which ran every bench at every corner and ended SIGNOFF OPEN (every
-failure listed in signoff/pending); after 9ea93d3 only README.md, docs/ and the reasons in signoff/pending changed.
+failure listed in signoff/pending); after 9ea93d3 only README.md, docs/, the reasons in signoff/pending, comment
+lines of the generated decks and an unused argument of scripts/gen_benches.py changed (run [K] below).
 Earlier runs: [I] the CI of commit d61ae94 (2026-12-24); [H] the CI of commit 132b48d; [B] the margin benches on the
 first circuit (2026-12-23); [S] copies of run folders run by ngspice alone (docs/notes/).
 
@@ -126,6 +127,8 @@ CI time, measured on clean clones of this 8-core machine (`env HOME= bash .ci/ru
 - run [J2] (the same commit, `env HOME= taskset -c 0,1 bash .ci/run`, 2 jobs, the machine otherwise idle): 5,468 s
   (91.1 minutes; spec group 5,422 s), SIGNOFF OPEN with the same table of figures as run [J]: within the 100
   minutes that review F10 asks and the 120 that CI has.
+- run [K] (commit d22656c, the decks' comments and the docs changed since 9ea93d3), 8 cores: 1,631 s, SIGNOFF OPEN,
+  the same table of figures as run [J].
 - earlier: run [I] (commit d61ae94, 8 cores) 3,751 s; run [H] (commit 132b48d, 6 cores) 4,665 s, about 443
   CPU-minutes; the 2-core CI of those circuits was not measured (about 220 minutes estimated).
 
