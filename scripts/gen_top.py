@@ -94,15 +94,16 @@ def top(wl_nets):
          "* VDD always on: array + M-SVL, W-SVL, svlctl, iso, pgate. VDDP (behind pgate, off in hold): ctl, rowdec, columns.",
          wrap(".subckt sram16x16 CLK EN WE " + " ".join(a + d + q + t) + " VDD VSS"),
          "Xpg PGB VDDP VDD VSS pgate",
-         "Xsvl CLK EN WER ENR CM PDM PCW NCW NDW NDB PGB RDY VDDP VDD VSS svlctl",
+         "Xsvl CLK EN WER ENR CM PDM WSK PCW NCW NCWB NDW NDB PGB WRDY VDDP VDD VSS svlctl",
          "* hold boundary (always on): inputs into the VDDP domain through isolation gates forced low until VPOK (NCW: VDDP up); Q clamps",
-         wrap("Xiso CLK " + " ".join(a + d) + " WE NCW CLKI " + " ".join(ai + di) + " WEI " + " ".join(q) + " VDD VSS iso"),
-         wrap("Xctl CLKI " + " ".join(ai + di) + " WEI " + " ".join(ar + dr) + " WER PREB WLEN WEN SAE QEN RBL RDY VDDP VSS ctl"),
+         wrap("Xiso CLK " + " ".join(a + d) + " WE EN NCW CLKI " + " ".join(ai + di) + " WEI ENI " + " ".join(q) + " VDD VSS iso"),
+         wrap("Xctl CLKI " + " ".join(ai + di) + " WEI ENI ENR " + " ".join(ar + dr)
+              + " WER PREB WLEN WEN SAE QEN RBL WRDY VDDP VDD VSS ctl"),
          "Xwsvl PCW NCW NDW NDB " + " ".join(t) + " VW VDD VSS wsvl",
-         wrap("Xrd " + " ".join(ar) + " WLEN VW " + " ".join(wl) + " RWL VDDP VSS rowdec")]
+         wrap("Xrd " + " ".join(ar) + " WLEN NCWB VW " + " ".join(wl) + " RWL VDDP VSS rowdec")]
     for c in range(COLS):
         o.append(f"Xcol{c} BL{c} BLB{c} PREB WEN DR{c} SAE QEN Q{c} VDDP VSS VDD column")
-    o.append(wrap("Xarr " + " ".join(bl + blb + wl) + " RWL RBL CM PDM " + " ".join(t) + " ENR VM VS VDD VSS array"))
+    o.append(wrap("Xarr " + " ".join(bl + blb + wl) + " RWL RBL CM PDM WSK " + " ".join(t) + " ENR VM VS VDD VSS array"))
     o.append(wrap("Xwl " + " ".join(wl_nets) + " wireload"))
     o.append(".ends sram16x16")
     return "\n".join(o) + "\n"
