@@ -1,12 +1,12 @@
 aon_hold: hold current of the always-on control (svlctl, iso) with their real loads (run at ff, 85 C, 1.32 V)
 * svlctl and iso each on their own supply source; what they drive is real: pgate (PGB), the W-SVL (PCW, NCW, NDW,
-* NDB), the M-SVL and the L-SVL (CM, PDM, ENR), iso's gates and clamps (NCW). Each block that is not measured has
+* NDB), the M-SVL and the L-SVL (CM, PDM, WSK, ENR), rowdec's WL/RWL clamps (NCWB), iso's gates and clamps (NCW). Each block that is not measured has
 * its own supply source, so that a gate current that svlctl drives into a load is counted in svlctl's source (the
 * bleed gate on NDB was 23 nA of the 38.2 nA that the whole macro's hold bench gave svlctl).
 * The rest of the macro, as loads: V_M with the array's hold leakage as a resistor to V_S (81.5 nA at V_M 0.625 V,
 * V_S 0.10 V: the whole macro at ff), V_M 456 fF; VDDP with the gated periphery as a resistor that leaves VDDP at
-* the whole macro's 23 mV in hold (pgate's 9.9 nA); WER and RDY: ctl on VDDP (WER held low through 10 Mohm, RDY
-* loads 10 fF); word lines: their drivers are off with V_W at 0, left out.
+* the whole macro's 23 mV in hold (pgate's 9.9 nA); WER and WRDY: ctl on VDDP (WER held low through 10 Mohm, WRDY
+* loads 10 fF); NCWB: rowdec's 17 word-line clamps; word lines: their drivers are off with V_W at 0, left out.
 * Pins: CLK and EN each through a kit buffer; the 21 address, data and WE inputs through one shared kit buffer (all
 * low, static in the windows). Sequence: VDD ramps in 50 ns with EN = 0, one CLK edge at 100 ns (hold), then inputs low (CLK, EN, A, D, WE) and
 * TRIM at {trim}. Figures: the current of each supply averaged over two consecutive windows (1.5-2.0 us, 2.0-2.5 us).
@@ -28,13 +28,13 @@ Vt0 T0 0 PWL(0 0 50n {vdd*(floor(code/1)-2*floor(code/2))})
 Vt1 T1 0 PWL(0 0 50n {vdd*(floor(code/2)-2*floor(code/4))})
 Vt2 T2 0 PWL(0 0 50n {vdd*(floor(code/4)-2*floor(code/8))})
 Vt3 T3 0 PWL(0 0 50n {vdd*(floor(code/8)-2*floor(code/16))})
-Xsv CLK EN WER ENR CM PDM PCW NCW NDW NDB PGB RDY VDDP VSV 0 svlctl
+Xsv CLK EN WER ENR CM PDM WSK PCW NCW NCWB NDW NDB PGB WRDY VDDP VSV 0 svlctl
 Xis CLK LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO NCW CLKI AI0 AI1 AI2 AI3 DI0 DI1 DI2 DI3
 + DI4 DI5 DI6 DI7 DI8 DI9 DI10 DI11 DI12 DI13 DI14 DI15 WEI Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
 + VIS 0 iso
 Xpg PGB VDDP VDD 0 pgate
 Xw PCW NCW NDW NDB T0 T1 T2 T3 VW VDD 0 wsvl
-Xm CM PDM T0 T1 T2 T3 ENR VM VDD 0 msvl
+Xm CM PDM WSK T0 T1 T2 T3 ENR VM VDD 0 msvl
 Xl ENR VS VDD 0 lsvl
 Cvm VM 0 456f
 Rarr VM VS 6.4meg
@@ -47,7 +47,27 @@ Sdis VDDP 0 DIS 0 swdis
 Vdis DIS 0 PWL(0 0 110n 0 111n 1 300n 1 301n 0)
 .model swdis sw vt=0.5 vh=0.1 ron=1k roff=1e15
 Rwer WER 0 10meg
-Crdy RDY 0 10f
+Cwrdy WRDY 0 10f
+* NCWB: the gates of rowdec's 17 WL/RWL clamps (kit nMOS 0.15/0.13, source and drain at 0 in hold: their gate
+* tunnelling is svlctl's current) and 20 fF of wire
+Cncwb NCWB 0 20f
+Xcl0 0 NCWB 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+Xcl1 0 NCWB 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+Xcl2 0 NCWB 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+Xcl3 0 NCWB 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+Xcl4 0 NCWB 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+Xcl5 0 NCWB 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+Xcl6 0 NCWB 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+Xcl7 0 NCWB 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+Xcl8 0 NCWB 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+Xcl9 0 NCWB 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+Xcl10 0 NCWB 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+Xcl11 0 NCWB 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+Xcl12 0 NCWB 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+Xcl13 0 NCWB 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+Xcl14 0 NCWB 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+Xcl15 0 NCWB 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+Xcl16 0 NCWB 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 Cq Q0 0 20f
 .option reltol=1e-4 method=gear
 .save i(Vsv) i(Vis) v(VM) v(VS) v(VW) v(VDDP) v(ENR) v(NCW)

@@ -22,8 +22,8 @@ array_hold: hold current of the drawn array alone (16 x 16 cells, replica and du
 Vdd VDD 0 {vdd}
 Xdut BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
-* word lines WL0..WL15 and RWL at 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RBL CM PDM T0 T1 T2 T3 ENR VM VS VDD 0 array
+* word lines WL0..WL15 and RWL at 0; WSK at 0 (the M-SVL's write sink and write base leg off, as in hold)
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RBL CM PDM 0 T0 T1 T2 T3 ENR VM VS VDD 0 array
 Vcm CM 0 {vdd}
 Vpdm PDM 0 {vdd}
 Venr ENR 0 0

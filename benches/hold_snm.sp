@@ -1,6 +1,6 @@
 hold_snm: hold static noise margin (butterfly square) of one bitcell at the hold levels of the real M-SVL and L-SVL
 * The M-SVL and L-SVL (msvl, lsvl, every device with its own mismatch) in hold: ENR = 0 (footer off, only msvl's
-* base leg), CM = 1, PDM = 1 (no pulse), trim code as at this corner. Their load is the array's leakage in hold,
+* two-diode stack; WSK = 0), CM = 1, PDM = 1 (no pulse), trim code as at this corner. Their load is the array's leakage in hold,
 * every word line and RWL at 0, bitlines floating: the 272 other cells are kit MOS with m= in the array's own
 * topology and sizes (spice/array.spice, scripts/gen_array.py), so V_M and V_S settle where the array puts them:
 *   data cells, a checkerboard: 128 storing 1 (LA) and 128 storing 0 (LB), each device m = 128; both groups'
@@ -27,7 +27,8 @@ hold_snm: hold static noise margin (butterfly square) of one bitcell at the hold
 .nodeset v(vm)={vdd-0.4} v(vs)=0.1 v(rbl)=0.1 v(ble)=0.1 v(blbe)=0.1
 .nodeset v(qa)={vdd-0.4} v(qba)=0.1 v(qb_)=0.1 v(qbb)={vdd-0.4} v(rq)=0.1 v(rqb)={vdd-0.4} v(cq)=0.1 v(cqb)={vdd-0.4}
 Vdd VDD 0 {vdd}
-Xmsvl CM PDM T0 T1 T2 T3 ENR VM VDD 0 msvl
+* WSK = 0: the M-SVL's write sink and write base leg are off in hold; the two-diode stack is the hold path
+Xmsvl CM PDM 0 T0 T1 T2 T3 ENR VM VDD 0 msvl
 Xlsvl ENR VS VDD 0 lsvl
 Vcm CM 0 {vdd}
 Vpdm PDM 0 {vdd}

@@ -18,7 +18,7 @@ K_REPLICA = 4          # replica cells on RWL: the -3.5 sigma cell splits 65 mV 
 def ports():
     p = [f"BL{c}" for c in range(COLS)] + [f"BLB{c}" for c in range(COLS)]
     p += [f"WL{r}" for r in range(ROWS)]
-    p += ["RWL", "RBL", "CM", "PDM", "T0", "T1", "T2", "T3", "ENR", "VM", "VS", "VDD", "VSS"]
+    p += ["RWL", "RBL", "CM", "PDM", "WSK", "T0", "T1", "T2", "T3", "ENR", "VM", "VS", "VDD", "VSS"]
     return p
 
 
@@ -84,7 +84,7 @@ def main():
     for line, why in DUMMY_COLUMN:
         out.append(f"* {why}")
         out.append(line)
-    out.append("Xmsvl CM PDM T0 T1 T2 T3 ENR VM VDD VSS msvl")
+    out.append("Xmsvl CM PDM WSK T0 T1 T2 T3 ENR VM VDD VSS msvl")
     out.append("Xlsvl ENR VS VDD VSS lsvl")
     out.append(".ends array")
     print("\n".join(out))

@@ -1,67 +1,73 @@
 #!/usr/bin/env python3
-"""Types out cells/svlctl.sch: the SVL mode control (always on from VDD): the ENR/ENP registers (cells/dff.sym), the mode
-levels, the NDW/PDM one-shots and RDY. Sizes in um; key=value arguments try another size (a trial)."""
+"""Types out cells/svlctl.sch: the SVL mode control (always on from VDD): the ENR/ENP registers (cells/dff.sym), the
+write decision, the supplies' steps and pulses, the wake latch (VPOK), NCWB and WRDY. Sizes in um; key=value
+arguments try another size (a trial)."""
 from schgen import Sch, overrides
 
-P = dict(cm=1.8, ndwa=0.8, ndwp=1.2, cmdc=1.2, readdc=3.5, enrdc=2.5, c1c=3.0, c2c=3.0, pgn=1.0, pgp=1.0,
-         cmdbl=1, nwep=1.5, nwen=0.45, cmpu=1.2, rdn=2, hbn=1.0, hbp=0.15, rdbn=1.0, rdyp=1.2, pdmn=0.8, vpn=0.15, vpl=2.0, vpp=0.6)
+P = dict(c1c=3.5, c2c=3.5, wrn=1.0, cmn=1.2, pcwn=1.0, wskp=0.6, ndwp=1.2, hbn=1.0, hbp=0.15, pdmn=0.8,
+         readdc=3.0, cmdc=1.2, wrdc1=2.0, wrdc2=3.0, rpw=0.3, rpc=5.0, wrdyp=0.6,
+         pgn=1.0, pgp=1.0, vpn=0.15, vpl=2.0, vpp=0.6)
 
 
 if __name__ == "__main__":
     overrides(P, float)
-    s = Sch([('CLK','ipin'),('EN','ipin'),('WER','ipin'),('ENR','opin'),('CM','opin'),('PDM','opin'),('PCW','opin'),
-             ('NCW','opin'),('NDW','opin'),('NDB','opin'),('PGB','opin'),('RDY','opin'),('VDDP','ipin'),('VDD','iopin'),('VSS','iopin')])
-    s.text('svlctl: SVL mode control, always on from VDD. ENR = EN at CLK rise, ENP = old ENR; READ = ENR.ENP.not(WER.ENR); CM = not READ;')
-    s.text('VPOK (= NCW): set when VDDP is up (skewed NAND on VDDP), held until ENR falls; the W-SVL waits for it at a wake (no word line rises while VDDP is low).')
-    s.text('PDM low pulse as CM rises; PCW = not(ENR.CM.VPOK); NDB = READ; NCW = VPOK; PGB = not ENR; RDY = ENR.ENP.CLK.CLK delayed (t_rdy), and not NDW;')
-    s.text('NDW = (READ and CM delayed) or (not ENR and ENR delayed): one complex gate fed by nwe (in parallel with CM) and a driver.')
-    s.text('Hold (ENR = 0; ENP = 0, or 1 if the clock stops after the hold edge; CLK either; WER floats): each device that is off in hold')
-    s.text('with full VDS sits in a stack with a second off device (ENR doubled where ENR alone cuts the path); the devices that are on in')
-    s.text('hold, and those that only switch in access, are sized for speed (their cost in hold is gate tunnelling, ~0.1-0.2 nA/um).')
-    s.text('Access-only outputs (NDW, RDY) drivers run from VDDP: down in hold, so their wide pull-ups leak nothing; their inputs (ndwb, rdyb) stay on VDD and hold them low in hold and while VDDP ramps.')
+    s = Sch([('CLK','ipin'),('EN','ipin'),('WER','ipin'),('ENR','opin'),('CM','opin'),('PDM','opin'),('WSK','opin'),
+             ('PCW','opin'),('NCW','opin'),('NCWB','opin'),('NDW','opin'),('NDB','opin'),('PGB','opin'),('WRDY','opin'),
+             ('VDDP','ipin'),('VDD','iopin'),('VSS','iopin')])
+    s.text('svlctl: SVL mode control, always on from VDD. ENR = EN at CLK rise, ENP = old ENR. Idle = read levels: pSm on, pSw off, bias on.')
+    s.text('WRITE = CLKd.ENR.ENP.WER (CLKd: CLK delayed, rise after ENR has fallen at a hold edge, fall after ctl\'s word line); WER only meets ENR-gated stacks (it floats in hold).')
+    s.text('CM = not(ENR.not WRITE); PDM low pulse as CM rises; PCW = not WRITE; WSK = WRITE; NDW high pulse when WRITE falls and when ENR falls;')
+    s.text('VPOK (= NCW): set when VDDP is up (skewed NAND on VDDP), held until ENR falls; NCWB = not VPOK (WL/RWL clamps, W-SVL clamp); NDB = VPOK; PGB = not ENR.')
+    s.text('WRDY = CLK and RP high: RP is a replica of pSw (the same pMOS stack, scaled) charging a MIM from 0 in a write, reset otherwise: a delay of the same devices sized at ss with twice the margin.')
+    s.text('Hold (ENR = 0; ENP = 0, or 1 if the clock stops after the hold edge; CLK either; WER floats): each device that is off in hold with full VDS')
+    s.text('sits in a stack with a second off device; drivers of access-only outputs (WSK, NDW, NDB, WRDY) run from VDDP (down in hold: nothing leaks); their inputs stay on VDD and hold them low.')
     H = 'off in hold: 2-stack'
+    a, b = 0.15, 0.3
     s.dff('xenr', 'EN', 'CLK', 'ENR', 'ENR: EN captured at CLK rise (ENR = 0 after the power-up clock)')
     s.dff('xenp', 'ENR', 'CLK', 'enp', 'ENP: ENR of the previous edge (wake cycle: ENR and not ENP)')
-    a, b = 0.15, 0.3
-    s.g('enrb', [[('ENR', a), ('ENR', a)]], [[('ENR', 0.45)]], why='enrb = not ENR, sharp edge for NCW and the hold-entry one-shot; '+H+', pMOS on in hold')
-    # read/write decision: WER floats in hold and only meets series ENR-gated nMOS; its pMOS is on the read-entry edge
-    s.g('nwe', [[('WER', P['nwen']), ('ENR', P['nwen']), ('ENR', P['nwen'])]], [[('WER', P['nwep'])], [('ENR', a)]],
-        why=f'nwe = not(WER.ENR): WER pMOS {P["nwep"]:g} gives the read-entry edge (~40 ps at ss); nMOS {P["nwen"]:g} x3 the write-entry edge, ENR doubled ('+H+')')
-    c = P['cm']
-    if P['cmdbl']:
-        s.g('CM', [[('nwe', c), ('enp', c), ('ENR', c), ('ENR', c)]], [[('ENR', 0.6)], [('enp', 0.6)], [('nwe', 0.6)]],
-            why=f'CM = not READ into pSm (20-50 fF): nMOS {c:g} x4 on the read-entry edge; off in hold: ENR doubled, ENP')
-    else:
-        s.g('CM', [[('nwe', c), ('enp', c), ('ENR', c)]], [[('ENR', 0.6)], [('enp', 0.6)], [('nwe', P['cmpu'])]],
-            why=f'CM = not READ into pSm (20-50 fF): nMOS {c:g} x3 falls ~0.15 ns after nwe at ss on read entry; off in hold: ENR and ENP (ENR alone if the clock stops after the hold edge)')
-    s.g('read', [[('CM', b)]], [[('CM', b), ('CM', b)]], why='READ for the one-shot delays: 0.3, pMOS '+H)
-    # read-entry delay (NDW width) and PDM delay; delay loads are cap_cmim (linear, no gate leakage in hold)
-    s.g('cmd', [[('read', a), ('read', a)]], [[('read', b)]], why='cmd = CM delayed (falls after READ rises): nMOS min x2 ('+H+') into a MIM load')
-    s.cap('cmd', 'VSS', P['cmdc'], P['cmdc'], why=f'cmd load: cap_cmim {P["cmdc"]:g}x{P["cmdc"]:g} um: sets the read-entry NDW width')
-    s.g('readd', [[('cmd', a)]*int(P['rdn'])], [[('cmd', a), ('cmd', a)]], why='readd = READ delayed (falls after CM rises): min, pMOS '+H)
-    s.cap('readd', 'VSS', P['readdc'], P['readdc'], why=f'readd load: cap_cmim {P["readdc"]:g}x{P["readdc"]:g} um: with cmd sets the PDM width')
+    s.g('enrb', [[('ENR', a), ('ENR', a)]], [[('ENR', 0.45)]], why='enrb = not ENR: NCW and the hold-entry one-shot; '+H+', pMOS on in hold')
+    # CLK delay: rise ~0.4 ns at ss (past ENR's clock-to-Q at a hold edge), fall later (ctl's word line falls first)
+    s.g('c1', [[('CLK', b), ('CLK', b)]], [[('CLK', b), ('CLK', b)]], why='CLKd stage 1: 0.3 x2 both sides (either side off in hold: stacks)')
+    s.cap('c1', 'VSS', P['c1c'], P['c1c'], why=f'CLKd delay load: cap_cmim {P["c1c"]:g}x{P["c1c"]:g} um')
+    s.g('ckd', [[('c1', b), ('c1', b)]], [[('c1', b), ('c1', b)]], why='CLKd stage 2: 0.3 x2 both sides')
+    s.cap('ckd', 'VSS', P['c2c'], P['c2c'], why=f'CLKd delay load: cap_cmim {P["c2c"]:g}x{P["c2c"]:g} um: CLKd rises after ENR has fallen at a hold edge (ENR, heavily loaded, falls 0.97 ns after CLK at ss, 0.45 at ff), so no write step glitches there; it falls after ctl\'s word line')
+    s.g('ckb', [[('CLK', a), ('CLK', a)]], [[('CLK', a), ('CLK', a)]], why='ckb = not CLK for WRDY: min x2 both sides')
+    # write decision
+    w = P['wrn']
+    s.g('wrb', [[('ckd', w), ('WER', w), ('enp', w), ('ENR', w), ('ENR', w)]], [[('ENR', a)], [('ckd', b)], [('enp', a)], [('WER', a)]],
+        why=f'wrb = not WRITE = not(CLKd.ENR.ENP.WER): nMOS {w:g} x5, ENR doubled ('+H+'); WER meets only this stack and a pMOS in parallel with the on ENR pMOS')
+    s.g('WRITE', [[('wrb', 0.45)]], [[('wrb', 0.6), ('wrb', 0.6)]], why='WRITE: nMOS on in hold; pMOS 0.6 x2 ('+H+')')
+    pn = P['pcwn']
+    s.g('PCW', [[('WRITE', pn), ('WRITE', pn)]], [[('WRITE', 0.45)]], why=f'PCW = not WRITE into pSw (about 30 fF): nMOS {pn:g} x2 ({H}), the write-entry edge; pMOS on in hold')
+    s.g('WSK', [[('wrb', b)]], [[('wrb', P['wskp'])]], vdd='VDDP', why=f'WSK = WRITE into the M-SVL sink and write base leg (about 15 fF): pMOS {P["wskp"]:g} on VDDP (nothing leaks in hold), nMOS on in hold')
+    c = P['cmn']
+    s.g('CM', [[('wrb', c), ('ENR', c), ('ENR', c)]], [[('ENR', b)], [('wrb', 0.6)]],
+        why=f'CM = not(ENR.not WRITE) into pSm (20-50 fF): nMOS {c:g} x3 (the restore at the CLK fall), ENR doubled ('+H+'); pMOS wrb 0.6 (write entry)')
+    # PDM: low pulse when CM rises (write entry, hold entry)
+    s.g('cmb', [[('CM', b)]], [[('CM', a), ('CM', a)]], why='cmb = not CM: min, pMOS '+H)
+    s.g('cmd', [[('cmb', a), ('cmb', a)]], [[('cmb', b)]], why='cmd = CM delayed: nMOS min x2 ('+H+') into a MIM load')
+    s.cap('cmd', 'VSS', P['cmdc'], P['cmdc'], why=f'cmd load: cap_cmim {P["cmdc"]:g}x{P["cmdc"]:g} um')
+    s.g('readd', [[('cmd', a), ('cmd', a)]], [[('cmd', a), ('cmd', a)]], why='readd = not CM delayed (falls after CM rises): min x2 both sides')
+    s.cap('readd', 'VSS', P['readdc'], P['readdc'], why=f'readd load: cap_cmim {P["readdc"]:g}x{P["readdc"]:g} um: with cmd sets the PDM width (V_M under its write level at ss, code 15)')
     q_ = P['pdmn']
     s.g('PDM', [[('CM', q_), ('readd', q_), ('readd', q_)]], [[('CM', b)], [('readd', a)]],
-        why=f'PDM into pSmd (~20 fF): low while CM = 1 and readd = 1; nMOS {q_:g} x3, readd doubled ('+H+'); readd pMOS min: readd decays during the pulse, CM rises slowly at hold entry')
-    # hold-entry delay
+        why=f'PDM into pSmd (~20 fF): low while CM = 1 and readd = 1; nMOS {q_:g} x3, readd doubled ('+H+')')
+    # NDW: high pulse when WRITE falls (the restore after a write) and when ENR falls (hold entry)
+    s.g('wrdb', [[('WRITE', a), ('WRITE', a)]], [[('WRITE', a)]], why='wrdb = not WRITE delayed: nMOS min x2 ('+H+') into a MIM load')
+    s.cap('wrdb', 'VSS', P['wrdc1'], P['wrdc1'], why=f'wrdb load: cap_cmim {P["wrdc1"]:g}x{P["wrdc1"]:g} um')
+    s.g('wrd', [[('wrdb', a)]], [[('wrdb', a), ('wrdb', a)]], why='wrd = WRITE delayed (falls after WRITE falls): min, pMOS '+H)
+    s.cap('wrd', 'VSS', P['wrdc2'], P['wrdc2'], why=f'wrd load: cap_cmim {P["wrdc2"]:g}x{P["wrdc2"]:g} um: sets the NDW width after a write')
     s.g('enrd', [[('enrb', a), ('enrb', a)]], [[('enrb', a), ('enrb', a)]], why='enrd = ENR delayed (falls after enrb rises): min x2 into a MIM load, pMOS '+H)
-    s.cap('enrd', 'VSS', P['enrdc'], P['enrdc'], why=f'enrd load: cap_cmim {P["enrdc"]:g}x{P["enrdc"]:g} um: sets the hold-entry NDW width')
-    # ndwb = not[(nwe.cmd.enp.ENR) + (enrb.enrd)]: nMOS branches to VSS, pMOS group A in series with group B
-    w = P['ndwa']
-    s.g('ndwb', [[('nwe', w), ('cmd', w), ('enp', w), ('ENR', w), ('ENR', w)], [('enrb', P['hbn']), ('enrd', P['hbn']), ('enrd', P['hbn'])]], [],
-        why=f'ndwb pull-down: read branch nwe.cmd.ENP.ENR.ENR {w:g} x5 (~0.1 ns into ~5 fF at ss); hold branch enrb.enrd.enrd {P["hbn"]:g} ('+H+'), strong against the decaying enrd pMOS')
-    for g_, ww in (('nwe', b), ('cmd', 1.0), ('enp', b), ('ENR', b)):
-        s.pmos('ndwb', g_, 'ndwb_pm', ww, why='ndwb pull-up group A (any of nwe, cmd, ENP, ENR low): on in hold; cmd 1.0 ends the read-entry pulse')
+    s.cap('enrd', 'VSS', 2.5, 2.5, why='enrd load: cap_cmim 2.5x2.5 um: sets the hold-entry NDW width')
+    s.g('ndwb', [[('wrb', 0.8), ('wrd', 0.8), ('wrd', 0.8)], [('enrb', P['hbn']), ('enrd', P['hbn']), ('enrd', P['hbn'])]], [],
+        why=f'ndwb pull-down: write-end branch wrb.wrd.wrd 0.8 x3; hold branch enrb.enrd.enrd {P["hbn"]:g} ('+H+'), strong against the decaying enrd pMOS')
+    for g_, ww in (('wrb', b), ('wrd', 1.0)):
+        s.pmos('ndwb', g_, 'ndwb_pm', ww, why='ndwb pull-up group A (wrb or wrd low): on in hold; wrd 1.0 ends the write-end pulse')
     for g_, ww in (('enrb', 1.0), ('enrd', P['hbp'])):
         s.pmos('ndwb_pm', g_, 'VDD', ww, why='ndwb pull-up group B (enrb or enrd low): on in hold; enrd (weak, it decays during the pulse) ends the hold-entry pulse')
     p = P['ndwp']
-    s.g('NDW', [[('ndwb', 0.45)]], [[('ndwb', p)]], vdd='VDDP', why=f'NDW into nSwd (10-50 fF): pMOS {p:g} on VDDP, one device (VDDP is down in hold, so it leaks nothing; the hold-entry pulse comes while VDDP decays, ~70 ns), nMOS 0.45 on in hold')
-    # levels
-    s.g('PCW', [[('CM', 0.45), ('ENR', 0.45), ('NCW', 0.45)]], [[('ENR', b)], [('CM', b)], [('NCW', b)]], why='PCW = not(ENR.CM.VPOK) into pSw gate (10-50 fF): nMOS 0.45 x3, ENR and VPOK both off in hold ('+H+')')
-    s.g('NDB', [[('CM', a)]], [[('CM', a), ('CM', a)]], why='NDB = READ (not CM) into the bleed gate (0.15u x 20u, 3 um2): bleed on in read only; in hold and at a wake the W-SVL clamp (gate NCWB) holds V_W at 0 (the bleed gate held at VDD in hold tunnelled 23 nA at ff/85C/1.32V); min, pMOS '+H)
-    # VDDP detector and wake latch: vplb = not(ENR.(VDDP + NCW)); NCW = not vplb is VPOK. At a wake the W-SVL stays
-    # off (pSw off, followers off, the W-SVL clamp on: V_W = 0) until VDDP is up, so the row gates on VDDP hold every word-line
-    # driver's input high before V_W rises; once set, VPOK holds through VDDP's dips in access and clears with ENR.
+    s.g('NDW', [[('ndwb', 0.45)]], [[('ndwb', p)]], vdd='VDDP', why=f'NDW into nSwd (about 30 fF): pMOS {p:g} on VDDP, one device (down in hold: nothing leaks; the hold-entry pulse comes while VDDP decays), nMOS 0.45 on in hold')
+    # VDDP detector and wake latch: vplb = not(ENR.(VDDP + NCW)); NCW = not vplb is VPOK (as built)
     vn, vp = P['vpn'], P['vpp']
     s.nmos('vplb', 'VDDP', 'vplb_x', vn, l=P['vpl'], why=f'VDDP sense nMOS {vn:g}/{P["vpl"]:g} um, weak (long) against the pMOS: '
            'vplb falls only once the VDDP pMOS is near its threshold, VDDP about VDD - |Vtp| + 0.1 V')
@@ -71,17 +77,19 @@ if __name__ == "__main__":
     s.pmos('vplb', 'ENR', 'VDD', a, why='vplb high whenever ENR = 0: on in hold, no VDS')
     s.pmos('vplb', 'VDDP', 'vplb_z', vp, why=f'VDDP sense pMOS {vp:g}: strong, so the trip sits high (VDDP low in hold: on, no VDS)')
     s.pmos('vplb_z', 'NCW', 'VDD', vp, why='latch: in series with the sense pMOS, off once VPOK is set')
-    s.g('NCW', [[('vplb', b)]], [[('vplb', b), ('vplb', b)]], why='NCW = VPOK into nSw gate and hold switch (~50 fF, changes at hold entry/exit only): 0.3, pMOS '+H)
+    s.g('NCW', [[('vplb', b)]], [[('vplb', b), ('vplb', b)]], why='NCW = VPOK into nSw gates and hold switch (~50 fF, changes at hold entry/exit only): 0.3, pMOS '+H)
+    s.g('NCWB', [[('NCW', b), ('NCW', b)]], [[('NCW', b)]], why='NCWB = not VPOK, on VDD (always on): gates of the 17 WL/RWL clamps (0.15/0.13 each, about 10 pA of gate tunnelling each at ff in hold) and wire; nMOS 0.3 x2 ('+H+')')
+    s.g('NDB', [[('vplb', a)]], [[('vplb', b)]], vdd='VDDP', why='NDB = VPOK into the bias gate (0.5u x 20u, ~0.1 pF; on in access only): pMOS 0.3 on VDDP (up only once VPOK is set), nMOS on in hold')
     n_, p_ = P['pgn'], P['pgp']
     s.g('PGB', [[('ENR', n_), ('ENR', n_)]], [[('ENR', p_)]],
-        why=f'PGB into the header gate (100-200 fF): nMOS {n_:g} x2 ({H}; 2.0 x2 leaked 0.87 nA at ff/85C: VDDP through the header takes ~10 ns at the wake, so a ~1 ns PGB edge costs nothing); pMOS {p_:g} is on in hold')
-    # RDY = ENR.ENP.CLK.CLK delayed
-    s.g('c1', [[('CLK', a), ('CLK', a)]], [[('CLK', a), ('CLK', a)]], why='t_rdy delay stage 1: min x2 both sides (either side is off in hold, CLK level is free)')
-    s.cap('c1', 'VSS', P['c1c'], P['c1c'], why=f't_rdy delay load: cap_cmim {P["c1c"]:g}x{P["c1c"]:g} um')
-    s.g('c2', [[('c1', a), ('c1', a)]], [[('c1', a), ('c1', a)]], why='t_rdy delay stage 2: min x2 both sides')
-    s.cap('c2', 'VSS', P['c2c'], P['c2c'], why=f't_rdy delay load: cap_cmim {P["c2c"]:g}x{P["c2c"]:g} um')
-    r_ = P['rdbn']
-    s.g('rdyb', [[('ndwb', r_), ('c2', r_), ('CLK', r_), ('enp', r_), ('ENR', r_), ('ENR', r_)]], [[('ndwb', b)], [('c2', b)], [('CLK', b)], [('enp', b)], [('ENR', b)]],
-        why=f'rdyb = not(ENR.ENP.CLK.CLKd.not NDW): RDY also waits for the NDW pulse to end (ndwb); nMOS {r_:g} x6, ENR doubled ('+H+'), pMOS 0.3 on in hold; on VDD, so that rdyb holds RDY low while VDDP ramps at a wake')
-    s.g('RDY', [[('rdyb', b)]], [[('rdyb', P['rdyp'])]], vdd='VDDP', why=f'RDY into ctl (~10 fF): pMOS {P["rdyp"]:g}, one device on VDDP (down in hold: RDY is 0, nothing leaks)')
+        why=f'PGB into the header gate (100-200 fF): nMOS {n_:g} x2 ({H}); pMOS {p_:g} is on in hold')
+    # WRDY: replica of pSw (gates NCWB and PCW, the same pMOS, scaled) charges RP from 0; reset while PCW = 1
+    r = P['rpw']
+    s.pmos('rpa', 'NCWB', 'VDD', r, why=f'replica of pSw upper (6u, gate NCWB): {r:g} um, 1/20 scale; off in hold')
+    s.pmos('RP', 'PCW', 'rpa', r, why=f'replica of pSw (6u, gate PCW): {r:g} um; with C_RP it charges RP from 0 as pSw charges C_W: from 0, lower than any V_W(read), so it is never early')
+    s.cap('RP', 'VSS', P['rpc'], P['rpc'], why=f'C_RP: cap_cmim {P["rpc"]:g}x{P["rpc"]:g} um, sized at ss so that WRDY rises once V_W is within 15 mV of VDD (twice the 30 mV margin) from code 0')
+    s.nmos('RP', 'PCW', 'VSS', a, why='RP reset (gate PCW): RP at 0 outside a write and in hold')
+    s.g('rpb', [[('RP', a), ('RP', a)]], [[('RP', a)]], why='rpb = not RP: nMOS min x2 ('+H+')')
+    s.g('WRDY', [[('rpb', b)], [('ckb', b)]], [[('rpb', P['wrdyp']), ('ckb', P['wrdyp'])]], vdd='VDDP',
+        why=f'WRDY = CLK.RP into ctl (~10 fF): pMOS {P["wrdyp"]:g} x2 on VDDP (down in hold: nothing leaks), nMOS on in hold')
     s.write('cells/svlctl.sch')
