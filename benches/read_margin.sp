@@ -18,7 +18,7 @@ read_margin: static read margin (butterfly square) of one bitcell under read bia
 .param t0 = 1u
 .param tr = 2u
 Vdd VDD 0 PWL(0 0 100n {vdd})
-Xm CM PDM T0 T1 T2 T3 ENR VM VDD 0 msvl
+Xm CM PDM 0 T0 T1 T2 T3 ENR VM VDD 0 msvl
 Xw PCW NCW NDW NDB T0 T1 T2 T3 VW VDD 0 wsvl
 Xb_cm CM 0 VDD 0 sg13g2_buf_4
 Xb_pdm PDM VDD VDD 0 sg13g2_buf_4

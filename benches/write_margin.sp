@@ -1,6 +1,6 @@
 write_margin: static write margin (butterfly square) of one bitcell under write bias from the real SVLs
-* V_M from the M-SVL in write mode (CM = 1, PDM = 1, ENR = 1: the nSm followers, loaded by the cell itself, which
-* is the largest V_M and the least margin; after the PDM pulse V_M starts lower); the word line from one word-line
+* V_M from the M-SVL in write mode (CM = 1, PDM = 1, ENR = 1, WSK = 1: the nSm followers at the write sink's
+* current, the level the macro's write sees once V_M is in its band); the word line from one word-line
 * driver (input low) on V_W from the W-SVL in write mode (PCW = 0: V_W = VDD). One bitline at 0, the other at VDD,
 * both ways round from one instance: BL = 0 (writing Q from 1 to 0: write_bl0.txt), then BLB = 0 (write_blb0.txt).
 * TRIM from {trim}; every control through a kit buffer. The cell is bitcell_ol (loop opened): each sweep of
@@ -13,11 +13,13 @@ write_margin: static write margin (butterfly square) of one bitcell under write 
 .param t0 = 1u
 .param tr = 2u
 Vdd VDD 0 PWL(0 0 100n {vdd})
-Xm CM PDM T0 T1 T2 T3 ENR VM VDD 0 msvl
+Xm CM PDM WSK T0 T1 T2 T3 ENR VM VDD 0 msvl
 Xw PCW NCW NDW NDB T0 T1 T2 T3 VW VDD 0 wsvl
 Xb_cm CM VDD VDD 0 sg13g2_buf_4
 Xb_pdm PDM VDD VDD 0 sg13g2_buf_4
 Xb_enr ENR VDD VDD 0 sg13g2_buf_4
+* WSK = 1: the write sink and write base leg on, as in a write's CLK-high phase (V_M at its write level)
+Xb_wsk WSK VDD VDD 0 sg13g2_buf_4
 Xb_pcw PCW 0 VDD 0 sg13g2_buf_4
 Xb_ncw NCW VDD VDD 0 sg13g2_buf_4
 Xb_ndw NDW 0 VDD 0 sg13g2_buf_4

@@ -1,0 +1,262 @@
+svl_levels: the SVLs' levels and bands: the real M-SVL on the array, the real W-SVL on the row decoder, driven by svlctl
+* Transient (the trim code of the corner, {trim}): VDD ramps in 50 ns with EN = 0; CLK rises at 60 ns (power-up
+* clock: hold), 80 ns (wake; the cycle is 40 ns long, VPOK comes about 10 ns after the edge at ss), 120 ns (read:
+* idle at the read levels for 40 ns), 160 ns (write, WE = 1: CLK high t_CKH = 5 ns), falls at 165 ns, rises at
+* 170 ns (read, after t_CKL = 5 ns). Blocks: svlctl, pgate (VDDP, the periphery's current as 12 kohm), wsvl, rowdec
+* (A = 0: word 0; WLEN = WRDY through a kit buffer on VDDP, as ctl gives WLEN in a write), the array (spice/array.spice:
+* 272 cells, msvl, lsvl). Bitlines: BL and RBL to VDD, BLB to VSS through 2 kohm each (precharge and write driver
+* as a source impedance): the write of word 0 flips its 16 cells (seeded at Q = 0), so V_M carries a write's load.
+* Pins through kit buffers (sg13g2_buf_4); WER from a buffer on VDDP that follows WE (ctl's latch is open while CLK
+* is low).
+* Figures (name = number):
+*  vm_band_mv: |V_M at WL0's 50 % rise in the write - V_M(write) settled| (the plan's band: 30 mV);
+*  vm_wrdy_mv: the same at WRDY's 50 % rise; vw_band_mv: |V_W at the CLK rise after the write (t_CKL = 5 ns) -
+*  V_W(read) settled before the write| (band 50 mV); t_wrdy_ns: CLK to WRDY; vw_at_wrdy_gap_mv: VDD - V_W at WRDY.
+*  Static levels (operating points of a second M-SVL and W-SVL with static controls: M-SVL in write with the
+*  array's leakage in write as kit MOS with m= (16 x 16 cells, half of them storing 1), W-SVL in read with 17
+*  word-line drivers as its load) at codes 0..15: vm_w<k> and vw_r<k> for k = 0, 4, 8, 12, 15; vm_span_mv,
+*  vw_span_mv (level at 15 - level at 0); vm_nonmono, vw_nonmono (count of steps k -> k+1 that do not rise);
+*  vm_w_trim, vw_r_trim (at the trim code); vm_step01_mv, vm_step1415_mv, vw_step01_mv, vw_step1415_mv.
+.param code = {trim}
+.include spice/array.spice
+.option reltol=3e-4 method=gear
+Vdd VDD 0 PWL(0 0 50n {vdd})
+Vddb VDDB 0 PWL(0 0 50n {vdd})
+* --- transient: svlctl, pgate, wsvl, rowdec, array
+Vs_clk sCLK 0 PWL(0 0 60n 0 60.1n {vdd} 65n {vdd} 65.1n 0 80n 0 80.1n {vdd} 90n {vdd} 90.1n 0 120n 0 120.1n {vdd}
++ 125n {vdd} 125.1n 0 160n 0 160.1n {vdd} 165n {vdd} 165.1n 0 170n 0 170.1n {vdd})
+Xb_clk CLK sCLK VDDB 0 sg13g2_buf_4
+Vs_en sEN 0 PWL(0 0 70n 0 70.1n {vdd})
+Xb_en EN sEN VDDB 0 sg13g2_buf_4
+Vs_we sWE 0 PWL(0 0 155n 0 155.1n {vdd} 167n {vdd} 167.1n 0)
+Xb_we WER sWE VDDP 0 sg13g2_buf_4
+Xsv CLK EN WER ENR CM PDM WSK PCW NCW NCWB NDW NDB PGB WRDY VDDP VDD 0 svlctl
+Xpg PGB VDDP VDD 0 pgate
+Rper VDDP 0 12k
+Cvddp VDDP 0 45f
+Xb_wlen WLEN WRDY VDDP 0 sg13g2_buf_4
+
+Vt0 sT0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+Vt1 sT1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vt2 sT2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vt3 sT3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+Xb_t0 T0 sT0 VDDB 0 sg13g2_buf_4
+Xb_t1 T1 sT1 VDDB 0 sg13g2_buf_4
+Xb_t2 T2 sT2 VDDB 0 sg13g2_buf_4
+Xb_t3 T3 sT3 VDDB 0 sg13g2_buf_4
+Xw PCW NCW NDW NDB T0 T1 T2 T3 VW VDD 0 wsvl
+Xrd 0 0 0 0 WLEN VW WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDDP 0 rowdec
+Xarr BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
++ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ RWL RBL CM PDM WSK T0 T1 T2 T3 ENR VM VS VDD 0 array
+Rbl0 BL0 VDD 2k
+Rblb0 BLB0 0 2k
+Rbl1 BL1 VDD 2k
+Rblb1 BLB1 0 2k
+Rbl2 BL2 VDD 2k
+Rblb2 BLB2 0 2k
+Rbl3 BL3 VDD 2k
+Rblb3 BLB3 0 2k
+Rbl4 BL4 VDD 2k
+Rblb4 BLB4 0 2k
+Rbl5 BL5 VDD 2k
+Rblb5 BLB5 0 2k
+Rbl6 BL6 VDD 2k
+Rblb6 BLB6 0 2k
+Rbl7 BL7 VDD 2k
+Rblb7 BLB7 0 2k
+Rbl8 BL8 VDD 2k
+Rblb8 BLB8 0 2k
+Rbl9 BL9 VDD 2k
+Rblb9 BLB9 0 2k
+Rbl10 BL10 VDD 2k
+Rblb10 BLB10 0 2k
+Rbl11 BL11 VDD 2k
+Rblb11 BLB11 0 2k
+Rbl12 BL12 VDD 2k
+Rblb12 BLB12 0 2k
+Rbl13 BL13 VDD 2k
+Rblb13 BLB13 0 2k
+Rbl14 BL14 VDD 2k
+Rblb14 BLB14 0 2k
+Rbl15 BL15 VDD 2k
+Rblb15 BLB15 0 2k
+Rrbl RBL VDD 2k
+* cells seeded (uic): word 0 at Q = 0 (the write flips it), the others at Q = 1
+.ic v(xarr.xc0_0.qb)=0.3 v(xarr.xc0_1.qb)=0.3 v(xarr.xc0_2.qb)=0.3 v(xarr.xc0_3.qb)=0.3 v(xarr.xc0_4.qb)=0.3 v(xarr.xc0_5.qb)=0.3
+.ic v(xarr.xc0_6.qb)=0.3 v(xarr.xc0_7.qb)=0.3 v(xarr.xc0_8.qb)=0.3 v(xarr.xc0_9.qb)=0.3 v(xarr.xc0_10.qb)=0.3 v(xarr.xc0_11.qb)=0.3
+.ic v(xarr.xc0_12.qb)=0.3 v(xarr.xc0_13.qb)=0.3 v(xarr.xc0_14.qb)=0.3 v(xarr.xc0_15.qb)=0.3 v(xarr.xc1_0.q)=0.3 v(xarr.xc1_1.q)=0.3
+.ic v(xarr.xc1_2.q)=0.3 v(xarr.xc1_3.q)=0.3 v(xarr.xc1_4.q)=0.3 v(xarr.xc1_5.q)=0.3 v(xarr.xc1_6.q)=0.3 v(xarr.xc1_7.q)=0.3
+.ic v(xarr.xc1_8.q)=0.3 v(xarr.xc1_9.q)=0.3 v(xarr.xc1_10.q)=0.3 v(xarr.xc1_11.q)=0.3 v(xarr.xc1_12.q)=0.3 v(xarr.xc1_13.q)=0.3
+.ic v(xarr.xc1_14.q)=0.3 v(xarr.xc1_15.q)=0.3 v(xarr.xc2_0.q)=0.3 v(xarr.xc2_1.q)=0.3 v(xarr.xc2_2.q)=0.3 v(xarr.xc2_3.q)=0.3
+.ic v(xarr.xc2_4.q)=0.3 v(xarr.xc2_5.q)=0.3 v(xarr.xc2_6.q)=0.3 v(xarr.xc2_7.q)=0.3 v(xarr.xc2_8.q)=0.3 v(xarr.xc2_9.q)=0.3
+.ic v(xarr.xc2_10.q)=0.3 v(xarr.xc2_11.q)=0.3 v(xarr.xc2_12.q)=0.3 v(xarr.xc2_13.q)=0.3 v(xarr.xc2_14.q)=0.3 v(xarr.xc2_15.q)=0.3
+.ic v(xarr.xc3_0.q)=0.3 v(xarr.xc3_1.q)=0.3 v(xarr.xc3_2.q)=0.3 v(xarr.xc3_3.q)=0.3 v(xarr.xc3_4.q)=0.3 v(xarr.xc3_5.q)=0.3
+.ic v(xarr.xc3_6.q)=0.3 v(xarr.xc3_7.q)=0.3 v(xarr.xc3_8.q)=0.3 v(xarr.xc3_9.q)=0.3 v(xarr.xc3_10.q)=0.3 v(xarr.xc3_11.q)=0.3
+.ic v(xarr.xc3_12.q)=0.3 v(xarr.xc3_13.q)=0.3 v(xarr.xc3_14.q)=0.3 v(xarr.xc3_15.q)=0.3 v(xarr.xc4_0.q)=0.3 v(xarr.xc4_1.q)=0.3
+.ic v(xarr.xc4_2.q)=0.3 v(xarr.xc4_3.q)=0.3 v(xarr.xc4_4.q)=0.3 v(xarr.xc4_5.q)=0.3 v(xarr.xc4_6.q)=0.3 v(xarr.xc4_7.q)=0.3
+.ic v(xarr.xc4_8.q)=0.3 v(xarr.xc4_9.q)=0.3 v(xarr.xc4_10.q)=0.3 v(xarr.xc4_11.q)=0.3 v(xarr.xc4_12.q)=0.3 v(xarr.xc4_13.q)=0.3
+.ic v(xarr.xc4_14.q)=0.3 v(xarr.xc4_15.q)=0.3 v(xarr.xc5_0.q)=0.3 v(xarr.xc5_1.q)=0.3 v(xarr.xc5_2.q)=0.3 v(xarr.xc5_3.q)=0.3
+.ic v(xarr.xc5_4.q)=0.3 v(xarr.xc5_5.q)=0.3 v(xarr.xc5_6.q)=0.3 v(xarr.xc5_7.q)=0.3 v(xarr.xc5_8.q)=0.3 v(xarr.xc5_9.q)=0.3
+.ic v(xarr.xc5_10.q)=0.3 v(xarr.xc5_11.q)=0.3 v(xarr.xc5_12.q)=0.3 v(xarr.xc5_13.q)=0.3 v(xarr.xc5_14.q)=0.3 v(xarr.xc5_15.q)=0.3
+.ic v(xarr.xc6_0.q)=0.3 v(xarr.xc6_1.q)=0.3 v(xarr.xc6_2.q)=0.3 v(xarr.xc6_3.q)=0.3 v(xarr.xc6_4.q)=0.3 v(xarr.xc6_5.q)=0.3
+.ic v(xarr.xc6_6.q)=0.3 v(xarr.xc6_7.q)=0.3 v(xarr.xc6_8.q)=0.3 v(xarr.xc6_9.q)=0.3 v(xarr.xc6_10.q)=0.3 v(xarr.xc6_11.q)=0.3
+.ic v(xarr.xc6_12.q)=0.3 v(xarr.xc6_13.q)=0.3 v(xarr.xc6_14.q)=0.3 v(xarr.xc6_15.q)=0.3 v(xarr.xc7_0.q)=0.3 v(xarr.xc7_1.q)=0.3
+.ic v(xarr.xc7_2.q)=0.3 v(xarr.xc7_3.q)=0.3 v(xarr.xc7_4.q)=0.3 v(xarr.xc7_5.q)=0.3 v(xarr.xc7_6.q)=0.3 v(xarr.xc7_7.q)=0.3
+.ic v(xarr.xc7_8.q)=0.3 v(xarr.xc7_9.q)=0.3 v(xarr.xc7_10.q)=0.3 v(xarr.xc7_11.q)=0.3 v(xarr.xc7_12.q)=0.3 v(xarr.xc7_13.q)=0.3
+.ic v(xarr.xc7_14.q)=0.3 v(xarr.xc7_15.q)=0.3 v(xarr.xc8_0.q)=0.3 v(xarr.xc8_1.q)=0.3 v(xarr.xc8_2.q)=0.3 v(xarr.xc8_3.q)=0.3
+.ic v(xarr.xc8_4.q)=0.3 v(xarr.xc8_5.q)=0.3 v(xarr.xc8_6.q)=0.3 v(xarr.xc8_7.q)=0.3 v(xarr.xc8_8.q)=0.3 v(xarr.xc8_9.q)=0.3
+.ic v(xarr.xc8_10.q)=0.3 v(xarr.xc8_11.q)=0.3 v(xarr.xc8_12.q)=0.3 v(xarr.xc8_13.q)=0.3 v(xarr.xc8_14.q)=0.3 v(xarr.xc8_15.q)=0.3
+.ic v(xarr.xc9_0.q)=0.3 v(xarr.xc9_1.q)=0.3 v(xarr.xc9_2.q)=0.3 v(xarr.xc9_3.q)=0.3 v(xarr.xc9_4.q)=0.3 v(xarr.xc9_5.q)=0.3
+.ic v(xarr.xc9_6.q)=0.3 v(xarr.xc9_7.q)=0.3 v(xarr.xc9_8.q)=0.3 v(xarr.xc9_9.q)=0.3 v(xarr.xc9_10.q)=0.3 v(xarr.xc9_11.q)=0.3
+.ic v(xarr.xc9_12.q)=0.3 v(xarr.xc9_13.q)=0.3 v(xarr.xc9_14.q)=0.3 v(xarr.xc9_15.q)=0.3 v(xarr.xc10_0.q)=0.3 v(xarr.xc10_1.q)=0.3
+.ic v(xarr.xc10_2.q)=0.3 v(xarr.xc10_3.q)=0.3 v(xarr.xc10_4.q)=0.3 v(xarr.xc10_5.q)=0.3 v(xarr.xc10_6.q)=0.3 v(xarr.xc10_7.q)=0.3
+.ic v(xarr.xc10_8.q)=0.3 v(xarr.xc10_9.q)=0.3 v(xarr.xc10_10.q)=0.3 v(xarr.xc10_11.q)=0.3 v(xarr.xc10_12.q)=0.3 v(xarr.xc10_13.q)=0.3
+.ic v(xarr.xc10_14.q)=0.3 v(xarr.xc10_15.q)=0.3 v(xarr.xc11_0.q)=0.3 v(xarr.xc11_1.q)=0.3 v(xarr.xc11_2.q)=0.3 v(xarr.xc11_3.q)=0.3
+.ic v(xarr.xc11_4.q)=0.3 v(xarr.xc11_5.q)=0.3 v(xarr.xc11_6.q)=0.3 v(xarr.xc11_7.q)=0.3 v(xarr.xc11_8.q)=0.3 v(xarr.xc11_9.q)=0.3
+.ic v(xarr.xc11_10.q)=0.3 v(xarr.xc11_11.q)=0.3 v(xarr.xc11_12.q)=0.3 v(xarr.xc11_13.q)=0.3 v(xarr.xc11_14.q)=0.3 v(xarr.xc11_15.q)=0.3
+.ic v(xarr.xc12_0.q)=0.3 v(xarr.xc12_1.q)=0.3 v(xarr.xc12_2.q)=0.3 v(xarr.xc12_3.q)=0.3 v(xarr.xc12_4.q)=0.3 v(xarr.xc12_5.q)=0.3
+.ic v(xarr.xc12_6.q)=0.3 v(xarr.xc12_7.q)=0.3 v(xarr.xc12_8.q)=0.3 v(xarr.xc12_9.q)=0.3 v(xarr.xc12_10.q)=0.3 v(xarr.xc12_11.q)=0.3
+.ic v(xarr.xc12_12.q)=0.3 v(xarr.xc12_13.q)=0.3 v(xarr.xc12_14.q)=0.3 v(xarr.xc12_15.q)=0.3 v(xarr.xc13_0.q)=0.3 v(xarr.xc13_1.q)=0.3
+.ic v(xarr.xc13_2.q)=0.3 v(xarr.xc13_3.q)=0.3 v(xarr.xc13_4.q)=0.3 v(xarr.xc13_5.q)=0.3 v(xarr.xc13_6.q)=0.3 v(xarr.xc13_7.q)=0.3
+.ic v(xarr.xc13_8.q)=0.3 v(xarr.xc13_9.q)=0.3 v(xarr.xc13_10.q)=0.3 v(xarr.xc13_11.q)=0.3 v(xarr.xc13_12.q)=0.3 v(xarr.xc13_13.q)=0.3
+.ic v(xarr.xc13_14.q)=0.3 v(xarr.xc13_15.q)=0.3 v(xarr.xc14_0.q)=0.3 v(xarr.xc14_1.q)=0.3 v(xarr.xc14_2.q)=0.3 v(xarr.xc14_3.q)=0.3
+.ic v(xarr.xc14_4.q)=0.3 v(xarr.xc14_5.q)=0.3 v(xarr.xc14_6.q)=0.3 v(xarr.xc14_7.q)=0.3 v(xarr.xc14_8.q)=0.3 v(xarr.xc14_9.q)=0.3
+.ic v(xarr.xc14_10.q)=0.3 v(xarr.xc14_11.q)=0.3 v(xarr.xc14_12.q)=0.3 v(xarr.xc14_13.q)=0.3 v(xarr.xc14_14.q)=0.3 v(xarr.xc14_15.q)=0.3
+.ic v(xarr.xc15_0.q)=0.3 v(xarr.xc15_1.q)=0.3 v(xarr.xc15_2.q)=0.3 v(xarr.xc15_3.q)=0.3 v(xarr.xc15_4.q)=0.3 v(xarr.xc15_5.q)=0.3
+.ic v(xarr.xc15_6.q)=0.3 v(xarr.xc15_7.q)=0.3 v(xarr.xc15_8.q)=0.3 v(xarr.xc15_9.q)=0.3 v(xarr.xc15_10.q)=0.3 v(xarr.xc15_11.q)=0.3
+.ic v(xarr.xc15_12.q)=0.3 v(xarr.xc15_13.q)=0.3 v(xarr.xc15_14.q)=0.3 v(xarr.xc15_15.q)=0.3
+* --- static levels: a second M-SVL in write (CM = PDM = WSK = ENR = 1) on the array's leakage in write (cells as
+* kit MOS with m=: 128 storing 1 and 128 storing 0 on a bitline pair at VDD, word lines at 0, V_S = 0; the replica
+* column left out), a second W-SVL in read (PCW = NCW = NDB = 1, NDW = 0) on 17 word-line drivers (inverters, input
+* high: off), T from the sources Vs0..Vs3 that the control section sets code by code
+Vdds VDDS 0 {vdd}
+Vsc1 SC1 0 {vdd}
+Vs0 ST0 0 0
+Vs1 ST1 0 0
+Vs2 ST2 0 0
+Vs3 ST3 0 0
+Xms SC1 SC1 SC1 ST0 ST1 ST2 ST3 SC1 VMS VDDS 0 msvl
+XLA1 QA QBA VMS VDDS sg13_lv_pmos w=0.15u l=0.13u ng=1 m=128
+XLA2 QA QBA 0 0 sg13_lv_nmos w=0.20u l=0.13u ng=1 m=128
+XLA3 QBA QA VMS VDDS sg13_lv_pmos w=0.15u l=0.13u ng=1 m=128
+XLA4 QBA QA 0 0 sg13_lv_nmos w=0.20u l=0.13u ng=1 m=128
+XLA5 VDDS 0 QA 0 sg13_lv_nmos w=0.20u l=0.13u ng=1 m=128
+XLA6 VDDS 0 QBA 0 sg13_lv_nmos w=0.20u l=0.13u ng=1 m=128
+.nodeset v(qa)={vdd-0.4} v(qba)=0
+Xws SC1 SC1 0 SC1 ST0 ST1 ST2 ST3 VWS VDDS 0 wsvl
+XPD0 D0 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XND0 D0 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XPD1 D1 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XND1 D1 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XPD2 D2 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XND2 D2 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XPD3 D3 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XND3 D3 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XPD4 D4 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XND4 D4 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XPD5 D5 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XND5 D5 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XPD6 D6 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XND6 D6 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XPD7 D7 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XND7 D7 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XPD8 D8 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XND8 D8 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XPD9 D9 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XND9 D9 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XPD10 D10 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XND10 D10 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XPD11 D11 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XND11 D11 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XPD12 D12 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XND12 D12 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XPD13 D13 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XND13 D13 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XPD14 D14 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XND14 D14 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XPD15 D15 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XND15 D15 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XPD16 D16 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XND16 D16 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+.control
+* static levels at codes 0..15
+let vmw = vector(16)
+let vwr = vector(16)
+op
+let vv = v(vdds)
+let k = 0
+while k < 16
+  let b0 = floor(k/1) - 2*floor(k/2)
+  let b1 = floor(k/2) - 2*floor(k/4)
+  let b2 = floor(k/4) - 2*floor(k/8)
+  let b3 = floor(k/8) - 2*floor(k/16)
+  alter Vs0 dc = $&b0 * $&vv
+  alter Vs1 dc = $&b1 * $&vv
+  alter Vs2 dc = $&b2 * $&vv
+  alter Vs3 dc = $&b3 * $&vv
+  op
+  let vmw[k] = v(vms)
+  let vwr[k] = v(vws)
+  let k = k + 1
+end
+let vm_w0 = vmw[0]
+let vm_w4 = vmw[4]
+let vm_w8 = vmw[8]
+let vm_w12 = vmw[12]
+let vm_w15 = vmw[15]
+let vw_r0 = vwr[0]
+let vw_r4 = vwr[4]
+let vw_r8 = vwr[8]
+let vw_r12 = vwr[12]
+let vw_r15 = vwr[15]
+let vm_span_mv = (vmw[15] - vmw[0])*1000
+let vw_span_mv = (vwr[15] - vwr[0])*1000
+let vm_step01_mv = (vmw[1] - vmw[0])*1000
+let vm_step1415_mv = (vmw[15] - vmw[14])*1000
+let vw_step01_mv = (vwr[1] - vwr[0])*1000
+let vw_step1415_mv = (vwr[15] - vwr[14])*1000
+let vm_nonmono = 0
+let vw_nonmono = 0
+let k = 0
+while k < 15
+  if vmw[k+1] <= vmw[k]
+    let vm_nonmono = vm_nonmono + 1
+  end
+  if vwr[k+1] <= vwr[k]
+    let vw_nonmono = vw_nonmono + 1
+  end
+  let k = k + 1
+end
+let ct = $&code
+let vm_w_trim = vmw[ct]
+let vw_r_trim = vwr[ct]
+print vm_w0 vm_w4 vm_w8 vm_w12 vm_w15 vm_span_mv vm_step01_mv vm_step1415_mv vm_nonmono vm_w_trim
+print vw_r0 vw_r4 vw_r8 vw_r12 vw_r15 vw_span_mv vw_step01_mv vw_step1415_mv vw_nonmono vw_r_trim
+* the transient at the trim code
+tran 0.02n 171n 0 0.1n uic
+let hv = 0.5*vv
+meas tran t_wrdy_s trig v(clk) val=hv rise=1 td=159n targ v(wrdy) val=hv rise=1 td=159n
+meas tran t_wl_s trig v(clk) val=hv rise=1 td=159n targ v(wl0) val=hv rise=1 td=159n
+meas tran vm_at_wrdy find v(vm) when v(wrdy)=hv rise=1 td=159n
+meas tran vm_at_wl find v(vm) when v(wl0)=hv rise=1 td=159n
+meas tran vw_at_wrdy find v(vw) when v(wrdy)=hv rise=1 td=159n
+meas tran vw_pre find v(vw) at=159.9n
+meas tran vw_pre2 find v(vw) at=150n
+meas tran vw_next find v(vw) when v(clk)=hv rise=1 td=169n
+meas tran vw_min_low min v(vw) from=165n to=170n
+meas tran vm_min_w min v(vm) from=160n to=165n
+meas tran vm_next find v(vm) when v(clk)=hv rise=1 td=169n
+meas tran q0_end find v(xarr.xc0_0.q) at=170n
+let t_wrdy_ns = t_wrdy_s*1e9
+let t_wl_ns = t_wl_s*1e9
+let vm_band_mv = abs(vm_at_wl - vm_w_trim)*1000
+let vm_wrdy_mv = abs(vm_at_wrdy - vm_w_trim)*1000
+let vw_band_mv = abs(vw_next - vw_pre)*1000
+let vw_pre_drift_mv = (vw_pre - vw_pre2)*1000
+let vw_pre_vs_op_mv = (vw_pre - vw_r_trim)*1000
+let vw_at_wrdy_gap_mv = (vv - vw_at_wrdy)*1000
+print t_wrdy_ns t_wl_ns vm_at_wl vm_at_wrdy vm_band_mv vm_wrdy_mv vm_min_w vw_pre vw_next vw_band_mv vw_min_low vw_pre_drift_mv vw_pre_vs_op_mv vw_at_wrdy_gap_mv vm_next q0_end
+.endc
+.end
