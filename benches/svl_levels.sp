@@ -127,25 +127,23 @@ Rrbl RBL VDD 2k
 .ic v(xarr.xc15_0.q)=0.3 v(xarr.xc15_1.q)=0.3 v(xarr.xc15_2.q)=0.3 v(xarr.xc15_3.q)=0.3 v(xarr.xc15_4.q)=0.3 v(xarr.xc15_5.q)=0.3
 .ic v(xarr.xc15_6.q)=0.3 v(xarr.xc15_7.q)=0.3 v(xarr.xc15_8.q)=0.3 v(xarr.xc15_9.q)=0.3 v(xarr.xc15_10.q)=0.3 v(xarr.xc15_11.q)=0.3
 .ic v(xarr.xc15_12.q)=0.3 v(xarr.xc15_13.q)=0.3 v(xarr.xc15_14.q)=0.3 v(xarr.xc15_15.q)=0.3
-* --- static levels: a second M-SVL in write (CM = PDM = WSK = ENR = 1) on the array's leakage in write (cells as
-* kit MOS with m=: 128 storing 1 and 128 storing 0 on a bitline pair at VDD, word lines at 0, V_S = 0; the replica
-* column left out), a second W-SVL in read (PCW = NCW = NDB = 1, NDW = 0) on 17 word-line drivers (inverters, input
-* high: off), T from the sources Vs0..Vs3 that the control section sets code by code
+* --- static levels: a second M-SVL in write (CM = PDM = WSK = ENR = 1) on the array's leakage in write (the leaking
+* devices of 256 cells as kit MOS with m = 256, each cell's high node at V_M and low node at 0, bitlines at VDD, word
+* lines at 0, V_S = 0; the replica column left out), a second W-SVL in read (PCW = NCW = NDB = 1, NDW = 0) on 17
+* word-line drivers (inverters, input high: off), on their own steady supply VDDS; T steps through codes 0..15
+* during the transient (code 0 until 20 ns, then 8 ns a code, 12 ns for code 4 and 25 ns for code 8, where the
+* wide legs' gates switch), each level read 0.5 ns before the next step
 Vdds VDDS 0 {vdd}
 Vsc1 SC1 0 {vdd}
-Vs0 ST0 0 0
-Vs1 ST1 0 0
-Vs2 ST2 0 0
-Vs3 ST3 0 0
-Xms SC1 SC1 SC1 ST0 ST1 ST2 ST3 SC1 VMS VDDS 0 msvl
-XLA1 QA QBA VMS VDDS sg13_lv_pmos w=0.15u l=0.13u ng=1 m=128
-XLA2 QA QBA 0 0 sg13_lv_nmos w=0.20u l=0.13u ng=1 m=128
-XLA3 QBA QA VMS VDDS sg13_lv_pmos w=0.15u l=0.13u ng=1 m=128
-XLA4 QBA QA 0 0 sg13_lv_nmos w=0.20u l=0.13u ng=1 m=128
-XLA5 VDDS 0 QA 0 sg13_lv_nmos w=0.20u l=0.13u ng=1 m=128
-XLA6 VDDS 0 QBA 0 sg13_lv_nmos w=0.20u l=0.13u ng=1 m=128
-.nodeset v(qa)={vdd-0.4} v(qba)=0
-Xws SC1 SC1 0 SC1 ST0 ST1 ST2 ST3 VWS VDDS 0 wsvl
+Vs0 TS0 0 PWL(0 {0*vdd} 20n {0*vdd} 20.1n {1*vdd} 28n {1*vdd} 28.1n {0*vdd} 36n {0*vdd} 36.1n {1*vdd} 44n {1*vdd} 44.1n {0*vdd} 56n {0*vdd} 56.1n {1*vdd} 64n {1*vdd} 64.1n {0*vdd} 72n {0*vdd} 72.1n {1*vdd} 80n {1*vdd} 80.1n {0*vdd} 105n {0*vdd} 105.1n {1*vdd} 113n {1*vdd} 113.1n {0*vdd} 121n {0*vdd} 121.1n {1*vdd} 129n {1*vdd} 129.1n {0*vdd} 137n {0*vdd} 137.1n {1*vdd} 145n {1*vdd} 145.1n {0*vdd} 153n {0*vdd} 153.1n {1*vdd})
+Vs1 TS1 0 PWL(0 {0*vdd} 20n {0*vdd} 20.1n {0*vdd} 28n {0*vdd} 28.1n {1*vdd} 36n {1*vdd} 36.1n {1*vdd} 44n {1*vdd} 44.1n {0*vdd} 56n {0*vdd} 56.1n {0*vdd} 64n {0*vdd} 64.1n {1*vdd} 72n {1*vdd} 72.1n {1*vdd} 80n {1*vdd} 80.1n {0*vdd} 105n {0*vdd} 105.1n {0*vdd} 113n {0*vdd} 113.1n {1*vdd} 121n {1*vdd} 121.1n {1*vdd} 129n {1*vdd} 129.1n {0*vdd} 137n {0*vdd} 137.1n {0*vdd} 145n {0*vdd} 145.1n {1*vdd} 153n {1*vdd} 153.1n {1*vdd})
+Vs2 TS2 0 PWL(0 {0*vdd} 20n {0*vdd} 20.1n {0*vdd} 28n {0*vdd} 28.1n {0*vdd} 36n {0*vdd} 36.1n {0*vdd} 44n {0*vdd} 44.1n {1*vdd} 56n {1*vdd} 56.1n {1*vdd} 64n {1*vdd} 64.1n {1*vdd} 72n {1*vdd} 72.1n {1*vdd} 80n {1*vdd} 80.1n {0*vdd} 105n {0*vdd} 105.1n {0*vdd} 113n {0*vdd} 113.1n {0*vdd} 121n {0*vdd} 121.1n {0*vdd} 129n {0*vdd} 129.1n {1*vdd} 137n {1*vdd} 137.1n {1*vdd} 145n {1*vdd} 145.1n {1*vdd} 153n {1*vdd} 153.1n {1*vdd})
+Vs3 TS3 0 PWL(0 {0*vdd} 20n {0*vdd} 20.1n {0*vdd} 28n {0*vdd} 28.1n {0*vdd} 36n {0*vdd} 36.1n {0*vdd} 44n {0*vdd} 44.1n {0*vdd} 56n {0*vdd} 56.1n {0*vdd} 64n {0*vdd} 64.1n {0*vdd} 72n {0*vdd} 72.1n {0*vdd} 80n {0*vdd} 80.1n {1*vdd} 105n {1*vdd} 105.1n {1*vdd} 113n {1*vdd} 113.1n {1*vdd} 121n {1*vdd} 121.1n {1*vdd} 129n {1*vdd} 129.1n {1*vdd} 137n {1*vdd} 137.1n {1*vdd} 145n {1*vdd} 145.1n {1*vdd} 153n {1*vdd} 153.1n {1*vdd})
+Xms SC1 SC1 SC1 TS0 TS1 TS2 TS3 SC1 VMS VDDS 0 msvl
+XLA2 VMS 0 0 0 sg13_lv_nmos w=0.20u l=0.13u ng=1 m=256
+XLA3 0 VMS VMS VDDS sg13_lv_pmos w=0.15u l=0.13u ng=1 m=256
+XLA5 VDDS 0 VMS 0 sg13_lv_nmos w=0.20u l=0.13u ng=1 m=256
+Xws SC1 SC1 0 SC1 TS0 TS1 TS2 TS3 VWS VDDS 0 wsvl
 XPD0 D0 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
 XND0 D0 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XPD1 D1 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
@@ -181,24 +179,19 @@ XND15 D15 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XPD16 D16 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
 XND16 D16 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 .control
-* static levels at codes 0..15
+* the transient at the trim code (the static circuits step through the codes meanwhile)
+tran 0.02n 171n 0 0.1n uic
+let vv = vecmax(v(vdds))
 let vmw = vector(16)
 let vwr = vector(16)
-op
-let vv = v(vdds)
+compose tsv values 19.5e-9 27.5e-9 35.5e-9 43.5e-9 55.5e-9 63.5e-9 71.5e-9 79.5e-9 104.5e-9 112.5e-9 120.5e-9 128.5e-9 136.5e-9 144.5e-9 152.5e-9 169.5e-9
 let k = 0
 while k < 16
-  let b0 = floor(k/1) - 2*floor(k/2)
-  let b1 = floor(k/2) - 2*floor(k/4)
-  let b2 = floor(k/4) - 2*floor(k/8)
-  let b3 = floor(k/8) - 2*floor(k/16)
-  alter Vs0 dc = $&b0 * $&vv
-  alter Vs1 dc = $&b1 * $&vv
-  alter Vs2 dc = $&b2 * $&vv
-  alter Vs3 dc = $&b3 * $&vv
-  op
-  let vmw[k] = v(vms)
-  let vwr[k] = v(vws)
+  let ts = tsv[k]
+  meas tran vmk find v(vms) at=$&ts
+  meas tran vwk find v(vws) at=$&ts
+  let vmw[k] = vmk
+  let vwr[k] = vwk
   let k = k + 1
 end
 let vm_w0 = vmw[0]
@@ -229,13 +222,11 @@ while k < 15
   end
   let k = k + 1
 end
-let ct = $&code
+let ct = floor((vecmax(v(st0)) + 2*vecmax(v(st1)) + 4*vecmax(v(st2)) + 8*vecmax(v(st3)))/vv + 0.5)
 let vm_w_trim = vmw[ct]
 let vw_r_trim = vwr[ct]
 print vm_w0 vm_w4 vm_w8 vm_w12 vm_w15 vm_span_mv vm_step01_mv vm_step1415_mv vm_nonmono vm_w_trim
 print vw_r0 vw_r4 vw_r8 vw_r12 vw_r15 vw_span_mv vw_step01_mv vw_step1415_mv vw_nonmono vw_r_trim
-* the transient at the trim code
-tran 0.02n 171n 0 0.1n uic
 let hv = 0.5*vv
 meas tran t_wrdy_s trig v(clk) val=hv rise=1 td=159n targ v(wrdy) val=hv rise=1 td=159n
 meas tran t_wl_s trig v(clk) val=hv rise=1 td=159n targ v(wl0) val=hv rise=1 td=159n

@@ -146,6 +146,7 @@ proc draw_svl {} {
     # and the bias stack MB1-MB2 (0.2/0.13, diode-connected); band B: the gating NAND2 + inverter
     # nMOS of each leg (0.15/0.13); band C: their pMOS; band D: pSmd (2 x 1/0.13) and pSm (8 x 1/0.13)
     set Y0 [expr {$ytop + 6.0}]
+    set Yu [expr {$Y0 + 2.70}]
     set MX 0.5
     set regs {}
     for {set i 0} {$i <= 15} {incr i} { lappend regs [expr {$i % 2 ? "VM" : "VDD"}] }
@@ -155,42 +156,54 @@ proc draw_svl {} {
         while {($k >> $z) % 2 == 0} { incr z }
         lappend gts G[expr {3 - $z}]
     }
-    set yA [dict create VSS $Y0 VDD [expr {$Y0 + 0.55}] VM [expr {$Y0 + 1.10}] NB [expr {$Y0 + 1.65}]]
-    # the base leg's gate buses reuse the levels of G2 and G3, whose buses end left of it
-    set gA [dict create G0 [expr {$Y0 + 3.30}] G1 [expr {$Y0 + 3.85}] G2 [expr {$Y0 + 4.40}] G3 [expr {$Y0 + 4.95}] \
-                VDD [expr {$Y0 + 4.40}] NB [expr {$Y0 + 4.95}]]
-    mos_row n $MX [expr {$Y0 + 2.20}] 0.30 0.13 $regs $gts $yA $gA 0
-    mos_row n [expr {$MX + 8.70}] [expr {$Y0 + 2.20}] 1.0 0.13 {VDD NB VDD NB VM NB VM} {VDD VDD VDD NB NB NB} $yA $gA 1
-    m3join NB [expr {$MX + 10.80}] [list [dict get $yA NB] [dict get $gA NB]]
+    set yA [dict create VSS $Y0 VDD [expr {$Y0 + 0.55}] SKA [expr {$Y0 + 0.55}] VM [expr {$Y0 + 1.10}] \
+                NB [expr {$Y0 + 1.65}] SK [expr {$Y0 + 1.65}]]
+    # gate buses above the 3.0 um strip; the diode row's gates reuse the levels of G2 and G3 (their buses end left
+    # of it), the write base leg's and sink's gate WSK that of G0 (one finger at the centre)
+    set gA [dict create G0 [expr {$Yu + 3.30}] G1 [expr {$Yu + 3.85}] G2 [expr {$Yu + 4.40}] G3 [expr {$Yu + 4.95}] \
+                VDD [expr {$Yu + 4.40}] NB [expr {$Yu + 4.95}] WSK [expr {$Yu + 3.30}]]
+    set e [mos_row n $MX [expr {$Y0 + 2.20}] 3.0 0.30 $regs $gts $yA $gA 0]
+    set xb [expr {$e + 0.70}]
+    set e [mos_row n $xb [expr {$Y0 + 2.20}] 1.0 0.13 {VDD NB VDD NB VM NB VM} {VDD VDD VDD NB NB NB} $yA $gA 1]
+    m3join NB [expr {$xb + 3.40}] [list [dict get $yA NB] [dict get $gA NB]]
+    # write base leg MWB (1.0/0.3, VDD to VM, gate WSK); the sink's switches MSKA, MSKB (0.3/0.13) and the long
+    # sink MSK (0.6/10), gates WSK
+    set xw [expr {$e + 0.40}]
+    set e [mos_row n $xw [expr {$Y0 + 2.20}] 1.0 0.30 {VDD VM} {WSK} $yA $gA 0]
+    set xs [expr {$e + 0.90}]
+    set e [mos_row n $xs [expr {$Y0 + 2.20}] 0.30 0.13 {VM SKA SK} {WSK WSK} $yA $gA 0]
+    set e [mos_row n [expr {$e + 0.60}] [expr {$Y0 + 2.20}] 0.60 10.0 {SK VSS} {WSK} $yA $gA 1]
+    buslabel WSK [expr {$xw + 0.50}] [dict get $gA WSK]
+    set ::msvl_xend $e
     # bands B and C, one 3.0 um slot a leg
-    set yB [expr {$Y0 + 7.90}]
-    set yC [expr {$Y0 + 12.30}]
+    set yB [expr {$Yu + 7.90}]
+    set yC [expr {$Yu + 12.30}]
     for {set i 0} {$i < 4} {incr i} {
         set x0 [expr {$MX + 3.0 * $i}]
-        set sdB [dict create VSS [expr {$Y0 + 5.65}] G$i [expr {$Y0 + 6.20}] X$i [expr {$Y0 + 6.75}] NB$i [expr {$Y0 + 7.30}]]
-        set gB [dict create NB$i [expr {$Y0 + 8.90}] ENR [expr {$Y0 + 9.45}] T$i [expr {$Y0 + 10.00}]]
+        set sdB [dict create VSS [expr {$Yu + 5.65}] G$i [expr {$Yu + 6.20}] X$i [expr {$Yu + 6.75}] NB$i [expr {$Yu + 7.30}]]
+        set gB [dict create NB$i [expr {$Yu + 8.90}] ENR [expr {$Yu + 9.45}] T$i [expr {$Yu + 10.00}]]
         mos_row n $x0 $yB 0.15 0.13 [list G$i VSS X$i NB$i] [list NB$i ENR T$i] $sdB $gB [expr {$i == 3}]
-        set sdC [dict create VDD [expr {$Y0 + 10.55}] G$i [expr {$Y0 + 11.10}] NB$i [expr {$Y0 + 11.65}]]
-        set gC [dict create NB$i [expr {$Y0 + 13.30}] ENR [expr {$Y0 + 13.85}] T$i [expr {$Y0 + 14.40}]]
+        set sdC [dict create VDD [expr {$Yu + 10.55}] G$i [expr {$Yu + 11.10}] NB$i [expr {$Yu + 11.65}]]
+        set gC [dict create NB$i [expr {$Yu + 13.30}] ENR [expr {$Yu + 13.85}] T$i [expr {$Yu + 14.40}]]
         mos_row p $x0 $yC 0.15 0.13 [list G$i VDD NB$i VDD] [list NB$i ENR T$i] $sdC $gC [expr {$i == 3}]
         m3join G$i [expr {$x0 + 0.40}] [list [dict get $gA G$i] [dict get $sdB G$i] [dict get $sdC G$i]]
         m3join NB$i [expr {$x0 + 0.90}] [list [dict get $sdB NB$i] [dict get $gB NB$i] [dict get $sdC NB$i] [dict get $gC NB$i]]
         m3join T$i [expr {$x0 + 1.40}] [list [dict get $gB T$i] [dict get $gC T$i]]
         buslabel T$i [expr {$x0 + 1.40}] [dict get $gB T$i]
     }
-    m3join ENR [expr {$MX + 1.90}] [list [expr {$Y0 + 9.45}] [expr {$Y0 + 13.85}]]
-    buslabel ENR [expr {$MX + 1.90}] [expr {$Y0 + 9.45}]
+    m3join ENR [expr {$MX + 1.90}] [list [expr {$Yu + 9.45}] [expr {$Yu + 13.85}]]
+    buslabel ENR [expr {$MX + 1.90}] [expr {$Yu + 9.45}]
     R nwell [expr {$MX - 0.31}] [expr {$yC - 0.385}] [expr {$MX + 9.0 + 2.01 + 1.47}] [expr {$yC + 0.535}]
     # band D
-    set yD [expr {$Y0 + 16.60}]
-    set sdD [dict create VM [expr {$Y0 + 14.95}] VSS [expr {$Y0 + 15.50}] VDD [expr {$Y0 + 16.05}]]
-    set gD [dict create PDM [expr {$Y0 + 18.35}] CM [expr {$Y0 + 18.90}]]
-    mos_row p $MX $yD 1.0 0.13 {VM VSS VM VDD VM VDD VM VDD VM VDD VM} {PDM PDM CM CM CM CM CM CM CM CM} $sdD $gD 1
+    set yD [expr {$Yu + 16.60}]
+    set sdD [dict create VM [expr {$Yu + 14.95}] VSS [expr {$Yu + 15.50}] VDD [expr {$Yu + 16.05}]]
+    set gD [dict create PDM [expr {$Yu + 18.35}] CM [expr {$Yu + 18.90}]]
+    mos_row p $MX $yD 1.0 0.13 {VM VSS VM VSS VM VSS VM VDD VM VDD VM VDD VM VDD VM} {PDM PDM PDM PDM PDM PDM CM CM CM CM CM CM CM CM} $sdD $gD 1
     buslabel PDM [expr {$MX + 0.50}] [dict get $gD PDM]
-    buslabel CM [expr {$MX + 3.00}] [dict get $gD CM]
+    buslabel CM [expr {$MX + 5.50}] [dict get $gD CM]
     # supplies of the M-SVL: Metal3 straps at its right; V_M from the array's Metal2 bus at the left
-    m3join VDD 13.3 [list [dict get $yA VDD] [dict get $gA VDD] [expr {$Y0 + 10.55}] [dict get $sdD VDD]]
-    m3join VSS 13.8 [list [dict get $yA VSS] [expr {$Y0 + 5.65}] [dict get $sdD VSS]]
+    m3join VDD 13.3 [list [dict get $yA VDD] [dict get $gA VDD] [expr {$Yu + 10.55}] [dict get $sdD VDD]]
+    m3join VSS 13.8 [list [dict get $yA VSS] [expr {$Yu + 5.65}] [dict get $sdD VSS]]
     m3join VM 14.3 [list [dict get $yA VM] [dict get $sdD VM]]
     busvia VM [dict get $yA VM] -0.50
     R m2 -0.70 [expr {$ytop + 5.0}] -0.30 [expr {[dict get $yA VM] + 0.15}]
@@ -201,9 +214,9 @@ proc draw_svl {} {
     # footer nSs: 10 fingers 2.0/0.13 (VS and VSS alternate), gate ENR on the M-SVL's ENR bus;
     # hold clamp: the diode MD 0.2/0.13 (a cell pull-down's size)
     set LX 15.5
-    set yL [expr {$Y0 + 6.60}]
-    set sdL [dict create VSS [expr {$Y0 + 5.45}] VS [expr {$Y0 + 6.00}]]
-    set gL [dict create ENR [expr {$Y0 + 9.45}] VS [expr {$Y0 + 10.00}]]
+    set yL [expr {$Yu + 6.60}]
+    set sdL [dict create VSS [expr {$Yu + 5.45}] VS [expr {$Yu + 6.00}]]
+    set gL [dict create ENR [expr {$Yu + 9.45}] VS [expr {$Yu + 10.00}]]
     set e [mos_row n $LX $yL 2.0 0.13 {VS VSS VS VSS VS VSS VS VSS VS VSS VS} {ENR ENR ENR ENR ENR ENR ENR ENR ENR ENR} $sdL $gL 1]
     set xd [expr {$e + 0.6}]
     mos_row n $xd $yL 0.20 0.13 {VS VSS} {VS} $sdL $gL 0

@@ -4,8 +4,8 @@ write decision, the supplies' steps and pulses, the wake latch (VPOK), NCWB and 
 arguments try another size (a trial)."""
 from schgen import Sch, overrides
 
-P = dict(c1c=3.5, c2c=3.5, wrn=1.0, cmn=1.2, pcwn=1.0, wskp=0.6, ndwp=1.2, hbn=1.0, hbp=0.15, pdmn=0.8,
-         readdc=3.0, cmdc=1.2, wrdc1=2.0, wrdc2=3.0, rpw=0.3, rpc=5.0, wrdyp=0.6,
+P = dict(c1c=1.5, c2c=1.5, wrn=1.0, cmn=1.0, pcwn=1.0, pcwp=2.0, wskp=0.6, ndwp=1.2, hbn=1.0, hbp=0.15, pdmn=0.8,
+         readdc=3.0, cmdc=1.2, wrdc1=2.0, wrdc2=3.0, rpw=1.0, rpl=0.3, rpc=5.2, wrdyp=0.6,
          pgn=1.0, pgp=1.0, vpn=0.15, vpl=2.0, vpp=0.6)
 
 
@@ -27,18 +27,33 @@ if __name__ == "__main__":
     s.dff('xenp', 'ENR', 'CLK', 'enp', 'ENP: ENR of the previous edge (wake cycle: ENR and not ENP)')
     s.g('enrb', [[('ENR', a), ('ENR', a)]], [[('ENR', 0.45)]], why='enrb = not ENR: NCW and the hold-entry one-shot; '+H+', pMOS on in hold')
     # CLK delay: rise ~0.4 ns at ss (past ENR's clock-to-Q at a hold edge), fall later (ctl's word line falls first)
-    s.g('c1', [[('CLK', b), ('CLK', b)]], [[('CLK', b), ('CLK', b)]], why='CLKd stage 1: 0.3 x2 both sides (either side off in hold: stacks)')
+    s.g('c1', [[('CLK', a), ('CLK', a)]], [[('CLK', a), ('CLK', a)]], why='CLKd stage 1: min x2 both sides (CLK either in hold: stacks)')
     s.cap('c1', 'VSS', P['c1c'], P['c1c'], why=f'CLKd delay load: cap_cmim {P["c1c"]:g}x{P["c1c"]:g} um')
-    s.g('ckd', [[('c1', b), ('c1', b)]], [[('c1', b), ('c1', b)]], why='CLKd stage 2: 0.3 x2 both sides')
-    s.cap('ckd', 'VSS', P['c2c'], P['c2c'], why=f'CLKd delay load: cap_cmim {P["c2c"]:g}x{P["c2c"]:g} um: CLKd rises after ENR has fallen at a hold edge (ENR, heavily loaded, falls 0.97 ns after CLK at ss, 0.45 at ff), so no write step glitches there; it falls after ctl\'s word line')
+    s.g('ckd', [[('c1', a), ('c1', a)]], [[('c1', a), ('c1', a)]], why='CLKd stage 2: min x2 both sides')
+    s.cap('ckd', 'VSS', P['c2c'], P['c2c'], why=f'CLKd delay load: cap_cmim {P["c2c"]:g}x{P["c2c"]:g} um: CLKd falls 0.6-0.7 ns after CLK at ss, so a write\'s restore (WSK off, pSm on, the NDW pulse) starts after ctl\'s word line has fallen')
     s.g('ckb', [[('CLK', a), ('CLK', a)]], [[('CLK', a), ('CLK', a)]], why='ckb = not CLK for WRDY: min x2 both sides')
     # write decision
     w = P['wrn']
-    s.g('wrb', [[('ckd', w), ('WER', w), ('enp', w), ('ENR', w), ('ENR', w)]], [[('ENR', a)], [('ckd', b)], [('enp', a)], [('WER', a)]],
-        why=f'wrb = not WRITE = not(CLKd.ENR.ENP.WER): nMOS {w:g} x5, ENR doubled ('+H+'); WER meets only this stack and a pMOS in parallel with the on ENR pMOS')
-    s.g('WRITE', [[('wrb', 0.45)]], [[('wrb', 0.6), ('wrb', 0.6)]], why='WRITE: nMOS on in hold; pMOS 0.6 x2 ('+H+')')
+    # wrb = not WRITE, WRITE = (CLK or CLKd).WER.ENP.(EN or WRITE).ENR: set at the CLK rise only if EN is still high
+    # (EN = 0 at a hold edge, where ENR falls late: no step glitches), then held by WRITE itself until CLKd falls
+    s.nmos('wrb', 'CLK', 'wr1', w, why=f'wrb pull-down: CLK (or CLKd, in parallel) next to the output: the write step starts at the CLK rise; nMOS {w:g}')
+    s.nmos('wrb', 'ckd', 'wr1', w, why='CLKd in parallel with CLK: WRITE lasts until CLKd falls (after the word line)')
+    s.nmos('wr1', 'WER', 'wr2', w, why='WER (ctl\'s latch, stable while CLK is high; floats in hold: only in this ENR-gated stack)')
+    s.nmos('wr2', 'enp', 'wr3', w, why='ENP: no write step in the wake cycle')
+    s.nmos('wr3', 'EN', 'wr4', w, why='EN (the pin, held t_AH after the edge): a write step is set only if EN is high at the edge, so a hold edge, where ENR falls about 1 ns after CLK at ss, raises no WRITE')
+    s.nmos('wr3', 'WRITE', 'wr4', w, why='WRITE holds itself once set (EN may change after t_AH)')
+    s.nmos('wr4', 'ENR', 'wr5', w, why='ENR doubled ('+H+')')
+    s.nmos('wr5', 'ENR', 'VSS', w, why='ENR doubled ('+H+')')
+    s.pmos('wrb', 'CLK', 'wrp1', a, why='wrb pull-ups: CLK and CLKd both low, or WER, ENP or ENR low, or EN and WRITE both low (on in hold: ENR)')
+    s.pmos('wrp1', 'ckd', 'VDD', a)
+    s.pmos('wrb', 'WER', 'VDD', a)
+    s.pmos('wrb', 'enp', 'VDD', a)
+    s.pmos('wrb', 'ENR', 'VDD', a)
+    s.pmos('wrb', 'EN', 'wrp2', a)
+    s.pmos('wrp2', 'WRITE', 'VDD', a)
+    s.g('WRITE', [[('wrb', 0.45)]], [[('wrb', b), ('wrb', b)]], why='WRITE: nMOS on in hold; pMOS 0.3 x2 ('+H+')')
     pn = P['pcwn']
-    s.g('PCW', [[('WRITE', pn), ('WRITE', pn)]], [[('WRITE', 0.45)]], why=f'PCW = not WRITE into pSw (about 30 fF): nMOS {pn:g} x2 ({H}), the write-entry edge; pMOS on in hold')
+    s.g('PCW', [[('WRITE', pn), ('WRITE', pn)]], [[('WRITE', P['pcwp'])]], why=f'PCW = not WRITE into pSw (32u/0.3u, about 90 fF): nMOS {pn:g} x2 ({H}), the write-entry edge; pMOS {P["pcwp"]:g} (on in hold: no leakage cost) turns pSw off fast at the write\'s end, before the NDW pulse pulls V_W down')
     s.g('WSK', [[('wrb', b)]], [[('wrb', P['wskp'])]], vdd='VDDP', why=f'WSK = WRITE into the M-SVL sink and write base leg (about 15 fF): pMOS {P["wskp"]:g} on VDDP (nothing leaks in hold), nMOS on in hold')
     c = P['cmn']
     s.g('CM', [[('wrb', c), ('ENR', c), ('ENR', c)]], [[('ENR', b)], [('wrb', 0.6)]],
@@ -59,8 +74,8 @@ if __name__ == "__main__":
     s.cap('wrd', 'VSS', P['wrdc2'], P['wrdc2'], why=f'wrd load: cap_cmim {P["wrdc2"]:g}x{P["wrdc2"]:g} um: sets the NDW width after a write')
     s.g('enrd', [[('enrb', a), ('enrb', a)]], [[('enrb', a), ('enrb', a)]], why='enrd = ENR delayed (falls after enrb rises): min x2 into a MIM load, pMOS '+H)
     s.cap('enrd', 'VSS', 2.5, 2.5, why='enrd load: cap_cmim 2.5x2.5 um: sets the hold-entry NDW width')
-    s.g('ndwb', [[('wrb', 0.8), ('wrd', 0.8), ('wrd', 0.8)], [('enrb', P['hbn']), ('enrd', P['hbn']), ('enrd', P['hbn'])]], [],
-        why=f'ndwb pull-down: write-end branch wrb.wrd.wrd 0.8 x3; hold branch enrb.enrd.enrd {P["hbn"]:g} ('+H+'), strong against the decaying enrd pMOS')
+    s.g('ndwb', [[('wrb', 0.6), ('wrd', 0.6), ('wrd', 0.6)], [('enrb', P['hbn']), ('enrd', P['hbn']), ('enrd', P['hbn'])]], [],
+        why=f'ndwb pull-down: write-end branch wrb.wrd.wrd 0.6 x3; hold branch enrb.enrd.enrd {P["hbn"]:g} ('+H+'), strong against the decaying enrd pMOS')
     for g_, ww in (('wrb', b), ('wrd', 1.0)):
         s.pmos('ndwb', g_, 'ndwb_pm', ww, why='ndwb pull-up group A (wrb or wrd low): on in hold; wrd 1.0 ends the write-end pulse')
     for g_, ww in (('enrb', 1.0), ('enrd', P['hbp'])):
@@ -78,15 +93,15 @@ if __name__ == "__main__":
     s.pmos('vplb', 'VDDP', 'vplb_z', vp, why=f'VDDP sense pMOS {vp:g}: strong, so the trip sits high (VDDP low in hold: on, no VDS)')
     s.pmos('vplb_z', 'NCW', 'VDD', vp, why='latch: in series with the sense pMOS, off once VPOK is set')
     s.g('NCW', [[('vplb', b)]], [[('vplb', b), ('vplb', b)]], why='NCW = VPOK into nSw gates and hold switch (~50 fF, changes at hold entry/exit only): 0.3, pMOS '+H)
-    s.g('NCWB', [[('NCW', b), ('NCW', b)]], [[('NCW', b)]], why='NCWB = not VPOK, on VDD (always on): gates of the 17 WL/RWL clamps (0.15/0.13 each, about 10 pA of gate tunnelling each at ff in hold) and wire; nMOS 0.3 x2 ('+H+')')
+    s.g('NCWB', [[('NCW', a), ('NCW', a)]], [[('NCW', b)]], why='NCWB = not VPOK, on VDD (always on): gates of the 17 WL/RWL clamps (0.15/0.13 each, about 10 pA of gate tunnelling each at ff in hold) and wire; nMOS min x2 ('+H+'), pMOS 0.3 (on in hold)')
     s.g('NDB', [[('vplb', a)]], [[('vplb', b)]], vdd='VDDP', why='NDB = VPOK into the bias gate (0.5u x 20u, ~0.1 pF; on in access only): pMOS 0.3 on VDDP (up only once VPOK is set), nMOS on in hold')
     n_, p_ = P['pgn'], P['pgp']
     s.g('PGB', [[('ENR', n_), ('ENR', n_)]], [[('ENR', p_)]],
         why=f'PGB into the header gate (100-200 fF): nMOS {n_:g} x2 ({H}); pMOS {p_:g} is on in hold')
     # WRDY: replica of pSw (gates NCWB and PCW, the same pMOS, scaled) charges RP from 0; reset while PCW = 1
     r = P['rpw']
-    s.pmos('rpa', 'NCWB', 'VDD', r, why=f'replica of pSw upper (6u, gate NCWB): {r:g} um, 1/20 scale; off in hold')
-    s.pmos('RP', 'PCW', 'rpa', r, why=f'replica of pSw (6u, gate PCW): {r:g} um; with C_RP it charges RP from 0 as pSw charges C_W: from 0, lower than any V_W(read), so it is never early')
+    s.pmos('rpa', 'NCWB', 'VDDP', r, l=P['rpl'], why=f'replica of pSw upper (32u/0.3u, gate NCWB): {r:g}/{P["rpl"]:g} um, 1/32 scale; from VDDP (a little under VDD in access: the replica is slower, never early; down in hold: it leaks nothing, 0.5 nA at ff from VDD)')
+    s.pmos('RP', 'PCW', 'rpa', r, l=P['rpl'], why=f'replica of pSw (32u/0.3u, gate PCW): {r:g}/{P["rpl"]:g} um; with C_RP it charges RP from 0 as pSw charges C_W: from 0, lower than any V_W(read), so it is never early')
     s.cap('RP', 'VSS', P['rpc'], P['rpc'], why=f'C_RP: cap_cmim {P["rpc"]:g}x{P["rpc"]:g} um, sized at ss so that WRDY rises once V_W is within 15 mV of VDD (twice the 30 mV margin) from code 0')
     s.nmos('RP', 'PCW', 'VSS', a, why='RP reset (gate PCW): RP at 0 outside a write and in hold')
     s.g('rpb', [[('RP', a), ('RP', a)]], [[('RP', a)]], why='rpb = not RP: nMOS min x2 ('+H+')')

@@ -3,7 +3,7 @@
 binary trim legs (followers), nSwd, the bias sink, the hold clamp and C_W."""
 from schgen import Sch, overrides
 
-P = dict(wpsw="6u", ngpsw=2, wh="1u", ngh=1, wb="1u", wu="12u", ngu=4, lf="1u", wd="8u", ngd=8, wbl="0.5u",
+P = dict(wpsw="32u", ngpsw=8, lsw="0.3u", wh="6u", ngh=2, wb="1u", wu="12u", ngu=4, lf="1u", wd="5u", ngd=5, wbl="0.5u",
          lbl="20u", cw="26u")
 MIM_F_UM2 = 1.5  # cap_cmim, fF/um2 (kit figure)
 
@@ -18,16 +18,20 @@ if __name__ == "__main__":
            "V_W under its read level and the followers pull it back up into the band. pSw is a stack of two (PCW and "
            "NCWB). Hold (NCW = 0, NDB = 0): pSw, hold switch, followers and bias off, V_W held at 0 by the clamp (gate "
            "NCWB). Trim legs 1, 2, 4, 8 units on when NCW and T(n).", -600, -560, 0.3)
-    s.pmos("PS", "NCWB", "VDD", P["wpsw"], "0.13u", P["ngpsw"], b="VDD", name="MPSWA", at=(-300, -300),
-           why=f"pSw upper {P['wpsw']}/0.13u, gate NCWB (on whenever NCW = 1): with MPSW a stack of two, both off in hold, "
-           "so pSw can be wide for the hold leakage of a narrow single device")
-    s.pmos("VW", "PCW", "PS", P["wpsw"], "0.13u", P["ngpsw"], b="VDD", name="MPSW", at=(0, -300),
-           why=f"pSw {P['wpsw']}/0.13u: lifts V_W from its read level to VDD at a write's CLK rise (svlctl's WRDY waits "
+    s.pmos("PS", "NCWB", "VDD", P["wpsw"], P["lsw"], P["ngpsw"], b="VDD", name="MPSWA", at=(-300, -300),
+           why=f"pSw upper {P['wpsw']}/{P['lsw']}, gate NCWB (on whenever NCW = 1): with MPSW a stack of two, both off in "
+           "hold. L = 0.3 um: a pMOS's off current at ff falls 7.8 times from 0.13 to 0.3 um (4.26 to 0.55 nA/um, "
+           "1.32 V, 85 C) while its on conductance near VDD falls 1.9 times (ss), so the wide stack restores V_W "
+           "fast and leaks less than the earlier 6u/0.13u stack")
+    s.pmos("VW", "PCW", "PS", P["wpsw"], P["lsw"], P["ngpsw"], b="VDD", name="MPSW", at=(0, -300),
+           why=f"pSw {P['wpsw']}/{P['lsw']}: lifts V_W from its read level to VDD at a write's CLK rise (svlctl's WRDY waits "
            "for it) and holds it there against the bias; C_W gives each word-line edge its charge")
-    s.pmos("H", "NCWB", "VDD", P["wh"], "0.13u", P["ngh"], b="VDD", name="MPH", at=(0, -100),
-           why=f"hold switch {P['wh']}/0.13u, short channel (higher Vt, less leakage): off in hold, so the low-Vt "
-           "followers cannot leak VDD into nSwd and the clamp; its drop at the bias (about 20 mV at ss) leaves the "
-           "followers saturated, so V_W does not see it")
+    s.pmos("HA", "NCWB", "VDD", P["wh"], P["lsw"], P["ngh"], b="VDD", name="MPHA", at=(-300, -100),
+           why=f"hold switch upper {P['wh']}/{P['lsw']}, gate NCWB: a stack of two, off in hold, so the low-Vt followers "
+           "cannot leak VDD into nSwd and the clamp (L = 0.3 um for its off current, as pSw); "
+           "wide, since after the NDW pulse the followers' whole pull-up current (hundreds of uA) passes it")
+    s.pmos("H", "NCWB", "HA", P["wh"], P["lsw"], P["ngh"], b="VDD", name="MPH", at=(0, -100),
+           why=f"hold switch lower {P['wh']}/{P['lsw']}: as MPHA; its drop at the bias leaves the followers saturated")
     s.pmos("NCWB", "NCW", "VDD", "0.15u", "0.13u", 1, b="VDD", name="MPN", at=(0, 100),
            why="inverter NCW -> NCWB for the hold switch: minimum, switches only at hold entry and exit")
     s.nmos("NCWB", "NCW", "VSS", "0.15u", "0.13u", 1, b="VSS", name="MNN", at=(0, 250))
@@ -36,7 +40,7 @@ if __name__ == "__main__":
            "under code 1 and the codes span more than the five corners' spread at code 8. L = 1 um has the least Vgs "
            "here (reverse short-channel effect)")
     s.nmos("VW", "NDW", "VSS", P["wd"], "0.13u", P["ngd"], b="VSS", name="MNSWD", at=(0, 650),
-           why=f"nSwd {P['wd']}/0.13u: during the NDW pulse (after a write) pulls C_W from VDD to under V_W(read) at every "
+           why=f"nSwd {P['wd']}/0.13u, {P['ngd']} fingers: during the NDW pulse (after a write) pulls C_W from VDD to under V_W(read) at every "
            "code and corner against the followers; the followers then pull V_W up into its band within the CLK low phase")
     s.nmos("VW", "NDB", "VSS", P["wbl"], P["lbl"], 1, b="VSS", name="MNBL", at=(0, 850),
            why=f"bias {P['wbl']}/{P['lbl']}: long device, 3.5 uA (ss) .. 4.2 uA (ff) at V_W(read): the followers' defined "
