@@ -131,14 +131,14 @@ Rrbl RBL VDD 2k
 * devices of 256 cells as kit MOS with m = 256, each cell's high node at V_M and low node at 0, bitlines at VDD, word
 * lines at 0, V_S = 0; the replica column left out), a second W-SVL in read (PCW = NCW = NDB = 1, NDW = 0) on 17
 * word-line drivers (inverters, input high: off), on their own steady supply VDDS; T steps through codes 0..15
-* during the transient (code 0 until 20 ns, then 8 ns a code, 12 ns for code 4 and 25 ns for code 8, where the
-* wide legs' gates switch), each level read 0.5 ns before the next step
+* during the transient (code 0 until 40 ns, from nothing, then 7 ns a code, 10 ns for code 4 and 20 ns for code 8,
+* where the wide legs' gates switch), each level read 0.5 ns before the next step
 Vdds VDDS 0 {vdd}
 Vsc1 SC1 0 {vdd}
-Vs0 TS0 0 PWL(0 {0*vdd} 20n {0*vdd} 20.1n {1*vdd} 28n {1*vdd} 28.1n {0*vdd} 36n {0*vdd} 36.1n {1*vdd} 44n {1*vdd} 44.1n {0*vdd} 56n {0*vdd} 56.1n {1*vdd} 64n {1*vdd} 64.1n {0*vdd} 72n {0*vdd} 72.1n {1*vdd} 80n {1*vdd} 80.1n {0*vdd} 105n {0*vdd} 105.1n {1*vdd} 113n {1*vdd} 113.1n {0*vdd} 121n {0*vdd} 121.1n {1*vdd} 129n {1*vdd} 129.1n {0*vdd} 137n {0*vdd} 137.1n {1*vdd} 145n {1*vdd} 145.1n {0*vdd} 153n {0*vdd} 153.1n {1*vdd})
-Vs1 TS1 0 PWL(0 {0*vdd} 20n {0*vdd} 20.1n {0*vdd} 28n {0*vdd} 28.1n {1*vdd} 36n {1*vdd} 36.1n {1*vdd} 44n {1*vdd} 44.1n {0*vdd} 56n {0*vdd} 56.1n {0*vdd} 64n {0*vdd} 64.1n {1*vdd} 72n {1*vdd} 72.1n {1*vdd} 80n {1*vdd} 80.1n {0*vdd} 105n {0*vdd} 105.1n {0*vdd} 113n {0*vdd} 113.1n {1*vdd} 121n {1*vdd} 121.1n {1*vdd} 129n {1*vdd} 129.1n {0*vdd} 137n {0*vdd} 137.1n {0*vdd} 145n {0*vdd} 145.1n {1*vdd} 153n {1*vdd} 153.1n {1*vdd})
-Vs2 TS2 0 PWL(0 {0*vdd} 20n {0*vdd} 20.1n {0*vdd} 28n {0*vdd} 28.1n {0*vdd} 36n {0*vdd} 36.1n {0*vdd} 44n {0*vdd} 44.1n {1*vdd} 56n {1*vdd} 56.1n {1*vdd} 64n {1*vdd} 64.1n {1*vdd} 72n {1*vdd} 72.1n {1*vdd} 80n {1*vdd} 80.1n {0*vdd} 105n {0*vdd} 105.1n {0*vdd} 113n {0*vdd} 113.1n {0*vdd} 121n {0*vdd} 121.1n {0*vdd} 129n {0*vdd} 129.1n {1*vdd} 137n {1*vdd} 137.1n {1*vdd} 145n {1*vdd} 145.1n {1*vdd} 153n {1*vdd} 153.1n {1*vdd})
-Vs3 TS3 0 PWL(0 {0*vdd} 20n {0*vdd} 20.1n {0*vdd} 28n {0*vdd} 28.1n {0*vdd} 36n {0*vdd} 36.1n {0*vdd} 44n {0*vdd} 44.1n {0*vdd} 56n {0*vdd} 56.1n {0*vdd} 64n {0*vdd} 64.1n {0*vdd} 72n {0*vdd} 72.1n {0*vdd} 80n {0*vdd} 80.1n {1*vdd} 105n {1*vdd} 105.1n {1*vdd} 113n {1*vdd} 113.1n {1*vdd} 121n {1*vdd} 121.1n {1*vdd} 129n {1*vdd} 129.1n {1*vdd} 137n {1*vdd} 137.1n {1*vdd} 145n {1*vdd} 145.1n {1*vdd} 153n {1*vdd} 153.1n {1*vdd})
+Vs0 TS0 0 PWL(0 {0*vdd} 40n {0*vdd} 40.1n {1*vdd} 47n {1*vdd} 47.1n {0*vdd} 54n {0*vdd} 54.1n {1*vdd} 61n {1*vdd} 61.1n {0*vdd} 71n {0*vdd} 71.1n {1*vdd} 78n {1*vdd} 78.1n {0*vdd} 85n {0*vdd} 85.1n {1*vdd} 92n {1*vdd} 92.1n {0*vdd} 112n {0*vdd} 112.1n {1*vdd} 119n {1*vdd} 119.1n {0*vdd} 126n {0*vdd} 126.1n {1*vdd} 133n {1*vdd} 133.1n {0*vdd} 140n {0*vdd} 140.1n {1*vdd} 147n {1*vdd} 147.1n {0*vdd} 154n {0*vdd} 154.1n {1*vdd})
+Vs1 TS1 0 PWL(0 {0*vdd} 40n {0*vdd} 40.1n {0*vdd} 47n {0*vdd} 47.1n {1*vdd} 54n {1*vdd} 54.1n {1*vdd} 61n {1*vdd} 61.1n {0*vdd} 71n {0*vdd} 71.1n {0*vdd} 78n {0*vdd} 78.1n {1*vdd} 85n {1*vdd} 85.1n {1*vdd} 92n {1*vdd} 92.1n {0*vdd} 112n {0*vdd} 112.1n {0*vdd} 119n {0*vdd} 119.1n {1*vdd} 126n {1*vdd} 126.1n {1*vdd} 133n {1*vdd} 133.1n {0*vdd} 140n {0*vdd} 140.1n {0*vdd} 147n {0*vdd} 147.1n {1*vdd} 154n {1*vdd} 154.1n {1*vdd})
+Vs2 TS2 0 PWL(0 {0*vdd} 40n {0*vdd} 40.1n {0*vdd} 47n {0*vdd} 47.1n {0*vdd} 54n {0*vdd} 54.1n {0*vdd} 61n {0*vdd} 61.1n {1*vdd} 71n {1*vdd} 71.1n {1*vdd} 78n {1*vdd} 78.1n {1*vdd} 85n {1*vdd} 85.1n {1*vdd} 92n {1*vdd} 92.1n {0*vdd} 112n {0*vdd} 112.1n {0*vdd} 119n {0*vdd} 119.1n {0*vdd} 126n {0*vdd} 126.1n {0*vdd} 133n {0*vdd} 133.1n {1*vdd} 140n {1*vdd} 140.1n {1*vdd} 147n {1*vdd} 147.1n {1*vdd} 154n {1*vdd} 154.1n {1*vdd})
+Vs3 TS3 0 PWL(0 {0*vdd} 40n {0*vdd} 40.1n {0*vdd} 47n {0*vdd} 47.1n {0*vdd} 54n {0*vdd} 54.1n {0*vdd} 61n {0*vdd} 61.1n {0*vdd} 71n {0*vdd} 71.1n {0*vdd} 78n {0*vdd} 78.1n {0*vdd} 85n {0*vdd} 85.1n {0*vdd} 92n {0*vdd} 92.1n {1*vdd} 112n {1*vdd} 112.1n {1*vdd} 119n {1*vdd} 119.1n {1*vdd} 126n {1*vdd} 126.1n {1*vdd} 133n {1*vdd} 133.1n {1*vdd} 140n {1*vdd} 140.1n {1*vdd} 147n {1*vdd} 147.1n {1*vdd} 154n {1*vdd} 154.1n {1*vdd})
 Xms SC1 SC1 SC1 TS0 TS1 TS2 TS3 SC1 VMS VDDS 0 msvl
 XLA2 VMS 0 0 0 sg13_lv_nmos w=0.20u l=0.13u ng=1 m=256
 XLA3 0 VMS VMS VDDS sg13_lv_pmos w=0.15u l=0.13u ng=1 m=256
@@ -184,7 +184,7 @@ tran 0.02n 171n 0 0.1n uic
 let vv = vecmax(v(vdds))
 let vmw = vector(16)
 let vwr = vector(16)
-compose tsv values 19.5e-9 27.5e-9 35.5e-9 43.5e-9 55.5e-9 63.5e-9 71.5e-9 79.5e-9 104.5e-9 112.5e-9 120.5e-9 128.5e-9 136.5e-9 144.5e-9 152.5e-9 169.5e-9
+compose tsv values 39.5e-9 46.5e-9 53.5e-9 60.5e-9 70.5e-9 77.5e-9 84.5e-9 91.5e-9 111.5e-9 118.5e-9 125.5e-9 132.5e-9 139.5e-9 146.5e-9 153.5e-9 169.5e-9
 let k = 0
 while k < 16
   let ts = tsv[k]

@@ -141,10 +141,10 @@ proc buslabel {net x y} {
 proc draw_svl {} {
     global xr xt ytop
     # ------------------------------------------------------------ M-SVL, above the Metal3 buses, left
-    # band A: nSm trim legs, 15 unit fingers 0.3/0.13 interleaved (leg i of 2^i fingers; finger k
+    # band A: nSm trim legs, 15 unit fingers 3.0/0.3 interleaved (leg i of 2^i fingers; finger k
     # belongs to leg 3 - (trailing zeros of k), so each leg is spread symmetrically about the centre),
-    # and the bias stack MB1-MB2 (0.2/0.13, diode-connected); band B: the gating NAND2 + inverter
-    # nMOS of each leg (0.15/0.13); band C: their pMOS; band D: pSmd (2 x 1/0.13) and pSm (8 x 1/0.13)
+    # the hold path MB1-MB2 (3 x 1.0/0.13 each, diode-connected), the write base leg and the write sink; band B: the gating NAND2 + inverter
+    # nMOS of each leg (0.15/0.13); band C: their pMOS; band D: pSmd (12 x 1/0.13) and pSm (8 x 1/0.13)
     set Y0 [expr {$ytop + 6.0}]
     set Yu [expr {$Y0 + 2.70}]
     set MX 0.5
@@ -198,9 +198,13 @@ proc draw_svl {} {
     set yD [expr {$Yu + 16.60}]
     set sdD [dict create VM [expr {$Yu + 14.95}] VSS [expr {$Yu + 15.50}] VDD [expr {$Yu + 16.05}]]
     set gD [dict create PDM [expr {$Yu + 18.35}] CM [expr {$Yu + 18.90}]]
-    mos_row p $MX $yD 1.0 0.13 {VM VSS VM VSS VM VSS VM VDD VM VDD VM VDD VM VDD VM} {PDM PDM PDM PDM PDM PDM CM CM CM CM CM CM CM CM} $sdD $gD 1
+    set rD {VM}; set gDl {}
+    for {set i 0} {$i < 6} {incr i} { lappend rD VSS VM; lappend gDl PDM PDM }
+    for {set i 0} {$i < 4} {incr i} { lappend rD VDD VM; lappend gDl CM CM }
+    # pSmd (12 fingers 1.0/0.13) and pSm (8 fingers) on one strip
+    mos_row p $MX $yD 1.0 0.13 $rD $gDl $sdD $gD 1
     buslabel PDM [expr {$MX + 0.50}] [dict get $gD PDM]
-    buslabel CM [expr {$MX + 5.50}] [dict get $gD CM]
+    buslabel CM [expr {$MX + 9.50}] [dict get $gD CM]
     # supplies of the M-SVL: Metal3 straps at its right; V_M from the array's Metal2 bus at the left
     m3join VDD 13.3 [list [dict get $yA VDD] [dict get $gA VDD] [expr {$Yu + 10.55}] [dict get $sdD VDD]]
     m3join VSS 13.8 [list [dict get $yA VSS] [expr {$Yu + 5.65}] [dict get $sdD VSS]]

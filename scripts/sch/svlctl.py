@@ -4,9 +4,24 @@ write decision, the supplies' steps and pulses, the wake latch (VPOK), NCWB and 
 arguments try another size (a trial)."""
 from schgen import Sch, overrides
 
-P = dict(c1c=1.5, c2c=1.5, wrn=1.0, cmn=1.0, pcwn=1.0, pcwp=2.0, wskp=0.6, ndwp=1.2, hbn=1.0, hbp=0.15, pdmn=0.8,
-         readdc=3.0, cmdc=1.2, wrdc1=2.0, wrdc2=3.0, rpw=1.0, rpl=0.3, rpc=5.2, wrdyp=0.6,
-         pgn=1.0, pgp=1.0, vpn=0.15, vpl=2.0, vpp=0.6)
+P = dict(c1c=1.1, c2c=1.1, wrn=1.0, cmn=1.0, pcwn=1.0, pcwp=1.0, wskp=0.6, ndwp=1.2, hbn=1.0, hbp=0.15, pdmn=0.8,
+         readdc=4.5, cmdc=1.2, wrdc1=2.0, wrdc2=3.0, rpw=1.0, rpl=0.3, rpc=5.2, wrdyp=0.6,
+         pgn=0.8, pgp=1.0, vpn=0.15, vpl=2.0, vpp=0.6)
+
+
+LP = 0.3  # L of the pMOS that are off in hold: a 0.3/0.3 2-stack leaks 0.13 nA at ff, 85 C, 1.32 V against 0.48 at 0.13 um
+
+
+def gl(s, o, npaths, ppaths, why='', vdd='VDD', vss='VSS'):
+    """Static gate as Sch.g, its pMOS at L = LP (they are off in hold with VDD across)."""
+    for j, path in enumerate(npaths):
+        nodes = [o] + [f'{o}_n{j}{i}' for i in range(1, len(path))] + [vss]
+        for i, (gt, w) in enumerate(path):
+            s.nmos(nodes[i], gt, nodes[i+1], w, why=why, b=vss)
+    for j, path in enumerate(ppaths):
+        nodes = [o] + [f'{o}_p{j}{i}' for i in range(1, len(path))] + [vdd]
+        for i, (gt, w) in enumerate(path):
+            s.pmos(nodes[i], gt, nodes[i+1], w, l=LP, why=why, b=vdd)
 
 
 if __name__ == "__main__":
@@ -51,7 +66,7 @@ if __name__ == "__main__":
     s.pmos('wrb', 'ENR', 'VDD', a)
     s.pmos('wrb', 'EN', 'wrp2', a)
     s.pmos('wrp2', 'WRITE', 'VDD', a)
-    s.g('WRITE', [[('wrb', 0.45)]], [[('wrb', b), ('wrb', b)]], why='WRITE: nMOS on in hold; pMOS 0.3 x2 ('+H+')')
+    gl(s, 'WRITE', [[('wrb', 0.45)]], [[('wrb', b), ('wrb', b)]], why='WRITE: nMOS on in hold; pMOS 0.3/0.3 x2 ('+H+', L 0.3: a quarter of the off current)')
     pn = P['pcwn']
     s.g('PCW', [[('WRITE', pn), ('WRITE', pn)]], [[('WRITE', P['pcwp'])]], why=f'PCW = not WRITE into pSw (32u/0.3u, about 90 fF): nMOS {pn:g} x2 ({H}), the write-entry edge; pMOS {P["pcwp"]:g} (on in hold: no leakage cost) turns pSw off fast at the write\'s end, before the NDW pulse pulls V_W down')
     s.g('WSK', [[('wrb', b)]], [[('wrb', P['wskp'])]], vdd='VDDP', why=f'WSK = WRITE into the M-SVL sink and write base leg (about 15 fF): pMOS {P["wskp"]:g} on VDDP (nothing leaks in hold), nMOS on in hold')
@@ -59,10 +74,10 @@ if __name__ == "__main__":
     s.g('CM', [[('wrb', c), ('ENR', c), ('ENR', c)]], [[('ENR', b)], [('wrb', 0.6)]],
         why=f'CM = not(ENR.not WRITE) into pSm (20-50 fF): nMOS {c:g} x3 (the restore at the CLK fall), ENR doubled ('+H+'); pMOS wrb 0.6 (write entry)')
     # PDM: low pulse when CM rises (write entry, hold entry)
-    s.g('cmb', [[('CM', b)]], [[('CM', a), ('CM', a)]], why='cmb = not CM: min, pMOS '+H)
+    gl(s, 'cmb', [[('CM', b)]], [[('CM', a), ('CM', a)]], why='cmb = not CM: min, pMOS '+H+' at L 0.3')
     s.g('cmd', [[('cmb', a), ('cmb', a)]], [[('cmb', b)]], why='cmd = CM delayed: nMOS min x2 ('+H+') into a MIM load')
     s.cap('cmd', 'VSS', P['cmdc'], P['cmdc'], why=f'cmd load: cap_cmim {P["cmdc"]:g}x{P["cmdc"]:g} um')
-    s.g('readd', [[('cmd', a), ('cmd', a)]], [[('cmd', a), ('cmd', a)]], why='readd = not CM delayed (falls after CM rises): min x2 both sides')
+    gl(s, 'readd', [[('cmd', a), ('cmd', a)]], [[('cmd', a), ('cmd', a)]], why='readd = not CM delayed (falls after CM rises): min x2 both sides, pMOS at L 0.3 (off in hold)')
     s.cap('readd', 'VSS', P['readdc'], P['readdc'], why=f'readd load: cap_cmim {P["readdc"]:g}x{P["readdc"]:g} um: with cmd sets the PDM width (V_M under its write level at ss, code 15)')
     q_ = P['pdmn']
     s.g('PDM', [[('CM', q_), ('readd', q_), ('readd', q_)]], [[('CM', b)], [('readd', a)]],
@@ -70,9 +85,9 @@ if __name__ == "__main__":
     # NDW: high pulse when WRITE falls (the restore after a write) and when ENR falls (hold entry)
     s.g('wrdb', [[('WRITE', a), ('WRITE', a)]], [[('WRITE', a)]], why='wrdb = not WRITE delayed: nMOS min x2 ('+H+') into a MIM load')
     s.cap('wrdb', 'VSS', P['wrdc1'], P['wrdc1'], why=f'wrdb load: cap_cmim {P["wrdc1"]:g}x{P["wrdc1"]:g} um')
-    s.g('wrd', [[('wrdb', a)]], [[('wrdb', a), ('wrdb', a)]], why='wrd = WRITE delayed (falls after WRITE falls): min, pMOS '+H)
+    gl(s, 'wrd', [[('wrdb', a)]], [[('wrdb', a), ('wrdb', a)]], why='wrd = WRITE delayed (falls after WRITE falls): min, pMOS '+H+' at L 0.3')
     s.cap('wrd', 'VSS', P['wrdc2'], P['wrdc2'], why=f'wrd load: cap_cmim {P["wrdc2"]:g}x{P["wrdc2"]:g} um: sets the NDW width after a write')
-    s.g('enrd', [[('enrb', a), ('enrb', a)]], [[('enrb', a), ('enrb', a)]], why='enrd = ENR delayed (falls after enrb rises): min x2 into a MIM load, pMOS '+H)
+    gl(s, 'enrd', [[('enrb', a), ('enrb', a)]], [[('enrb', a), ('enrb', a)]], why='enrd = ENR delayed (falls after enrb rises): min x2 into a MIM load, pMOS '+H+' at L 0.3')
     s.cap('enrd', 'VSS', 2.5, 2.5, why='enrd load: cap_cmim 2.5x2.5 um: sets the hold-entry NDW width')
     s.g('ndwb', [[('wrb', 0.6), ('wrd', 0.6), ('wrd', 0.6)], [('enrb', P['hbn']), ('enrd', P['hbn']), ('enrd', P['hbn'])]], [],
         why=f'ndwb pull-down: write-end branch wrb.wrd.wrd 0.6 x3; hold branch enrb.enrd.enrd {P["hbn"]:g} ('+H+'), strong against the decaying enrd pMOS')
@@ -92,7 +107,7 @@ if __name__ == "__main__":
     s.pmos('vplb', 'ENR', 'VDD', a, why='vplb high whenever ENR = 0: on in hold, no VDS')
     s.pmos('vplb', 'VDDP', 'vplb_z', vp, why=f'VDDP sense pMOS {vp:g}: strong, so the trip sits high (VDDP low in hold: on, no VDS)')
     s.pmos('vplb_z', 'NCW', 'VDD', vp, why='latch: in series with the sense pMOS, off once VPOK is set')
-    s.g('NCW', [[('vplb', b)]], [[('vplb', b), ('vplb', b)]], why='NCW = VPOK into nSw gates and hold switch (~50 fF, changes at hold entry/exit only): 0.3, pMOS '+H)
+    gl(s, 'NCW', [[('vplb', b)]], [[('vplb', b), ('vplb', b)]], why='NCW = VPOK into nSw gates and hold switch (~50 fF, changes at hold entry/exit only): 0.3, pMOS '+H+' at L 0.3')
     s.g('NCWB', [[('NCW', a), ('NCW', a)]], [[('NCW', b)]], why='NCWB = not VPOK, on VDD (always on): gates of the 17 WL/RWL clamps (0.15/0.13 each, about 10 pA of gate tunnelling each at ff in hold) and wire; nMOS min x2 ('+H+'), pMOS 0.3 (on in hold)')
     s.g('NDB', [[('vplb', a)]], [[('vplb', b)]], vdd='VDDP', why='NDB = VPOK into the bias gate (0.5u x 20u, ~0.1 pF; on in access only): pMOS 0.3 on VDDP (up only once VPOK is set), nMOS on in hold')
     n_, p_ = P['pgn'], P['pgp']

@@ -3,8 +3,8 @@
 binary trim legs (followers), nSwd, the bias sink, the hold clamp and C_W."""
 from schgen import Sch, overrides
 
-P = dict(wpsw="32u", ngpsw=8, lsw="0.3u", wh="6u", ngh=2, wb="1u", wu="12u", ngu=4, lf="1u", wd="5u", ngd=5, wbl="0.5u",
-         lbl="20u", cw="26u")
+P = dict(wpsw="32u", ngpsw=8, lsw="0.3u", wh="6u", ngh=2, wb="1u", wu="12u", ngu=4, lf="1u", wd="7u", ngd=7, wbl="0.5u",
+         lbl="20u", cw="26u", wgd=("0.6u", "1.2u", "2.2u", "4.5u"))
 MIM_F_UM2 = 1.5  # cap_cmim, fF/um2 (kit figure)
 
 if __name__ == "__main__":
@@ -57,19 +57,21 @@ if __name__ == "__main__":
     wu, ngu = float(P["wu"][:-1]), int(P["ngu"])
     for n in range(4):
         x, k = 1200 + 900 * n, 2 ** n
-        wp = '0.6u' if n >= 2 else wm
+        wp = P['wgd'][n]
         s.nmos("H", f'G{n}', "VW", f"{round(k * wu, 3)}u", P["lf"], k * ngu, b="VSS", name=f'ML{n}', at=(x, -300),
                why=f"nSw trim leg {n}: {k} unit(s) of {P['wu']}/{P['lf']} ({k * ngu} fingers of {wu / ngu:g} um), in "
                    f"weak inversion at the bias; gate high when NCW and T{n}; in write its source sits at VDD")
         nb, xn, a = f'NB{n}', f'X{n}', f'T{n}'
         s.pmos(nb, a, "VDD", wm, lm, b="VDD", name=f'MPA{n}', at=(x, 0),
                why="NAND(NCW, T) and inverter, static but for hold entry and exit" + (
-                   "; inverter pMOS 0.6 x2 (a leg's gate is up to 0.8 pF: up about 3 ns after VPOK at ss; 2-stack, off "
-                   "in hold)" if n >= 2 else ""))
+                   "" if n >= 2 else ""))
         s.pmos(nb, "NCW", "VDD", wm, lm, b="VDD", name=f'MPB{n}', at=(x + 300, 0))
         s.nmos(nb, a, xn, wm, lm, b="VSS", name=f'MNA{n}', at=(x, 200))
         s.nmos(xn, "NCW", "VSS", wm, lm, b="VSS", name=f'MNB{n}', at=(x, 350))
-        s.pmos(f'G{n}', nb, f'GP{n}', wp, lm, b="VDD", name=f'MPI{n}', at=(x + 300, 200))
-        s.pmos(f'GP{n}', nb, "VDD", wp, lm, b="VDD", name=f'MPJ{n}', at=(x + 600, 200))
+        s.pmos(f'G{n}', nb, f'GP{n}', wp, P["lsw"], b="VDD", name=f'MPI{n}', at=(x + 300, 200),
+               why=f"leg gate driver pMOS {wp}/{P['lsw']} x2 (2-stack, off in hold; L 0.3 for its off current): holds the "
+                   "leg's gate at VDD against its gate-source capacitance when the NDW pulse swings V_W (a weak driver "
+                   "let the gate dip 0.14 V at ss and the followers recover slowly)")
+        s.pmos(f'GP{n}', nb, "VDD", wp, P["lsw"], b="VDD", name=f'MPJ{n}', at=(x + 600, 200))
         s.nmos(f'G{n}', nb, "VSS", wm, lm, b="VSS", name=f'MNI{n}', at=(x + 300, 350))
     s.write("cells/wsvl.sch")

@@ -19,44 +19,60 @@ Writing, Low-Voltage Reading, and Low Standby Power Consumption", IEICE Trans. E
 |---------|---------------|
 | bitcell | BL BLB WL VM VS NW VSS (pull-down sources on VS, every nMOS body on VSS, pull-up bodies on NW) |
 | rcell   | BL BLB WL VM VS NW VSS (replica bitcell: the bitcell's devices, left pull-down's gate on VM, so it pulls BL through access device and pull-down in series) |
-| msvl    | CM PDM T0 T1 T2 T3 ENR VM VDD VSS |
+| msvl    | CM PDM WSK T0 T1 T2 T3 ENR VM VDD VSS (WSK: the write sink and the write base leg, on in a write's CLK-high phase) |
 | lsvl    | ENR VS VDD VSS (nSs footer on while ENR = 1; hold clamp: a diode of a cell pull-down's size; VDD unused inside) |
 | wsvl    | PCW NCW NDW NDB T0 T1 T2 T3 VW VDD VSS |
 | rowdec  | A0 A1 A2 A3 WLEN VW WL0 ... WL15 RWL VDDP VSS |
 | column  | BL BLB PREB WEN D SAE QEN Q VDDP VSS VDD (VDD: only the n-well of the five pMOS on the bitlines, reverse-biased in hold; docs/notes/lsvl-diode-only.md) |
-| svlctl  | CLK EN WER ENR CM PDM PCW NCW NDW NDB PGB RDY VDDP VDD VSS (VDDP: sensed, the wake waits for it) |
+| svlctl  | CLK EN WER ENR CM PDM WSK PCW NCW NCWB NDW NDB PGB WRDY VDDP VDD VSS (VDDP: sensed, the wake waits for it; NCWB: not VPOK, the WL/RWL clamps' gate; WRDY: into ctl, V_W restored in a write) |
 | ctl     | CLK A0 A1 A2 A3 D0 ... D15 WE AR0 AR1 AR2 AR3 DR0 ... DR15 WER PREB WLEN WEN SAE QEN RBL RDY VDDP VSS (in the top its inputs are iso's outputs CLKI, AI0..3, DI0..15, WEI) |
 | iso     | CLK A0 A1 A2 A3 D0 ... D15 WE NCW CLKI AI0 ... AI3 DI0 ... DI15 WEI Q0 ... Q15 VDD VSS (always on: isolation gates XI = X and VPOK (NCW); Q clamps on while NCW = 0) |
 | dff     | D CK Q VDD VSS (VDD is VDDP inside ctl, VDD in svlctl) |
 | pgate   | PGB VDDP VDD VSS |
-| array   | BL0..15 BLB0..15 WL0..15 RWL RBL CM PDM T0..T3 ENR VM VS VDD VSS (SPICE, typed by scripts/gen_array.py; holds msvl, lsvl, the replica column and its dummy column load) |
+| array   | BL0..15 BLB0..15 WL0..15 RWL RBL CM PDM WSK T0..T3 ENR VM VS VDD VSS (SPICE, typed by scripts/gen_array.py; holds msvl, lsvl, the replica column and its dummy column load) |
 | sram16x16 | CLK EN WE A0..A3 D0..D15 Q0..Q15 T0..T3 VDD VSS (SPICE, spice/sram16x16.spice) |
 
 CKP (a buffered clock from ctl to svlctl in the plan) is dropped: svlctl is always on and must see the clock in hold,
 when ctl is unpowered, so it takes CLK itself; ctl buffers CLK for its own registers.
 
-## Mode logic (svlctl, always on)
+## Mode logic (svlctl, always on; revision 2)
 
-At each CLK rise svlctl captures EN into ENR, and the old ENR into ENP. Then
+Idle is the read mode: V_M = VDD (pSm on), V_W = VDD - v_nw (the nSw followers at the bias), so a read changes no
+supply. At each CLK rise svlctl captures EN into ENR, and the old ENR into ENP. Then
 
 | signal | value | meaning |
 |--------|-------|---------|
-| ACCESS | ENR and ENP | an access cycle; ENR and not ENP is the wake cycle after hold |
-| READ   | ACCESS and not WER | WER is gated by ENR inside svlctl, since it floats while VDDP is off |
-| CM     | not READ | pSm on (V_M = VDD) only in read |
-| PDM    | low pulse when CM rises | pSmd discharges C_M on entry to write or hold |
-| VPOK   | set when VDDP is up (a skewed NAND senses VDDP), held until ENR falls | the wake waits for VDDP: VPOK is the NCW net |
-| PCW    | 0 when ENR and not READ and VPOK | pSw on (V_W = VDD) in write and wake (once VDDP is up), off in read and hold |
-| NCW    | VPOK (ENR, and VDDP up) | nSw gate and its hold switch: change only at hold entry and exit (R10); at a wake only once VDDP is up |
-| NDW    | high pulse when READ rises, and when ENR falls | nSwd discharges C_W on entry to read or hold |
-| NDB    | READ | weak bleed sink on V_W in read (R1); in hold and at a wake until VPOK the W-SVL's clamp (gate NCWB = not NCW, 0.3u/0.13u) holds V_W at 0: the bleed's 3 um2 gate held at VDD tunnelled 23 nA at ff in hold (docs/notes/svlctl-hold-loads.md) |
+| CLKd   | CLK through two inverters loaded by MIM caps (0.6-0.7 ns at ss) | the write's steps end after ctl's word line has fallen |
+| WRITE  | (CLK or CLKd) and WER and ENP and ENR and (EN or WRITE) | set at the CLK rise of a write (EN must still be high: a hold edge, EN = 0, raises nothing although ENR falls about 1 ns after CLK at ss); held by itself until CLKd falls. WER (ctl's latch, floats in hold) meets only this ENR-gated stack. The datasheet's hold time of EN covers the set (about 0.3 ns, 0.7 ns in the first access after a wake, where ENP rises late) |
+| CM     | not(ENR and not WRITE) | pSm off in a write and in hold |
+| PDM    | low pulse when CM rises | pSmd pulls V_M under its write level (write entry), toward the hold level (hold entry) |
+| WSK    | WRITE (driver on VDDP) | the M-SVL's write sink and write base leg |
+| PCW    | not WRITE | pSw on in a write only (the wake no longer uses it: the followers lift V_W from 0 to its read level once VPOK is set) |
+| NDW    | high pulse when WRITE falls, and when ENR falls (driver on VDDP) | nSwd pulls V_W under its read level after a write; to 0 at hold entry |
+| VPOK   | set when VDDP is up (a skewed NAND senses VDDP), held until ENR falls | the NCW net: nSw legs, hold switch, iso |
+| NCWB   | not VPOK, on VDD | gates of rowdec's WL and RWL clamps, high in hold and at a wake until VDDP is up |
+| NDB    | VPOK (driver on VDDP) | the W-SVL's bias, on in access (read and write), off in hold |
 | PGB    | not ENR | periphery header off in hold |
-| RDY    | ACCESS and CLK and CLK delayed by t_rdy and no NDW pulse | high once per access edge, after the mode's supplies switched; low between cycles, never high in hold or wake; t_rdy outlasts ENR's fall at a hold edge, so RDY cannot glitch there. Still a fixed delay, not the plan's events (docs/notes/svl-level-events.md, docs/notes/svl-level-sensors-first-try.md) |
+| WRDY   | CLK and RP high (driver on VDDP) | RP: a replica of pSw (the same pMOS stack at L 0.3 um, 1/32 wide, from VDDP, gates NCWB and PCW) charging a MIM from 0 in a write, reset by PCW otherwise: a delay of the same devices, sized at ss so that V_W is within 15 mV of VDD (twice the 30 mV margin) when WRDY rises. From 0, under any V_W(read), so it is never early at ss |
 
-ENR also goes to the M-SVL: in hold only the base leg of nSm is on.
+Each device that is off in hold with VDD across sits in a stack of two; the pMOS among them at L = 0.3 um (a 0.3/0.3 um
+2-stack leaks 0.13 nA at ff, 85 C, 1.32 V, against 0.48 nA at L = 0.13 um); the drivers of WSK, NDW, NDB and WRDY run
+from VDDP (down in hold), their inputs on VDD hold them low in hold and while VDDP ramps at a wake.
 
-The NDW and RDY drivers run from VDDP (down in hold, so their wide pull-ups leak nothing); their inputs ndwb and rdyb
-are on VDD and hold NDW and RDY low in hold and while VDDP ramps at a wake. The rest of svlctl is on VDD.
+## Trim legs (M-SVL and W-SVL; revision 2)
+
+Each stepped level is a follower at a defined load: V_M(write) = VDD - Vgs of the nSm legs (write base leg 1/0.3 um,
+units 3/0.3 um: 1, 2, 4, 8 fingers) at the write sink (a 0.6/10 um nMOS behind two 0.3/0.13 um switches, gate WSK:
+5-8 uA over the corners); V_W(read) = VDD - Vgs of the nSw legs (base 1/1 um, units 12/1 um as 4 fingers of 3 um) at
+the bias (0.5/20 um, gate NDB: 3.5-4.3 uA). The followers run in weak inversion at that current, so a code moves its
+level by about vT ln((W_b + (k+1) W_u)/(W_b + k W_u)) (the source, on a body at VSS, moves by vT, not n vT, per e-fold
+of width): the steps are monotonic and shrink with the code (ss, schematic: V_M 75 mV from code 0 to 1 and 1.6 mV from
+14 to 15; V_W 181 and 1.2 mV), and the small base legs make code 0 stand far below code 1, so codes 0-15 span more
+than the five corners' spread at code 8. Equal steps would need the followers' gate trimmed, not their width (review
+G1). Figures: docs/notes/svl-revision2.md.
+
+The hold path of the M-SVL is the two-diode stack alone (review G3): the write base leg, the units and the sink are
+off in hold (gates at 0), and the sink's two short switches keep the low-Vt long sink from leaking V_M away.
 
 ## Cycle (ctl, on VDDP)
 
@@ -155,11 +171,13 @@ Tap columns: a substrate tie (VSS) on every bitline-contact edge and an n-well t
 sides of the 17 columns (30 um apart), so every N+ area lies within 15 um of a substrate tie (LU.b, checked by the
 kit's deck through signoff). The n-well is on VDD; V_M and V_S are the cells' own nets.
 
-M-SVL: the trim legs are 15 unit fingers 0.3/0.13 um on one diffusion, VDD and VM alternating; finger k belongs to
-leg 3 - (trailing zeros of k), so leg 3 (8 fingers) takes every odd finger, leg 2 every second even one, and so on,
-each leg spread symmetrically about the centre. The base leg's two diodes (3 x 1.0/0.13 um each) share one strip
-through NB. pSmd (2 fingers) and pSm (8 fingers) of 1.0/0.13 um share one strip. The gating NAND2 and inverter of
-each leg (0.15/0.13 um) sit in two rows above the legs.
+M-SVL (revision 2): the trim legs are 15 unit fingers 3.0/0.3 um on one diffusion, VDD and VM alternating; finger k
+belongs to leg 3 - (trailing zeros of k), so leg 3 (8 fingers) takes every odd finger, leg 2 every second even one,
+and so on, each leg spread symmetrically about the centre. Beside them: the hold path's two diodes (3 x 1.0/0.13 um
+each) on one strip through NB; the write base leg (1.0/0.3 um, gate WSK); the sink's two switches (0.3/0.13 um) and
+the long sink (0.6/10 um), gates WSK (the WSK bus is labelled). pSmd and pSm (1.0/0.13 um fingers) share one strip.
+The gating NAND2 and inverter of each leg (0.15/0.13 um) sit in two rows above the legs. (Before revision 2 the units
+were 0.3/0.13 um fingers, with no write base leg or sink.)
 L-SVL: the footer nSs as 10 fingers of 2.0/0.13 um (VS and VSS alternating), gate on the M-SVL's ENR bus, and the
 diode clamp (0.2/0.13 um). (Before main's L-SVL change its rhigh sink, 10 x 0.5/170 um, was drawn as 45 straight
 pieces beside the array, with EXTBlock and nSD added to the GDS after Magic: the sink alone was larger than the
