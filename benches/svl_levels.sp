@@ -84,6 +84,8 @@ Rbl15 BL15 VDD 2k
 Rblb15 BLB15 0 2k
 Rrbl RBL VDD 2k
 * cells seeded (uic): word 0 at Q = 0 (the write flips it), the others at Q = 1
+* the static circuits start just under their code-0 levels at every corner (they approach from below, as followers do fast)
+.ic v(vws)={vdd-0.55} v(vms)={vdd-0.6}
 .ic v(xarr.xc0_0.qb)=0.3 v(xarr.xc0_1.qb)=0.3 v(xarr.xc0_2.qb)=0.3 v(xarr.xc0_3.qb)=0.3 v(xarr.xc0_4.qb)=0.3 v(xarr.xc0_5.qb)=0.3
 .ic v(xarr.xc0_6.qb)=0.3 v(xarr.xc0_7.qb)=0.3 v(xarr.xc0_8.qb)=0.3 v(xarr.xc0_9.qb)=0.3 v(xarr.xc0_10.qb)=0.3 v(xarr.xc0_11.qb)=0.3
 .ic v(xarr.xc0_12.qb)=0.3 v(xarr.xc0_13.qb)=0.3 v(xarr.xc0_14.qb)=0.3 v(xarr.xc0_15.qb)=0.3 v(xarr.xc1_0.q)=0.3 v(xarr.xc1_1.q)=0.3

@@ -1,11 +1,12 @@
-vw_level: W-SVL output V_W on entry to read mode, at a word-line edge and 10 us later (run at ss and fs)
-* The W-SVL with its bleed and the load it feeds: 16 word-line drivers and the replica's, each an inverter
+vw_level: W-SVL output V_W after a write's restore, at a word-line edge and 10 us later (run at ss and fs)
+* The W-SVL with its bias and the load it feeds: 16 word-line drivers and the replica's, each an inverter
 * (pMOS 0.6u/0.13u, body on V_W; nMOS 0.3u/0.13u) with 10 fF of word line. Its controls come through kit buffers,
-* timed as svlctl gives them: write mode (PCW = 0, NCW = 1) until 10 ns; read entry at 10 ns: PCW = 1, NDB = 1 and
-* a 0.4 ns NDW pulse; at 14 ns the driver of WL0 turns on (its input falls) and stays on.
+* timed as svlctl gives them (revision 2): the bias on throughout (NDB = VPOK, access mode); a write (PCW = 0) until
+* 10 ns; at 10 ns PCW = 1 and a 0.8 ns NDW pulse (svlctl's at ss); at 14 ns the driver of WL0 turns on and stays on.
+* (The SVL bench, benches/svl_levels.sp, has the same restore driven by svlctl itself.)
 * vw_pre: V_W just before the edge; vw_edge: its least value in the 3 ns after the edge; droop_mv their difference;
 * vw_10us: V_W 10 us into the read mode (WL0 still high); vnw_10us_mv = VDD - vw_10us.
-* Then a write entry at 10.011 us (PCW and NDB fall): wr_gap*_mv = VDD - V_W 0.5, 1, 2 ns after, t_restore20_ns
+* Then a write entry at 10.011 us (PCW falls): wr_gap*_mv = VDD - V_W 0.5, 1, 2 ns after, t_restore20_ns
 * the time from PCW's fall until V_W is within 20 mV of VDD (pSw restoring C_W from the read level).
 .param code = {trim}
 Vdd VDD 0 {vdd}
@@ -14,9 +15,9 @@ Vs_pcw sPCW 0 PWL(0 0 10n 0 10.1n {vdd} 10.011u {vdd} 10.0111u 0)
 Xb_pcw PCW sPCW VDD 0 sg13g2_buf_4
 Vs_ncw sNCW 0 {vdd}
 Xb_ncw NCW sNCW VDD 0 sg13g2_buf_4
-Vs_ndw sNDW 0 PWL(0 0 10.1n 0 10.15n {vdd} 10.5n {vdd} 10.55n 0)
+Vs_ndw sNDW 0 PWL(0 0 10.1n 0 10.15n {vdd} 10.9n {vdd} 10.95n 0)
 Xb_ndw NDW sNDW VDD 0 sg13g2_buf_4
-Vs_ndb sNDB 0 PWL(0 0 10n 0 10.1n {vdd} 10.011u {vdd} 10.0111u 0)
+Vs_ndb sNDB 0 {vdd}
 Xb_ndb NDB sNDB VDD 0 sg13g2_buf_4
 Vs_t0 sT0 0 {vdd*(floor(code/1)-2*floor(code/2))}
 Vs_t1 sT1 0 {vdd*(floor(code/2)-2*floor(code/4))}
@@ -97,7 +98,7 @@ meas tran vw_10us find v(vw) at=10.01u
 meas tran vdd_v find v(vdd) at=10.01u
 let vnw_10us_mv = (vdd_v - vw_10us)*1000
 print vnw_10us_mv
-* write right after the read (F8): PCW falls at 10.011 us (pSw on, bleed off); V_W left below VDD 0.5, 1, 2 ns later
+* write right after the read (F8): PCW falls at 10.011 us (pSw on, the bias stays on); V_W left below VDD 0.5, 1, 2 ns later
 meas tran vw_w05 find v(vw) at=10.0115u
 meas tran vw_w1 find v(vw) at=10.012u
 meas tran vw_w2 find v(vw) at=10.013u

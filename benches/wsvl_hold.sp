@@ -1,7 +1,7 @@
 wsvl_hold: W-SVL supply current in hold, from a transient after settling (run at ff, 85 C, 1.32 V)
 * Controls as svlctl gives them, through kit buffers: read mode until 10 ns (PCW = 1, NCW = 1, NDB = 1); hold entry
-* at 10 ns: NCW = 0 (hold switch and followers off, the clamp on: V_W held at 0), a 0.4 ns NDW pulse, NDB = READ falls
-* (bleed off in hold).
+* at 10 ns: NCW = 0 (hold switch and followers off, the clamp on: V_W held at 0), a 0.4 ns NDW pulse, NDB = VPOK falls
+* (the bias off in hold).
 * TRIM from {trim} (static). The word-line drivers are left out: with V_W at 0 they draw nothing from VDD.
 * i_wsvl_hold_na: the W-SVL's current from VDD (the buffers have their own supply), averaged over 1.8 .. 2.0 us.
 .param code = {trim}

@@ -1,0 +1,45 @@
+# SVL blocks to revision 2: svlctl, msvl, wsvl and the SVL bench
+
+What changed (architecture.md "Modes", "Trim", review F12, F15, G1, G3), the failures met on the way, and the figures.
+All figures are schematic (leaf netlists from cells/*.sch), one core, ngspice through `signoff sim` unless said.
+
+## Circuits
+
+- msvl: write base leg MWB 1/0.3 um (gate WSK) and units of 3/0.3 um (1, 2, 4, 8 fingers, gates ENR.T as before) as
+  the followers; write sink: a 0.6/10 um nMOS behind two 0.3/0.13 um nMOS switches, all gates WSK (5.0 uA at ss,
+  6.9 tt, 8.0 ff at code 8); the two-diode stack (2 x 3/0.13 um) unchanged as the only hold path; pSmd 12/0.13 um.
+- wsvl: bias 0.5/20 um (gate NDB = VPOK: on in read and write, off in hold): 3.5 uA ss .. 4.3 uA ff; followers base
+  1/1 um, units 12/1 um as 4 fingers of 3 um; pSw and the hold switch stacks of two pMOS at L = 0.3 um (32 um and
+  6 um wide); nSwd 7/0.13 um; leg-gate drivers with pMOS 2-stacks at L = 0.3 um (0.6, 1.2, 2.2, 4.5 um).
+- svlctl: see docs/design.md, "Mode logic": WRITE set at the CLK rise if EN is still high, held until CLKd (CLK
+  through a MIM-loaded delay) falls; WSK, PCW, CM, PDM, NDW from it; NDB = VPOK; NCWB = not VPOK; WRDY from a
+  replica of pSw.
+
+## Failures met, their cause and fix
+
+1. One wide finger is not the device: sg13_lv_nmos w=24u ng=1 at L = 1 um gives Vgs 289 mV at 1 uA (ss), 24u as
+   8 fingers 341 mV, the same as 8 separate 3 um devices (scratch op, /tmp/svl/dev/ng.sp). Legs are drawn and
+   netlisted as fingers of 3 um at most.
+2. The long sink leaks in hold: a 0.6/10 um nMOS (low Vt, reverse short-channel effect) with VGS = 0 leaks about
+   1 nA at ff, 85 C from V_M (0.86 V); behind two 0.3/0.13 um switches the stack leaks 0.11 nA. A pMOS switch (gate
+   WSKB, off by 0.45 V in hold) leaked nothing but starved the sink at ss (VSG = V_M, 1.6 uA at code 0, span 85 mV).
+3. pSw's off current: a 2-stack of 6/0.13 um pMOS leaks 5.6 nA at ff in hold (the W-SVL took 13.8 nA by op, 27.8 nA
+   with 20 um, which restored V_W in time); a pMOS at L = 0.3 um leaks 7.8 times less (4.26 to 0.55 nA/um at ff,
+   1.32 V) for 1.9 times less conductance near VDD (ss). pSw 2 x 32/0.3 um: V_W from code 0's read level to within
+   20 mV of VDD 2.3 ns after PCW falls at ss (was 4.4 ns with 6/0.13 um); W-SVL hold 10.9 nA at ff (was 14.54).
+   The same change at L = 0.3 um on svlctl's pMOS that are off in hold (a 0.3 um 2-stack: 0.48 to 0.13 nA).
+4. A write step glitched at a hold edge: ENR, heavily loaded, falls 0.97 ns after CLK at ss (0.45 at ff), so
+   CLK.ENR.ENP.WER was high for that time when WE was high at the hold edge (WSK to 73 mV at ff with a CLK delay of
+   0.25 ns). Fix: WRITE is set only while EN (the pin) is still high, then holds itself; no CLK delay on the set.
+5. The followers' gates dipped: the NDW pulse swings V_W by 0.3-0.6 V and the followers' gate-source capacitance
+   (96 um2 of gate in leg 3) pulled leg 3's gate from 1.08 to 0.94 V at ss (minimum 0.15/0.6 um drivers), so V_W
+   recovered at 40 mV/ns and the band failed (119 mV). Leg-gate drivers of 0.6-4.5 um at L = 0.3 um: 42 mV at ss.
+6. pSw fought the NDW pulse: PCW rose slowly into pSw's 10 um2 of gate, so V_W went back above its read level at
+   the next edge (tt: +88 mV). PCW's pull-up 1.0 um (it is on in hold: no leakage cost).
+7. The SVL bench's operating point failed: the static circuits' trim nodes (ST0) and the transient's (sT0) are one
+   node to ngspice (names are not case-sensitive); the static levels are now sampled during the transient.
+
+## Figures
+
+svlctl's hold current with its real loads and rowdec's 17 clamps on NCWB (`signoff sim signoff/sram16x16.toml
+aon_hold --corner ff`): see the report below; W-SVL hold (`... wsvl_hold --corner ff`): 10.9 nA.
