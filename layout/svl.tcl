@@ -141,7 +141,7 @@ proc buslabel {net x y} {
 proc draw_svl {} {
     global xr xt ytop
     # ------------------------------------------------------------ M-SVL, above the Metal3 buses, left
-    # band A: nSm trim legs, 15 unit fingers 3.0/0.3 interleaved (leg i of 2^i fingers; finger k
+    # band A: nSm trim legs, 15 unit fingers 1.5/0.3 interleaved (leg i of 2^i fingers; finger k
     # belongs to leg 3 - (trailing zeros of k), so each leg is spread symmetrically about the centre),
     # the hold path MB1-MB2 (3 x 1.0/0.13 each, diode-connected), the write base leg and the write sink; band B: the gating NAND2 + inverter
     # nMOS of each leg (0.15/0.13); band C: their pMOS; band D: pSmd (12 x 1/0.13) and pSm (8 x 1/0.13)
@@ -162,14 +162,14 @@ proc draw_svl {} {
     # of it), the write base leg's and sink's gate WSK that of G0 (one finger at the centre)
     set gA [dict create G0 [expr {$Yu + 3.30}] G1 [expr {$Yu + 3.85}] G2 [expr {$Yu + 4.40}] G3 [expr {$Yu + 4.95}] \
                 VDD [expr {$Yu + 4.40}] NB [expr {$Yu + 4.95}] WSK [expr {$Yu + 3.30}]]
-    set e [mos_row n $MX [expr {$Y0 + 2.20}] 3.0 0.30 $regs $gts $yA $gA 0]
+    set e [mos_row n $MX [expr {$Y0 + 2.20}] 1.5 0.30 $regs $gts $yA $gA 0]
     set xb [expr {$e + 0.70}]
     set e [mos_row n $xb [expr {$Y0 + 2.20}] 1.0 0.13 {VDD NB VDD NB VM NB VM} {VDD VDD VDD NB NB NB} $yA $gA 1]
     m3join NB [expr {$xb + 3.40}] [list [dict get $yA NB] [dict get $gA NB]]
-    # write base leg MWB (1.0/0.3, VDD to VM, gate WSK); the sink's switches MSKA, MSKB (0.3/0.13) and the long
+    # write base leg MWB (0.5/0.3, VDD to VM, gate WSK); the sink's switches MSKA, MSKB (0.3/0.13) and the long
     # sink MSK (0.6/10), gates WSK
     set xw [expr {$e + 0.40}]
-    set e [mos_row n $xw [expr {$Y0 + 2.20}] 1.0 0.30 {VDD VM} {WSK} $yA $gA 0]
+    set e [mos_row n $xw [expr {$Y0 + 2.20}] 0.5 0.30 {VDD VM} {WSK} $yA $gA 0]
     set xs [expr {$e + 0.90}]
     set e [mos_row n $xs [expr {$Y0 + 2.20}] 0.30 0.13 {VM SKA SK} {WSK WSK} $yA $gA 0]
     set e [mos_row n [expr {$e + 0.60}] [expr {$Y0 + 2.20}] 0.60 10.0 {SK VSS} {WSK} $yA $gA 1]

@@ -3,7 +3,7 @@
 four binary trim legs and the write sink."""
 from schgen import Sch, overrides
 
-P = dict(wpsm="8u", ngpsm=8, wu="3u", lf="0.3u", wwb="1u", wb="3u", ngb=3, wpd="12u", ngpd=12,
+P = dict(wpsm="8u", ngpsm=8, wu="1.5u", lf="0.3u", wwb="0.5u", wb="3u", ngb=3, wpd="12u", ngpd=12,
          wsk="0.6u", lsk="10u", wsw="0.3u")
 
 
