@@ -13,8 +13,7 @@ svl_levels: the SVLs' levels and bands: the real M-SVL on the array, the real W-
 *  vm_wrdy_mv: the same at WRDY's 50 % rise; vw_band_mv: |V_W at the CLK rise after the write (t_CKL = 5 ns) -
 *  V_W(read) settled before the write| (band 50 mV); t_wrdy_ns: CLK to WRDY; vw_at_wrdy_gap_mv: VDD - V_W at WRDY.
 *  Static levels (operating points of a second M-SVL and W-SVL with static controls: M-SVL in write with the
-*  array's leakage in write as kit MOS with m= (16 x 16 cells, half of them storing 1), W-SVL in read with 17
-*  word-line drivers as its load) at codes 0..15: vm_w<k> and vw_r<k> for k = 0, 4, 8, 12, 15; vm_span_mv,
+*  array's leakage in write as kit MOS with m=, the W-SVL in read at its bias) at codes 0..15: vm_w<k> and vw_r<k> for k = 0, 4, 8, 12, 15; vm_span_mv,
 *  vw_span_mv (level at 15 - level at 0); vm_nonmono, vw_nonmono (count of steps k -> k+1 that do not rise);
 *  vm_w_trim, vw_r_trim (at the trim code); vm_step01_mv, vm_step1415_mv, vw_step01_mv, vw_step1415_mv.
 .param code = {trim}
@@ -131,8 +130,8 @@ Rrbl RBL VDD 2k
 .ic v(xarr.xc15_12.q)=0.3 v(xarr.xc15_13.q)=0.3 v(xarr.xc15_14.q)=0.3 v(xarr.xc15_15.q)=0.3
 * --- static levels: a second M-SVL in write (CM = PDM = WSK = ENR = 1) on the array's leakage in write (the leaking
 * devices of 256 cells as kit MOS with m = 256, each cell's high node at V_M and low node at 0, bitlines at VDD, word
-* lines at 0, V_S = 0; the replica column left out), a second W-SVL in read (PCW = NCW = NDB = 1, NDW = 0) on 17
-* word-line drivers (inverters, input high: off), on their own steady supply VDDS; T steps through codes 0..15
+* lines at 0, V_S = 0; the replica column left out), a second W-SVL in read (PCW = NCW = NDB = 1, NDW = 0) with its
+* bias as the load (word-line drivers, off, draw nothing in DC), on their own steady supply VDDS; T steps through codes 0..15
 * during the transient (code 0 until 40 ns, from nothing, then 7 ns a code, 10 ns for code 4 and 20 ns for code 8,
 * where the wide legs' gates switch), each level read 0.5 ns before the next step
 Vdds VDDS 0 {vdd}
@@ -146,40 +145,6 @@ XLA2 VMS 0 0 0 sg13_lv_nmos w=0.20u l=0.13u ng=1 m=256
 XLA3 0 VMS VMS VDDS sg13_lv_pmos w=0.15u l=0.13u ng=1 m=256
 XLA5 VDDS 0 VMS 0 sg13_lv_nmos w=0.20u l=0.13u ng=1 m=256
 Xws SC1 SC1 0 SC1 TS0 TS1 TS2 TS3 VWS VDDS 0 wsvl
-XPD0 D0 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-XND0 D0 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XPD1 D1 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-XND1 D1 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XPD2 D2 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-XND2 D2 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XPD3 D3 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-XND3 D3 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XPD4 D4 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-XND4 D4 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XPD5 D5 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-XND5 D5 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XPD6 D6 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-XND6 D6 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XPD7 D7 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-XND7 D7 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XPD8 D8 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-XND8 D8 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XPD9 D9 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-XND9 D9 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XPD10 D10 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-XND10 D10 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XPD11 D11 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-XND11 D11 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XPD12 D12 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-XND12 D12 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XPD13 D13 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-XND13 D13 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XPD14 D14 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-XND14 D14 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XPD15 D15 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-XND15 D15 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XPD16 D16 VDDS VWS VWS sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-XND16 D16 VDDS 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 .control
 * the transient at the trim code (the static circuits step through the codes meanwhile)
 tran 0.02n 171n 0 0.1n uic

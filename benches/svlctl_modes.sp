@@ -6,8 +6,8 @@ svlctl_modes: svlctl alone with its loads through a mode sequence from power-up 
 * runs from a bench VDDP that is off while ENR = 0 (so WER floats in hold, as in the macro), and it changes in the
 * CLK low phase, 5 ns before the edge (ctl's WE latch is open while CLK is low); it is high at the hold edge 6.
 * svlctl senses VDDP (the wake waits for it) from the bench header xpg below.
-* Loads are the SVL gates and wires as capacitors (estimates): CM 40 fF (pSm), PDM 20 fF (pSmd), WSK 60 fF (the
-* M-SVL's long sink, 6 um2 of gate, its switches and write base leg), PCW 30 fF (pSw), NCW 50 fF (nSw base leg,
+* Loads are the SVL gates and wires as capacitors (estimates): CM 40 fF (pSm), PDM 40 fF (pSmd), WSK 100 fF (the
+* M-SVL's long sink, 10 um2 of gate, its switches and write base leg), PCW 100 fF (pSw, 10 um2 of gate), NCW 50 fF (nSw base leg,
 * leg gates and hold switch), NDW 30 fF (nSwd), NDB 90 fF (the bias, 10 um2 of gate), PGB the pgate header itself,
 * ENR 20 fF, WRDY 15 fF; NCWB: the 17 WL/RWL clamps of rowdec as kit nMOS 0.15/0.13 (their gate tunnelling in hold
 * is svlctl's current) and 20 fF of wire.
@@ -29,12 +29,12 @@ ven ens 0 pwl(0 0 165n 0 165.1n {vdd} 265n {vdd} 265.1n 0 285n 0 285.1n {vdd} 32
 vwe wers 0 pwl(0 0 185n 0 185.1n {vdd} 205n {vdd} 205.1n 0 245n 0 245.1n {vdd} 275n {vdd} 275.1n 0)
 
 ccm cm 0 40f
-cpdm pdm 0 20f
-cpcw pcw 0 30f
+cpdm pdm 0 40f
+cpcw pcw 0 100f
 cncw ncw 0 50f
 cndw ndw 0 30f
 cndb ndb 0 90f
-cwsk wsk 0 60f
+cwsk wsk 0 100f
 cncwb ncwb 0 20f
 xcl0 0 ncwb 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 xcl1 0 ncwb 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1

@@ -172,7 +172,7 @@ proc draw_svl {} {
     set e [mos_row n $xw [expr {$Y0 + 2.20}] 0.5 0.30 {VDD VM} {WSK} $yA $gA 0]
     set xs [expr {$e + 0.90}]
     set e [mos_row n $xs [expr {$Y0 + 2.20}] 0.30 0.13 {VM SKA SK} {WSK WSK} $yA $gA 0]
-    set e [mos_row n [expr {$e + 0.60}] [expr {$Y0 + 2.20}] 0.60 10.0 {SK VSS} {WSK} $yA $gA 1]
+    set e [mos_row n [expr {$e + 0.60}] [expr {$Y0 + 2.20}] 1.0 10.0 {SK VSS} {WSK} $yA $gA 1]
     buslabel WSK [expr {$xw + 0.50}] [dict get $gA WSK]
     set ::msvl_xend $e
     # bands B and C, one 3.0 um slot a leg

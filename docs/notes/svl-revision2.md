@@ -5,9 +5,9 @@ All figures are schematic (leaf netlists from cells/*.sch), one core, ngspice th
 
 ## Circuits
 
-- msvl: write base leg MWB 1/0.3 um (gate WSK) and units of 3/0.3 um (1, 2, 4, 8 fingers, gates ENR.T as before) as
+- msvl: write base leg MWB 0.5/0.3 um (gate WSK) and units of 1.5/0.3 um (1, 2, 4, 8 fingers, gates ENR.T as before) as
   the followers; write sink: a 0.6/10 um nMOS behind two 0.3/0.13 um nMOS switches, all gates WSK (5.0 uA at ss,
-  6.9 tt, 8.0 ff at code 8); the two-diode stack (2 x 3/0.13 um) unchanged as the only hold path; pSmd 12/0.13 um.
+  6.9 tt, 8.0 ff at code 8); the two-diode stack (2 x 3/0.13 um) unchanged as the only hold path; pSmd 6/0.13 um (a pMOS to VSS: it stops near |Vtp|).
 - wsvl: bias 0.5/20 um (gate NDB = VPOK: on in read and write, off in hold): 3.5 uA ss .. 4.3 uA ff; followers base
   1/1 um, units 12/1 um as 4 fingers of 3 um; pSw and the hold switch stacks of two pMOS at L = 0.3 um (32 um and
   6 um wide); nSwd 7/0.13 um; leg-gate drivers with pMOS 2-stacks at L = 0.3 um (0.6, 1.2, 2.2, 4.5 um).
