@@ -6,8 +6,8 @@ All figures are schematic (leaf netlists from cells/*.sch), one core, ngspice th
 ## Circuits
 
 - msvl: write base leg MWB 0.5/0.3 um (gate WSK) and units of 1.5/0.3 um (1, 2, 4, 8 fingers, gates ENR.T as before) as
-  the followers; write sink: a 0.6/10 um nMOS behind two 0.3/0.13 um nMOS switches, all gates WSK (5.0 uA at ss,
-  6.9 tt, 8.0 ff at code 8); the two-diode stack (2 x 3/0.13 um) unchanged as the only hold path; pSmd 6/0.13 um (a pMOS to VSS: it stops near |Vtp|).
+  the followers; write sink: a 1.0/10 um nMOS behind two 0.3/0.13 um nMOS switches, all gates WSK (7.5 uA at ss,
+  10.4 tt, 12.2 ff at code 8); the two-diode stack (2 x 3/0.13 um) unchanged as the only hold path; pSmd 6/0.13 um (a pMOS to VSS: it stops near |Vtp|).
 - wsvl: bias 0.5/20 um (gate NDB = VPOK: on in read and write, off in hold): 3.5 uA ss .. 4.3 uA ff; followers base
   1/1 um, units 12/1 um as 4 fingers of 3 um; pSw and the hold switch stacks of two pMOS at L = 0.3 um (32 um and
   6 um wide); nSwd 7/0.13 um; leg-gate drivers with pMOS 2-stacks at L = 0.3 um (0.6, 1.2, 2.2, 4.5 um).
@@ -39,7 +39,31 @@ All figures are schematic (leaf netlists from cells/*.sch), one core, ngspice th
 7. The SVL bench's operating point failed: the static circuits' trim nodes (ST0) and the transient's (sT0) are one
    node to ngspice (names are not case-sensitive); the static levels are now sampled during the transient.
 
-## Figures
+8. Wide units leak in hold: the units' gates sit at 0 with VDD on their drains; 45 um of 3/0.3 um units added
+   0.47 nA at ff (gate-drain leakage, width-proportional, the same at L = 0.13 um) to the hold_snm deck's supply
+   current (48.49 nA with the first circuit's M-SVL, op, ff, 1.32 V). Units 1.5/0.3 um: +0.41 nA in all (units
+   0.23, the sink's stack 0.10, pSmd 0.10), against 3.6 nA saved in the W-SVL.
+9. V_M's band at ff: with 1.5 um units and a 0.6/10 um sink (8 uA) V_M was still 29.5 mV under its level at the
+   word line (the PDM pulse is 0.69 ns at ff, the follower's last 30 mV take C vT / I); a 1.0/10 um sink
+   (12 uA): 8.4 mV.
+
+## Figures (schematic)
+
+Static levels, operating points of the leaf netlists (scratch decks /tmp/svl/dev/mop.py and wop.py: the M-SVL in
+write, CM = PDM = WSK = ENR = VDD, no array load; the W-SVL in read at its bias), mV, codes 0, 1, 2, 4, 8, 12, 15:
+
+| corner | V_M(write) | span | sink | v_nw = VDD - V_W(read), codes 0, 1, 4, 8, 12, 14, 15 | span | bias |
+|--------|------------|------|------|------------------------------------------------------|------|------|
+| ss 1.08 V -20 C | 449 550 577 601 622 633 639 | 191 | 7.5 uA | 517 391 354 338 328 325 323 | 194 | 3.48 uA |
+| tt 1.20 V 25 C  | 595 710 743 772 798 811 819 | 224 | 10.4 | 483 339 296 276 265 261 259 | 224 | 4.10 |
+| ff 1.32 V 85 C  | 756 885 922 956 986 1002 1011 | 255 | 12.2 | 439 274 224 201 188 183 181 | 258 | 4.31 |
+| sf 1.08 V -20 C | 469 569 597 622 643 655 661 | 192 | 8.2 | 499 372 335 319 309 305 304 | 195 | 3.70 |
+| fs 1.32 V 85 C  | 734 865 902 936 966 982 990 | 256 | 11.5 | 457 292 242 219 206 201 199 | 258 | 4.11 |
+
+Five-corner spread at code 8: v_nm = VDD - V_M(write) 458 (ss) to 334 mV (ff): 124 mV; v_nw 338 (ss) to 201 (ff):
+137 mV; each under the smallest span (191 and 194 mV at ss). Steps shrink with the code; every step rises.
+V_W(read) at ss, code 8: 0.742 V (the first circuit: 0.744 V settled).
+
 
 svlctl's hold current with its real loads and rowdec's 17 clamps on NCWB (`signoff sim signoff/sram16x16.toml
 aon_hold --corner ff`): see the report below; W-SVL hold (`... wsvl_hold --corner ff`): 10.9 nA.
