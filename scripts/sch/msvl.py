@@ -14,13 +14,13 @@ if __name__ == "__main__":
             note_at=(60, -20), note_size=0.2)
     s.text("M-SVL: cell supply V_M. Read and idle (CM = 0): pSm holds V_M at VDD. Write (CM = 1, WSK = 1, the CLK-high "
            "phase): the PDM pulse lets pSmd drop V_M under its level, then V_M = VDD - Vgs of the nSm followers (write "
-           "base leg + trim legs) at the write sink's current, 5-8 uA: the sink, not the array, is their load, so "
+           "base leg + trim legs) at the write sink's current, 7.5-12.2 uA: the sink, not the array, is their load, so "
            "the code moves the level. Hold (CM = 1, ENR = 0, WSK = 0): only the two-diode stack at the array's leakage. "
            "Trim legs 1, 2, 4, 8 units on when ENR and T(n) (static in access; in read their source sits at VDD).",
            -600, -560, 0.3)
     s.pmos("VM", "CM", "VDD", P["wpsm"], "0.13u", P["ngpsm"], b="VDD", name="MPSM", at=(0, -300),
            why=f"pSm {P['wpsm']}/0.13u, {P['ngpsm']} fingers: lifts C_M (272 cells + wire, about 0.6 pF) from its lowest "
-           "write step (code 0, ss, 0.48 V) to within 20 mV of VDD inside the CLK low phase's 1 ns")
+           "write step (code 0, ss, 0.45 V) to within 20 mV of VDD inside the CLK low phase's 1 ns")
     s.pmos("VSS", "PDM", "VM", P["wpd"], "0.13u", P["ngpd"], b="VDD", name="MPSMD", at=(0, -100),
            why=f"pSmd {P['wpd']}/0.13u: pulls C_M down during the PDM pulse, under the write level (the followers then "
            "pull it up fast); a pMOS to VSS stops near |Vtp| by itself, so the unselected cells never see less")
@@ -33,15 +33,15 @@ if __name__ == "__main__":
            why=f"hold path, lower diode {P['wb']}/0.13u, {P['ngb']} fingers: as MB1")
     s.nmos("VDD", "WSK", "VM", P["wwb"], P["lf"], 1, b="VSS", name="MWB", at=(0, 450),
            why=f"write base leg {P['wwb']}/{P['lf']}: follower, gate WSK (on in the write's high phase only); a third of "
-           "a unit, so code 0 alone sits 90-110 mV under code 1 and the codes span more than the five corners' "
-           "spread at code 8 (ss 171 mV against 131); V_M(write) at code 0 0.48 V at ss, over the 0.4 V hold line")
+           "a unit, so code 0 alone sits 100-130 mV under code 1 and the codes span more than the five corners' "
+           "spread at code 8 (ss 191 mV against 124); V_M(write) at code 0 0.45 V at ss, over the 0.4 V hold line")
     s.nmos("VM", "WSK", "SKA", P["wsw"], "0.13u", 1, b="VSS", name="MSKA", at=(300, 450),
            why=f"sink switch {P['wsw']}/0.13u, two in series (gate WSK): in hold the long sink alone (low Vt) leaks "
            "about 1 nA at ff from V_M; with the two short off devices above it the stack leaks 0.11 nA (op, ff, 85 C, "
            "V_M 0.86 V); in write they pass the sink current with tens of mV")
     s.nmos("SKA", "WSK", "SK", P["wsw"], "0.13u", 1, b="VSS", name="MSKB", at=(300, 650))
     s.nmos("SK", "WSK", "VSS", P["wsk"], P["lsk"], 1, b="VSS", name="MSK", at=(300, 850),
-           why=f"write sink {P['wsk']}/{P['lsk']}: long nMOS, 5.0 uA (ss) to 8.0 uA (ff) at V_M(write) (its "
+           why=f"write sink {P['wsk']}/{P['lsk']}: long nMOS, 7.5 uA (ss) to 12.2 uA (ff) at V_M(write) (its "
            "gate at VDD): the followers' defined load, some 50 times the array's leakage in write; on only while WSK")
     s.trim_legs(900, "VDD", "VM", P["wu"], P["lf"], "ENR",
                 lambda n, k: f"nSm trim leg {n}: {k} unit(s) of {P['wu']}/{P['lf']} as {k} finger(s), in weak inversion "

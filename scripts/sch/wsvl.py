@@ -36,14 +36,14 @@ if __name__ == "__main__":
            why="inverter NCW -> NCWB for the hold switch: minimum, switches only at hold entry and exit")
     s.nmos("NCWB", "NCW", "VSS", "0.15u", "0.13u", 1, b="VSS", name="MNN", at=(0, 250))
     s.nmos("H", "NCW", "VW", P["wb"], P["lf"], 1, b="VSS", name="MNB", at=(0, 450),
-           why=f"nSw base leg {P['wb']}/{P['lf']}: follower; small (a twelfth of a unit), so code 0 alone sits 130-160 mV "
+           why=f"nSw base leg {P['wb']}/{P['lf']}: follower; small (a twelfth of a unit), so code 0 alone sits 125-165 mV "
            "under code 1 and the codes span more than the five corners' spread at code 8. L = 1 um has the least Vgs "
            "here (reverse short-channel effect)")
     s.nmos("VW", "NDW", "VSS", P["wd"], "0.13u", P["ngd"], b="VSS", name="MNSWD", at=(0, 650),
            why=f"nSwd {P['wd']}/0.13u, {P['ngd']} fingers: during the NDW pulse (after a write) pulls C_W from VDD to under V_W(read) at every "
            "code and corner against the followers; the followers then pull V_W up into its band within the CLK low phase")
     s.nmos("VW", "NDB", "VSS", P["wbl"], P["lbl"], 1, b="VSS", name="MNBL", at=(0, 850),
-           why=f"bias {P['wbl']}/{P['lbl']}: long device, 3.5 uA (ss) .. 4.2 uA (ff) at V_W(read): the followers' defined "
+           why=f"bias {P['wbl']}/{P['lbl']}: long device, 3.5 uA (ss) .. 4.3 uA (ff) at V_W(read): the followers' defined "
            "load; on in access (NDB = VPOK), off in hold; larger would lower V_W (slower read) for a faster band")
     s.nmos("VW", "NCWB", "VSS", "0.3u", "0.13u", 1, b="VSS", name="MNCL", at=(300, 850),
            why="hold clamp 0.3u/0.13u, gate NCWB (high in hold and at a wake until VPOK): holds V_W at 0 against pSw's off "
