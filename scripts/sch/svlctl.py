@@ -71,8 +71,8 @@ if __name__ == "__main__":
     s.g('PCW', [[('WRITE', pn), ('WRITE', pn)]], [[('WRITE', P['pcwp'])]], why=f'PCW = not WRITE into pSw (32u/0.3u, about 90 fF): nMOS {pn:g} x2 ({H}), the write-entry edge; pMOS {P["pcwp"]:g} (on in hold: no leakage cost) turns pSw off fast at the write\'s end, before the NDW pulse pulls V_W down')
     s.g('WSK', [[('wrb', b)]], [[('wrb', P['wskp'])]], vdd='VDDP', why=f'WSK = WRITE into the M-SVL sink and write base leg (about 15 fF): pMOS {P["wskp"]:g} on VDDP (nothing leaks in hold), nMOS on in hold')
     c = P['cmn']
-    s.g('CM', [[('wrb', c), ('ENR', c), ('ENR', c)]], [[('ENR', b)], [('wrb', 0.6)]],
-        why=f'CM = not(ENR.not WRITE) into pSm (20-50 fF): nMOS {c:g} x3 (the restore at the CLK fall), ENR doubled ('+H+'); pMOS wrb 0.6 (write entry)')
+    s.g('CM', [[('wrb', c), ('ENR', c), ('ENR', c)]], [[('ENR', 0.6)], [('wrb', 0.6)]],
+        why=f'CM = not(ENR.not WRITE) into pSm (20-50 fF): nMOS {c:g} x3 (the restore at the CLK fall), ENR doubled ('+H+'); pMOS wrb 0.6 (write entry), ENR 0.6 (hold entry: CM must rise fast, or the hold-entry PDM pulse was 0.16 ns at tt and none at sf with 0.3)')
     # PDM: low pulse when CM rises (write entry, hold entry)
     gl(s, 'cmb', [[('CM', b)]], [[('CM', a), ('CM', a)]], why='cmb = not CM: min, pMOS '+H+' at L 0.3')
     s.g('cmd', [[('cmb', a), ('cmb', a)]], [[('cmb', b)]], why='cmd = CM delayed: nMOS min x2 ('+H+') into a MIM load')

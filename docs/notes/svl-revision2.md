@@ -65,5 +65,26 @@ Five-corner spread at code 8: v_nm = VDD - V_M(write) 458 (ss) to 334 mV (ff): 1
 V_W(read) at ss, code 8: 0.742 V (the first circuit: 0.744 V settled).
 
 
+Bands and write timing: the SVL bench (`signoff sim signoff/sram16x16.toml svl_levels --corner C -j 1`, code 8 unless
+`-D trim_C=K`), schematic, the array (spice/array.spice) as V_M's load and rowdec as V_W's, svlctl driving:
+
+| corner | code | V_M at WL0's rise - settled write level (30 mV) | V_W at the next CLK rise - settled read level (50 mV) | CLK to WRDY | CLK to WL0 | VDD - V_W at WRDY |
+|--------|------|------|------|---------|---------|---------|
+| ss | 8  | 21.2 mV | 42.6 mV | 3.80 ns | 4.25 ns | 6.3 mV |
+| tt | 8  | 3.9  | 25.6 | 2.41 | 2.68 | 16.5 |
+| ff | 8  | 8.4  | 31.3 | 1.83 | 2.01 | 21.7 |
+| sf | 8  | 8.3  | 28.6 | 2.95 | 3.29 | 10.6 |
+| fs | 8  | 2.7  | 42.7 | 2.16 | 2.38 | 20.0 |
+| ss | 15 | 17.2 | 36.0 | 3.81 | 4.26 | 6.1 |
+| ss | 0  | 150.6 (open) | 91.6 (open) | 3.79 | 4.24 | 11.8 |
+| fs | 0  | 58.0 (open) | 259.6 (open) | 2.13 | 2.36 | 43.8 (open) |
+
+Open at code 0: with the base leg alone, V_M cannot be pulled under 0.45 V at ss by pSmd (a pMOS to VSS stops near
+|Vtp|: V_M least 0.58 V in 1.9 ns of PDM), and the NDW pulse takes V_W 0.11-0.36 V under its code-0 level, from
+where the 1 um base leg alone does not lift it within t_CKL. WRDY's replica, sized at ss and code 8 with twice the
+margin, is 44 mV early at fs and code 0 (V_W starts 0.25 V lower there). Codes 0-2 need larger base legs (less
+span) or a level-ended NDW pulse; not done. The bench's static sample at code 0 reads 36 mV under the operating
+point at ss (0.526 against 0.563 V); not explained yet.
+
 svlctl's hold current with its real loads and rowdec's 17 clamps on NCWB (`signoff sim signoff/sram16x16.toml
 aon_hold --corner ff`): see the report below; W-SVL hold (`... wsvl_hold --corner ff`): 10.9 nA.
