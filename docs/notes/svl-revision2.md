@@ -86,5 +86,16 @@ margin, is 44 mV early at fs and code 0 (V_W starts 0.25 V lower there). Codes 0
 span) or a level-ended NDW pulse; not done. The bench's static sample at code 0 reads 36 mV under the operating
 point at ss (0.526 against 0.563 V); not explained yet.
 
-svlctl's hold current with its real loads and rowdec's 17 clamps on NCWB (`signoff sim signoff/sram16x16.toml
-aon_hold --corner ff`): see the report below; W-SVL hold (`... wsvl_hold --corner ff`): 10.9 nA.
+Hold and the other block benches (schematic, `signoff sim signoff/sram16x16.toml BENCH --corner C -j 1`):
+- aon_hold, ff: svlctl_hold_na 13.03 (the first circuit 13.04; now with rowdec's 17 clamps on NCWB, about 0.17 nA
+  of gate tunnelling), iso 6.54; wsvl_hold, ff: 11.44 nA (14.54).
+- the hold_snm deck's supply current at ff, 1.32 V (M-SVL, L-SVL, lumped array; op in a copy of its run folder):
+  48.90 nA against 48.49 nA with the first circuit's M-SVL (+0.41 nA, above).
+- hold_snm (`--corner ss,ff --samples 30`): hold_headroom 0.4083 V at ss, 1.08 V (0.4085 with the first circuit's
+  M-SVL, the same deck); hold SNM mean - 3 sigma 115.4 mV at ss.
+- svlctl_modes: wrdy_in_hold (WRDY and WSK, hold and wake cycles, a hold edge with WE high) 4.4-6.8 mV at all five
+  corners; CLK to WRDY 4.22 ns at ss in that bench (its PCW load, 100 fF, is an estimate; 3.80 ns in the SVL bench),
+  1.95 ns at ff; the first write after a wake 4.97 ns at ss (ENP's clock-to-Q is in the path); the hold-entry PDM
+  pulse 0.44-1.28 ns.
+- write_margin (`--samples 30`), V_M at its write level with the sink on (code 8): 462.2 mV at ss (V_M 0.62 V at
+  1.08 V), 419.8 mV at ff (0.74 V), mean - 3 sigma, limit 100.
