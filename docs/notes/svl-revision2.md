@@ -99,3 +99,12 @@ Hold and the other block benches (schematic, `signoff sim signoff/sram16x16.toml
   pulse 0.44-1.28 ns.
 - write_margin (`--samples 30`), V_M at its write level with the sink on (code 8): 462.2 mV at ss (V_M 0.62 V at
   1.08 V), 419.8 mV at ff (0.74 V), mean - 3 sigma, limit 100.
+- array_hold on the drawn array (`signoff sim signoff/array.toml array_hold --corner ff -j 1`, extracted, after
+  `make layout`; `signoff run signoff/array.toml --only drc,lvs -j 1` passes DRC and LVS): 190.14 pA a bit (188.8
+  with the first circuit's M-SVL), V_M 0.857 V, V_S 0.224 V, V_M - V_S 0.633 V, 256 bits kept; area 4312.3 um2.
+- wake (F5): benches/wake.sp is not this part's (it instantiates ctl, whose revision 2 ports are another part's);
+  a scratch copy of its fs run folder with revision 2's svlctl, its WRDY on the first circuit's ctl's RDY input and
+  rowdec's 17 clamps on NCWB (ngspice alone): wl_wake_max_v 9.1 mV at fs (limit 0.1 V; the first circuit 9.2 mV),
+  WRDY at most 8.1 mV in the wake cycle. Its t_vw90 (V_W to 90 % of VDD) has no value: in revision 2 V_W rises to
+  its read level at a wake, not to VDD.
+
