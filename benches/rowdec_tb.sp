@@ -1,21 +1,27 @@
-rowdec_tb: row decoder, all 16 addresses one-hot, WLEN to WL delay, and no word line in hold
-* A0..A3 from sg13g2_buf_1 (a register output each), WLEN from a sg13g2_buf_4 (ctl's WLEN driver), all powered
-* from VDDP as ctl is. V_W = VDD - 0.28 V (the read level, about 0.8 V at ss). Each WL and RWL carries 10 fF
-* (16 cells' access gates and the wire).
+rowdec_tb: row decoder, all 16 addresses one-hot, WLEN to WL delay with a word line's real load, clamps in hold
+* A0..A3 from sg13g2_buf_1 (a latch output each), WLEN from a sg13g2_buf_4 (ctl's WLEN driver), all powered
+* from VDDP as ctl is. V_W at the lowest read level a read sees: 0.72 V at ss (VDD - 0.36 V at every corner; an ideal
+* source). Each WL and RWL carries a word line's drawn load: 32 access gates of the bitcell (0.20/0.13 sg13_lv_nmos;
+* 16 with drain and source at VSS, as the access device of a cell's low node under a high WL, 16 with both at VDD, the
+* high node's) and 3.0 fF of extracted wire (docs/design.md, "The drawn array").
 * Cycle k (k = 0..15, period 4 ns): address k set at k*4 + 0.2 ns, WLEN high from k*4 + 1 ns to k*4 + 3 ns.
 * rowdec_errors counts, over the 16 cycles and the 16 word lines, each selected line that stays below 90 % of V_W
 * and each other line that rises above 20 % of V_W anywhere in the cycle (address edges included), plus RWL
-* missing a pulse. t_wl_ns: WLEN 50 % to WL 90 % of V_W, slowest of WL0, WL5, WL10, WL15 and RWL;
-* t_wl_fall_ns: WLEN 50 % falling to WL0 10 %.
-* Hold (from 66 ns): V_W falls to 0, then VDDP decays to 0 over 20 ns with WLEN held at its rail (the worst case
-* of a floating ctl); wl_hold_max_mv is the highest word line meanwhile.
+* missing a pulse. t_wl50_ns: WLEN 50 % to WL 50 % of V_W, slowest of WL0, WL5, WL10, WL15 and RWL; t_wl_ns: the
+* same to 90 %; t_wl_fall_ns: WLEN 50 % falling to WL0 10 %.
+* Hold (from 66 ns): NCWB (the clamps' gate) rises at 65.5 ns, V_W falls to 0, then VDDP decays to 0 over 20 ns with
+* WLEN held at its rail (the worst case of a floating ctl); wl_hold_max_mv is the highest word line meanwhile.
+* The clamps' effect: wl_off_max_mv, the highest unselected word line in the 16 access cycles with the clamps off
+* (NCWB = 0, as in access), and i_clamp_hold_na, the current NCWB's source delivers in hold (the 17 clamps' gate current).
 
-.param vnw = 0.28
+.param vnw = 0.36
 .param tp = 4n
 .option reltol=1e-4 method=gear
 
 Vddp VDDP 0 PWL(0 {vdd} 68n {vdd} 88n 0)
 Vvw VW 0 PWL(0 {vdd-vnw} 65n {vdd-vnw} 66n 0)
+Vdda VDDA 0 {vdd}
+Vncwb NCWB 0 PWL(0 0 65.5n 0 65.55n {vdd})
 
 Vs_a0 sA0 0 PULSE(0 {vdd} {tp+0.2n} 50p 50p {tp-50p} {2*tp})
 Vs_a1 sA1 0 PULSE(0 {vdd} {2*tp+0.2n} 50p 50p {2*tp-50p} {4*tp})
@@ -37,30 +43,70 @@ Xb_a2 A2 sA2 VDDP 0 sg13g2_buf_1
 Xb_a3 A3 sA3 VDDP 0 sg13g2_buf_1
 Xb_wlen WLEN sWLEN VDDP 0 sg13g2_buf_4
 
-Xdut A0 A1 A2 A3 WLEN VW WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDDP 0 rowdec
-C0 WL0 0 10f
-C1 WL1 0 10f
-C2 WL2 0 10f
-C3 WL3 0 10f
-C4 WL4 0 10f
-C5 WL5 0 10f
-C6 WL6 0 10f
-C7 WL7 0 10f
-C8 WL8 0 10f
-C9 WL9 0 10f
-C10 WL10 0 10f
-C11 WL11 0 10f
-C12 WL12 0 10f
-C13 WL13 0 10f
-C14 WL14 0 10f
-C15 WL15 0 10f
-Crwl RWL 0 10f
+Xdut A0 A1 A2 A3 WLEN NCWB VW WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDDP 0 rowdec
+.subckt wlload WL VDDA VSS
+* a data word line's drawn load: 32 access gates and 3.0 fF of wire
+Cw WL VSS 3.0f
+XGa0 VSS WL VSS VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1
+XGb0 VDDA WL VDDA VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1
+XGa1 VSS WL VSS VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1
+XGb1 VDDA WL VDDA VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1
+XGa2 VSS WL VSS VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1
+XGb2 VDDA WL VDDA VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1
+XGa3 VSS WL VSS VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1
+XGb3 VDDA WL VDDA VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1
+XGa4 VSS WL VSS VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1
+XGb4 VDDA WL VDDA VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1
+XGa5 VSS WL VSS VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1
+XGb5 VDDA WL VDDA VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1
+XGa6 VSS WL VSS VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1
+XGb6 VDDA WL VDDA VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1
+XGa7 VSS WL VSS VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1
+XGb7 VDDA WL VDDA VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1
+XGa8 VSS WL VSS VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1
+XGb8 VDDA WL VDDA VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1
+XGa9 VSS WL VSS VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1
+XGb9 VDDA WL VDDA VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1
+XGa10 VSS WL VSS VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1
+XGb10 VDDA WL VDDA VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1
+XGa11 VSS WL VSS VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1
+XGb11 VDDA WL VDDA VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1
+XGa12 VSS WL VSS VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1
+XGb12 VDDA WL VDDA VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1
+XGa13 VSS WL VSS VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1
+XGb13 VDDA WL VDDA VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1
+XGa14 VSS WL VSS VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1
+XGb14 VDDA WL VDDA VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1
+XGa15 VSS WL VSS VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1
+XGb15 VDDA WL VDDA VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1
+.ends wlload
+XL0 WL0 VDDA 0 wlload
+XL1 WL1 VDDA 0 wlload
+XL2 WL2 VDDA 0 wlload
+XL3 WL3 VDDA 0 wlload
+XL4 WL4 VDDA 0 wlload
+XL5 WL5 VDDA 0 wlload
+XL6 WL6 VDDA 0 wlload
+XL7 WL7 VDDA 0 wlload
+XL8 WL8 VDDA 0 wlload
+XL9 WL9 VDDA 0 wlload
+XL10 WL10 VDDA 0 wlload
+XL11 WL11 VDDA 0 wlload
+XL12 WL12 VDDA 0 wlload
+XL13 WL13 VDDA 0 wlload
+XL14 WL14 VDDA 0 wlload
+XL15 WL15 VDDA 0 wlload
+XLr RWL VDDA 0 wlload
 
-.save v(WLEN) v(VW) v(RWL) v(WL0) v(WL1) v(WL2) v(WL3) v(WL4) v(WL5) v(WL6) v(WL7) v(WL8) v(WL9) v(WL10) v(WL11)
+.save i(Vncwb) v(WLEN) v(VW) v(RWL) v(WL0) v(WL1) v(WL2) v(WL3) v(WL4) v(WL5) v(WL6) v(WL7) v(WL8) v(WL9) v(WL10) v(WL11)
 + v(WL12) v(WL13) v(WL14) v(WL15)
 
 .control
 tran 10p 90n
+meas tran m_icl avg i(vncwb) from=70n to=90n
+* before linearize, which keeps only the listed vectors
+let i_clamp_hold_na = abs(m_icl) * 1e9
+echo "i_clamp_hold_na = $&i_clamp_hold_na"
 * everything below on a 10 ps grid (linearize takes the tran step, and makes the current plot)
 linearize v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(rwl) v(vw) v(wlen)
 let vw_r = v(vw)[0]
@@ -68,12 +114,18 @@ meas tran m_wlen_hi max v(wlen) from=1n to=3n
 let v50 = m_wlen_hi / 2
 let v90 = 0.9 * vw_r
 let v10 = 0.1 * vw_r
+let v50w = 0.5 * vw_r
 * delays, on cycles 0, 5, 10, 15 and RWL's first pulse
 meas tran m_d0 trig v(wlen) val=v50 rise=1 targ v(wl0) val=v90 rise=1
 meas tran m_d5 trig v(wlen) val=v50 rise=6 targ v(wl5) val=v90 rise=1
 meas tran m_d10 trig v(wlen) val=v50 rise=11 targ v(wl10) val=v90 rise=1
 meas tran m_d15 trig v(wlen) val=v50 rise=16 targ v(wl15) val=v90 rise=1
 meas tran m_dr trig v(wlen) val=v50 rise=1 targ v(rwl) val=v90 rise=1
+meas tran m_h0 trig v(wlen) val=v50 rise=1 targ v(wl0) val=v50w rise=1
+meas tran m_h5 trig v(wlen) val=v50 rise=6 targ v(wl5) val=v50w rise=1
+meas tran m_h10 trig v(wlen) val=v50 rise=11 targ v(wl10) val=v50w rise=1
+meas tran m_h15 trig v(wlen) val=v50 rise=16 targ v(wl15) val=v50w rise=1
+meas tran m_hr trig v(wlen) val=v50 rise=1 targ v(rwl) val=v50w rise=1
 meas tran m_f0 trig v(wlen) val=v50 fall=1 targ v(wl0) val=v10 fall=1
 let tw = m_d0
 if m_d5 > tw
@@ -85,6 +137,21 @@ end
 if m_d15 > tw
   let tw = m_d15
 end
+let th = m_h0
+if m_h5 > th
+  let th = m_h5
+end
+if m_h10 > th
+  let th = m_h10
+end
+if m_h15 > th
+  let th = m_h15
+end
+if m_hr > th
+  let th = m_hr
+end
+let t_wl50_ns = th * 1e9
+echo "t_wl50_ns = $&t_wl50_ns"
 let t_wl_ns = tw * 1e9
 let t_rwl_ns = m_dr * 1e9
 let t_wl_fall_ns = m_f0 * 1e9
@@ -95,6 +162,7 @@ echo "vw_read_v = $&vw_r"
 
 * one-hot check: sample index = time / 10 ps
 let errs = 0
+let offmax = 0
 let k = 0
 while k < 16
   let i1 = k * 400
@@ -112,6 +180,9 @@ while k < 16
       if mx > 0.2 * vw_r
         let errs = errs + 1
       end
+      if mx > offmax
+        let offmax = mx
+      end
     end
     let j = j + 1
   end
@@ -123,6 +194,8 @@ while k < 16
   let k = k + 1
 end
 echo "rowdec_errors = $&errs"
+let wl_off_max_mv = offmax * 1000
+echo "wl_off_max_mv = $&wl_off_max_mv"
 
 * hold: from 66.6 ns (V_W at 0, WLEN at its rail) to the end, VDDP decaying
 let hmax = 0

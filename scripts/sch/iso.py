@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 """Types out cells/iso.sch: the hold boundary on VDD (always on) between the macro's pins and the gated periphery:
-an isolation gate for every input that enters the VDDP domain (CLK into ctl, A0-A3, D0-D15, WE), forced low until
+an isolation gate for every input that enters the VDDP domain (CLK into ctl, A0-A3, D0-D15, WE, EN), forced low until
 VDDP is up (XI = X and VPOK; VPOK is svlctl's NCW: 0 in hold, set at a wake once VDDP is up), and the Q clamps that
 hold Q0-Q15 low while VPOK is 0. Sizes in um; key=value arguments try another size (a trial)."""
 from schgen import Sch, overrides
 
-P = dict(wn=0.15, wp=0.15, ckn=0.6, ckp=0.6, ckn2=0.6, ckp2=1.2, wq=0.15, enn=0.6, enp=0.3)
-INS = [f'A{i}' for i in range(4)] + [f'D{i}' for i in range(16)] + ['WE']
+P = dict(sn=3, sp=4, wn=0.15, wp=0.15, ckn=0.6, ckp=0.6, ckn2=0.6, ckp2=1.2, wq=0.15, enn=0.6, enp=0.3)
+INS = [f'A{i}' for i in range(4)] + [f'D{i}' for i in range(16)] + ['WE', 'EN']
 
 if __name__ == "__main__":
     overrides(P, float)
@@ -18,8 +18,11 @@ if __name__ == "__main__":
     s.text('sees no clock edge while VDDP is partly up (at ss its registers were clocked at VDDP = 0.3 V in the wake cycle and sat metastable).')
     s.text('Q0-Q15: an nMOS clamp on each (gate ISOB = not VPOK) holds Q low while the column\'s Q latch is unpowered or powering up.')
     s.text('Hold leakage (ff/85C/1.32V: a 0.3 um pMOS off alone leaks 1.6 nA, a 2-stack 0.5 nA, an on 1 um nMOS 0.3 nA of gate current):')
-    s.text('the NAND holds two off EN nMOS in series (its output is 1), the output inverter a 3-stack of off pMOS (its output is 0);')
+    s.text('each input NAND holds three off NCW nMOS in series (its output is 1), its output inverter a 4-stack of off pMOS (output 0);')
     s.text('nothing else has VDS across it. EN is NCW itself (svlctl\'s VPOK latch, 0.3 um driver); ISOB = not NCW drives the clamps.')
+    s.text('Input gates (A, D, WE, EN; not CLK) at 3 + 4 stacks: with EN added, 22 of them, iso takes 5.54 nA (inputs low) and 6.01 nA')
+    s.text('(high) at ff/85C/1.32V against 6.67 and 7.87 nA for the 21 gates of 2 + 3 stacks before (operating point, iso alone, NCW = 0;')
+    s.text('docs/notes/iso-en-gate.md). The cost is a slower input edge (set-up time), not the access path.')
     s.g('ISOB', [[('NCW', P['enn']), ('NCW', P['enn'])]], [[('NCW', P['enp'])]],
         why=f'ISOB = not NCW for the 16 Q clamps (~16 min gates and wire): nMOS {P["enn"]:g} x2 (off in hold, 2-stack), pMOS {P["enp"]:g} on in hold')
     # CLK into ctl: wider, it is in the access path (CLK pin to ctl's registers)
@@ -31,11 +34,12 @@ if __name__ == "__main__":
     for n in INS:
         first = n == 'A0'
         wn, wp = P['wn'], P['wp']
-        s.g(n.lower() + 'b', [[(n, wn), ('NCW', wn), ('NCW', wn)]], [[(n, wn)], [('NCW', wn)]],
-            why=f'input stage 1 NAND({n}, NCW, NCW): min devices, NCW doubled (off in hold: 2-stack); the pin sees ~0.5 fF' if first else '')
-        s.g(n + 'I', [[(n.lower() + 'b', wn)]], [[(n.lower() + 'b', wp)] * 3],
-            why=f'{n}I = not {n.lower()}b into a ctl register input (~2 fF and wire): nMOS min, pMOS {wp:g} x3 (off in hold, 3-stack); '
-                'edges ~0.5 ns at ss, within the 5 ns set-up' if first else '')
+        sn, sp = int(P['sn']), int(P['sp'])
+        s.g(n.lower() + 'b', [[(n, wn)] + [('NCW', wn)] * sn], [[(n, wn)], [('NCW', wn)]],
+            why=f'input stage 1 NAND({n}, NCW x{sn}): min devices, NCW repeated (off in hold: a {sn}-stack); the pin sees ~0.5 fF' if first else '')
+        s.g(n + 'I', [[(n.lower() + 'b', wn)]], [[(n.lower() + 'b', wp)] * sp],
+            why=f'{n}I = not {n.lower()}b into a ctl latch input (~2 fF and wire): nMOS min, pMOS {wp:g} x{sp} (off in hold, {sp}-stack); '
+                'its slow rising edge adds to the set-up time, not to the access path' if first else '')
     for i in range(16):
         s.nmos(f'Q{i}', 'ISOB', 'VSS', P['wq'],
                why=f'Q clamp {P["wq"]:g}/0.13: on in hold (ISOB = 1), beats the column\'s Q keeper (0.15/0.5 pMOS, a few uA) '
