@@ -4,10 +4,10 @@ column_rw: one column with 16 bitcells: write 0, read it, write 1, read it
 * already includes the cells).
 * PREB, WEN, SAE, QEN come from kit buffers (sg13g2_buf_4) each loaded with 100 fF (15 more columns and wire),
 * D from a sg13g2_buf_1 (one DR register a column). Word line: an inverter of the rowdec's driver size
-* (pMOS 0.6/0.13 on V_W, nMOS 0.3/0.13) into 10 fF of word line. Bench sources stand in for the SVLs:
+* (pMOS 1.6/0.13 on V_W, nMOS 0.4/0.13) into 10 fF of word line. Bench sources stand in for the SVLs:
 * V_W = VDD in write and VDD - 0.28 V in read; V_M = VDD - 0.2 V in write and VDD in read.
 * SAE rises 1.5 ns after the word line starts to rise (the access budget allows 2.5 ns of bitline split);
-* the word line falls as SAE rises (WLEN = RDY and not SAE); QEN follows SAE through one more buffer.
+* the word line falls as SAE rises (ctl ends WLEN with SAE); QEN follows SAE through one more buffer.
 * Prints q_after_w0r (Q after the read of a 0, expect 0), q_after_w1r (expect VDD), the cell's node Q after each
 * write (cell_after_w0, cell_after_w1), the bitline split at SAE, and sae_to_q_ns for each read (SAE 50 % to Q 50 %), and rw_ok (1 if both right).
 
@@ -41,8 +41,8 @@ Xb_d D sD VDDB 0 sg13g2_buf_1
 Vs_wlb sWLB 0 PWL(0 {vdd} 2.2n {vdd} 2.25n 0 5.8n 0 5.85n {vdd} 12.2n {vdd} 12.25n 0 13.7n 0 13.75n {vdd}
 + 22.2n {vdd} 22.25n 0 25.8n 0 25.85n {vdd} 32.2n {vdd} 32.25n 0 33.7n 0 33.75n {vdd})
 Xb_wlb WLB sWLB VDDB 0 sg13g2_buf_1
-XMwp WL0 WLB VW VW sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMwn WL0 WLB 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMwp WL0 WLB VW VW sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1
+XMwn WL0 WLB 0 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
 Cwl WL0 0 10f
 * SAE: 13.7-16.5 ns and 33.7-36.5 ns; QEN one buffer later
 Vs_sae sSAE 0 PWL(0 0 13.7n 0 13.75n {vdd} 16.5n {vdd} 16.55n 0 33.7n 0 33.75n {vdd} 36.5n {vdd} 36.55n 0)

@@ -7,7 +7,7 @@ from schgen import Sch, overrides
 # um. Sizes in the access path (stage times in docs/design.md, read cycle):
 #   ckw*: CLKI inverter for WLEN; wl*: the WLEN gate (AOI21) into 17 row gates; tr*: RBL trip inverter;
 #   s0*: the SAE/QEN stage (NAND3); sae*, qen*: drivers into the 16 columns and wire (about 110 fF each)
-P = dict(ckwn=1.0, ckwp=1.5, wlp=3.0, wln=1.0, trn=0.3, trp=0.9, s0n=1.2, s0p=0.6, saen=1.5, saep=3.0,
+P = dict(ckwn=1.0, ckwp=1.5, wlp=3.0, wln=1.0, trn=0.2, trp=1.5, s0n=1.2, s0p=0.8, saen=1.5, saep=3.0,
          qenn=1.0, qenp=2.0, rblp=0.6)
 
 if __name__ == "__main__":
@@ -49,9 +49,13 @@ if __name__ == "__main__":
     latch('WE', 'WER', 1.0, 2.0, 'WE latch: WER 1.0/2.0 drives svlctl (wire about 20 fF) and the WLEN/WEN/register gates', 'we')
     inv('werb', 'WER', 0.3, 0.6, 'not WER: 0.3/0.6')
     # --- EN and ENR latches, ACCESS
-    inv('en1', 'EN', 0.15, 0.3, 'EN delay 1 of 2 (min): EN reaches its latch after CLK has closed it when both come up together '
-        'at a wake (iso releases ENI and CLKI on the same VPOK edge), so the wake cycle has ENL = 0')
-    inv('en2', 'en1', 0.15, 0.3, 'EN delay 2 of 2 (min)')
+    G('en1', [[('EN', 0.15), ('EN', 0.15)]], [[('EN', 0.15), ('EN', 0.15)]],
+      'EN delay 1 of 2: min x2 stacks (slow on purpose): at a wake iso releases ENI and CLKI on the same '
+      'VPOK (NCW) edge, ENI first (a lighter load); the delay lets CLK close the EN latch first, so the wake cycle has '
+      'ENL = 0 whatever CLK does (review G2). Costs EN set-up time only')
+    s.ncap('en1', 1.0, 0.5, why='EN delay load: nMOS 1.0x0.5 (~4 fF)')
+    G('en2', [[('en1', 0.15), ('en1', 0.15)]], [[('en1', 0.15), ('en1', 0.15)]], 'EN delay 2 of 2: min x2 stacks')
+    s.ncap('en2', 1.0, 0.5, why='EN delay load: nMOS 1.0x0.5 (~4 fF)')
     latch('en2', 'ENL', 0.3, 0.6, 'EN latch', 'en')
     G('enr1', [[('ENR', 0.15), ('ENR', 0.15)]], [[('ENR', 0.15), ('ENR', 0.15)]],
       'ENR delay 1 of 2: min x2 stacks (slow on purpose): svlctl\'s register changes ENR 0.2-0.5 ns after the CLK pin, about '
@@ -97,15 +101,17 @@ if __name__ == "__main__":
     # --- replica bitline: precharge, trip, arm latch
     s.pmos('RBL', 'PREB', V, P['rblp'], why=f'RBL precharge {P["rblp"]:g}/0.13, n-well on VDD (off and reverse-biased in hold, '
            'F14): restores ~25 fF in ~0.3 ns while PREB = 0', b='VDD')
-    inv('rblb', 'RBL', P['trn'], P['trp'], f'RBL trip inverter {P["trn"]:g}/{P["trp"]:g}: its threshold (about 0.55 VDDP) and the '
-        'two stages after it set when SAE fires against the weak cell\'s split (docs/notes/replica-k.md)')
+    inv('rblb', 'RBL', P['trn'], P['trp'], f'RBL trip inverter {P["trn"]:g}/{P["trp"]:g}: skewed high (0.58 V at ss, '
+        '0.74 V at ff: a DC sweep) so that it trips early on the replica\'s slow fall, and its wide pMOS drives s0 fast; '
+        'with the two stages after it it sets when SAE fires against the weak cell\'s split (docs/notes/replica-k.md)')
     G('rdn', [[('acc', 0.15), ('werb', 0.15)]], [[('acc', 0.15)], [('werb', 0.15)]], 'not(ACCESS.not WER): min')
     G('armd', [[('rblb', 0.15)], [('rdn', 0.15)]], [[('rblb', 0.3), ('rdn', 0.3)]], 'RBL high.ACCESS.not WER: NOR2 min')
     latch('armd', 'ARM', 0.3, 0.6, 'ARM latch (open while CLK = 0: SAE armed only if RBL was high at the edge, R5)', 'arm')
     # --- SAE and QEN from one stage
-    G('s0', [[('rblb', P['s0n']), ('ARM', P['s0n']), ('cki', P['s0n'])]],
-      [[('rblb', P['s0p'])], [('ARM', P['s0p'])], [('cki', P['s0p'])]],
-      f'not(RBL low.ARM.CLK): NAND3 {P["s0n"]:g}/{P["s0p"]:g}, rblb at the top (it comes last): drives the SAE and QEN drivers '
+    G('enk', [[('ARM', 0.3), ('cki', 0.3)]], [[('ARM', 0.3)], [('cki', 0.3)]], 'not(ARM.CLK): NAND2 0.3 (ready long before RBL trips)')
+    inv('ena', 'enk', 0.45, 0.9, 'SAE enable ARM.CLK: 0.45/0.9 into the s0 stage')
+    G('s0', [[('rblb', P['s0n']), ('ena', P['s0n'])]], [[('rblb', P['s0p'])], [('ena', P['s0p'])]],
+      f'not(RBL low.ARM.CLK): NAND2 {P["s0n"]:g}/{P["s0p"]:g}, rblb at the top (it comes last): drives the SAE and QEN drivers '
       'and the WLEN end (about 12 fF)')
     inv('SAE', 's0', P['saen'], P['saep'], f'SAE driver {P["saen"]:g}/{P["saep"]:g}: 16 SA tails and isolation gates and wire '
         '(about 110 fF)')

@@ -22,11 +22,11 @@ Writing, Low-Voltage Reading, and Low Standby Power Consumption", IEICE Trans. E
 | msvl    | CM PDM T0 T1 T2 T3 ENR VM VDD VSS |
 | lsvl    | ENR VS VDD VSS (nSs footer on while ENR = 1; hold clamp: a diode of a cell pull-down's size; VDD unused inside) |
 | wsvl    | PCW NCW NDW NDB T0 T1 T2 T3 VW VDD VSS |
-| rowdec  | A0 A1 A2 A3 WLEN VW WL0 ... WL15 RWL VDDP VSS |
+| rowdec  | A0 A1 A2 A3 WLEN NCWB VW WL0 ... WL15 RWL VDDP VSS (NCWB: gate of the 17 always-on WL/RWL clamps, from svlctl; in the top A0..A3 are ctl's AR0..AR3) |
 | column  | BL BLB PREB WEN D SAE QEN Q VDDP VSS VDD (VDD: only the n-well of the five pMOS on the bitlines, reverse-biased in hold; docs/notes/lsvl-diode-only.md) |
 | svlctl  | CLK EN WER ENR CM PDM PCW NCW NDW NDB PGB RDY VDDP VDD VSS (VDDP: sensed, the wake waits for it) |
-| ctl     | CLK A0 A1 A2 A3 D0 ... D15 WE AR0 AR1 AR2 AR3 DR0 ... DR15 WER PREB WLEN WEN SAE QEN RBL RDY VDDP VSS (in the top its inputs are iso's outputs CLKI, AI0..3, DI0..15, WEI) |
-| iso     | CLK A0 A1 A2 A3 D0 ... D15 WE NCW CLKI AI0 ... AI3 DI0 ... DI15 WEI Q0 ... Q15 VDD VSS (always on: isolation gates XI = X and VPOK (NCW); Q clamps on while NCW = 0) |
+| ctl     | CLK A0 A1 A2 A3 D0 ... D15 WE EN ENR AR0 AR1 AR2 AR3 DR0 ... DR15 WER PREB WLEN WEN SAE QEN RBL WRDY VDDP VDD VSS (in the top its inputs are iso's outputs CLKI, AI0..3, DI0..15, WEI, ENI; ENR and WRDY from svlctl; VDD only for the RBL precharge pMOS's n-well) |
+| iso     | CLK A0 A1 A2 A3 D0 ... D15 WE EN NCW CLKI AI0 ... AI3 DI0 ... DI15 WEI ENI Q0 ... Q15 VDD VSS (always on: isolation gates XI = X and VPOK (NCW); Q clamps on while NCW = 0) |
 | dff     | D CK Q VDD VSS (VDD is VDDP inside ctl, VDD in svlctl) |
 | pgate   | PGB VDDP VDD VSS |
 | array   | BL0..15 BLB0..15 WL0..15 RWL RBL CM PDM T0..T3 ENR VM VS VDD VSS (SPICE, typed by scripts/gen_array.py; holds msvl, lsvl, the replica column and its dummy column load) |
@@ -58,26 +58,30 @@ ENR also goes to the M-SVL: in hold only the base leg of nSm is on.
 The NDW and RDY drivers run from VDDP (down in hold, so their wide pull-ups leak nothing); their inputs ndwb and rdyb
 are on VDD and hold NDW and RDY low in hold and while VDDP ramps at a wake. The rest of svlctl is on VDD.
 
-## Cycle (ctl, on VDDP)
+## Cycle (ctl, on VDDP; revision 2)
 
-- CLK rise: AR, WER captured; DR captured only on writes (its registers' clock gated by WE). WE has a fast register
-  of its own in ctl (no stacked devices: ctl is off in hold), since WER starts svlctl's read/write decision.
-- RDY rise: WLEN = RDY and not SAE; WEN = RDY and WER; PREB = 1 (precharge off) from RDY rise until shortly after
-  the word line has fallen.
-- Read: RWL (replica word line, from WLEN) pulls RBL through k replica cells; SAE rises when RBL crosses an
-  inverter's threshold, armed only if RBL was high when RDY rose (R5). SAE ends the word line (WLEN falls), isolates
-  and fires the SAs; QEN lets the Q latches take the SA outputs; Q holds until the next read.
-- Write: the write drivers pull BL (D = 0) or BLB (D = 1) low while WEN; the word line is at V_W = VDD and V_M is
-  stepped down.
-- CLK fall: RDY falls, then WLEN, WEN; then precharge (PREB = 0) restores the bitlines and RBL.
-- Hold (EN = 0 at the edge): PGB = 1, V_W to 0 (the NDW pulse, then the W-SVL's clamp; the bleed is off), V_M steps down,
-  RDY stays low, no word line rises.
-- Wake (first EN = 1 edge after hold): PGB falls, VDDP comes up through the header; the W-SVL stays off (V_W held at 0
-  by its clamp) until svlctl senses VDDP up (VPOK), so the row gates hold every word-line driver off before V_W rises;
-  then V_W to VDD through pSw and the followers; bitlines precharged, no access.
-- Pins: CLK (into ctl), A, D and WE reach ctl through iso's gates, on VDD and forced low while VPOK (NCW) = 0: in
-  hold, and at a wake until VDDP is up, so ctl's registers are never clocked on a half-up VDDP (docs/notes/hold-isolation.md);
-  svlctl takes CLK and EN directly (always on). Q0..Q15 are clamped low by iso while VPOK = 0.
+- CLK low: A, WE and EN pass latches open while CLK is low (AR, WER and ENL follow the pins through iso), so the row
+  is decoded and the read or write prepared before the edge; ENR (svlctl's register) passes a fourth latch. The
+  latches close at the edge; ACCESS = ENL.ENRL is this edge's EN and the last edge's ENR (review G2).
+- CLK rise, read (ACCESS, not WER): WLEN = CLK.ACCESS.not WER.not SAE, one AOI gate after ctl's CLK inverter; PREB = 1
+  (precharge off) two stages after CLK; the row's NAND3 and its driver on V_W lift the word line and RWL.
+- Read: RWL pulls RBL through the K = 4 replica cells; SAE rises when RBL passes the trip inverter (skewed high),
+  armed only if RBL was high when CLK rose (ARM latch open while CLK is low, R5). SAE and QEN come from one NAND2
+  stage (s0); s0 ends WLEN (two stages), isolates and fires the SAs; the Q latches take the SA outputs; Q holds until
+  the next read.
+- CLK rise, write (ACCESS, WER): WLEN and WEN = CLK.ACCESS.WER.WRDY, WRDY from svlctl once V_W is at VDD; the write
+  drivers pull BL (D = 0) or BLB (D = 1) low; the D registers are clocked by CLK.WER.ACCESS only.
+- CLK fall: a write's WLEN falls at once (the AOI's CLK input); PREB falls once WLEN delayed (two slow stages) has
+  fallen, so precharge starts after the word line is down; SAE and WEN fall; the latches open.
+- Hold (EN = 0 at the edge): ENL = 0, so no word line rises; PGB = 1, V_W to 0, V_M steps down; the WL and RWL clamps
+  (gate NCWB) hold every line at VSS while the drivers are unpowered.
+- Wake (first EN = 1 edge after hold): iso holds CLKI and ENI low until VPOK; they are released together, and EN
+  reaches its latch through two slow stages, so CLK closes it first: ENL = 0 in the wake cycle whatever CLK does
+  (docs/notes/ctl-wake-en-order.md). Bitlines and RBL precharged, no access.
+- Pins: CLK (into ctl), A, D, WE and EN reach ctl through iso's gates, on VDD and forced low while VPOK (NCW) = 0: in
+  hold, and at a wake until VDDP is up, so ctl's latches and registers are never clocked on a half-up VDDP
+  (docs/notes/hold-isolation.md); svlctl takes CLK and EN directly (always on). Q0..Q15 are clamped low by iso while
+  VPOK = 0.
 
 The high phase of CLK must therefore cover the access (datasheet: minimum CLK high time).
 
