@@ -79,7 +79,7 @@ if __name__ == "__main__":
         mos("nmos", f"M{tag}NP", x, y + 600, f"{tag}X2", p, "VSS", "VSS", u(P['ngn']))
         mos("pmos", f"M{tag}DP", x + 800, y, wl, wlb, "VW", "VW", u(P['wdp']),
             note=f"WL driver pMOS {P['wdp']:g}/0.13 on VW (well at VW; plan: at least 1.2 um): a word line of 32 access gates and "
-                 "3.0 fF of drawn wire (about 16 fF) to 50 % in about 0.25 ns at V_W = 0.72 V, ss (rowdec_tb)" if first else None)
+                 "3.0 fF of drawn wire (about 16 fF): WLEN 50 % to WL 50 % 0.34 ns with the NAND3, 90 % 0.56 ns, at V_W = 0.72 V, ss (rowdec_tb)" if first else None)
         mos("nmos", f"M{tag}DN", x + 800, y + 200, wl, wlb, "VSS", "VSS", u(P['wdn']),
             note=f"WL driver nMOS {P['wdn']:g}/0.13: takes the line to 0 in about 0.1 ns after SAE (WLB from VDDP) and holds "
                  "unselected lines at 0 against bitline coupling" if first else None)

@@ -85,6 +85,42 @@ are on VDD and hold NDW and RDY low in hold and while VDDP ramps at a wake. The 
 
 The high phase of CLK must therefore cover the access (datasheet: minimum CLK high time).
 
+### Read path of revision 2: stage times (read-path slice)
+
+Run: a scratch slice deck (not committed; `ngspice -b` with the kit's corner models, reltol 1e-4, gear, uic): iso,
+ctl, rowdec, 16 columns and spice/array.spice (schematic, nominal devices), the pins through kit buffers
+(sg13g2_buf_2) as the macro's benches, each Q loaded by a sg13g2_buf_1 and 20 fF; V_W from an ideal source at
+VDD - 0.38 V in reads (0.70 V at ss, the lowest read level; VDD in the write's high phase), V_M = VDD (ideal), VDDP =
+VDD (no header), ENR, NCW, NCWB and WRDY from sources (WRDY 1.0 ns after CLK in the write); wire loads as
+spice/wireload.spice with the drawn array's figures (BL 1.5 fF, WL 0.75, RWL 5.4, RBL 1.5, PREB/WEN/SAE/QEN 8.76,
+WLEN 10, AR 3, DR 4.5 fF). Cycles of 12 ns (high 6 ns): read row 5 (0xAAAA), write row 15 (0x5555), read row 15
+(every Q toggles), read row 5, a hold edge (EN = 0), a wake-like edge (ENR rising 0.3 ns after it), read row 15, a
+hold edge with NCW falling 1 ns after it, a wake edge with NCW rising 3 ns after it while CLK is still high, read
+row 5. Stage times from CLK 50 % at the pin, each to the next (ns), the read of row 15 right after its write:
+
+| stage (plan budget)                                   | ss, -20 C, 1.08 V | tt, 25 C, 1.20 V | ff, 85 C, 1.32 V | sets it |
+|-------------------------------------------------------|-------------------|------------------|------------------|---------|
+| CLK pin (bench buffer) through iso to CLKI (0.3)      | 0.319             | 0.213            | 0.162            | iso's CLK NAND3 0.6 um nMOS, output pMOS 3 x 1.2 um stack |
+| CLKI to WLEN 50 % (0.2)                               | 0.340             | 0.207            | 0.141            | ctl's ckw 1.0/1.5, WLEN AOI21 pMOS 3.0 + 3.0 in series, nMOS 1.0; 17 row NAND3 tops (0.9 um) |
+| WLEN to WL 50 % of V_W (0.5)                          | 0.407             | 0.171            | 0.102            | rowdec NAND3 nMOS 0.9 x3, WL driver pMOS 1.6 um on V_W |
+| WL 50 % to RBL trip (rblb 50 %) (1.3)                 | 1.233             | 0.322            | 0.161            | K = 4 rcells (array), RBL load; trip inverter 0.2/1.5 (0.58 V at ss) |
+| trip to SAE 50 % (0.4)                                | 0.295             | 0.166            | 0.123            | s0 NAND2 1.2/0.8, SAE driver 1.5/3.0 into 16 columns and wire |
+| SAE to the last Q 50 % (0.6)                          | 0.486             | 0.291            | 0.199            | column: SA tail 1.0, SN/SBN inverters, SETB, Q pMOS 1.2 (unchanged) |
+| t_access (3.3; stretch 4.0)                           | 3.081             | 1.371            | 0.888            | |
+
+At ss the other reads give 3.079 ns (back to back, every Q toggling), 3.084 ns (first read after the wake-like edge)
+and 3.084 ns (first read after the wake edge, taken on Q15); every read returned the right word. No word line rose
+at the hold edges or the wake edges: highest WL or RWL 0.03 mV, 0.05 mV, 1.4 mV and 0.8 mV (RWL 0.04 mV) at ss;
+SAE in the write 20 mV. These are schematic figures at an ideal V_W and V_M: the extracted array and the SVLs' own
+levels are the macro's benches (the integrator's). Weak cell (+3.5 sigma access device, preloaded): split at SAE
+104 mV at ss (t_access 3.11 ns), 117 mV at sf (docs/notes/replica-k.md).
+
+Address timing (iso, ctl and rowdec alone, ss, scratch deck): the pin A0 reaches its predecoded lines 1.12 ns after
+its edge (rising; 0.54 ns falling), and WLEN rises 0.69 ns after CLK: a set-up time of about 0.45 ns keeps a late
+address off the word lines (datasheet: 1.0 ns). The latches close (ctl's cki) 0.63 ns after CLK, before WLEN rises;
+an address pin falling reaches the latch 0.10 ns after its edge, so the hold time is about 0.55 ns at ss (datasheet:
+1.0 ns). EN's set-up is longer by its two delay stages (docs/notes/ctl-wake-en-order.md).
+
 ## Own layout rule check (meas/rules.py)
 
 On IHP the specification asks for two of the kit's rules to be measured by a script of the project's own as well:

@@ -27,3 +27,23 @@ word line, inside the 2.5 ns bitline step. Before this change (K = 2, rcells wit
 RWL with 4 gates) the same weak cell had 21 mV at the trip (review F3).
 
 Not run: the split with mismatch on every device, at sf, and on the whole macro (the access bench's weak-cell case).
+
+## Revision 2: the trip and the SAE chain with K = 4 as drawn
+
+Run: the read-path slice (iso, ctl, rowdec, 16 columns, spice/array.spice; scratch deck, `ngspice -b`, schematic,
+nominal devices but the weak access device; V_W an ideal 0.70 V, V_M = VDD; reltol 1e-4, gear), read of row 15 right
+after a write of row 15, the cell (15, 15) holding 0 with its BL-side access device +3.5 sigma (delvto 84.7 mV, as
+benches/access_weak.sp), preloaded (a write of that cell at V_M = VDD, which the slice has and the macro has not,
+fails at ss). Split BLB15 - BL15 at SAE 50 %:
+
+| chain after RBL (ctl)                                                  | ss, -20 C, 1.08 V | sf, -20 C, 1.08 V |
+|------------------------------------------------------------------------|-------------------|-------------------|
+| trip inverter 0.3/0.9 (0.56 V at ss), NAND3 (rblb, ARM, CLK), driver    | write failed      | 125 mV            |
+| trip inverter 0.2/1.5 (0.58 V at ss), NAND2 (rblb, ARM.CLK), driver     | 104 mV            | 117 mV            |
+
+Aim: 3 sigma(SA) + 20 mV + 20 mV = 3 x 6.76 + 40 = 60 mV (the locked row asks at least 50). The built chain is the
+fastest this structure gives: an inverter cannot trip much above VDD - |Vtp| (0.59 V at ss with 2.0/0.15, DC sweep),
+and the three stages after RBL's 50 % take 0.52 ns at ss. With K = 4 the weak cell keeps about 45 mV more than it
+needs; SAE could fire about 0.6 ns earlier at ss (split about linear in the time from WL 50 % to SAE, 1.5 ns now).
+That needs a faster replica (K about 6-7, an estimate from RBL's fall time scaling as 1/K), which is the array's
+(scripts/gen_array.py), not done here.
