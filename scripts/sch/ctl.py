@@ -30,7 +30,7 @@ if __name__ == "__main__":
 
     # --- clocks
     inv('ckw', 'CLK', P['ckwn'], P['ckwp'], f'CLK inverter for WLEN alone: {P["ckwn"]:g}/{P["ckwp"]:g} drives the WLEN gate\'s '
-        f'CLK pair ({P["wln"]:g} + {P["wlp"]:g} um, about 6 fF) in about 50 ps at ss')
+        f'CLK pair ({P["wln"]:g} + {P["wlp"]:g} um, about 6 fF); its own stage, so the latches\' clock load is off this path')
     inv('ck1', 'CLK', 0.6, 1.2, 'CLK inverter for the latches and registers: 0.6/1.2 (ck1 = not CLK, opens the latches)')
     inv('cki', 'ck1', 0.6, 1.2, 'CLK buffer: 0.6/1.2 into 7 latch clocks, the register clock gate and the SAE stage (~12 fF)')
 
@@ -74,7 +74,8 @@ if __name__ == "__main__":
       'not(ACCESS.WER.WRDY): NAND3 0.3 (WRDY is low outside a write\'s high phase)')
     # WLEN = not(ckw + rdb.wrb): AOI21, the one gate after the CLK inverter
     s.pmos('wlx', 'ckw', V, P['wlp'], why=f'WLEN AOI21 pull-up: CLK pMOS {P["wlp"]:g} in series with rdb || wrb: WLEN into the 17 '
-           'row NAND3 tops (about 27 fF) and 10 fF of wire to 50 % in about 0.1 ns at ss', b=V)
+           'row NAND3 tops (about 27 fF) and 10 fF of wire: CLK to WLEN 50 % 0.26 ns at ss from a sharp CLK (ctl_seq), 0.34 ns '
+           'from iso\'s CLKI (read-path slice)', b=V)
     s.pmos('WLEN', 'rdb', 'wlx', P['wlp'], why=f'read pMOS {P["wlp"]:g}', b=V)
     s.pmos('WLEN', 'wrb', 'wlx', P['wlp'] / 2, why=f'write pMOS {P["wlp"] / 2:g} (a write is not in the access time)', b=V)
     s.nmos('WLEN', 'ckw', 'VSS', P['wln'], why=f'CLK nMOS {P["wln"]:g}: WLEN falls at the CLK fall (a write\'s WL ends first)')

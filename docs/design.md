@@ -115,11 +115,19 @@ SAE in the write 20 mV. These are schematic figures at an ideal V_W and V_M: the
 levels are the macro's benches (the integrator's). Weak cell (+3.5 sigma access device, preloaded): split at SAE
 104 mV at ss (t_access 3.11 ns), 117 mV at sf (docs/notes/replica-k.md).
 
+Row decoder alone (benches/rowdec_tb.sp, `signoff sim signoff/sram16x16.toml rowdec_tb --corner ss,ff,tt -j 1`;
+each WL and RWL with 32 access gates and 3.0 fF, V_W = VDD - 0.36 V, WLEN from a sg13g2_buf_4): WLEN 50 % to WL 50 %
+0.339 ns at ss (V_W 0.72 V; 90 % 0.559 ns), 0.092 ns at ff (0.96 V); 16 of 16 addresses one-hot at each; the
+highest unselected line in the access cycles 1.6 mV (ss), 2.6 mV (ff); the 17 clamps' gate current in hold 0.006 nA
+(ss), 0.167 nA (ff). In the bench's hold entry (V_W to 0, then VDDP collapsing in 20 ns with WLEN at its rail) the
+selected row (V_W = 0, driver on) reaches 15 mV (ss) and 23 mV (ff) for a moment, with its clamp on; not traced
+further.
+
 Address timing (iso, ctl and rowdec alone, ss, scratch deck): the pin A0 reaches its predecoded lines 1.12 ns after
 its edge (rising; 0.54 ns falling), and WLEN rises 0.69 ns after CLK: a set-up time of about 0.45 ns keeps a late
-address off the word lines (datasheet: 1.0 ns). The latches close (ctl's cki) 0.63 ns after CLK, before WLEN rises;
-an address pin falling reaches the latch 0.10 ns after its edge, so the hold time is about 0.55 ns at ss (datasheet:
-1.0 ns). EN's set-up is longer by its two delay stages (docs/notes/ctl-wake-en-order.md).
+address off the word lines (1.0 ns would leave margin). The latches close (ctl's cki) 0.63 ns after CLK, before WLEN rises;
+an address pin falling reaches the latch 0.10 ns after its edge, so the hold time is about 0.55 ns at ss (1.0 ns would
+leave margin). EN's set-up is longer by its two delay stages (docs/notes/ctl-wake-en-order.md).
 
 ## Own layout rule check (meas/rules.py)
 
