@@ -13,13 +13,13 @@ if __name__ == "__main__":
     ports = [('CLK', 'ipin')] + [(n, 'ipin') for n in INS] + [('NCW', 'ipin'), ('CLKI', 'opin')]
     ports += [(n + 'I', 'opin') for n in INS] + [(f'Q{i}', 'iopin') for i in range(16)] + [('VDD', 'iopin'), ('VSS', 'iopin')]
     s = Sch(ports)
-    s.text('iso: the hold boundary, always on from VDD. Each input X into the VDDP domain passes XI = NOT NAND(X, EN, EN), EN = NCW (VPOK):')
+    s.text('iso: the hold boundary, always on from VDD. Each input X into the VDDP domain passes XI = NOT NAND(X, NCW, NCW, NCW), NCW = VPOK (the pin EN is one such X):')
     s.text('X in access, 0 in hold and at a wake until VDDP is up, whatever the pin does: no pin drives a VDDP node or n-well in hold, and ctl')
     s.text('sees no clock edge while VDDP is partly up (at ss its registers were clocked at VDDP = 0.3 V in the wake cycle and sat metastable).')
     s.text('Q0-Q15: an nMOS clamp on each (gate ISOB = not VPOK) holds Q low while the column\'s Q latch is unpowered or powering up.')
     s.text('Hold leakage (ff/85C/1.32V: a 0.3 um pMOS off alone leaks 1.6 nA, a 2-stack 0.5 nA, an on 1 um nMOS 0.3 nA of gate current):')
     s.text('each input NAND holds three off NCW nMOS in series (its output is 1), its output inverter a 4-stack of off pMOS (output 0);')
-    s.text('nothing else has VDS across it. EN is NCW itself (svlctl\'s VPOK latch, 0.3 um driver); ISOB = not NCW drives the clamps.')
+    s.text('nothing else has VDS across it. The enable is NCW itself (svlctl\'s VPOK latch, 0.3 um driver); ISOB = not NCW drives the clamps.')
     s.text('Input gates (A, D, WE, EN; not CLK) at 3 + 4 stacks: with EN added, 22 of them, iso takes 5.54 nA (inputs low) and 6.01 nA')
     s.text('(high) at ff/85C/1.32V against 6.67 and 7.87 nA for the 21 gates of 2 + 3 stacks before (operating point, iso alone, NCW = 0;')
     s.text('docs/notes/iso-en-gate.md). The cost is a slower input edge (set-up time), not the access path.')
