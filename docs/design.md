@@ -123,11 +123,12 @@ highest unselected line in the access cycles 1.6 mV (ss), 2.6 mV (ff); the 17 cl
 selected row (V_W = 0, driver on) reaches 15 mV (ss) and 23 mV (ff) for a moment, with its clamp on; not traced
 further.
 
-Address timing (iso, ctl and rowdec alone, ss, scratch deck): the pin A0 reaches its predecoded lines 1.12 ns after
-its edge (rising; 0.54 ns falling), and WLEN rises 0.69 ns after CLK: a set-up time of about 0.45 ns keeps a late
-address off the word lines (1.0 ns would leave margin). The latches close (ctl's cki) 0.63 ns after CLK, before WLEN rises;
-an address pin falling reaches the latch 0.10 ns after its edge, so the hold time is about 0.55 ns at ss (1.0 ns would
-leave margin). EN's set-up is longer by its two delay stages (docs/notes/ctl-wake-en-order.md).
+Address timing (iso, ctl and rowdec alone, scratch deck, pins through sg13g2_buf_2, V_W = VDD - 0.38 V): the pin A0
+reaches its predecoded lines 1.12 ns after its edge at ss (0.66 tt, 0.46 ff; rising, the slower), and WLEN rises
+0.69 ns after CLK (0.43 tt, 0.31 ff): a set-up time of 0.43 ns at ss (0.23 tt, 0.16 ff) keeps a late address off the
+word lines. The latches close (ctl's cki) 0.63 ns after CLK at ss (0.39 tt, 0.27 ff), before WLEN rises; an address
+pin falling reaches the latch 0.10 ns after its edge (0.06 tt, 0.05 ff), so the hold time is 0.53 ns at ss (0.32 tt,
+0.22 ff). A datasheet t_AS and t_AH of 1.0 ns each leave margin. EN's set-up is longer by its two delay stages (docs/notes/ctl-wake-en-order.md).
 
 ## Own layout rule check (meas/rules.py)
 
