@@ -9,8 +9,9 @@
   is 1 before VPOK (the plan's "ENR latched holds the last edge's ENR" holds only when CLKI rises at the edge).
 - Fix: EN reaches its latch through two slow stages in ctl (stacked minimum inverters with 1.0 x 0.5 um gate loads),
   so CLK closes the EN latch first: the wake cycle has ENL = 0 whatever CLK does. Margin, ck1 50 % (latch closed)
-  to the delayed EN 50 %, same bench: 165 ps at ff, 189 tt, 199 sf, 206 fs, 294 ss (NCW in 0.2 ns; with NCW rising over 2 ns the
-  result is the same, the CLK gate's wider nMOS switch at a lower NCW). It costs EN set-up time only.
+  to the delayed EN 50 %, same bench: 165 ps at ff, 189 tt, 199 sf, 206 fs, 294 ss (NCW in 0.2 ns; with NCW rising
+  over 2 ns, run at ss only, WLEN also stays low: the CLK gate's wider nMOS switch at a lower NCW). It costs EN
+  set-up time only.
 - ENR also reaches its latch through two slow stages, so that at an edge where ctl is powered and CLKI rises in
   time (svlctl's register changes ENR 0.2-0.5 ns after the CLK pin, about when the latch closes) the latch keeps the
   last edge's ENR. In the macro every ENR change happens at a hold or a wake edge, so this latch is a second guard.
