@@ -22,11 +22,11 @@ Writing, Low-Voltage Reading, and Low Standby Power Consumption", IEICE Trans. E
 | msvl    | CM PDM WSK T0 T1 T2 T3 ENR VM VDD VSS (WSK: the write sink and the write base leg, on in a write's CLK-high phase) |
 | lsvl    | ENR VS VDD VSS (nSs footer on while ENR = 1; hold clamp: a diode of a cell pull-down's size; VDD unused inside) |
 | wsvl    | PCW NCW NDW NDB T0 T1 T2 T3 VW VDD VSS |
-| rowdec  | A0 A1 A2 A3 WLEN VW WL0 ... WL15 RWL VDDP VSS |
+| rowdec  | A0 A1 A2 A3 WLEN NCWB VW WL0 ... WL15 RWL VDDP VSS (NCWB: gate of the 17 always-on WL/RWL clamps, from svlctl; in the top A0..A3 are ctl's AR0..AR3) |
 | column  | BL BLB PREB WEN D SAE QEN Q VDDP VSS VDD (VDD: only the n-well of the five pMOS on the bitlines, reverse-biased in hold; docs/notes/lsvl-diode-only.md) |
 | svlctl  | CLK EN WER ENR CM PDM WSK PCW NCW NCWB NDW NDB PGB WRDY VDDP VDD VSS (VDDP: sensed, the wake waits for it; NCWB: not VPOK, the WL/RWL clamps' gate; WRDY: into ctl, V_W restored in a write) |
-| ctl     | CLK A0 A1 A2 A3 D0 ... D15 WE AR0 AR1 AR2 AR3 DR0 ... DR15 WER PREB WLEN WEN SAE QEN RBL RDY VDDP VSS (in the top its inputs are iso's outputs CLKI, AI0..3, DI0..15, WEI) |
-| iso     | CLK A0 A1 A2 A3 D0 ... D15 WE NCW CLKI AI0 ... AI3 DI0 ... DI15 WEI Q0 ... Q15 VDD VSS (always on: isolation gates XI = X and VPOK (NCW); Q clamps on while NCW = 0) |
+| ctl     | CLK A0 A1 A2 A3 D0 ... D15 WE EN ENR AR0 AR1 AR2 AR3 DR0 ... DR15 WER PREB WLEN WEN SAE QEN RBL WRDY VDDP VDD VSS (in the top its inputs are iso's outputs CLKI, AI0..3, DI0..15, WEI, ENI; ENR and WRDY from svlctl; VDD only for the RBL precharge pMOS's n-well) |
+| iso     | CLK A0 A1 A2 A3 D0 ... D15 WE EN NCW CLKI AI0 ... AI3 DI0 ... DI15 WEI ENI Q0 ... Q15 VDD VSS (always on: isolation gates XI = X and VPOK (NCW); Q clamps on while NCW = 0) |
 | dff     | D CK Q VDD VSS (VDD is VDDP inside ctl, VDD in svlctl) |
 | pgate   | PGB VDDP VDD VSS |
 | array   | BL0..15 BLB0..15 WL0..15 RWL RBL CM PDM WSK T0..T3 ENR VM VS VDD VSS (SPICE, typed by scripts/gen_array.py; holds msvl, lsvl, the replica column and its dummy column load) |
@@ -74,28 +74,77 @@ G1). Figures: docs/notes/svl-revision2.md.
 The hold path of the M-SVL is the two-diode stack alone (review G3): the write base leg, the units and the sink are
 off in hold (gates at 0), and the sink's two short switches keep the low-Vt long sink from leaking V_M away.
 
-## Cycle (ctl, on VDDP)
+## Cycle (ctl, on VDDP; revision 2)
 
-- CLK rise: AR, WER captured; DR captured only on writes (its registers' clock gated by WE). WE has a fast register
-  of its own in ctl (no stacked devices: ctl is off in hold), since WER starts svlctl's read/write decision.
-- RDY rise: WLEN = RDY and not SAE; WEN = RDY and WER; PREB = 1 (precharge off) from RDY rise until shortly after
-  the word line has fallen.
-- Read: RWL (replica word line, from WLEN) pulls RBL through k replica cells; SAE rises when RBL crosses an
-  inverter's threshold, armed only if RBL was high when RDY rose (R5). SAE ends the word line (WLEN falls), isolates
-  and fires the SAs; QEN lets the Q latches take the SA outputs; Q holds until the next read.
-- Write: the write drivers pull BL (D = 0) or BLB (D = 1) low while WEN; the word line is at V_W = VDD and V_M is
-  stepped down.
-- CLK fall: RDY falls, then WLEN, WEN; then precharge (PREB = 0) restores the bitlines and RBL.
-- Hold (EN = 0 at the edge): PGB = 1, V_W to 0 (the NDW pulse, then the W-SVL's clamp; the bleed is off), V_M steps down,
-  RDY stays low, no word line rises.
-- Wake (first EN = 1 edge after hold): PGB falls, VDDP comes up through the header; the W-SVL stays off (V_W held at 0
-  by its clamp) until svlctl senses VDDP up (VPOK), so the row gates hold every word-line driver off before V_W rises;
-  then V_W to VDD through pSw and the followers; bitlines precharged, no access.
-- Pins: CLK (into ctl), A, D and WE reach ctl through iso's gates, on VDD and forced low while VPOK (NCW) = 0: in
-  hold, and at a wake until VDDP is up, so ctl's registers are never clocked on a half-up VDDP (docs/notes/hold-isolation.md);
-  svlctl takes CLK and EN directly (always on). Q0..Q15 are clamped low by iso while VPOK = 0.
+- CLK low: A, WE and EN pass latches open while CLK is low (AR, WER and ENL follow the pins through iso), so the row
+  is decoded and the read or write prepared before the edge; ENR (svlctl's register) passes a fourth latch. The
+  latches close at the edge; ACCESS = ENL.ENRL is this edge's EN and the last edge's ENR (review G2).
+- CLK rise, read (ACCESS, not WER): WLEN = CLK.ACCESS.not WER.not SAE, one AOI gate after ctl's CLK inverter; PREB = 1
+  (precharge off) two stages after CLK; the row's NAND3 and its driver on V_W lift the word line and RWL.
+- Read: RWL pulls RBL through the K = 4 replica cells; SAE rises when RBL passes the trip inverter (skewed high),
+  armed only if RBL was high when CLK rose (ARM latch open while CLK is low, R5). SAE and QEN come from one NAND2
+  stage (s0); s0 ends WLEN (two stages), isolates and fires the SAs; the Q latches take the SA outputs; Q holds until
+  the next read.
+- CLK rise, write (ACCESS, WER): WLEN and WEN = CLK.ACCESS.WER.WRDY, WRDY from svlctl once V_W is at VDD; the write
+  drivers pull BL (D = 0) or BLB (D = 1) low; the D registers are clocked by CLK.WER.ACCESS only.
+- CLK fall: a write's WLEN falls at once (the AOI's CLK input); PREB falls once WLEN delayed (two slow stages) has
+  fallen, so precharge starts after the word line is down; SAE and WEN fall; the latches open.
+- Hold (EN = 0 at the edge): ENL = 0, so no word line rises; PGB = 1, V_W to 0, V_M steps down; the WL and RWL clamps
+  (gate NCWB) hold every line at VSS while the drivers are unpowered.
+- Wake (first EN = 1 edge after hold): iso holds CLKI and ENI low until VPOK; they are released together, and EN
+  reaches its latch through two slow stages, so CLK closes it first: ENL = 0 in the wake cycle whatever CLK does
+  (docs/notes/ctl-wake-en-order.md). Bitlines and RBL precharged, no access.
+- Pins: CLK (into ctl), A, D, WE and EN reach ctl through iso's gates, on VDD and forced low while VPOK (NCW) = 0: in
+  hold, and at a wake until VDDP is up, so ctl's latches and registers are never clocked on a half-up VDDP
+  (docs/notes/hold-isolation.md); svlctl takes CLK and EN directly (always on). Q0..Q15 are clamped low by iso while
+  VPOK = 0.
 
 The high phase of CLK must therefore cover the access (datasheet: minimum CLK high time).
+
+### Read path of revision 2: stage times (read-path slice)
+
+Run: a scratch slice deck (not committed; `ngspice -b` with the kit's corner models, reltol 1e-4, gear, uic): iso,
+ctl, rowdec, 16 columns and spice/array.spice (schematic, nominal devices), the pins through kit buffers
+(sg13g2_buf_2) as the macro's benches, each Q loaded by a sg13g2_buf_1 and 20 fF; V_W from an ideal source at
+VDD - 0.38 V in reads (0.70 V at ss, the lowest read level; VDD in the write's high phase), V_M = VDD (ideal), VDDP =
+VDD (no header), ENR, NCW, NCWB and WRDY from sources (WRDY 1.0 ns after CLK in the write); wire loads as
+spice/wireload.spice with the drawn array's figures (BL 1.5 fF, WL 0.75, RWL 5.4, RBL 1.5, PREB/WEN/SAE/QEN 8.76,
+WLEN 10, AR 3, DR 4.5 fF). Cycles of 12 ns (high 6 ns): read row 5 (0xAAAA), write row 15 (0x5555), read row 15
+(every Q toggles), read row 5, a hold edge (EN = 0), a wake-like edge (ENR rising 0.3 ns after it), read row 15, a
+hold edge with NCW falling 1 ns after it, a wake edge with NCW rising 3 ns after it while CLK is still high, read
+row 5. Stage times from CLK 50 % at the pin, each to the next (ns), the read of row 15 right after its write:
+
+| stage (plan budget)                                   | ss, -20 C, 1.08 V | tt, 25 C, 1.20 V | ff, 85 C, 1.32 V | sets it |
+|-------------------------------------------------------|-------------------|------------------|------------------|---------|
+| CLK pin (bench buffer) through iso to CLKI (0.3)      | 0.319             | 0.213            | 0.162            | iso's CLK NAND3 0.6 um nMOS, output pMOS 3 x 1.2 um stack |
+| CLKI to WLEN 50 % (0.2)                               | 0.340             | 0.207            | 0.141            | ctl's ckw 1.0/1.5, WLEN AOI21 pMOS 3.0 + 3.0 in series, nMOS 1.0; 17 row NAND3 tops (0.9 um) |
+| WLEN to WL 50 % of V_W (0.5)                          | 0.407             | 0.171            | 0.102            | rowdec NAND3 nMOS 0.9 x3, WL driver pMOS 1.6 um on V_W |
+| WL 50 % to RBL trip (rblb 50 %) (1.3)                 | 1.233             | 0.322            | 0.161            | K = 4 rcells (array), RBL load; trip inverter 0.2/1.5 (0.58 V at ss) |
+| trip to SAE 50 % (0.4)                                | 0.295             | 0.166            | 0.123            | s0 NAND2 1.2/0.8, SAE driver 1.5/3.0 into 16 columns and wire |
+| SAE to the last Q 50 % (0.6)                          | 0.486             | 0.291            | 0.199            | column: SA tail 1.0, SN/SBN inverters, SETB, Q pMOS 1.2 (unchanged) |
+| t_access (3.3; stretch 4.0)                           | 3.081             | 1.371            | 0.888            | |
+
+At ss the other reads give 3.079 ns (back to back, every Q toggling), 3.084 ns (first read after the wake-like edge)
+and 3.084 ns (first read after the wake edge, taken on Q15); every read returned the right word. No word line rose
+at the hold edges or the wake edges: highest WL or RWL 0.03 mV, 0.05 mV, 1.4 mV and 0.8 mV (RWL 0.04 mV) at ss;
+SAE in the write 20 mV. These are schematic figures at an ideal V_W and V_M: the extracted array and the SVLs' own
+levels are the macro's benches (the integrator's). Weak cell (+3.5 sigma access device, preloaded): split at SAE
+104 mV at ss (t_access 3.11 ns), 117 mV at sf (docs/notes/replica-k.md).
+
+Row decoder alone (benches/rowdec_tb.sp, `signoff sim signoff/sram16x16.toml rowdec_tb --corner ss,ff,tt -j 1`;
+each WL and RWL with 32 access gates and 3.0 fF, V_W = VDD - 0.36 V, WLEN from a sg13g2_buf_4): WLEN 50 % to WL 50 %
+0.339 ns at ss (V_W 0.72 V; 90 % 0.559 ns), 0.092 ns at ff (0.96 V); 16 of 16 addresses one-hot at each; the
+highest unselected line in the access cycles 1.6 mV (ss), 2.6 mV (ff); the 17 clamps' gate current in hold 0.006 nA
+(ss), 0.167 nA (ff). In the bench's hold entry (V_W to 0, then VDDP collapsing in 20 ns with WLEN at its rail) the
+selected row (V_W = 0, driver on) reaches 15 mV (ss) and 23 mV (ff) for a moment, with its clamp on; not traced
+further.
+
+Address timing (iso, ctl and rowdec alone, scratch deck, pins through sg13g2_buf_2, V_W = VDD - 0.38 V): the pin A0
+reaches its predecoded lines 1.12 ns after its edge at ss (0.66 tt, 0.46 ff; rising, the slower), and WLEN rises
+0.69 ns after CLK (0.43 tt, 0.31 ff): a set-up time of 0.43 ns at ss (0.23 tt, 0.16 ff) keeps a late address off the
+word lines. The latches close (ctl's cki) 0.63 ns after CLK at ss (0.39 tt, 0.27 ff), before WLEN rises; an address
+pin falling reaches the latch 0.10 ns after its edge (0.06 tt, 0.05 ff), so the hold time is 0.53 ns at ss (0.32 tt,
+0.22 ff). A datasheet t_AS and t_AH of 1.0 ns each leave margin. EN's set-up is longer by its two delay stages (docs/notes/ctl-wake-en-order.md).
 
 ## Own layout rule check (meas/rules.py)
 
