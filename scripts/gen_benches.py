@@ -334,75 +334,109 @@ def checkerboard():
     return "\n".join(deck)
 
 
-HOLD_ACCESS_NS = 2000.0   # the hold before the first read (F7): V_M at its hold level, VDDP discharged
+POWERUP_HOLD_NS = 100.0   # the power-up clock's hold (EN = 0) before the first wake: the cells are seeded, no figure here
+HOLD_REAL_NS = 20000.0    # the real hold of the access bench: read, hold entry, V_M and V_S settled, wake, read
 READ_IDLE_NS = 500.0      # the clock stopped in read mode before a read (F4): V_W settled at its read level
+T_CKL = 5.0               # ns, the minimum CLK low time: the low phase after each write in the access benches
 WEAK = (15, 15)           # the weak cell of access_weak: row 15 (the critical row), bit 15 (a 0 in 0x5555)
 WEAK_DVT = 3.5 * 3.9e-3 / (0.20 * 0.13) ** 0.5   # V: +3.5 sigma of the access device's Vt (kit: 3.9 mV um/sqrt(WL))
+# The weak cell's access device as the extracted array names it: Magic numbers the flat devices (X0, X1, ...), and
+# X370 is the one from BL15 through gate WL15 to xc15_15_q (tests/test_access.py checks this on a fresh extraction,
+# so a changed layout that moves the number fails the tests rather than shifting some other device).
+WEAK_DEVICE = "x370"
+# Nodes of the DUT that the access benches record beside the pins (top-level nets of spice/sram16x16.spice):
+# WLEN (ctl to rowdec), the word lines of the rows read, RBL, SAE; VM, VS, VW for the levels.
+STAGE_NODES = ["xdut.WLEN", "xdut.WL0", "xdut.WL15", "xdut.RBL", "xdut.SAE"]
 
 
 def access(weak=False):
-    """Read access time from CLK to the slowest Q, at the V_W levels that are worst for it: the first read after a
-    hold of 2 us (V_M at its hold level, VDDP discharged, V_W from 0), a read right after a write, a write right
-    after a read, a read after 0.5 us in read mode (V_W settled), and four reads back to back after it, each
-    toggling every Q (review F17; they took the place of two toggling reads right after the first). weak=True is the
-    named case access_weak: the same deck with the access device of cell (15, 15), on BL15's side, shifted by
-    +3.5 sigma of Vt, printing that column's bitline split when SAE rises in each read of row 15."""
+    """Read access time from CLK to the slowest Q, at the V_W levels that are worst for it: a read right after a
+    write at t_CKL (the CLK low phase at its minimum, 5 ns), a write right after a read (again with a 5 ns low
+    phase) and a read of another row right after it, a read after 0.5 us in read mode (V_W settled), four reads
+    back to back after it, each toggling every Q (review F17), then a real hold: the last of those reads, a hold
+    edge (EN = 0, WE = 0), V_M and V_S settled at their hold levels, a wake cycle, two reads (review F14, F7).
+    meas/access.py prints the slowest read and its stage times (CLK to WLEN, WL 50 %, RBL trip, SAE, Q).
+    weak=True is the named case access_weak: the same deck with the access device of cell (15, 15), on BL15's
+    side, shifted by +3.5 sigma of Vt, printing that column's bitline split when SAE rises in each read of row 15."""
     words = [0] * ROWS
     words[15], words[0], words[1] = 0x5555, 0xAAAA, 0x5555
     for r in range(2, 15):
         words[r] = cb(r)
     name = "access_weak" if weak else "access"
-    # the checkerboard's clock (14 ns): the fastest the macro runs at in these benches, so the restore after a
-    # write and the back-to-back reads have the least time
+    # the checkerboard's clock (14 ns): the fastest the macro runs at in these benches, so the back-to-back reads
+    # have the least time; after each write the low phase is t_CKL (5 ns)
     b = Bench(name, t0=100.0, ramp=50.0, grid=1.0, period=T_CB)
-    h = b.add("hold")                             # power-up with the words seeded, then a real hold
-    b.stops.append((h, HOLD_ACCESS_NS))
+    b.stops.append((b.add("hold"), POWERUP_HOLD_NS))   # power-up with the words seeded
     b.stops.append((b.add("wake"), WAKE_NS - T_CB))
     reads, notes = [], []
 
     def rd(r, w, note):
-        reads.append((b.add("read", r), w))
+        reads.append((b.add("read", r), w, r))
         notes.append(note)
-    rd(15, 0x5555, "first read after a 2 us hold, critical row 15")
-    b.add("write", 15, 0xAAAA)                    # flips row 15
-    rd(15, 0xAAAA, "read right after a write: every bit toggles")
-    b.add("write", 15, 0x5555)                    # a write right after a read: restores row 15
-    rd(0, 0xAAAA, "read; then the clock stops 0.5 us in read mode")
+    b.low[b.add("write", 15, 0xAAAA)] = T_CKL          # flips row 15
+    rd(15, 0xAAAA, "read right after a write at t_CKL: every bit toggles")
+    b.low[b.add("write", 15, 0x5555)] = T_CKL          # a write right after a read: restores row 15
+    rd(0, 0xAAAA, "read of another row right after a write at t_CKL; then the clock stops 0.5 us in read mode")
     b.stops.append((len(b.cycles) - 1, READ_IDLE_NS))
     rd(15, 0x5555, "read after 0.5 us in read mode (V_W settled)")
     for _ in range(2):                            # review F17: the march's last reads were the slowest
         rd(0, 0xAAAA, "back to back in read mode, every Q toggles")
         rd(15, 0x5555, "back to back in read mode, every Q toggles")
+    k_hold = b.add("hold")                        # hold entry right after a read, WE low
+    b.stops.append((k_hold, HOLD_REAL_NS))
+    k_wake = b.add("wake")
+    b.stops.append((k_wake, WAKE_NS - T_CB))
+    rd(15, 0x5555, "first read after a real hold (V_M, V_S settled at their hold levels)")
+    rd(0, 0xAAAA, "second read after the hold, every Q toggles")
     src, edges, tend = b.deck_sources()
     if not weak:
         with open(os.path.join(HERE, "access.reads"), "w") as f:
             f.write("# Generated by scripts/gen_benches.py: the reads of benches/access.sp.\n")
-            f.write("# clock edge index (0 = first rising edge of CLK), expected word (hex), what the read shows\n")
-            for (k, w), n in zip(reads, notes):
-                f.write(f"{k} {w:04x} {n}\n")
+            f.write("# clock edge index (0 = first rising edge of CLK), expected word (hex), row read (r=), what "
+                    "the read shows\n")
+            for (k, w, r), n in zip(reads, notes):
+                f.write(f"{k} {w:04x} r={r} {n}\n")
     q = " ".join(f"v(Q{c})" for c in range(COLS))
     r, c = WEAK
-    what = ("Cells seeded at power-up; a 2 us hold, a wake, then the reads listed in benches/access.reads. "
-            "meas/access.py reads the waveform and prints t_access_ns (CLK 50 % to the slowest Q 50 %).")
+    what = ("Cells seeded at power-up; a wake, then the reads listed in benches/access.reads, with a %.0f us hold "
+            "before the last two. meas/access.py reads the waveform and prints t_access_ns (CLK 50 %% to the "
+            "slowest Q 50 %%) and the stage times of the slowest read." % (HOLD_REAL_NS / 1000))
     if weak:
         what = (f"As benches/access.sp, with the access device on BL{c}'s side of cell ({r}, {c}) shifted by "
                 f"+3.5 sigma of Vt ({WEAK_DVT * 1e3:.1f} mV: 3.9 mV um / sqrt(0.20 x 0.13 um2)) through its "
                 "delvto; prints the split BLB - BL of that column when SAE rises, in each read of row 15 "
                 "(the cell holds 0, so BL falls through the weak device).")
+    stage = " ".join(f"v({n})" for n in STAGE_NODES)
+    t_wake = edges[k_wake]
     deck = [header(f"{name}: read access time, clock edge to data out, critical row 15, both data values", what,
                    RELTOL_COUNT if weak else RELTOL_TIME),
             src, dut_and_loads(), seeds(words),
-            save_line(f"v(xdut.SAE) v(xdut.BL{c}) v(xdut.BLB{c}) v(xdut.VW) v(xdut.VM) v(xdut.VS) v(xdut.RBL)"),
+            save_line(f"{stage} v(xdut.BL{c}) v(xdut.BLB{c}) v(xdut.VW) v(xdut.VM) v(xdut.VS)"),
             ".control"]
     if weak:
-        deck.append(f"alter @n.xdut.xarr.xc{r}_{c}.xm5.nsg13_lv_nmos[delvto]={WEAK_DVT:.4f}")
-    deck.append(f"tran 200p {tend:.1f}n 0 5n uic")
+        deck += [f"* {WEAK_DEVICE}: the extracted array's device from BL{c} through gate WL{r} to cell ({r}, {c})'s q",
+                 f"alter @n.xdut.xarr.{WEAK_DEVICE}.nsg13_lv_nmos[delvto]={WEAK_DVT:.4f}"]
+    # tmax 2 us: the clock's stretches keep short steps through the supply's 1 ns pieces (each a breakpoint); the
+    # long steps are only in the stopped-clock stretches (the %.0f us hold, the 0.5 us in read mode)
+    deck.append("* tmax 2 us: where the clock runs the supply's 1 ns pieces (breakpoints) keep the steps short; long")
+    deck.append("* steps only where the clock is stopped (the real hold, the 0.5 us in read mode)")
+    deck.append(f"tran 200p {tend:.1f}n 0 2u uic")
     deck += [f"meas tran vdd_now FIND v(VDD) AT={edges[0] - 1:.1f}n", "let vh = vdd_now/2"]
+    # the hold levels: at the wake edge, and a tenth of the hold earlier (their drift over that time)
+    t_early = t_wake - HOLD_REAL_NS / 10
+    deck += [f"meas tran vm_wake FIND v(xdut.VM) AT={t_wake - 1:.1f}n",
+             f"meas tran vs_wake FIND v(xdut.VS) AT={t_wake - 1:.1f}n",
+             f"meas tran vm_early FIND v(xdut.VM) AT={t_early:.1f}n",
+             f"meas tran vs_early FIND v(xdut.VS) AT={t_early:.1f}n",
+             "let dvm_mv = (vm_wake - vm_early)*1000", "let dvs_mv = (vs_wake - vs_early)*1000",
+             'echo "vm_wake_v = $&vm_wake"', 'echo "vs_wake_v = $&vs_wake"',
+             f'echo "* V_M, V_S moved over the last {HOLD_REAL_NS / 10000:.1f} us of the hold (mV):"',
+             'echo "vm_drift_mv = $&dvm_mv"', 'echo "vs_drift_mv = $&dvs_mv"']
     if weak:
-        row15 = [n for n, (k, w) in enumerate(reads) if b.cycles[k][1] == 15 and w == words[15]]
-        assert len(row15) == 4                   # after the hold, after 0.5 us in read, two back to back
+        row15 = [n for n, (k, w, rr) in enumerate(reads) if rr == 15 and w == words[15]]
+        assert len(row15) == 4                   # after 0.5 us in read, two back to back, after the hold
         for n in row15:                          # the reads of row 15 holding 0x5555 (the weak cell holds 0)
-            k, w = reads[n]
+            k, w, _ = reads[n]
             deck += [f"meas tran tsae{n} WHEN v(xdut.SAE)=vh RISE=1 TD={edges[k]:.1f}n",
                      f"meas tran blb{n} FIND v(xdut.BLB{c}) AT=$&tsae{n}",
                      f"meas tran bl{n} FIND v(xdut.BL{c}) AT=$&tsae{n}",
@@ -412,7 +446,7 @@ def access(weak=False):
                      f"let split_min = blsp{n}" if n == row15[0] else
                      f"let split_min = split_min + (blsp{n} - split_min)*(blsp{n} lt split_min)"]
         deck += ["let split_mv = split_min*1000", 'echo "split_mv = $&split_mv"']
-    deck += ["set wr_vecnames", wrap(f"wrdata access_wave.txt v(CLK) v(VDD) {q}"), ".endc", ".end", ""]
+    deck += ["set wr_vecnames", wrap(f"wrdata access_wave.txt v(CLK) v(VDD) {q} {stage}"), ".endc", ".end", ""]
     return "\n".join(deck)
 
 
