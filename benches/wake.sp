@@ -1,6 +1,8 @@
 wake: word lines and RWL through a hold and the wake edge (svlctl, pgate, iso, ctl, W-SVL, rowdec; word lines as loads)
-* VDD ramps 0 -> vdd in 100 ns with EN = 0; CLK rises at 150 ns (the power-up clock: hold), then every 20 ns
-* (high 10 ns) from 750 ns: 750 ns is the wake edge (EN = 1 from 735 ns), 770 ns a read of word 0 and 790 ns the end.
+* VDD ramps 0 -> vdd in 100 ns with EN = 0; CLK rises at 150 ns (the power-up clock: hold); 750 ns is the wake edge
+* (EN = 1 from 735 ns), with CLK high for 40 ns (a clock slower than VPOK, which comes about 10 ns after the edge at
+* ss: CLK is still high when the periphery's inputs open, review G2); 800 ns a read of word 0 (high 10 ns), 820 ns
+* the end.
 * The 600 ns hold lets VDDP fall to about 0 through the periphery's load (12 kohm, the periphery's ~0.1 mA at
 * 50 MHz, estimate; tau 12 kohm x 7 pF ~ 86 ns), so the wake starts from a discharged VDDP.
 * Pins through kit buffers from their own supply, into ctl through the isolation gates (iso) as in the macro;
@@ -10,7 +12,8 @@ wake: word lines and RWL through a hold and the wake edge (svlctl, pgate, iso, c
 * Loads (estimates): each WL and RWL 20 fF (34 access gates of 0.20/0.13 um, ~12 fF, and 46 um of wire, 7 fF);
 * RBL 25 fF; PREB, WEN, SAE, QEN 110 fF; VDDP wire 45 fF. The array's cells are not here: a word line's bump is
 * set by its driver against V_W and VDDP, not by the cells.
-* wl_wake_max_v: the largest of WL0..WL15 and RWL from the wake edge to the next edge (the wake cycle).
+* wl_wake_max_v: the largest of WL0..WL15 and RWL from the wake edge to the next edge (the wake cycle, 50 ns);
+* wl_wake_high_max_v the same over the wake edge's 40 ns high phase alone.
 .param code = {trim}
 Vdd VDD 0 pwl(0 0 100n {vdd})
 Vbuf VBUF 0 pwl(0 0 100n {vdd})
@@ -29,8 +32,8 @@ Xctl CLKI A0I A1I A2I A3I DI0 DI1 DI2 DI3 DI4 DI5 DI6 DI7 DI8 DI9 DI10 DI11 DI12
 Xw PCW NCW NDW NDB T0 T1 T2 T3 VW VDD 0 wsvl
 Xrd AR0 AR1 AR2 AR3 WLEN VW WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDDP 0 rowdec
 
-Vs_clk sCLK 0 pwl(0 0 150n 0 150.05n {vdd} 160n {vdd} 160.05n 0 750n 0 750.05n {vdd} 760n {vdd} 760.05n 0
-+ 770n 0 770.05n {vdd} 780n {vdd} 780.05n 0)
+Vs_clk sCLK 0 pwl(0 0 150n 0 150.05n {vdd} 160n {vdd} 160.05n 0 750n 0 750.05n {vdd} 790n {vdd} 790.05n 0
++ 800n 0 800.05n {vdd} 810n {vdd} 810.05n 0)
 Xb_clk CLK sCLK VBUF 0 sg13g2_buf_4
 Vs_en sEN 0 pwl(0 0 735n 0 735.1n {vdd})
 Xb_en EN sEN VBUF 0 sg13g2_buf_4
@@ -103,7 +106,7 @@ Cpdm PDM 0 20f
 * benches do, in place of an operating point with the seeds held: at ss the same 12.43 mV in 61 CPU-s against
 * 711 s of a loaded machine (docs/notes/reltol-latch-flip.md, CI time).
 .ic v(xsvl.xenr.s)={vdd} v(xsvl.xenp.s)={vdd}
-.tran 0.1n 790n 0 0.5n uic
+.tran 0.1n 820n 0 0.5n uic
 .control
 run
 meas tran vsup find v(VBUF) at=700n
@@ -111,15 +114,25 @@ let hv = 0.5*vsup
 meas tran vddp_at_wake find v(VDDP) at=750n
 meas tran vw_at_wake find v(VW) at=750n
 let wmax = 0
+let whmax = 0
 let k = 0
 while k < 16
-  meas tran wlm_$&k max v(WL$&k) from=750n to=770n
+  meas tran wlm_$&k max v(WL$&k) from=750n to=800n
+  meas tran wlh_$&k max v(WL$&k) from=750n to=790n
+  if wlh_$&k > whmax
+    let whmax = wlh_$&k
+  end
   if wlm_$&k > wmax
     let wmax = wlm_$&k
   end
   let k = k + 1
 end
-meas tran rwlm max v(RWL) from=750n to=770n
+meas tran rwlm max v(RWL) from=750n to=800n
+meas tran rwlh max v(RWL) from=750n to=790n
+if rwlh > whmax
+  let whmax = rwlh
+end
+let wl_wake_high_max_v = whmax
 let wl_only_max_v = wmax
 if rwlm > wmax
   let wmax = rwlm
@@ -128,21 +141,22 @@ let wl_wake_max_v = wmax
 let rwl_wake_max_v = rwlm
 meas tran t_vddp90_s trig v(CLK) val=hv rise=1 td=749n targ v(VDDP) val=0.9*vsup rise=1 td=749n
 meas tran t_vw90_s trig v(CLK) val=hv rise=1 td=749n targ v(VW) val=0.9*vsup rise=1 td=749n
-meas tran vw_next_edge find v(VW) at=770n
-meas tran vddp_next_edge find v(VDDP) at=770n
+meas tran vw_next_edge find v(VW) at=800n
+meas tran vddp_next_edge find v(VDDP) at=800n
 meas tran iso_avg avg i(Viso) from=600n to=740n
 let iso_hold_na = -iso_avg*1e9
 meas tran q0_hold_max max v(Q0) from=200n to=750n
-meas tran rdy_wake_max max v(RDY) from=750n to=770n
+meas tran rdy_wake_max max v(RDY) from=750n to=800n
 * the read of word 0 at the next edge: its word line reaches 90 % of V_W
-meas tran vw_read find v(VW) at=774n
-meas tran t_wl0_s trig v(CLK) val=hv rise=1 td=769n targ v(WL0) val=0.9*vw_read rise=1 td=769n
+meas tran vw_read find v(VW) at=804n
+meas tran t_wl0_s trig v(CLK) val=hv rise=1 td=799n targ v(WL0) val=0.9*vw_read rise=1 td=799n
 let t_vddp90_ns = t_vddp90_s*1e9
 let t_vw90_ns = t_vw90_s*1e9
 let t_wl0_read_ns = t_wl0_s*1e9
 meas tran t_ncw_s trig v(CLK) val=hv rise=1 td=749n targ v(NCW) val=hv rise=1 td=749n
 let t_vpok_ns = t_ncw_s*1e9
 print iso_hold_na q0_hold_max t_vpok_ns vddp_at_wake vw_at_wake wl_only_max_v rwl_wake_max_v t_vddp90_ns t_vw90_ns vw_next_edge vddp_next_edge rdy_wake_max t_wl0_read_ns
+print wl_wake_high_max_v
 print wl_wake_max_v
 .endc
 .end

@@ -335,7 +335,10 @@ def checkerboard():
 
 
 POWERUP_HOLD_NS = 100.0   # the power-up clock's hold (EN = 0) before the first wake: the cells are seeded, no figure here
-HOLD_REAL_NS = 20000.0    # the real hold of the access bench: read, hold entry, V_M and V_S settled, wake, read
+HOLD_REAL_NS = 10.0e6     # the real hold of the access bench (10 ms): read, hold entry, V_M and V_S settled at
+                          # their hold levels (V_S rises by the cells' own leakage once the footer is off: some pA
+                          # at ss into about 0.15 pF, so ss takes milliseconds), wake, read
+TMAX = "10u"              # the access benches' step limit: long steps only where the clock is stopped
 READ_IDLE_NS = 500.0      # the clock stopped in read mode before a read (F4): V_W settled at its read level
 T_CKL = 5.0               # ns, the minimum CLK low time: the low phase after each write in the access benches
 WEAK = (15, 15)           # the weak cell of access_weak: row 15 (the critical row), bit 15 (a 0 in 0x5555)
@@ -398,9 +401,9 @@ def access(weak=False):
                 f.write(f"{k} {w:04x} r={r} {n}\n")
     q = " ".join(f"v(Q{c})" for c in range(COLS))
     r, c = WEAK
-    what = ("Cells seeded at power-up; a wake, then the reads listed in benches/access.reads, with a %.0f us hold "
+    what = ("Cells seeded at power-up; a wake, then the reads listed in benches/access.reads, with a %.0f ms hold "
             "before the last two. meas/access.py reads the waveform and prints t_access_ns (CLK 50 %% to the "
-            "slowest Q 50 %%) and the stage times of the slowest read." % (HOLD_REAL_NS / 1000))
+            "slowest Q 50 %%) and the stage times of the slowest read." % (HOLD_REAL_NS / 1e6))
     if weak:
         what = (f"As benches/access.sp, with the access device on BL{c}'s side of cell ({r}, {c}) shifted by "
                 f"+3.5 sigma of Vt ({WEAK_DVT * 1e3:.1f} mV: 3.9 mV um / sqrt(0.20 x 0.13 um2)) through its "
@@ -416,11 +419,9 @@ def access(weak=False):
     if weak:
         deck += [f"* {WEAK_DEVICE}: the extracted array's device from BL{c} through gate WL{r} to cell ({r}, {c})'s q",
                  f"alter @n.xdut.xarr.{WEAK_DEVICE}.nsg13_lv_nmos[delvto]={WEAK_DVT:.4f}"]
-    # tmax 2 us: the clock's stretches keep short steps through the supply's 1 ns pieces (each a breakpoint); the
-    # long steps are only in the stopped-clock stretches (the %.0f us hold, the 0.5 us in read mode)
-    deck.append("* tmax 2 us: where the clock runs the supply's 1 ns pieces (breakpoints) keep the steps short; long")
-    deck.append("* steps only where the clock is stopped (the real hold, the 0.5 us in read mode)")
-    deck.append(f"tran 200p {tend:.1f}n 0 2u uic")
+    deck.append(f"* tmax {TMAX}: where the clock runs the supply's 1 ns pieces (breakpoints) keep the steps short;")
+    deck.append("* long steps only where the clock is stopped (the real hold, the 0.5 us in read mode)")
+    deck.append(f"tran 200p {tend:.1f}n 0 {TMAX} uic")
     deck += [f"meas tran vdd_now FIND v(VDD) AT={edges[0] - 1:.1f}n", "let vh = vdd_now/2"]
     # the hold levels: at the wake edge, and a tenth of the hold earlier (their drift over that time)
     t_early = t_wake - HOLD_REAL_NS / 10
@@ -430,7 +431,7 @@ def access(weak=False):
              f"meas tran vs_early FIND v(xdut.VS) AT={t_early:.1f}n",
              "let dvm_mv = (vm_wake - vm_early)*1000", "let dvs_mv = (vs_wake - vs_early)*1000",
              'echo "vm_wake_v = $&vm_wake"', 'echo "vs_wake_v = $&vs_wake"',
-             f'echo "* V_M, V_S moved over the last {HOLD_REAL_NS / 10000:.1f} us of the hold (mV):"',
+             f'echo "* V_M, V_S moved over the last {HOLD_REAL_NS / 1e7:.1f} ms of the hold (mV):"',
              'echo "vm_drift_mv = $&dvm_mv"', 'echo "vs_drift_mv = $&dvs_mv"']
     if weak:
         row15 = [n for n, (k, w, rr) in enumerate(reads) if rr == 15 and w == words[15]]
@@ -446,7 +447,8 @@ def access(weak=False):
                      f"let split_min = blsp{n}" if n == row15[0] else
                      f"let split_min = split_min + (blsp{n} - split_min)*(blsp{n} lt split_min)"]
         deck += ["let split_mv = split_min*1000", 'echo "split_mv = $&split_mv"']
-    deck += ["set wr_vecnames", wrap(f"wrdata access_wave.txt v(CLK) v(VDD) {q} {stage}"), ".endc", ".end", ""]
+    deck += ["set wr_vecnames", wrap(f"wrdata access_wave.txt v(CLK) v(VDD) {q} {stage} v(xdut.VM) v(xdut.VS) "
+                                      "v(xdut.VW)"), ".endc", ".end", ""]
     return "\n".join(deck)
 
 
@@ -469,14 +471,21 @@ RET_NS = 4000.0      # the retention bench's hold
 def hold(kind):
     """The whole macro from a supply ramp with a pseudo-random pattern seeded, one EN = 0 edge, and the clock
     stopped. kind:
-      'hold'        two phases, every input low, then every input high (CLK and EN too; TRIM stays at its
-                    code); in each the current of VDD and of every input pin over two consecutive windows; then a
-                    wake edge and 16 reads (256 bits). Run at ff, where the specification sets hold leakage.
+      'hold'        the power-up hold, a wake and a read (row 3), then the hold edge (EN = 0 with WE low, right
+                    after that read: review G2's first case) and two phases, every input low, then every input
+                    high (CLK and EN too; TRIM stays at its code); in each the current of VDD and of every input
+                    pin over two consecutive windows; the largest WL0..WL15 and RWL in the hold edge's cycle and
+                    through the hold after it (review F14); then a wake edge and 16 reads (256 bits). Run at ff,
+                    where the specification sets hold leakage.
       'retention'   the rail steps down to 0.8 V through the hold and back; each cell's nodes are compared at
                     the end, with the rail back at VDD (stretch row)."""
     words = prand_words(7)
     b = Bench(kind, t0=100.0, ramp=50.0, grid=1.0)
-    h = b.add("hold")                    # power-up with the pattern seeded, then the clock stops with EN = 0
+    if kind == "hold":
+        b.stops.append((b.add("hold"), POWERUP_HOLD_NS))   # power-up with the pattern seeded
+        b.add("wake")
+        b.add("read", 3)                                    # a read edge right before the hold edge
+    h = b.add("hold")                    # the hold edge (EN = 0, WE = 0), then the clock stops
     t_h = b.edges()[0][h]
     t_q = t_h + T                        # the clock is low from here (the hold edge's high phase is over)
     if kind == "hold":
@@ -487,7 +496,7 @@ def hold(kind):
         b.force.append((t_q + PHASE_NS, t_q + PHASE_NS + PHASE2_NS - 100.0, 1, ["CLK"]))
         b.force.append((t_q + PHASE_NS + 10.0, t_q + PHASE_NS + PHASE2_NS - 110.0, 1, INPUTS[1:]))
         b.add("wake")
-        reads = [(b.add("read", r), words[r]) for r in range(ROWS)]
+        reads = [(b.add("read", r), words[r]) for r in range(ROWS)]   # the bits retained: after the hold
     else:
         b.stops.append((h, RET_NS))
         b.add("hold")                    # the run ends 10 ns before this edge (EN stays 0)
@@ -496,7 +505,7 @@ def hold(kind):
     src, edges, tend = b.deck_sources()
     if kind != "hold":
         tend = edges[-1] - 10.0          # the last edge is only the end of the record
-    what = {"hold": ("every input low for %.0f ns, then every input high (CLK and EN too; TRIM at its code) for "
+    what = {"hold": ("power-up hold, a wake, a read; then a hold edge with WE low, every input low for %.0f ns, then every input high (CLK and EN too; TRIM at its code) for "
                      "%.0f ns; in each the macro's current (VDD and the input pins' currents into the macro) over "
                      "two consecutive %.0f ns windows at its end; then a wake edge and 16 reads."
                      % (PHASE_NS, PHASE2_NS, WIN_NS)),
@@ -505,6 +514,8 @@ def hold(kind):
     lines = [header(f"{kind}: the whole macro from a supply ramp, then held", what, RELTOL_COUNT)]
     lines += [src, dut_and_loads(), seeds(words),
               save_line("v(xdut.VM) v(xdut.VS) v(xdut.VW) v(xdut.VDDP) i(Vdd)"
+                        + (" " + " ".join(f"v(xdut.WL{r})" for r in range(ROWS)) + " v(xdut.RWL)"
+                           if kind == "hold" else "")
                         + (" " + cell_nodes() if kind == "retention" else "")
                         + (" " + " ".join(f"i(Vi_{pn})" for pn in INPUTS + [f"T{i}" for i in range(4)])
                            if kind == "hold" else "")),
@@ -561,6 +572,16 @@ def hold(kind):
             for ph, _ in phases:
                 lines.append(f"let pin_{ph} = (ia_{ph}1 + i_{ph}1)*1e9")
                 lines.append(f'echo "pins_{ph}_na = $&pin_{ph}"')
+            # word lines (review F14, G2): the largest of WL0..WL15 and RWL in the hold edge's cycle (the edge to
+            # the end of its high phase and low phase), and from there to the end of the second phase (in hold)
+            t_in, t_out = t_h + T, t_q + PHASE_NS + PHASE2_NS - 130.0
+            for tag, (t1, t2) in [("edge", (t_h, t_in)), ("in", (t_in, t_out))]:
+                lines.append(f"let wmx_{tag} = -1")
+                for nm in [f"WL{r}" for r in range(ROWS)] + ["RWL"]:
+                    lines.append(f"meas tran m_{tag}_{nm} MAX v(xdut.{nm}) FROM={t1:.1f}n TO={t2:.1f}n")
+                    lines.append(f"let wmx_{tag} = wmx_{tag} + (m_{tag}_{nm} - wmx_{tag})*(m_{tag}_{nm} gt wmx_{tag})")
+            lines += ['echo "wl_hold_edge_max_v = $&wmx_edge"', 'echo "rwl_hold_edge_max_v = $&m_edge_RWL"',
+                      'echo "wl_hold_max_v = $&wmx_in"', 'echo "rwl_hold_max_v = $&m_in_RWL"']
             lines += [strobe_checks(b, edges, reads, "kept"), 'echo "bits_retained = $&kept"']
     else:
         te = t_q + RET_NS - 20.0
