@@ -95,7 +95,11 @@ Cqen QEN 0 110f
 Ccm CM 0 40f
 Cpdm PDM 0 20f
 
-.option reltol=1e-4 method=gear
+* KLU: with the 40 ns high phase at the wake edge the default solver stopped at ss 23.2 ns after the wake edge
+* ('timestep too small' at xsvl.xenr.ckb, at tmax 0.5 and 0.25 ns and at reltol 2e-4 alike); KLU ran through. The
+* bench has no cells (the kit notes' KLU caution is about a memory transient); tt gave the same figures with and
+* without it (docs/notes/access-real-hold.md)
+.option reltol=1e-4 method=gear klu
 .save i(Viso) v(Q0) v(VBUF) v(CLK) v(VDDP) v(VW) v(PCW) v(NCW) v(PGB) v(ENR) v(RDY) v(WLEN) v(RWL) v(WL0) v(WL1) v(WL5) v(WL10) v(WL15)
 + v(WL2) v(WL3) v(WL4) v(WL6) v(WL7) v(WL8) v(WL9) v(WL11) v(WL12) v(WL13) v(WL14)
 * svlctl's mode registers (ENR, ENP; no reset: the power-up clock defines them) start on a defined side, as in the

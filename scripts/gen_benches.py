@@ -335,10 +335,11 @@ def checkerboard():
 
 
 POWERUP_HOLD_NS = 100.0   # the power-up clock's hold (EN = 0) before the first wake: the cells are seeded, no figure here
-HOLD_REAL_NS = 10.0e6     # the real hold of the access bench (10 ms): read, hold entry, V_M and V_S settled at
-                          # their hold levels (V_S rises by the cells' own leakage once the footer is off: some pA
-                          # at ss into about 0.15 pF, so ss takes milliseconds), wake, read
-TMAX = "10u"              # the access benches' step limit: long steps only where the clock is stopped
+HOLD_REAL_NS = 100.0e6    # the real hold of the access bench (100 ms): read, hold entry, V_M and V_S settled at
+                          # their hold levels, wake, read. V_S rises by the cells' own leakage once the footer is
+                          # off, from -0.13 V (the hold edge kicks it down) at ss: 38 mV after 10 ms, still 9 mV a
+                          # ms (docs/notes/access-real-hold.md)
+TMAX = "100u"             # the access benches' step limit: long steps only where the clock is stopped
 READ_IDLE_NS = 500.0      # the clock stopped in read mode before a read (F4): V_W settled at its read level
 T_CKL = 5.0               # ns, the minimum CLK low time: the low phase after each write in the access benches
 WEAK = (15, 15)           # the weak cell of access_weak: row 15 (the critical row), bit 15 (a 0 in 0x5555)
@@ -377,14 +378,14 @@ def access(weak=False):
         reads.append((b.add("read", r), w, r))
         notes.append(note)
     b.low[b.add("write", 15, 0xAAAA)] = T_CKL          # flips row 15
-    rd(15, 0xAAAA, "read right after a write at t_CKL: every bit toggles")
+    rd(15, 0xAAAA, "read right after a write at t_CKL")
     b.low[b.add("write", 15, 0x5555)] = T_CKL          # a write right after a read: restores row 15
-    rd(0, 0xAAAA, "read of another row right after a write at t_CKL; then the clock stops 0.5 us in read mode")
+    rd(15, 0x5555, "read right after a write at t_CKL, every Q toggles; then the clock stops 0.5 us in read mode")
     b.stops.append((len(b.cycles) - 1, READ_IDLE_NS))
-    rd(15, 0x5555, "read after 0.5 us in read mode (V_W settled)")
+    rd(0, 0xAAAA, "read after 0.5 us in read mode (V_W settled), every Q toggles")
     for _ in range(2):                            # review F17: the march's last reads were the slowest
-        rd(0, 0xAAAA, "back to back in read mode, every Q toggles")
         rd(15, 0x5555, "back to back in read mode, every Q toggles")
+        rd(0, 0xAAAA, "back to back in read mode, every Q toggles")
     k_hold = b.add("hold")                        # hold entry right after a read, WE low
     b.stops.append((k_hold, HOLD_REAL_NS))
     k_wake = b.add("wake")
@@ -435,7 +436,7 @@ def access(weak=False):
              'echo "vm_drift_mv = $&dvm_mv"', 'echo "vs_drift_mv = $&dvs_mv"']
     if weak:
         row15 = [n for n, (k, w, rr) in enumerate(reads) if rr == 15 and w == words[15]]
-        assert len(row15) == 4                   # after 0.5 us in read, two back to back, after the hold
+        assert len(row15) == 4                   # after a write at t_CKL, two back to back, after the hold
         for n in row15:                          # the reads of row 15 holding 0x5555 (the weak cell holds 0)
             k, w, _ = reads[n]
             deck += [f"meas tran tsae{n} WHEN v(xdut.SAE)=vh RISE=1 TD={edges[k]:.1f}n",
