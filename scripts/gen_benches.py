@@ -581,6 +581,12 @@ def hold(kind):
                 for nm in [f"WL{r}" for r in range(ROWS)] + ["RWL"]:
                     lines.append(f"meas tran m_{tag}_{nm} MAX v(xdut.{nm}) FROM={t1:.1f}n TO={t2:.1f}n")
                     lines.append(f"let wmx_{tag} = wmx_{tag} + (m_{tag}_{nm} - wmx_{tag})*(m_{tag}_{nm} gt wmx_{tag})")
+            # V_M and V_S after the hold edge: how long they take to reach their hold levels
+            for us in (0.5, 1, 2, 4, 8):
+                tag = f"{us:g}".replace(".", "p")
+                lines += [f"meas tran vm_{tag}us FIND v(xdut.VM) AT={t_h + us * 1000:.1f}n",
+                          f"meas tran vs_{tag}us FIND v(xdut.VS) AT={t_h + us * 1000:.1f}n",
+                          f'echo "vm_hold_{tag}us_v = $&vm_{tag}us"', f'echo "vs_hold_{tag}us_v = $&vs_{tag}us"']
             lines += ['echo "wl_hold_edge_max_v = $&wmx_edge"', 'echo "rwl_hold_edge_max_v = $&m_edge_RWL"',
                       'echo "wl_hold_max_v = $&wmx_in"', 'echo "rwl_hold_max_v = $&m_in_RWL"']
             lines += [strobe_checks(b, edges, reads, "kept"), 'echo "bits_retained = $&kept"']
