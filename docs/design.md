@@ -192,14 +192,21 @@ C`, extracted, nominal devices, main's L-SVL of footer and diode), a bit, second
 With the earlier L-SVL (rhigh sink, 0.2 um base diodes) the same bench gave tt 3.34, ss 0.034, ff 208.4 pA
 (extracted) and tt 3.44, ss 0.043, ff 209.2 pA (schematic). The macro's hold row counts the periphery as well.
 
-Trial of the whole macro with the drawn array (a scratch copy of this tree after merging main, not committed):
-signoff/sram16x16.toml given a [[cell]] "array" with layout = "build/layout/array.gds", schematic =
-"build/layout/array_sch.spice", parasitics = "c"; the decks' `.include spice/array.spice` removed; the array's cell
-nodes named as the extracted netlist names them (xdut.xarr.xc<r>_<c>_q, xr<r>_q: signoff maps the DUT's own inner
-names, not those of a drawn cell inside it); spice/wireload.spice without VM and VS, BL and BLB at 1.5 fF (10 um
-into the column), WL at 0.75 fF (5 um from the driver), RWL 5.4 fF (rowdec to the replica column's pin), RBL 1.5 fF.
-`signoff sim signoff/sram16x16.toml access --corner tt -j 1`: t_access 3.109 ns against 2.880 ns with the schematic
-array and its estimated loads (this branch, same command); each read 0.17-0.23 ns slower. An earlier cut (bitlines
-of 12.7 fF, RBL 13.8 fF) gave 3.243 ns. At ss (`--corner ss`, same copy): t_access 6.879 ns (reads 6.30-6.88 ns),
-over the 6.0 ns limit, against 5.998 ns with the schematic array (this branch, same command); the earlier cut's
-run there had stopped at 2.14 us, 'timestep too small' at the bench's CLK buffer (the numerics of review F6).
+The macro on the drawn array. signoff/sram16x16.toml lists `array` as a [[cell]] with its layout key (layout =
+"build/layout/array.gds", schematic = "build/layout/array_sch.spice", parasitics = "c"), so every whole-macro deck
+(benches/checkerboard, access, access_weak, hold, power, retention.sp, which no longer include spice/array.spice)
+simulates the array's extraction; `--schematic` runs the same decks on the schematic array. Inside the DUT the
+decks name the array's nets as the extraction does (signoff maps the DUT's own inner names, not those of a drawn
+cell inside it): cell (r, c)'s storage nodes xdut.xarr.xc<r>_<c>_q and _qb (the seeds, the retention check), the
+replica column's xdut.xarr.xr<r>_qb (seeds), and access_weak's shifted access device xdut.xarr.x370 (Magic's flat
+device number of the device from BL15 through WL15 to xc15_15_q; tests/test_access.py extracts the array afresh
+and fails if the number no longer names that device). spice/wireload.spice keeps only the periphery's own wires
+(scripts/gen_top.py): BL and BLB 1.5 fF (10 um from the column to the array's pin), WL 0.75 fF (5 um from the
+driver), RWL 5.4 fF (rowdec to the replica column's pin, the array's width), RBL 1.5 fF; VM and VS are gone (the
+extraction has them: 110 and 124 fF); V_W, VDDP, CLK, PREB/WEN/SAE/QEN, DR, AR as before, V_W along the drawn
+17 rows; and loads on WLEN, WRDY, WER, ENR and every SVL control net (CM PDM WSK PCW NCW NCWB NDW NDB PGB, 4.5 to
+22.5 fF, the lengths in the file's header). WSK, NCWB and WRDY are nets of revision 2's svlctl: in the present
+top they carry only their load. Runs and figures: docs/notes/macro-extracted-array.md.
+
+An earlier trial (a scratch copy, before svlctl's faster RDY, not committed) gave t_access 3.109 ns at tt and
+6.879 ns at ss with the drawn array against 2.880 and 5.998 ns with the schematic array and estimated loads.

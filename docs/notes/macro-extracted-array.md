@@ -1,0 +1,64 @@
+# The macro on the drawn array: first runs of the whole-macro benches on the extraction
+
+Runs: this tree on 2026-12-25, `signoff sim signoff/sram16x16.toml BENCH --corner C -j 1 --out /tmp/ext/RUN`
+(signoff extracts the array, capacitance only, and writes the deck into the run folder), or copies of those run
+folders run by ngspice alone with one option changed (`ngspice -b run.sp` in the copy, with the run's .spiceinit).
+Each ngspice on one thread; the machine's 8 cores were shared with up to four other runs, so the CPU times are user
+seconds of a loaded machine (`/usr/bin/time -v`). The first circuit (svlctl with RDY, ctl without the ACCESS
+qualifier, rowdec without WL clamps), trim code 8, nominal devices.
+
+## What changed in the decks
+
+- signoff/sram16x16.toml lists `array` with its layout key; the decks no longer include spice/array.spice.
+- Cell nodes as the extraction names them: xdut.xarr.xc<r>_<c>_q/_qb, xdut.xarr.xr<r>_qb (seeds, retention);
+  access_weak's alter names the extracted device xdut.xarr.x370 (tests/test_access.py checks the number on a fresh
+  extraction).
+- spice/wireload.spice: the periphery's own wires only, plus WLEN, WRDY, WER, ENR and the SVL control nets
+  (docs/design.md, "The drawn array").
+- access: reads right after a write at t_CKL (a 5 ns CLK low phase after each write), after 0.5 us in read, four
+  back to back with every Q toggling, and after a real hold (a read, the hold edge with WE low, 100 ms, a 20 ns
+  wake cycle, two reads); meas/access.py --stages prints the slowest read's CLK to WLEN, WL 50 % (half the level
+  the word line reaches), RBL trip (VDD/2, falling), SAE and Q. V_M and V_S at the wake edge and their drift over
+  the last 10 ms of the hold (docs/notes/access-real-hold.md).
+- hold: the hold edge right after a read, WE low; the largest WL0..WL15 and RWL in the hold edge's cycle and in
+  hold; V_M and V_S 0.5-8 us after the hold edge.
+- wake (a block bench, no array): CLK high for 40 ns at the wake edge, longer than VPOK; KLU (below).
+
+## Figures
+
+| bench, corner | run | result | user CPU s |
+|---------------|-----|--------|------------|
+| access tt | acc_tt | t_access 3.210 ns (slowest: read right after a write at t_CKL); stages of that read from CLK: WLEN 1.336, WL 50 % 1.614, RBL trip 2.341, SAE 2.751, Q 3.210 ns; after the real hold 3.181 ns; back to back 2.88-2.91 ns; V_M 0.803 V, V_S 0.170 V at the wake edge, no drift | 563 |
+| access ss (10 ms hold, tmax 10 us, an earlier read order) | acc_ss | t_access 7.259 ns, the back-to-back reads 7.10-7.26 ns; stages of the slowest: WLEN 2.397, WL 50 % 3.090, RBL trip 5.652, SAE 6.504, Q 7.259 ns; read after a write at t_CKL 6.507 ns; after the 10 ms hold 5.771 ns; V_M 0.647 V, V_S 0.038 V at the wake edge (not settled) | 550 |
+| access ss (the committed deck) | acc_ss2 | stopped at 791.5 ns, 'timestep too small' (5.5 ns after the edge of the read after 0.5 us in read mode, as RBL trips) | |
+| hold tt | hold_tt | 256 retained; 6.57 pA a bit; WL/RWL largest 0.033 mV in the hold edge's cycle, 0.009 mV in hold; Q in hold 0.1 uV; settle 5.4 % (the row is ff's) | HOLD_TT_CPU |
+| hold ss | hold_ss | HOLD_SS | HOLD_SS_CPU |
+| checkerboard tt | cb_tt | stopped at 976.3 ns, 'timestep too small' (2.3 ns after the edge of the read of row 12, as RBL trips); the 448 bits strobed before it all right | 1,105 (to the stop) |
+| checkerboard tt, rshunt 1e14 | copy tt_r | stopped at the same 976.275 ns | 1,207 (to the stop) |
+| checkerboard tt, trtol 7 | copy tt_t7 | CB_TT_T7 | |
+| checkerboard ss | cb_ss | stopped at 503.6 ns (5.6 ns after a read's edge, as RBL trips); 80 bits strobed before it, all right | 520 (to the stop) |
+| checkerboard ss, trtol 7 | copy ss_a | stopped at 952.3 ns (6.3 ns after the edge of the read of row 10, as SAE rises); 416 bits strobed, all right | 1,347 (to the stop) |
+| wake tt, ss, ff, sf, fs | wake_C | largest WL/RWL in the wake cycle 10.7, 12.1, 8.9, 11.9, 9.2 mV (the same over the 40 ns high phase alone); VPOK 8.55, 10.29, 7.85, 8.21, 9.41 ns after the edge | 55, 58, 52, 50, 51 |
+
+The extracted array is slower than the schematic with the old estimates, as the trial in docs/design.md found: at
+ss the back-to-back reads take 7.26 ns against 6.246 ns on the schematic (CI run [J]), most of it between the word
+line and the replica's trip (2.56 ns here against 1.3 ns on the schematic: RWL carries 9.5 fF of drawn wire and the
+estimated 5.4 fF to its pin, RBL 8.1 fF of drawn wire). Revision 2's read path (other files) is what mends it.
+
+## 'Timestep too small' on the extracted array
+
+Every stop was in a read, between the replica's trip and SAE (tt 2.3 ns, ss 5.5-6.3 ns after the read's edge),
+the same place as the stop of the schematic checkerboard at ss at 3e-4 (docs/notes/reltol-latch-flip.md). A change
+of trtol moved the ss stop (503.6 to 952.3 ns); rshunt 1e14 did not move the tt stop by a picosecond, so the stop is
+not in the matrix's conditioning of the floating nets (the extraction's eight floating Metal1 pieces carry signoff's
+1e15 ohm to ground; no net has only capacitors). 'singular matrix' warnings came in the last steps at a node of the
+row being read (xdut.xarr.xc10_15_qb at ss) or of iso (xdut.xiso.isob at tt): the step was already far below a
+picosecond there. Not located further in this pass.
+
+The wake bench (no array) stopped at ss 23.2 ns after its wake edge with the 40 ns high phase, at the same time
+with tmax 0.5 and 0.25 ns and at reltol 2e-4 ('trouble with node xsvl.xenr.ckb'); with KLU it ran through at every
+corner, and tt gave the same figures with and without KLU (every printed figure equal to its last digit).
+
+## CPU time
+
+CI_CPU
