@@ -34,7 +34,11 @@ stops low; V_M, V_S and V_W are read from the bench's waveform (access_wave.txt)
   from an operating point near those levels), so at ss the real hold takes several tens of milliseconds from a
   read. The bench's hold is 100 ms for every corner (tmax 100 us: where the clock runs, the supply's 1 ns pieces
   keep the step short; the hold itself took about 900 steps at tt).
-- ff: not run in this pass.
+- ff (the hold bench, which enters hold the same way, right after a read with WE low: `signoff sim
+  signoff/sram16x16.toml hold --corner ff -j 1`, run hold_ff): V_M 1.027, 0.978, 0.915, 0.869, 0.856 V and V_S
+  0.069, 0.109, 0.160, 0.208, 0.221 V at 0.5, 1, 2, 4 and 8 us after the hold edge: settled within about 8 us (the
+  drawn array alone, array_hold: 0.857 and 0.224 V). The same bench at tt (run hold_tt): V_S -0.098, -0.081,
+  -0.063, -0.045, -0.027 V at the same times, still far from its 0.170 V.
 
 The first read after the real hold at tt took 3.210 ns, the slowest of that run was a read right after a write at
 t_CKL (also 3.210 ns: read 0); at ss (10 ms hold) 5.771 ns, faster than the back-to-back reads (7.259 ns).
@@ -42,6 +46,6 @@ t_CKL (also 3.210 ns: read 0); at ss (10 ms hold) 5.771 ns, faster than the back
 What this means for the design (not changed here: the L-SVL and svlctl are other files): a V_S kicked 0.13 V below
 ground makes the hold's first milliseconds at ss a different state from the settled hold that the hold-leakage and
 hold-SNM figures describe; the hold level is approached from below, so the settled figures stay the bound for
-stability, and the hold leakage measured after 8 us at ff (hold bench) is taken while V_S is still rising if ff
-behaves like tt at a hundredth of the time. The hold bench now prints V_M and V_S 0.5, 1, 2, 4 and 8 us after its
+stability, and the hold leakage measured after 8 us at ff (hold bench) would be taken while V_S is still rising if ff
+behaves like tt at a hundredth of the time; it does (above), and its two windows agree within 0.28 %. The hold bench now prints V_M and V_S 0.5, 1, 2, 4 and 8 us after its
 hold edge, so its windows can be judged against this.

@@ -31,8 +31,9 @@ qualifier, rowdec without WL clamps), trim code 8, nominal devices.
 | access tt | acc_tt | t_access 3.210 ns (slowest: read right after a write at t_CKL); stages of that read from CLK: WLEN 1.336, WL 50 % 1.614, RBL trip 2.341, SAE 2.751, Q 3.210 ns; after the real hold 3.181 ns; back to back 2.88-2.91 ns; V_M 0.803 V, V_S 0.170 V at the wake edge, no drift | 563 |
 | access ss (10 ms hold, tmax 10 us, an earlier read order) | acc_ss | t_access 7.259 ns, the back-to-back reads 7.10-7.26 ns; stages of the slowest: WLEN 2.397, WL 50 % 3.090, RBL trip 5.652, SAE 6.504, Q 7.259 ns; read after a write at t_CKL 6.507 ns; after the 10 ms hold 5.771 ns; V_M 0.647 V, V_S 0.038 V at the wake edge (not settled) | 550 |
 | access ss (the committed deck) | acc_ss2 | stopped at 791.5 ns, 'timestep too small' (5.5 ns after the edge of the read after 0.5 us in read mode, as RBL trips) | |
-| hold tt | hold_tt | 256 retained; 6.57 pA a bit; WL/RWL largest 0.033 mV in the hold edge's cycle, 0.009 mV in hold; Q in hold 0.1 uV; settle 5.4 % (the row is ff's) | HOLD_TT_CPU |
-| hold ss | hold_ss | HOLD_SS | HOLD_SS_CPU |
+| hold tt | hold_tt | 256 retained; 6.57 pA a bit; WL/RWL largest 0.033 mV in the hold edge's cycle, 0.009 mV in hold; Q in hold 0.1 uV; windows 5.4 % apart (V_S still rising from -0.13 V; the row is ff's) | 564 |
+| hold ss | hold_ss | stopped at 46.3 ns, in the supply ramp ('timestep too small'; the hold bench's rows are all at ff and it had not been run at ss before) | 45 (to the stop) |
+| hold ff | hold_ff | 369.0 pA a bit (inputs high; 364.0 low; the schematic array gave 395.5), windows 0.28 % apart, 256 retained, Q in hold 8.7 uV; WL/RWL largest 0.085 mV in the hold edge's cycle, 0.019 mV in hold; V_M 0.856 V, V_S 0.221 V (0.634 V apart); VDDP still 0.689 V after 8 us | 574 |
 | checkerboard tt | cb_tt | stopped at 976.3 ns, 'timestep too small' (2.3 ns after the edge of the read of row 12, as RBL trips); the 448 bits strobed before it all right | 1,105 (to the stop) |
 | checkerboard tt, rshunt 1e14 | copy tt_r | stopped at the same 976.275 ns | 1,207 (to the stop) |
 | checkerboard tt, trtol 7 | copy tt_t7 | CB_TT_T7 | |
