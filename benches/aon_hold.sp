@@ -29,8 +29,8 @@ Vt1 T1 0 PWL(0 0 50n {vdd*(floor(code/2)-2*floor(code/4))})
 Vt2 T2 0 PWL(0 0 50n {vdd*(floor(code/4)-2*floor(code/8))})
 Vt3 T3 0 PWL(0 0 50n {vdd*(floor(code/8)-2*floor(code/16))})
 Xsv CLK EN WER ENR CM PDM WSK PCW NCW NCWB NDW NDB PGB WRDY VDDP VSV 0 svlctl
-Xis CLK LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO NCW CLKI AI0 AI1 AI2 AI3 DI0 DI1 DI2 DI3
-+ DI4 DI5 DI6 DI7 DI8 DI9 DI10 DI11 DI12 DI13 DI14 DI15 WEI Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
+Xis CLK LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO EN NCW CLKI AI0 AI1 AI2 AI3 DI0 DI1 DI2 DI3
++ DI4 DI5 DI6 DI7 DI8 DI9 DI10 DI11 DI12 DI13 DI14 DI15 WEI ENI Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
 + VIS 0 iso
 Xpg PGB VDDP VDD 0 pgate
 Xw PCW NCW NDW NDB T0 T1 T2 T3 VW VDD 0 wsvl

@@ -19,18 +19,18 @@ Vdd VDD 0 pwl(0 0 100n {vdd})
 Vbuf VBUF 0 pwl(0 0 100n {vdd})
 Vpg VPG 0 pwl(0 0 100n {vdd})
 
-Xsvl CLK EN WER ENR CM PDM PCW NCW NDW NDB PGB RDY VDDP VDD 0 svlctl
+Xsvl CLK EN WER ENR CM PDM WSK PCW NCW NCWB NDW NDB PGB WRDY VDDP VDD 0 svlctl
 Xpg PGB VDDP VPG 0 pgate
 Rper VDDP 0 12k
 Cvddp VDDP 0 45f
-Xiso CLK A0 A1 A2 A3 D D D D D D D D D D D D D D D D WE NCW CLKI A0I A1I A2I A3I
-+ DI0 DI1 DI2 DI3 DI4 DI5 DI6 DI7 DI8 DI9 DI10 DI11 DI12 DI13 DI14 DI15 WEI
+Xiso CLK A0 A1 A2 A3 D D D D D D D D D D D D D D D D WE EN NCW CLKI A0I A1I A2I A3I
++ DI0 DI1 DI2 DI3 DI4 DI5 DI6 DI7 DI8 DI9 DI10 DI11 DI12 DI13 DI14 DI15 WEI ENI
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VISO 0 iso
 Viso VISO 0 pwl(0 0 100n {vdd})
-Xctl CLKI A0I A1I A2I A3I DI0 DI1 DI2 DI3 DI4 DI5 DI6 DI7 DI8 DI9 DI10 DI11 DI12 DI13 DI14 DI15 WEI AR0 AR1 AR2 AR3
-+ DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 WER PREB WLEN WEN SAE QEN RBL RDY VDDP 0 ctl
+Xctl CLKI A0I A1I A2I A3I DI0 DI1 DI2 DI3 DI4 DI5 DI6 DI7 DI8 DI9 DI10 DI11 DI12 DI13 DI14 DI15 WEI ENI ENR AR0 AR1 AR2 AR3
++ DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 WER PREB WLEN WEN SAE QEN RBL WRDY VDDP VDD 0 ctl
 Xw PCW NCW NDW NDB T0 T1 T2 T3 VW VDD 0 wsvl
-Xrd AR0 AR1 AR2 AR3 WLEN VW WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDDP 0 rowdec
+Xrd AR0 AR1 AR2 AR3 WLEN NCWB VW WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDDP 0 rowdec
 
 Vs_clk sCLK 0 pwl(0 0 150n 0 150.05n {vdd} 160n {vdd} 160.05n 0 750n 0 750.05n {vdd} 790n {vdd} 790.05n 0
 + 800n 0 800.05n {vdd} 810n {vdd} 810.05n 0)
@@ -100,7 +100,7 @@ Cpdm PDM 0 20f
 * bench has no cells (the kit notes' KLU caution is about a memory transient); tt gave the same figures with and
 * without it (docs/notes/access-real-hold.md)
 .option reltol=1e-4 method=gear klu
-.save i(Viso) v(Q0) v(VBUF) v(CLK) v(VDDP) v(VW) v(PCW) v(NCW) v(PGB) v(ENR) v(RDY) v(WLEN) v(RWL) v(WL0) v(WL1) v(WL5) v(WL10) v(WL15)
+.save i(Viso) v(Q0) v(VBUF) v(CLK) v(VDDP) v(VW) v(PCW) v(NCW) v(PGB) v(ENR) v(WRDY) v(WLEN) v(RWL) v(WL0) v(WL1) v(WL5) v(WL10) v(WL15)
 + v(WL2) v(WL3) v(WL4) v(WL6) v(WL7) v(WL8) v(WL9) v(WL11) v(WL12) v(WL13) v(WL14)
 * svlctl's mode registers (ENR, ENP; no reset: the power-up clock defines them) start on a defined side, as in the
 * whole-macro benches (scripts/gen_benches.py, seeds()): two identical latches left at their metastable point in
@@ -144,13 +144,14 @@ end
 let wl_wake_max_v = wmax
 let rwl_wake_max_v = rwlm
 meas tran t_vddp90_s trig v(CLK) val=hv rise=1 td=749n targ v(VDDP) val=0.9*vsup rise=1 td=749n
-meas tran t_vw90_s trig v(CLK) val=hv rise=1 td=749n targ v(VW) val=0.9*vsup rise=1 td=749n
+* V_W rises to its read level at a wake (idle is the read mode): t_vw90_ns is CLK to 90 % of V_W at the next edge
 meas tran vw_next_edge find v(VW) at=800n
+meas tran t_vw90_s trig v(CLK) val=hv rise=1 td=749n targ v(VW) val=0.9*vw_next_edge rise=1 td=749n
 meas tran vddp_next_edge find v(VDDP) at=800n
 meas tran iso_avg avg i(Viso) from=600n to=740n
 let iso_hold_na = -iso_avg*1e9
 meas tran q0_hold_max max v(Q0) from=200n to=750n
-meas tran rdy_wake_max max v(RDY) from=750n to=800n
+meas tran wrdy_wake_max max v(WRDY) from=750n to=800n
 * the read of word 0 at the next edge: its word line reaches 90 % of V_W
 meas tran vw_read find v(VW) at=804n
 meas tran t_wl0_s trig v(CLK) val=hv rise=1 td=799n targ v(WL0) val=0.9*vw_read rise=1 td=799n
@@ -159,7 +160,7 @@ let t_vw90_ns = t_vw90_s*1e9
 let t_wl0_read_ns = t_wl0_s*1e9
 meas tran t_ncw_s trig v(CLK) val=hv rise=1 td=749n targ v(NCW) val=hv rise=1 td=749n
 let t_vpok_ns = t_ncw_s*1e9
-print iso_hold_na q0_hold_max t_vpok_ns vddp_at_wake vw_at_wake wl_only_max_v rwl_wake_max_v t_vddp90_ns t_vw90_ns vw_next_edge vddp_next_edge rdy_wake_max t_wl0_read_ns
+print iso_hold_na q0_hold_max t_vpok_ns vddp_at_wake vw_at_wake wl_only_max_v rwl_wake_max_v t_vddp90_ns t_vw90_ns vw_next_edge vddp_next_edge wrdy_wake_max t_wl0_read_ns
 print wl_wake_high_max_v
 print wl_wake_max_v
 .endc

@@ -61,17 +61,17 @@ Vs_T3 sT3 0 PWL(0 0 20n {vdd*(floor(trim/8)-2*floor(trim/16))})
 Xb_T3 T3 sT3 VDDB 0 sg13g2_buf_2
 * the blocks, wired as in spice/sram16x16.spice (VSS is node 0)
 Xpg PGB VDDP VDD 0 pgate
-Xsvl CLK EN WER ENR CM PDM PCW NCW NDW NDB PGB RDY VDDP VDD 0 svlctl
+Xsvl CLK EN WER ENR CM PDM WSK PCW NCW NCWB NDW NDB PGB WRDY VDDP VDD 0 svlctl
 * the isolation gates between the pins and ctl, as in the macro (always on; in access they pass the pins)
-Xiso CLK A0 A1 A2 A3 D0 DX DX DX DX DX DX DX DX DX DX DX DX DX DX DX WE NCW CLKI A0I A1I A2I A3I D0I
-+ DXI1 DXI2 DXI3 DXI4 DXI5 DXI6 DXI7 DXI8 DXI9 DXI10 DXI11 DXI12 DXI13 DXI14 DXI15 WEI Q0 QX1 QX2 QX3 QX4 QX5 QX6 QX7 QX8 QX9 QX10 QX11 QX12 QX13 QX14 QX15 VDD 0 iso
-Xctl CLKI A0I A1I A2I A3I D0I DXI1 DXI2 DXI3 DXI4 DXI5 DXI6 DXI7 DXI8 DXI9 DXI10 DXI11 DXI12 DXI13 DXI14 DXI15 WEI AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3
-+ DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 WER PREB WLEN WEN SAE QEN RBL RDY VDDP 0 ctl
+Xiso CLK A0 A1 A2 A3 D0 DX DX DX DX DX DX DX DX DX DX DX DX DX DX DX WE EN NCW CLKI A0I A1I A2I A3I D0I
++ DXI1 DXI2 DXI3 DXI4 DXI5 DXI6 DXI7 DXI8 DXI9 DXI10 DXI11 DXI12 DXI13 DXI14 DXI15 WEI ENI Q0 QX1 QX2 QX3 QX4 QX5 QX6 QX7 QX8 QX9 QX10 QX11 QX12 QX13 QX14 QX15 VDD 0 iso
+Xctl CLKI A0I A1I A2I A3I D0I DXI1 DXI2 DXI3 DXI4 DXI5 DXI6 DXI7 DXI8 DXI9 DXI10 DXI11 DXI12 DXI13 DXI14 DXI15 WEI ENI ENR AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3
++ DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 WER PREB WLEN WEN SAE QEN RBL WRDY VDDP VDD 0 ctl
 Xwsvl PCW NCW NDW NDB T0 T1 T2 T3 VW VDD 0 wsvl
-Xmsvl CM PDM T0 T1 T2 T3 ENR VM VDD 0 msvl
+Xmsvl CM PDM WSK T0 T1 T2 T3 ENR VM VDD 0 msvl
 * the L-SVL on the slice's cells: its footer ties VS to VSS in access (ENR = 1), as in the array
 Xlsvl ENR VS VDD 0 lsvl
-Xrd AR0 AR1 AR2 AR3 WLEN VW WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDDP 0
+Xrd AR0 AR1 AR2 AR3 WLEN NCWB VW WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDDP 0
 + rowdec
 Xcol0 BL0 BLB0 PREB WEN DR0 SAE QEN Q0 VDDP 0 VDD column
 * Q0's load: a kit flip-flop's D input (held in reset: a defined power-up state) and 20 fF of wire
@@ -201,7 +201,7 @@ Xr15 RBL VDD 0 VM VS VDD 0 bitcell
 .ic v(xr11.qb)=0.3 v(xr12.qb)=0.3 v(xr13.qb)=0.3 v(xr14.qb)=0.3 v(xr15.qb)=0.3 v(xsvl.xenr.s)=2
 .ic v(xsvl.xenp.s)=2
 * edges (ns): hold 30, wake 50, read 70, write 90; end 104
-.save v(CLK) v(VDD) v(Q0) v(WLEN) v(VW) v(WL15) v(VM) v(xc15_0.q) v(xc15_0.qb) v(BL0) v(BLB0) v(RDY) v(PCW)
+.save v(CLK) v(VDD) v(Q0) v(WLEN) v(VW) v(WL15) v(VM) v(xc15_0.q) v(xc15_0.qb) v(BL0) v(BLB0) v(WRDY) v(PCW)
 + v(SAE) v(WEN) v(VDDP) v(ENR)
 .control
 * uic: every node at 0 V at t = 0 (all rails at 0) but the seeds
