@@ -335,11 +335,13 @@ def checkerboard():
 
 
 POWERUP_HOLD_NS = 100.0   # the power-up clock's hold (EN = 0) before the first wake: the cells are seeded, no figure here
-HOLD_REAL_NS = 100.0e6    # the real hold of the access bench (100 ms): read, hold entry, V_M and V_S settled at
-                          # their hold levels, wake, read. V_S rises by the cells' own leakage once the footer is
-                          # off, from -0.13 V (the hold edge kicks it down) at ss: 38 mV after 10 ms, still 9 mV a
-                          # ms (docs/notes/access-real-hold.md)
-TMAX = "100u"             # the access benches' step limit: long steps only where the clock is stopped
+HOLD_REAL_NS = 3.0e6      # the real hold of the access bench (3 ms): read, hold entry, V_M and V_S at their hold
+                          # levels, wake, read. V_S rises by the cells' own leakage once the footer is off, from
+                          # -0.13 V (the hold edge kicks it down): settled within 8 us at ff and 3 ms at tt; at ss
+                          # still -32 mV after 3 ms and 38 mV after 10 ms (docs/notes/access-real-hold.md)
+TMAX = "1u"               # the access benches' step limit: long steps only where the clock is stopped. Not more:
+                          # ngspice drops breakpoints closer than 5e-5 tmax (50 ps here, under the inputs' 100 ps
+                          # edges) and gives up below a step of 1e-11 tmax
 READ_IDLE_NS = 500.0      # the clock stopped in read mode before a read (F4): V_W settled at its read level
 T_CKL = 5.0               # ns, the minimum CLK low time: the low phase after each write in the access benches
 WEAK = (15, 15)           # the weak cell of access_weak: row 15 (the critical row), bit 15 (a 0 in 0x5555)
