@@ -16,8 +16,8 @@ qualifier, rowdec without WL clamps), trim code 8, nominal devices.
 - spice/wireload.spice: the periphery's own wires only, plus WLEN, WRDY, WER, ENR and the SVL control nets
   (docs/design.md, "The drawn array").
 - access: reads right after a write at t_CKL (a 5 ns CLK low phase after each write), after 0.5 us in read, four
-  back to back with every Q toggling, and after a real hold (a read, the hold edge with WE low, 100 ms, a 20 ns
-  wake cycle, two reads); meas/access.py --stages prints the slowest read's CLK to WLEN, WL 50 % (half the level
+  back to back with every Q toggling, and after a real hold (a read, the hold edge with WE low, 3 ms, a 20 ns
+  wake cycle, two reads; tmax 1 us); meas/access.py --stages prints the slowest read's CLK to WLEN, WL 50 % (half the level
   the word line reaches), RBL trip (VDD/2, falling), SAE and Q. V_M and V_S at the wake edge and their drift over
   the last 10 ms of the hold (docs/notes/access-real-hold.md).
 - hold: the hold edge right after a read, WE low; the largest WL0..WL15 and RWL in the hold edge's cycle and in
@@ -28,9 +28,11 @@ qualifier, rowdec without WL clamps), trim code 8, nominal devices.
 
 | bench, corner | run | result | user CPU s |
 |---------------|-----|--------|------------|
-| access tt | acc_tt | t_access 3.210 ns (slowest: read right after a write at t_CKL); stages of that read from CLK: WLEN 1.336, WL 50 % 1.614, RBL trip 2.341, SAE 2.751, Q 3.210 ns; after the real hold 3.181 ns; back to back 2.88-2.91 ns; V_M 0.803 V, V_S 0.170 V at the wake edge, no drift | 563 |
+| access tt (100 ms hold, tmax 100 us: see below) | acc_tt | t_access 3.210 ns (slowest: read right after a write at t_CKL); stages of that read from CLK: WLEN 1.336, WL 50 % 1.614, RBL trip 2.341, SAE 2.751, Q 3.210 ns; after the real hold 3.181 ns; back to back 2.88-2.91 ns; V_M 0.803 V, V_S 0.170 V at the wake edge, no drift | 563 |
 | access ss (10 ms hold, tmax 10 us, an earlier read order) | acc_ss | t_access 7.259 ns, the back-to-back reads 7.10-7.26 ns; stages of the slowest: WLEN 2.397, WL 50 % 3.090, RBL trip 5.652, SAE 6.504, Q 7.259 ns; read after a write at t_CKL 6.507 ns; after the 10 ms hold 5.771 ns; V_M 0.647 V, V_S 0.038 V at the wake edge (not settled) | 550 |
-| access ss (the committed deck) | acc_ss2 | stopped at 791.5 ns, 'timestep too small' (5.5 ns after the edge of the read after 0.5 us in read mode, as RBL trips) | |
+| access ss (100 ms hold, tmax 100 us) | acc_ss2 | stopped at 791.5 ns, 'timestep too small' at a step of 1.25e-16 s (5.5 ns after the edge of the read after 0.5 us in read mode, as RBL trips) | |
+| access_weak ss (the same deck at 3e-4, x370 shifted) | weak_ss | stopped at 791.6 ns, the same place, the same step | |
+| access ss (the committed deck: 3 ms hold, tmax 1 us) | acc_ss3 | ACC_SS3 | |
 | hold tt | hold_tt | 256 retained; 6.57 pA a bit; WL/RWL largest 0.033 mV in the hold edge's cycle, 0.009 mV in hold; Q in hold 0.1 uV; windows 5.4 % apart (V_S still rising from -0.13 V; the row is ff's) | 564 |
 | hold ss | hold_ss | stopped at 46.3 ns, in the supply ramp ('timestep too small'; the hold bench's rows are all at ff and it had not been run at ss before) | 45 (to the stop) |
 | hold ff | hold_ff | 369.0 pA a bit (inputs high; 364.0 low; the schematic array gave 395.5), windows 0.28 % apart, 256 retained, Q in hold 8.7 uV; WL/RWL largest 0.085 mV in the hold edge's cycle, 0.019 mV in hold; V_M 0.856 V, V_S 0.221 V (0.634 V apart); VDDP still 0.689 V after 8 us | 574 |
@@ -60,6 +62,30 @@ The wake bench (no array) stopped at ss 23.2 ns after its wake edge with the 40 
 with tmax 0.5 and 0.25 ns and at reltol 2e-4 ('trouble with node xsvl.xenr.ckb'); with KLU it ran through at every
 corner, and tt gave the same figures with and without KLU (every printed figure equal to its last digit).
 
+## tmax of the access benches
+
+A long hold needs long steps, and ngspice's one step limit (tmax) sets two more things (traninit.c, dctran.c):
+the smallest step before it gives up, 1e-11 tmax, and the closest two breakpoints may lie before one is dropped,
+5e-5 tmax. With tmax 100 us these are 1 fs and 5 ns: the supply's 1 ns pieces and the inputs' 100 ps edges lost
+their breakpoints, and the access stops above came at 1.25e-16 s, the first cut under 1 fs. The committed decks
+take tmax 1 us (10 fs and 50 ps, under the 100 ps edges) and a 3 ms hold (tt settles in 3 ms, ff in 8 us; ss does
+not settle in any hold that a CI run can afford: docs/notes/access-real-hold.md). The acc_tt figures above are from
+the 100 us deck, kept as a record; they are not the committed deck's.
+
 ## CPU time
 
-CI_CPU
+User CPU seconds on one core (the runs above, `/usr/bin/time -v` around `signoff sim` or around ngspice in a copy
+of the run folder; signoff's own part, extraction and netlists, is about 5 s):
+
+| bench | before (schematic, CI run [J]) | now (extracted) | time-out in the toml |
+|-------|-------------------------------|-----------------|----------------------|
+| checkerboard | about 1,080 s a corner (90 CPU-minutes for five) | tt 1,105 s to its stop at 976 of 1,030 ns (about 1,170 s whole); ss 520 s to 504 ns at trtol 12, 1,347 s to 952 ns at trtol 7 (about 1,460 s whole) | 75 min (was 60) |
+| access | about 390 s a corner (32 CPU-minutes for five) | tt 563 s, ss 550 s (earlier cuts of the deck, 100 and 10 ms holds) | 30 min |
+| access_weak | about 300 s a corner (ss, sf) | not measured (its ss run stopped at 791.6 ns) | 30 min |
+| hold | 445 s (ff) | tt 564 s, ff 574 s | 30 min |
+| wake | about 61 s a corner | 50-58 s a corner (KLU) | default |
+
+So CI grows: about +10 CPU-minutes for the five checkerboards, +15 for access at five corners, perhaps +6 for
+access_weak, +2 for hold: about 213 CPU-minutes against 181, some 107 minutes on two cores against the 100 that
+review F10 asks. Not yet brought back: the access bench's reads (nine, four of them back to back) and its holds
+are where it could give time back, once its deck runs at every corner.
