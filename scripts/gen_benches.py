@@ -317,9 +317,9 @@ def checkerboard():
                    "Checkerboard written, then at each address the old word read and its inverse written (a march, "
                    "so that rows sharing a word are caught), then all read: 32 reads x 16 bits = 512 compared; "
                    "meas/access.py prints the slowest read (CLK 50 % to the last Q 50 %) from the waveform.",
-                   RELTOL_COUNT, " trtol=12"),
-            "* trtol 12 (ngspice's 7): fewer steps; the same 512 bits at tt and ss, and slowest reads within 25 ps",
-            "* of reltol 1e-4 with trtol 7 (docs/notes/reltol-latch-flip.md)",
+                   RELTOL_COUNT),
+            "* trtol at ngspice's 7: on the extracted array trtol 12 stopped at tt (976.3 ns) and ss (503.6 ns) with",
+            "* 'timestep too small' as RBL tripped; trtol 7 ran tt through (512 bits; docs/notes/macro-extracted-array.md)",
             src, dut_and_loads(), seeds([inv(cb(r)) for r in range(ROWS)]),
             save_line("v(xdut.VM) v(xdut.VW) v(xdut.WL0) v(xdut.WL1) v(xdut.BL0) v(xdut.BLB0)"),
             ".control",

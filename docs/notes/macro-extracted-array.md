@@ -38,7 +38,7 @@ qualifier, rowdec without WL clamps), trim code 8, nominal devices.
 | hold ff | hold_ff | 369.0 pA a bit (inputs high; 364.0 low; the schematic array gave 395.5), windows 0.28 % apart, 256 retained, Q in hold 8.7 uV; WL/RWL largest 0.085 mV in the hold edge's cycle, 0.019 mV in hold; V_M 0.856 V, V_S 0.221 V (0.634 V apart); VDDP still 0.689 V after 8 us | 574 |
 | checkerboard tt | cb_tt | stopped at 976.3 ns, 'timestep too small' (2.3 ns after the edge of the read of row 12, as RBL trips); the 448 bits strobed before it all right | 1,105 (to the stop) |
 | checkerboard tt, rshunt 1e14 | copy tt_r | stopped at the same 976.275 ns | 1,207 (to the stop) |
-| checkerboard tt, trtol 7 | copy tt_t7 | CB_TT_T7 | |
+| checkerboard tt, trtol 7 (the committed deck since) | copy tt_t7 | 512 bits; slowest read 3.219 ns (the first read of the march; `python3 -m meas.access benches/checkerboard.reads checkerboard_wave.txt`) | 1,428 |
 | checkerboard ss | cb_ss | stopped at 503.6 ns (5.6 ns after a read's edge, as RBL trips); 80 bits strobed before it, all right | 520 (to the stop) |
 | checkerboard ss, trtol 7 | copy ss_a | stopped at 952.3 ns (6.3 ns after the edge of the read of row 10, as SAE rises); 416 bits strobed, all right | 1,347 (to the stop) |
 | wake tt, ss, ff, sf, fs | wake_C | largest WL/RWL in the wake cycle 10.7, 12.1, 8.9, 11.9, 9.2 mV (the same over the 40 ns high phase alone); VPOK 8.55, 10.29, 7.85, 8.21, 9.41 ns after the edge | 55, 58, 52, 50, 51 |
@@ -79,13 +79,13 @@ of the run folder; signoff's own part, extraction and netlists, is about 5 s):
 
 | bench | before (schematic, CI run [J]) | now (extracted) | time-out in the toml |
 |-------|-------------------------------|-----------------|----------------------|
-| checkerboard | about 1,080 s a corner (90 CPU-minutes for five) | tt 1,105 s to its stop at 976 of 1,030 ns (about 1,170 s whole); ss 520 s to 504 ns at trtol 12, 1,347 s to 952 ns at trtol 7 (about 1,460 s whole) | 75 min (was 60) |
+| checkerboard | about 1,080 s a corner (90 CPU-minutes for five) | trtol 7 (committed): tt 1,428 s; ss 1,347 s to its stop at 952 of 1,030 ns (about 1,460 s whole); trtol 12: tt 1,105 s to 976 ns | 75 min (was 60) |
 | access | about 390 s a corner (32 CPU-minutes for five) | tt 563 s, ss 550 s (earlier cuts of the deck, 100 and 10 ms holds) | 30 min |
 | access_weak | about 300 s a corner (ss, sf) | not measured (its ss run stopped at 791.6 ns) | 30 min |
 | hold | 445 s (ff) | tt 564 s, ff 574 s | 30 min |
 | wake | about 61 s a corner | 50-58 s a corner (KLU) | default |
 
-So CI grows: about +10 CPU-minutes for the five checkerboards, +15 for access at five corners, perhaps +6 for
-access_weak, +2 for hold: about 213 CPU-minutes against 181, some 107 minutes on two cores against the 100 that
-review F10 asks. Not yet brought back: the access bench's reads (nine, four of them back to back) and its holds
+So CI grows: about +30 CPU-minutes for the five checkerboards at trtol 7 (24 a corner against 18), +15 for access at five corners, perhaps +6 for
+access_weak, +2 for hold: about 233 CPU-minutes against 181, some 117 minutes on two cores against the 100 that
+review F10 asks, over CI's 120 with any stop. Not yet brought back: the access bench's reads (nine, four of them back to back) and its holds
 are where it could give time back, once its deck runs at every corner.
