@@ -415,7 +415,10 @@ def access(weak=False):
     stage = " ".join(f"v({n})" for n in STAGE_NODES)
     t_wake = edges[k_wake]
     deck = [header(f"{name}: read access time, clock edge to data out, critical row 15, both data values", what,
-                   RELTOL_COUNT if weak else RELTOL_TIME),
+                   RELTOL_COUNT if weak else RELTOL_TIME, " trtol=3"),
+            "* trtol 3 (ngspice's 7): on the extracted array this deck stopped at ss at trtol 7 ('timestep too small'",
+            "* at 791.5 ns, as RBL fell through ctl's trip after a 263 ps step, at reltol 1e-4 and 3e-4 and tmax",
+            "* 100 us and 1 us alike); trtol 3 ran it (docs/notes/macro-extracted-array.md)",
             src, dut_and_loads(), seeds(words),
             save_line(f"{stage} v(xdut.BL{c}) v(xdut.BLB{c}) v(xdut.VW) v(xdut.VM) v(xdut.VS)"),
             ".control"]

@@ -31,8 +31,12 @@ qualifier, rowdec without WL clamps), trim code 8, nominal devices.
 | access tt (100 ms hold, tmax 100 us: see below) | acc_tt | t_access 3.210 ns (slowest: read right after a write at t_CKL); stages of that read from CLK: WLEN 1.336, WL 50 % 1.614, RBL trip 2.341, SAE 2.751, Q 3.210 ns; after the real hold 3.181 ns; back to back 2.88-2.91 ns; V_M 0.803 V, V_S 0.170 V at the wake edge, no drift | 563 |
 | access ss (10 ms hold, tmax 10 us, an earlier read order) | acc_ss | t_access 7.259 ns, the back-to-back reads 7.10-7.26 ns; stages of the slowest: WLEN 2.397, WL 50 % 3.090, RBL trip 5.652, SAE 6.504, Q 7.259 ns; read after a write at t_CKL 6.507 ns; after the 10 ms hold 5.771 ns; V_M 0.647 V, V_S 0.038 V at the wake edge (not settled) | 550 |
 | access ss (100 ms hold, tmax 100 us) | acc_ss2 | stopped at 791.5 ns, 'timestep too small' at a step of 1.25e-16 s (5.5 ns after the edge of the read after 0.5 us in read mode, as RBL trips) | |
-| access_weak ss (the same deck at 3e-4, x370 shifted) | weak_ss | stopped at 791.6 ns, the same place, the same step | |
-| access ss (the committed deck: 3 ms hold, tmax 1 us) | acc_ss3 | stopped at 791.46 ns again, now at a step of 1.25e-18 s: the same read, as RBL falls through 0.53 V (ctl's trip) after a 263 ps step; the stop is not chaotic here (three decks, two tolerances, three tmax values, the same time to 0.1 ns) | |
+| access_weak ss (100 ms hold, tmax 100 us; 3e-4, x370 shifted) | weak_ss | stopped at 791.6 ns, the same place, the same step | |
+| access ss (3 ms hold, tmax 1 us, trtol 7) | acc_ss3 | stopped at 791.46 ns again, now at a step of 1.25e-18 s: the same read, as RBL falls through 0.53 V (ctl's trip) after a 263 ps step; the stop is not chaotic here (three decks, two tolerances, three tmax values, the same time to 0.1 ns) | |
+| access tt (3 ms hold, tmax 1 us, trtol 7) | acc_tt3 | the same reads as acc_tt within 7 ps (t_access 3.210 ns, stages 1.336, 1.614, 2.341, 2.751, 3.210 ns); after the 3 ms hold 3.180 ns; V_M 0.803 V, V_S 0.170 V at the wake edge, moved under 0.005 mV over the last 0.3 ms | 599 |
+| access ss (the committed deck: 3 ms hold, tmax 1 us, trtol 3) | copy ss3_t3 | t_access 7.262 ns (the last back-to-back read; the four 7.100-7.262 ns); stages of it from CLK: WLEN 2.396, WL 50 % 3.084, RBL trip 5.644, SAE 6.509, Q 7.262 ns; right after writes at t_CKL 6.492 and 6.483 ns; after 0.5 us in read 6.783 ns; after the 3 ms hold 5.940 and 6.216 ns; V_M 0.720 V, V_S -0.032 V at the wake edge (still moving 6.9 and 4.2 mV over the last 0.3 ms) | 745 |
+| access tt, trtol 3 (the committed deck) | copy tt3_t3 | TT3_T3 | |
+| access_weak ss, trtol 3 (the committed deck) | copy wss_t3 | WSS_T3 | |
 | hold tt | hold_tt | 256 retained; 6.57 pA a bit; WL/RWL largest 0.033 mV in the hold edge's cycle, 0.009 mV in hold; Q in hold 0.1 uV; windows 5.4 % apart (V_S still rising from -0.13 V; the row is ff's) | 564 |
 | hold ss | hold_ss | stopped at 46.3 ns, in the supply ramp ('timestep too small'; the hold bench's rows are all at ff and it had not been run at ss before) | 45 (to the stop) |
 | hold ff | hold_ff | 369.0 pA a bit (inputs high; 364.0 low; the schematic array gave 395.5), windows 0.28 % apart, 256 retained, Q in hold 8.7 uV; WL/RWL largest 0.085 mV in the hold edge's cycle, 0.019 mV in hold; V_M 0.856 V, V_S 0.221 V (0.634 V apart); VDDP still 0.689 V after 8 us | 574 |
