@@ -84,12 +84,12 @@ of the run folder; signoff's own part, extraction and netlists, is about 5 s):
 | bench | before (schematic, CI run [J]) | now (extracted) | time-out in the toml |
 |-------|-------------------------------|-----------------|----------------------|
 | checkerboard | about 1,080 s a corner (90 CPU-minutes for five) | trtol 7 (committed): tt 1,428 s; ss 1,347 s to its stop at 952 of 1,030 ns (about 1,460 s whole); trtol 12: tt 1,105 s to 976 ns | 75 min (was 60) |
-| access | about 390 s a corner (32 CPU-minutes for five) | tt 563 s, ss 550 s (earlier cuts of the deck, 100 and 10 ms holds) | 30 min |
-| access_weak | about 300 s a corner (ss, sf) | not measured (its ss run stopped at 791.6 ns) | 30 min |
+| access | about 390 s a corner (32 CPU-minutes for five) | trtol 3 (committed): ss 745 s; trtol 7: tt 599 s (3 ms hold), 563 s (100 ms hold), ss 550 s (10 ms hold) | 40 min (was 30) |
+| access_weak | about 300 s a corner (ss, sf) | see the table above (copy wss_t3) | 40 min (was 30) |
 | hold | 445 s (ff) | tt 564 s, ff 574 s | 30 min |
 | wake | about 61 s a corner | 50-58 s a corner (KLU) | default |
 
-So CI grows: about +30 CPU-minutes for the five checkerboards at trtol 7 (24 a corner against 18), +15 for access at five corners, perhaps +6 for
-access_weak, +2 for hold: about 233 CPU-minutes against 181, some 117 minutes on two cores against the 100 that
-review F10 asks, over CI's 120 with any stop. Not yet brought back: the access bench's reads (nine, four of them back to back) and its holds
+So CI grows: about +30 CPU-minutes for the five checkerboards at trtol 7 (24 a corner against 18), about +30 for
+access at five corners at trtol 3 (12.4 a corner against 6.5), perhaps +10 for access_weak, +2 for hold: about
+250 CPU-minutes against 181, some 125 minutes on two cores against the 100 that review F10 asks. Not yet brought back: the access bench's reads (nine, four of them back to back) and its holds
 are where it could give time back, once its deck runs at every corner.
