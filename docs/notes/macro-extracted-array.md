@@ -36,7 +36,7 @@ qualifier, rowdec without WL clamps), trim code 8, nominal devices.
 | access tt (3 ms hold, tmax 1 us, trtol 7) | acc_tt3 | the same reads as acc_tt within 7 ps (t_access 3.210 ns, stages 1.336, 1.614, 2.341, 2.751, 3.210 ns); after the 3 ms hold 3.180 ns; V_M 0.803 V, V_S 0.170 V at the wake edge, moved under 0.005 mV over the last 0.3 ms | 599 |
 | access ss (the committed deck: 3 ms hold, tmax 1 us, trtol 3) | copy ss3_t3 | t_access 7.262 ns (the last back-to-back read; the four 7.100-7.262 ns); stages of it from CLK: WLEN 2.396, WL 50 % 3.084, RBL trip 5.644, SAE 6.509, Q 7.262 ns; right after writes at t_CKL 6.492 and 6.483 ns; after 0.5 us in read 6.783 ns; after the 3 ms hold 5.940 and 6.216 ns; V_M 0.720 V, V_S -0.032 V at the wake edge (still moving 6.9 and 4.2 mV over the last 0.3 ms) | 745 |
 | access tt, trtol 3 (the committed deck) | copy tt3_t3 | TT3_T3 | |
-| access_weak ss, trtol 3 (the committed deck) | copy wss_t3 | WSS_T3 | |
+| access_weak ss, trtol 3 (the committed deck) | copy wss_t3 | ran; the weak cell's split at SAE 224.6 mV (right after a write at t_CKL), 187.0 and 181.4 mV (back to back), but -0.015 mV in the first read after the 3 ms hold, so split_mv = -0.015 (limit 50): in that read RBL tripped 4.32 ns and SAE rose 5.08 ns after the edge with BL15 and BLB15 level. Not explained yet (the waveform did not record BL15, BLB15); every read's Q was right. t_access 7.264 ns, stages 2.402, 3.092, 5.657, 6.511, 7.264 ns | 589 |
 | hold tt | hold_tt | 256 retained; 6.57 pA a bit; WL/RWL largest 0.033 mV in the hold edge's cycle, 0.009 mV in hold; Q in hold 0.1 uV; windows 5.4 % apart (V_S still rising from -0.13 V; the row is ff's) | 564 |
 | hold ss | hold_ss | stopped at 46.3 ns, in the supply ramp ('timestep too small'; the hold bench's rows are all at ff and it had not been run at ss before) | 45 (to the stop) |
 | hold ff | hold_ff | 369.0 pA a bit (inputs high; 364.0 low; the schematic array gave 395.5), windows 0.28 % apart, 256 retained, Q in hold 8.7 uV; WL/RWL largest 0.085 mV in the hold edge's cycle, 0.019 mV in hold; V_M 0.856 V, V_S 0.221 V (0.634 V apart); VDDP still 0.689 V after 8 us | 574 |
