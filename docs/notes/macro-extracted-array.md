@@ -35,7 +35,7 @@ qualifier, rowdec without WL clamps), trim code 8, nominal devices.
 | access ss (3 ms hold, tmax 1 us, trtol 7) | acc_ss3 | stopped at 791.46 ns again, now at a step of 1.25e-18 s: the same read, as RBL falls through 0.53 V (ctl's trip) after a 263 ps step; the stop is not chaotic here (three decks, two tolerances, three tmax values, the same time to 0.1 ns) | |
 | access tt (3 ms hold, tmax 1 us, trtol 7) | acc_tt3 | the same reads as acc_tt within 7 ps (t_access 3.210 ns, stages 1.336, 1.614, 2.341, 2.751, 3.210 ns); after the 3 ms hold 3.180 ns; V_M 0.803 V, V_S 0.170 V at the wake edge, moved under 0.005 mV over the last 0.3 ms | 599 |
 | access ss (the committed deck: 3 ms hold, tmax 1 us, trtol 3) | copy ss3_t3 | t_access 7.262 ns (the last back-to-back read; the four 7.100-7.262 ns); stages of it from CLK: WLEN 2.396, WL 50 % 3.084, RBL trip 5.644, SAE 6.509, Q 7.262 ns; right after writes at t_CKL 6.492 and 6.483 ns; after 0.5 us in read 6.783 ns; after the 3 ms hold 5.940 and 6.216 ns; V_M 0.720 V, V_S -0.032 V at the wake edge (still moving 6.9 and 4.2 mV over the last 0.3 ms) | 745 |
-| access tt, trtol 3 (the committed deck) | copy tt3_t3 | TT3_T3 | |
+| access tt, trtol 3 (the committed deck) | copy tt3_t3 | t_access 3.202 ns against 3.210 at trtol 7 (each read within 8 ps of it); stages 1.331, 1.608, 2.334, 2.744, 3.202 ns; after the hold 3.174 ns; V_M 0.803 V, V_S 0.170 V at the wake edge | 734 |
 | access_weak ss, trtol 3 (the committed deck) | copy wss_t3 | ran; the weak cell's split at SAE 224.6 mV (right after a write at t_CKL), 187.0 and 181.4 mV (back to back), but -0.015 mV in the first read after the 3 ms hold, so split_mv = -0.015 (limit 50): in that read RBL tripped 4.32 ns and SAE rose 5.08 ns after the edge with BL15 and BLB15 level. Not explained yet (the waveform did not record BL15, BLB15); every read's Q was right. t_access 7.264 ns, stages 2.402, 3.092, 5.657, 6.511, 7.264 ns | 589 |
 | hold tt | hold_tt | 256 retained; 6.57 pA a bit; WL/RWL largest 0.033 mV in the hold edge's cycle, 0.009 mV in hold; Q in hold 0.1 uV; windows 5.4 % apart (V_S still rising from -0.13 V; the row is ff's) | 564 |
 | hold ss | hold_ss | stopped at 46.3 ns, in the supply ramp ('timestep too small'; the hold bench's rows are all at ff and it had not been run at ss before) | 45 (to the stop) |
@@ -84,7 +84,7 @@ of the run folder; signoff's own part, extraction and netlists, is about 5 s):
 | bench | before (schematic, CI run [J]) | now (extracted) | time-out in the toml |
 |-------|-------------------------------|-----------------|----------------------|
 | checkerboard | about 1,080 s a corner (90 CPU-minutes for five) | trtol 7 (committed): tt 1,428 s; ss 1,347 s to its stop at 952 of 1,030 ns (about 1,460 s whole); trtol 12: tt 1,105 s to 976 ns | 75 min (was 60) |
-| access | about 390 s a corner (32 CPU-minutes for five) | trtol 3 (committed): ss 745 s; trtol 7: tt 599 s (3 ms hold), 563 s (100 ms hold), ss 550 s (10 ms hold) | 40 min (was 30) |
+| access | about 390 s a corner (32 CPU-minutes for five) | trtol 3 (committed): tt 734 s, ss 745 s; trtol 7: tt 599 s (3 ms hold), 563 s (100 ms hold), ss 550 s (10 ms hold) | 40 min (was 30) |
 | access_weak | about 300 s a corner (ss, sf) | see the table above (copy wss_t3) | 40 min (was 30) |
 | hold | 445 s (ff) | tt 564 s, ff 574 s | 30 min |
 | wake | about 61 s a corner | 50-58 s a corner (KLU) | default |
