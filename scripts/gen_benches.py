@@ -317,9 +317,9 @@ def checkerboard():
                    "Checkerboard written, then at each address the old word read and its inverse written (a march, "
                    "so that rows sharing a word are caught), then all read: 32 reads x 16 bits = 512 compared; "
                    "meas/access.py prints the slowest read (CLK 50 % to the last Q 50 %) from the waveform.",
-                   RELTOL_COUNT, " trtol=12"),
-            "* trtol 12 (ngspice's 7): fewer steps; the same 512 bits at tt and ss, and slowest reads within 25 ps",
-            "* of reltol 1e-4 with trtol 7 (docs/notes/reltol-latch-flip.md)",
+                   RELTOL_COUNT),
+            "* trtol at ngspice's 7: on the extracted array trtol 12 stopped at tt (976.3 ns) and ss (503.6 ns) with",
+            "* 'timestep too small' as RBL tripped; trtol 7 ran tt through (512 bits; docs/notes/macro-extracted-array.md)",
             src, dut_and_loads(), seeds([inv(cb(r)) for r in range(ROWS)]),
             save_line("v(xdut.VM) v(xdut.VW) v(xdut.WL0) v(xdut.WL1) v(xdut.BL0) v(xdut.BLB0)"),
             ".control",
@@ -335,11 +335,13 @@ def checkerboard():
 
 
 POWERUP_HOLD_NS = 100.0   # the power-up clock's hold (EN = 0) before the first wake: the cells are seeded, no figure here
-HOLD_REAL_NS = 100.0e6    # the real hold of the access bench (100 ms): read, hold entry, V_M and V_S settled at
-                          # their hold levels, wake, read. V_S rises by the cells' own leakage once the footer is
-                          # off, from -0.13 V (the hold edge kicks it down) at ss: 38 mV after 10 ms, still 9 mV a
-                          # ms (docs/notes/access-real-hold.md)
-TMAX = "100u"             # the access benches' step limit: long steps only where the clock is stopped
+HOLD_REAL_NS = 3.0e6      # the real hold of the access bench (3 ms): read, hold entry, V_M and V_S at their hold
+                          # levels, wake, read. V_S rises by the cells' own leakage once the footer is off, from
+                          # -0.13 V (the hold edge kicks it down): settled within 8 us at ff and 3 ms at tt; at ss
+                          # still -32 mV after 3 ms and 38 mV after 10 ms (docs/notes/access-real-hold.md)
+TMAX = "1u"               # the access benches' step limit: long steps only where the clock is stopped. Not more:
+                          # ngspice drops breakpoints closer than 5e-5 tmax (50 ps here, under the inputs' 100 ps
+                          # edges) and gives up below a step of 1e-11 tmax
 READ_IDLE_NS = 500.0      # the clock stopped in read mode before a read (F4): V_W settled at its read level
 T_CKL = 5.0               # ns, the minimum CLK low time: the low phase after each write in the access benches
 WEAK = (15, 15)           # the weak cell of access_weak: row 15 (the critical row), bit 15 (a 0 in 0x5555)
@@ -413,7 +415,10 @@ def access(weak=False):
     stage = " ".join(f"v({n})" for n in STAGE_NODES)
     t_wake = edges[k_wake]
     deck = [header(f"{name}: read access time, clock edge to data out, critical row 15, both data values", what,
-                   RELTOL_COUNT if weak else RELTOL_TIME),
+                   RELTOL_COUNT if weak else RELTOL_TIME, " trtol=3"),
+            "* trtol 3 (ngspice's 7): on the extracted array this deck stopped at ss at trtol 7 ('timestep too small'",
+            "* at 791.5 ns, as RBL fell through ctl's trip after a 263 ps step, at reltol 1e-4 and 3e-4 and tmax",
+            "* 100 us and 1 us alike); trtol 3 ran it (docs/notes/macro-extracted-array.md)",
             src, dut_and_loads(), seeds(words),
             save_line(f"{stage} v(xdut.BL{c}) v(xdut.BLB{c}) v(xdut.VW) v(xdut.VM) v(xdut.VS)"),
             ".control"]
