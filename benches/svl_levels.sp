@@ -3,7 +3,7 @@ svl_levels: the SVLs' levels and bands: the real M-SVL on the array, the real W-
 * clock: hold), 80 ns (wake; the cycle is 40 ns long, VPOK comes about 10 ns after the edge at ss), 120 ns (read:
 * idle at the read levels for 40 ns), 160 ns (write, WE = 1: CLK high t_CKH = 5 ns), falls at 165 ns, rises at
 * 170 ns (read, after t_CKL = 5 ns). Blocks: svlctl, pgate (VDDP, the periphery's current as 12 kohm), wsvl, rowdec
-* (A = 0: word 0; WLEN = WRDY through a kit buffer on VDDP, as ctl gives WLEN in a write), the array (spice/array.spice:
+* (A = 0: word 0; WLEN = WRDY through a kit buffer on VDDP, as ctl gives WLEN in a write), the array (extracted:
 * 272 cells, msvl, lsvl). Bitlines: BL and RBL to VDD, BLB to VSS through 2 kohm each (precharge and write driver
 * as a source impedance): the write of word 0 flips its 16 cells (seeded at Q = 0), so V_M carries a write's load.
 * Pins through kit buffers (sg13g2_buf_4); WER from a buffer on VDDP that follows WE (ctl's latch is open while CLK
@@ -17,7 +17,7 @@ svl_levels: the SVLs' levels and bands: the real M-SVL on the array, the real W-
 *  vw_span_mv (level at 15 - level at 0); vm_nonmono, vw_nonmono (count of steps k -> k+1 that do not rise);
 *  vm_w_trim, vw_r_trim (at the trim code); vm_step01_mv, vm_step1415_mv, vw_step01_mv, vw_step1415_mv.
 .param code = {trim}
-.include spice/array.spice
+* the array: the drawn array's extraction, from the configuration's [[cell]] array (its cell nodes xc<r>_<c>_q)
 .option reltol=3e-4 method=gear
 Vdd VDD 0 PWL(0 0 50n {vdd})
 Vddb VDDB 0 PWL(0 0 50n {vdd})
@@ -44,7 +44,7 @@ Xb_t1 T1 sT1 VDDB 0 sg13g2_buf_4
 Xb_t2 T2 sT2 VDDB 0 sg13g2_buf_4
 Xb_t3 T3 sT3 VDDB 0 sg13g2_buf_4
 Xw PCW NCW NDW NDB T0 T1 T2 T3 VW VDD 0 wsvl
-Xrd 0 0 0 0 WLEN VW WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDDP 0 rowdec
+Xrd 0 0 0 0 WLEN NCWB VW WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDDP 0 rowdec
 Xarr BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
@@ -85,49 +85,49 @@ Rrbl RBL VDD 2k
 * cells seeded (uic): word 0 at Q = 0 (the write flips it), the others at Q = 1
 * the static circuits start just under their code-0 levels at every corner (they approach from below, as followers do fast)
 .ic v(vws)={vdd-0.55} v(vms)={vdd-0.6}
-.ic v(xarr.xc0_0.qb)=0.3 v(xarr.xc0_1.qb)=0.3 v(xarr.xc0_2.qb)=0.3 v(xarr.xc0_3.qb)=0.3 v(xarr.xc0_4.qb)=0.3 v(xarr.xc0_5.qb)=0.3
-.ic v(xarr.xc0_6.qb)=0.3 v(xarr.xc0_7.qb)=0.3 v(xarr.xc0_8.qb)=0.3 v(xarr.xc0_9.qb)=0.3 v(xarr.xc0_10.qb)=0.3 v(xarr.xc0_11.qb)=0.3
-.ic v(xarr.xc0_12.qb)=0.3 v(xarr.xc0_13.qb)=0.3 v(xarr.xc0_14.qb)=0.3 v(xarr.xc0_15.qb)=0.3 v(xarr.xc1_0.q)=0.3 v(xarr.xc1_1.q)=0.3
-.ic v(xarr.xc1_2.q)=0.3 v(xarr.xc1_3.q)=0.3 v(xarr.xc1_4.q)=0.3 v(xarr.xc1_5.q)=0.3 v(xarr.xc1_6.q)=0.3 v(xarr.xc1_7.q)=0.3
-.ic v(xarr.xc1_8.q)=0.3 v(xarr.xc1_9.q)=0.3 v(xarr.xc1_10.q)=0.3 v(xarr.xc1_11.q)=0.3 v(xarr.xc1_12.q)=0.3 v(xarr.xc1_13.q)=0.3
-.ic v(xarr.xc1_14.q)=0.3 v(xarr.xc1_15.q)=0.3 v(xarr.xc2_0.q)=0.3 v(xarr.xc2_1.q)=0.3 v(xarr.xc2_2.q)=0.3 v(xarr.xc2_3.q)=0.3
-.ic v(xarr.xc2_4.q)=0.3 v(xarr.xc2_5.q)=0.3 v(xarr.xc2_6.q)=0.3 v(xarr.xc2_7.q)=0.3 v(xarr.xc2_8.q)=0.3 v(xarr.xc2_9.q)=0.3
-.ic v(xarr.xc2_10.q)=0.3 v(xarr.xc2_11.q)=0.3 v(xarr.xc2_12.q)=0.3 v(xarr.xc2_13.q)=0.3 v(xarr.xc2_14.q)=0.3 v(xarr.xc2_15.q)=0.3
-.ic v(xarr.xc3_0.q)=0.3 v(xarr.xc3_1.q)=0.3 v(xarr.xc3_2.q)=0.3 v(xarr.xc3_3.q)=0.3 v(xarr.xc3_4.q)=0.3 v(xarr.xc3_5.q)=0.3
-.ic v(xarr.xc3_6.q)=0.3 v(xarr.xc3_7.q)=0.3 v(xarr.xc3_8.q)=0.3 v(xarr.xc3_9.q)=0.3 v(xarr.xc3_10.q)=0.3 v(xarr.xc3_11.q)=0.3
-.ic v(xarr.xc3_12.q)=0.3 v(xarr.xc3_13.q)=0.3 v(xarr.xc3_14.q)=0.3 v(xarr.xc3_15.q)=0.3 v(xarr.xc4_0.q)=0.3 v(xarr.xc4_1.q)=0.3
-.ic v(xarr.xc4_2.q)=0.3 v(xarr.xc4_3.q)=0.3 v(xarr.xc4_4.q)=0.3 v(xarr.xc4_5.q)=0.3 v(xarr.xc4_6.q)=0.3 v(xarr.xc4_7.q)=0.3
-.ic v(xarr.xc4_8.q)=0.3 v(xarr.xc4_9.q)=0.3 v(xarr.xc4_10.q)=0.3 v(xarr.xc4_11.q)=0.3 v(xarr.xc4_12.q)=0.3 v(xarr.xc4_13.q)=0.3
-.ic v(xarr.xc4_14.q)=0.3 v(xarr.xc4_15.q)=0.3 v(xarr.xc5_0.q)=0.3 v(xarr.xc5_1.q)=0.3 v(xarr.xc5_2.q)=0.3 v(xarr.xc5_3.q)=0.3
-.ic v(xarr.xc5_4.q)=0.3 v(xarr.xc5_5.q)=0.3 v(xarr.xc5_6.q)=0.3 v(xarr.xc5_7.q)=0.3 v(xarr.xc5_8.q)=0.3 v(xarr.xc5_9.q)=0.3
-.ic v(xarr.xc5_10.q)=0.3 v(xarr.xc5_11.q)=0.3 v(xarr.xc5_12.q)=0.3 v(xarr.xc5_13.q)=0.3 v(xarr.xc5_14.q)=0.3 v(xarr.xc5_15.q)=0.3
-.ic v(xarr.xc6_0.q)=0.3 v(xarr.xc6_1.q)=0.3 v(xarr.xc6_2.q)=0.3 v(xarr.xc6_3.q)=0.3 v(xarr.xc6_4.q)=0.3 v(xarr.xc6_5.q)=0.3
-.ic v(xarr.xc6_6.q)=0.3 v(xarr.xc6_7.q)=0.3 v(xarr.xc6_8.q)=0.3 v(xarr.xc6_9.q)=0.3 v(xarr.xc6_10.q)=0.3 v(xarr.xc6_11.q)=0.3
-.ic v(xarr.xc6_12.q)=0.3 v(xarr.xc6_13.q)=0.3 v(xarr.xc6_14.q)=0.3 v(xarr.xc6_15.q)=0.3 v(xarr.xc7_0.q)=0.3 v(xarr.xc7_1.q)=0.3
-.ic v(xarr.xc7_2.q)=0.3 v(xarr.xc7_3.q)=0.3 v(xarr.xc7_4.q)=0.3 v(xarr.xc7_5.q)=0.3 v(xarr.xc7_6.q)=0.3 v(xarr.xc7_7.q)=0.3
-.ic v(xarr.xc7_8.q)=0.3 v(xarr.xc7_9.q)=0.3 v(xarr.xc7_10.q)=0.3 v(xarr.xc7_11.q)=0.3 v(xarr.xc7_12.q)=0.3 v(xarr.xc7_13.q)=0.3
-.ic v(xarr.xc7_14.q)=0.3 v(xarr.xc7_15.q)=0.3 v(xarr.xc8_0.q)=0.3 v(xarr.xc8_1.q)=0.3 v(xarr.xc8_2.q)=0.3 v(xarr.xc8_3.q)=0.3
-.ic v(xarr.xc8_4.q)=0.3 v(xarr.xc8_5.q)=0.3 v(xarr.xc8_6.q)=0.3 v(xarr.xc8_7.q)=0.3 v(xarr.xc8_8.q)=0.3 v(xarr.xc8_9.q)=0.3
-.ic v(xarr.xc8_10.q)=0.3 v(xarr.xc8_11.q)=0.3 v(xarr.xc8_12.q)=0.3 v(xarr.xc8_13.q)=0.3 v(xarr.xc8_14.q)=0.3 v(xarr.xc8_15.q)=0.3
-.ic v(xarr.xc9_0.q)=0.3 v(xarr.xc9_1.q)=0.3 v(xarr.xc9_2.q)=0.3 v(xarr.xc9_3.q)=0.3 v(xarr.xc9_4.q)=0.3 v(xarr.xc9_5.q)=0.3
-.ic v(xarr.xc9_6.q)=0.3 v(xarr.xc9_7.q)=0.3 v(xarr.xc9_8.q)=0.3 v(xarr.xc9_9.q)=0.3 v(xarr.xc9_10.q)=0.3 v(xarr.xc9_11.q)=0.3
-.ic v(xarr.xc9_12.q)=0.3 v(xarr.xc9_13.q)=0.3 v(xarr.xc9_14.q)=0.3 v(xarr.xc9_15.q)=0.3 v(xarr.xc10_0.q)=0.3 v(xarr.xc10_1.q)=0.3
-.ic v(xarr.xc10_2.q)=0.3 v(xarr.xc10_3.q)=0.3 v(xarr.xc10_4.q)=0.3 v(xarr.xc10_5.q)=0.3 v(xarr.xc10_6.q)=0.3 v(xarr.xc10_7.q)=0.3
-.ic v(xarr.xc10_8.q)=0.3 v(xarr.xc10_9.q)=0.3 v(xarr.xc10_10.q)=0.3 v(xarr.xc10_11.q)=0.3 v(xarr.xc10_12.q)=0.3 v(xarr.xc10_13.q)=0.3
-.ic v(xarr.xc10_14.q)=0.3 v(xarr.xc10_15.q)=0.3 v(xarr.xc11_0.q)=0.3 v(xarr.xc11_1.q)=0.3 v(xarr.xc11_2.q)=0.3 v(xarr.xc11_3.q)=0.3
-.ic v(xarr.xc11_4.q)=0.3 v(xarr.xc11_5.q)=0.3 v(xarr.xc11_6.q)=0.3 v(xarr.xc11_7.q)=0.3 v(xarr.xc11_8.q)=0.3 v(xarr.xc11_9.q)=0.3
-.ic v(xarr.xc11_10.q)=0.3 v(xarr.xc11_11.q)=0.3 v(xarr.xc11_12.q)=0.3 v(xarr.xc11_13.q)=0.3 v(xarr.xc11_14.q)=0.3 v(xarr.xc11_15.q)=0.3
-.ic v(xarr.xc12_0.q)=0.3 v(xarr.xc12_1.q)=0.3 v(xarr.xc12_2.q)=0.3 v(xarr.xc12_3.q)=0.3 v(xarr.xc12_4.q)=0.3 v(xarr.xc12_5.q)=0.3
-.ic v(xarr.xc12_6.q)=0.3 v(xarr.xc12_7.q)=0.3 v(xarr.xc12_8.q)=0.3 v(xarr.xc12_9.q)=0.3 v(xarr.xc12_10.q)=0.3 v(xarr.xc12_11.q)=0.3
-.ic v(xarr.xc12_12.q)=0.3 v(xarr.xc12_13.q)=0.3 v(xarr.xc12_14.q)=0.3 v(xarr.xc12_15.q)=0.3 v(xarr.xc13_0.q)=0.3 v(xarr.xc13_1.q)=0.3
-.ic v(xarr.xc13_2.q)=0.3 v(xarr.xc13_3.q)=0.3 v(xarr.xc13_4.q)=0.3 v(xarr.xc13_5.q)=0.3 v(xarr.xc13_6.q)=0.3 v(xarr.xc13_7.q)=0.3
-.ic v(xarr.xc13_8.q)=0.3 v(xarr.xc13_9.q)=0.3 v(xarr.xc13_10.q)=0.3 v(xarr.xc13_11.q)=0.3 v(xarr.xc13_12.q)=0.3 v(xarr.xc13_13.q)=0.3
-.ic v(xarr.xc13_14.q)=0.3 v(xarr.xc13_15.q)=0.3 v(xarr.xc14_0.q)=0.3 v(xarr.xc14_1.q)=0.3 v(xarr.xc14_2.q)=0.3 v(xarr.xc14_3.q)=0.3
-.ic v(xarr.xc14_4.q)=0.3 v(xarr.xc14_5.q)=0.3 v(xarr.xc14_6.q)=0.3 v(xarr.xc14_7.q)=0.3 v(xarr.xc14_8.q)=0.3 v(xarr.xc14_9.q)=0.3
-.ic v(xarr.xc14_10.q)=0.3 v(xarr.xc14_11.q)=0.3 v(xarr.xc14_12.q)=0.3 v(xarr.xc14_13.q)=0.3 v(xarr.xc14_14.q)=0.3 v(xarr.xc14_15.q)=0.3
-.ic v(xarr.xc15_0.q)=0.3 v(xarr.xc15_1.q)=0.3 v(xarr.xc15_2.q)=0.3 v(xarr.xc15_3.q)=0.3 v(xarr.xc15_4.q)=0.3 v(xarr.xc15_5.q)=0.3
-.ic v(xarr.xc15_6.q)=0.3 v(xarr.xc15_7.q)=0.3 v(xarr.xc15_8.q)=0.3 v(xarr.xc15_9.q)=0.3 v(xarr.xc15_10.q)=0.3 v(xarr.xc15_11.q)=0.3
-.ic v(xarr.xc15_12.q)=0.3 v(xarr.xc15_13.q)=0.3 v(xarr.xc15_14.q)=0.3 v(xarr.xc15_15.q)=0.3
+.ic v(xarr.xc0_0_qb)=0.3 v(xarr.xc0_1_qb)=0.3 v(xarr.xc0_2_qb)=0.3 v(xarr.xc0_3_qb)=0.3 v(xarr.xc0_4_qb)=0.3 v(xarr.xc0_5_qb)=0.3
+.ic v(xarr.xc0_6_qb)=0.3 v(xarr.xc0_7_qb)=0.3 v(xarr.xc0_8_qb)=0.3 v(xarr.xc0_9_qb)=0.3 v(xarr.xc0_10_qb)=0.3 v(xarr.xc0_11_qb)=0.3
+.ic v(xarr.xc0_12_qb)=0.3 v(xarr.xc0_13_qb)=0.3 v(xarr.xc0_14_qb)=0.3 v(xarr.xc0_15_qb)=0.3 v(xarr.xc1_0_q)=0.3 v(xarr.xc1_1_q)=0.3
+.ic v(xarr.xc1_2_q)=0.3 v(xarr.xc1_3_q)=0.3 v(xarr.xc1_4_q)=0.3 v(xarr.xc1_5_q)=0.3 v(xarr.xc1_6_q)=0.3 v(xarr.xc1_7_q)=0.3
+.ic v(xarr.xc1_8_q)=0.3 v(xarr.xc1_9_q)=0.3 v(xarr.xc1_10_q)=0.3 v(xarr.xc1_11_q)=0.3 v(xarr.xc1_12_q)=0.3 v(xarr.xc1_13_q)=0.3
+.ic v(xarr.xc1_14_q)=0.3 v(xarr.xc1_15_q)=0.3 v(xarr.xc2_0_q)=0.3 v(xarr.xc2_1_q)=0.3 v(xarr.xc2_2_q)=0.3 v(xarr.xc2_3_q)=0.3
+.ic v(xarr.xc2_4_q)=0.3 v(xarr.xc2_5_q)=0.3 v(xarr.xc2_6_q)=0.3 v(xarr.xc2_7_q)=0.3 v(xarr.xc2_8_q)=0.3 v(xarr.xc2_9_q)=0.3
+.ic v(xarr.xc2_10_q)=0.3 v(xarr.xc2_11_q)=0.3 v(xarr.xc2_12_q)=0.3 v(xarr.xc2_13_q)=0.3 v(xarr.xc2_14_q)=0.3 v(xarr.xc2_15_q)=0.3
+.ic v(xarr.xc3_0_q)=0.3 v(xarr.xc3_1_q)=0.3 v(xarr.xc3_2_q)=0.3 v(xarr.xc3_3_q)=0.3 v(xarr.xc3_4_q)=0.3 v(xarr.xc3_5_q)=0.3
+.ic v(xarr.xc3_6_q)=0.3 v(xarr.xc3_7_q)=0.3 v(xarr.xc3_8_q)=0.3 v(xarr.xc3_9_q)=0.3 v(xarr.xc3_10_q)=0.3 v(xarr.xc3_11_q)=0.3
+.ic v(xarr.xc3_12_q)=0.3 v(xarr.xc3_13_q)=0.3 v(xarr.xc3_14_q)=0.3 v(xarr.xc3_15_q)=0.3 v(xarr.xc4_0_q)=0.3 v(xarr.xc4_1_q)=0.3
+.ic v(xarr.xc4_2_q)=0.3 v(xarr.xc4_3_q)=0.3 v(xarr.xc4_4_q)=0.3 v(xarr.xc4_5_q)=0.3 v(xarr.xc4_6_q)=0.3 v(xarr.xc4_7_q)=0.3
+.ic v(xarr.xc4_8_q)=0.3 v(xarr.xc4_9_q)=0.3 v(xarr.xc4_10_q)=0.3 v(xarr.xc4_11_q)=0.3 v(xarr.xc4_12_q)=0.3 v(xarr.xc4_13_q)=0.3
+.ic v(xarr.xc4_14_q)=0.3 v(xarr.xc4_15_q)=0.3 v(xarr.xc5_0_q)=0.3 v(xarr.xc5_1_q)=0.3 v(xarr.xc5_2_q)=0.3 v(xarr.xc5_3_q)=0.3
+.ic v(xarr.xc5_4_q)=0.3 v(xarr.xc5_5_q)=0.3 v(xarr.xc5_6_q)=0.3 v(xarr.xc5_7_q)=0.3 v(xarr.xc5_8_q)=0.3 v(xarr.xc5_9_q)=0.3
+.ic v(xarr.xc5_10_q)=0.3 v(xarr.xc5_11_q)=0.3 v(xarr.xc5_12_q)=0.3 v(xarr.xc5_13_q)=0.3 v(xarr.xc5_14_q)=0.3 v(xarr.xc5_15_q)=0.3
+.ic v(xarr.xc6_0_q)=0.3 v(xarr.xc6_1_q)=0.3 v(xarr.xc6_2_q)=0.3 v(xarr.xc6_3_q)=0.3 v(xarr.xc6_4_q)=0.3 v(xarr.xc6_5_q)=0.3
+.ic v(xarr.xc6_6_q)=0.3 v(xarr.xc6_7_q)=0.3 v(xarr.xc6_8_q)=0.3 v(xarr.xc6_9_q)=0.3 v(xarr.xc6_10_q)=0.3 v(xarr.xc6_11_q)=0.3
+.ic v(xarr.xc6_12_q)=0.3 v(xarr.xc6_13_q)=0.3 v(xarr.xc6_14_q)=0.3 v(xarr.xc6_15_q)=0.3 v(xarr.xc7_0_q)=0.3 v(xarr.xc7_1_q)=0.3
+.ic v(xarr.xc7_2_q)=0.3 v(xarr.xc7_3_q)=0.3 v(xarr.xc7_4_q)=0.3 v(xarr.xc7_5_q)=0.3 v(xarr.xc7_6_q)=0.3 v(xarr.xc7_7_q)=0.3
+.ic v(xarr.xc7_8_q)=0.3 v(xarr.xc7_9_q)=0.3 v(xarr.xc7_10_q)=0.3 v(xarr.xc7_11_q)=0.3 v(xarr.xc7_12_q)=0.3 v(xarr.xc7_13_q)=0.3
+.ic v(xarr.xc7_14_q)=0.3 v(xarr.xc7_15_q)=0.3 v(xarr.xc8_0_q)=0.3 v(xarr.xc8_1_q)=0.3 v(xarr.xc8_2_q)=0.3 v(xarr.xc8_3_q)=0.3
+.ic v(xarr.xc8_4_q)=0.3 v(xarr.xc8_5_q)=0.3 v(xarr.xc8_6_q)=0.3 v(xarr.xc8_7_q)=0.3 v(xarr.xc8_8_q)=0.3 v(xarr.xc8_9_q)=0.3
+.ic v(xarr.xc8_10_q)=0.3 v(xarr.xc8_11_q)=0.3 v(xarr.xc8_12_q)=0.3 v(xarr.xc8_13_q)=0.3 v(xarr.xc8_14_q)=0.3 v(xarr.xc8_15_q)=0.3
+.ic v(xarr.xc9_0_q)=0.3 v(xarr.xc9_1_q)=0.3 v(xarr.xc9_2_q)=0.3 v(xarr.xc9_3_q)=0.3 v(xarr.xc9_4_q)=0.3 v(xarr.xc9_5_q)=0.3
+.ic v(xarr.xc9_6_q)=0.3 v(xarr.xc9_7_q)=0.3 v(xarr.xc9_8_q)=0.3 v(xarr.xc9_9_q)=0.3 v(xarr.xc9_10_q)=0.3 v(xarr.xc9_11_q)=0.3
+.ic v(xarr.xc9_12_q)=0.3 v(xarr.xc9_13_q)=0.3 v(xarr.xc9_14_q)=0.3 v(xarr.xc9_15_q)=0.3 v(xarr.xc10_0_q)=0.3 v(xarr.xc10_1_q)=0.3
+.ic v(xarr.xc10_2_q)=0.3 v(xarr.xc10_3_q)=0.3 v(xarr.xc10_4_q)=0.3 v(xarr.xc10_5_q)=0.3 v(xarr.xc10_6_q)=0.3 v(xarr.xc10_7_q)=0.3
+.ic v(xarr.xc10_8_q)=0.3 v(xarr.xc10_9_q)=0.3 v(xarr.xc10_10_q)=0.3 v(xarr.xc10_11_q)=0.3 v(xarr.xc10_12_q)=0.3 v(xarr.xc10_13_q)=0.3
+.ic v(xarr.xc10_14_q)=0.3 v(xarr.xc10_15_q)=0.3 v(xarr.xc11_0_q)=0.3 v(xarr.xc11_1_q)=0.3 v(xarr.xc11_2_q)=0.3 v(xarr.xc11_3_q)=0.3
+.ic v(xarr.xc11_4_q)=0.3 v(xarr.xc11_5_q)=0.3 v(xarr.xc11_6_q)=0.3 v(xarr.xc11_7_q)=0.3 v(xarr.xc11_8_q)=0.3 v(xarr.xc11_9_q)=0.3
+.ic v(xarr.xc11_10_q)=0.3 v(xarr.xc11_11_q)=0.3 v(xarr.xc11_12_q)=0.3 v(xarr.xc11_13_q)=0.3 v(xarr.xc11_14_q)=0.3 v(xarr.xc11_15_q)=0.3
+.ic v(xarr.xc12_0_q)=0.3 v(xarr.xc12_1_q)=0.3 v(xarr.xc12_2_q)=0.3 v(xarr.xc12_3_q)=0.3 v(xarr.xc12_4_q)=0.3 v(xarr.xc12_5_q)=0.3
+.ic v(xarr.xc12_6_q)=0.3 v(xarr.xc12_7_q)=0.3 v(xarr.xc12_8_q)=0.3 v(xarr.xc12_9_q)=0.3 v(xarr.xc12_10_q)=0.3 v(xarr.xc12_11_q)=0.3
+.ic v(xarr.xc12_12_q)=0.3 v(xarr.xc12_13_q)=0.3 v(xarr.xc12_14_q)=0.3 v(xarr.xc12_15_q)=0.3 v(xarr.xc13_0_q)=0.3 v(xarr.xc13_1_q)=0.3
+.ic v(xarr.xc13_2_q)=0.3 v(xarr.xc13_3_q)=0.3 v(xarr.xc13_4_q)=0.3 v(xarr.xc13_5_q)=0.3 v(xarr.xc13_6_q)=0.3 v(xarr.xc13_7_q)=0.3
+.ic v(xarr.xc13_8_q)=0.3 v(xarr.xc13_9_q)=0.3 v(xarr.xc13_10_q)=0.3 v(xarr.xc13_11_q)=0.3 v(xarr.xc13_12_q)=0.3 v(xarr.xc13_13_q)=0.3
+.ic v(xarr.xc13_14_q)=0.3 v(xarr.xc13_15_q)=0.3 v(xarr.xc14_0_q)=0.3 v(xarr.xc14_1_q)=0.3 v(xarr.xc14_2_q)=0.3 v(xarr.xc14_3_q)=0.3
+.ic v(xarr.xc14_4_q)=0.3 v(xarr.xc14_5_q)=0.3 v(xarr.xc14_6_q)=0.3 v(xarr.xc14_7_q)=0.3 v(xarr.xc14_8_q)=0.3 v(xarr.xc14_9_q)=0.3
+.ic v(xarr.xc14_10_q)=0.3 v(xarr.xc14_11_q)=0.3 v(xarr.xc14_12_q)=0.3 v(xarr.xc14_13_q)=0.3 v(xarr.xc14_14_q)=0.3 v(xarr.xc14_15_q)=0.3
+.ic v(xarr.xc15_0_q)=0.3 v(xarr.xc15_1_q)=0.3 v(xarr.xc15_2_q)=0.3 v(xarr.xc15_3_q)=0.3 v(xarr.xc15_4_q)=0.3 v(xarr.xc15_5_q)=0.3
+.ic v(xarr.xc15_6_q)=0.3 v(xarr.xc15_7_q)=0.3 v(xarr.xc15_8_q)=0.3 v(xarr.xc15_9_q)=0.3 v(xarr.xc15_10_q)=0.3 v(xarr.xc15_11_q)=0.3
+.ic v(xarr.xc15_12_q)=0.3 v(xarr.xc15_13_q)=0.3 v(xarr.xc15_14_q)=0.3 v(xarr.xc15_15_q)=0.3
 * --- static levels: a second M-SVL in write (CM = PDM = WSK = ENR = 1) on the array's leakage in write (the leaking
 * devices of 256 cells as kit MOS with m = 256, each cell's high node at V_M and low node at 0, bitlines at VDD, word
 * lines at 0, V_S = 0; the replica column left out), a second W-SVL in read (PCW = NCW = NDB = 1, NDW = 0) with its
@@ -206,7 +206,7 @@ meas tran vw_next find v(vw) when v(clk)=hv rise=1 td=169n
 meas tran vw_min_low min v(vw) from=165n to=170n
 meas tran vm_min_w min v(vm) from=160n to=165n
 meas tran vm_next find v(vm) when v(clk)=hv rise=1 td=169n
-meas tran q0_end find v(xarr.xc0_0.q) at=170n
+meas tran q0_end find v(xarr.xc0_0_q) at=170n
 let t_wrdy_ns = t_wrdy_s*1e9
 let t_wl_ns = t_wl_s*1e9
 let vm_band_mv = abs(vm_at_wl - vm_w_trim)*1000

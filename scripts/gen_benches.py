@@ -347,9 +347,9 @@ T_CKL = 5.0               # ns, the minimum CLK low time: the low phase after ea
 WEAK = (15, 15)           # the weak cell of access_weak: row 15 (the critical row), bit 15 (a 0 in 0x5555)
 WEAK_DVT = 3.5 * 3.9e-3 / (0.20 * 0.13) ** 0.5   # V: +3.5 sigma of the access device's Vt (kit: 3.9 mV um/sqrt(WL))
 # The weak cell's access device as the extracted array names it: Magic numbers the flat devices (X0, X1, ...), and
-# X370 is the one from BL15 through gate WL15 to xc15_15_q (tests/test_access.py checks this on a fresh extraction,
+# X374 is the one from BL15 through gate WL15 to xc15_15_q (tests/test_access.py checks this on a fresh extraction,
 # so a changed layout that moves the number fails the tests rather than shifting some other device).
-WEAK_DEVICE = "x370"
+WEAK_DEVICE = "x374"
 # Nodes of the DUT that the access benches record beside the pins (top-level nets of spice/sram16x16.spice):
 # WLEN (ctl to rowdec), the word lines of the rows read, RBL, SAE; VM, VS, VW for the levels.
 STAGE_NODES = ["xdut.WLEN", "xdut.WL0", "xdut.WL15", "xdut.RBL", "xdut.SAE"]
@@ -445,8 +445,10 @@ def access(weak=False):
         for n in row15:                          # the reads of row 15 holding 0x5555 (the weak cell holds 0)
             k, w, _ = reads[n]
             deck += [f"meas tran tsae{n} WHEN v(xdut.SAE)=vh RISE=1 TD={edges[k]:.1f}n",
-                     f"meas tran blb{n} FIND v(xdut.BLB{c}) AT=$&tsae{n}",
-                     f"meas tran bl{n} FIND v(xdut.BL{c}) AT=$&tsae{n}",
+                     # FIND ... WHEN, not AT=$&tsae: a substituted time keeps 7 digits, 1 ns at the 3 ms of
+                     # the read after the real hold, which put that read's split before its clock edge (0 mV)
+                     f"meas tran blb{n} FIND v(xdut.BLB{c}) WHEN v(xdut.SAE)=vh RISE=1 TD={edges[k]:.1f}n",
+                     f"meas tran bl{n} FIND v(xdut.BL{c}) WHEN v(xdut.SAE)=vh RISE=1 TD={edges[k]:.1f}n",
                      f"let blsp{n} = blb{n} - bl{n}",
                      f"let sp{n} = blsp{n}*1000",
                      f'echo "split_read{n}_mv = $&sp{n}"',

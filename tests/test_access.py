@@ -123,7 +123,7 @@ def test_weak_device_is_the_cells_access_device():
     sys.path.insert(0, os.path.join(ROOT, "scripts"))
     from gen_benches import WEAK, WEAK_DEVICE
     if shutil.which("signoff") is None or shutil.which("magic") is None:
-        pytest.skip("needs signoff and Magic to extract the array")
+        pytest.fail("needs signoff and Magic to extract the array: not found on PATH")
     r = subprocess.run(["make", "-s", "layout"], cwd=ROOT, capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
     r = subprocess.run(["signoff", "extract", "signoff/array.toml", "array"], cwd=ROOT, capture_output=True,
