@@ -339,9 +339,12 @@ HOLD_REAL_NS = 3.0e6      # the real hold of the access bench (3 ms): read, hold
                           # levels, wake, read. V_S rises by the cells' own leakage once the footer is off, from
                           # -0.13 V (the hold edge kicks it down): settled within 8 us at ff and 3 ms at tt; at ss
                           # still -32 mV after 3 ms and 38 mV after 10 ms (docs/notes/access-real-hold.md)
-TMAX = "1u"               # the access benches' step limit: long steps only where the clock is stopped. Not more:
-                          # ngspice drops breakpoints closer than 5e-5 tmax (50 ps here, under the inputs' 100 ps
-                          # edges) and gives up below a step of 1e-11 tmax
+TMAX = "20u"              # the access benches' step limit: long steps only where the clock is stopped (the hold).
+                          # ngspice merges breakpoints closer than its minbreak, by default 5e-5 tmax (1 ns here,
+                          # over the inputs' 100 ps edges), so the decks set minbreak 20 ps (MINBREAK). Against
+                          # tmax 1 us (default minbreak 50 ps): t_access equal within 0.1 ps at tt and 1.4 ps at ss,
+                          # 31 % fewer points (docs/notes/macro-extracted-array.md)
+MINBREAK = "20p"
 READ_IDLE_NS = 500.0      # the clock stopped in read mode before a read (F4): V_W settled at its read level
 T_CKL = 5.0               # ns, the minimum CLK low time: the low phase after each write in the access benches
 WEAK = (15, 15)           # the weak cell of access_weak: row 15 (the critical row), bit 15 (a 0 in 0x5555)
@@ -415,7 +418,7 @@ def access(weak=False):
     stage = " ".join(f"v({n})" for n in STAGE_NODES)
     t_wake = edges[k_wake]
     deck = [header(f"{name}: read access time, clock edge to data out, critical row 15, both data values", what,
-                   RELTOL_COUNT if weak else RELTOL_TIME, " trtol=3"),
+                   RELTOL_COUNT if weak else RELTOL_TIME, f" trtol=3 minbreak={MINBREAK}"),
             "* trtol 3 (ngspice's 7): on the extracted array this deck stopped at ss at trtol 7 ('timestep too small'",
             "* at 791.5 ns, as RBL fell through ctl's trip after a 263 ps step, at reltol 1e-4 and 3e-4 and tmax",
             "* 100 us and 1 us alike); trtol 3 ran it (docs/notes/macro-extracted-array.md)",
