@@ -4,7 +4,7 @@ four binary trim legs and the write sink."""
 from schgen import Sch, overrides
 
 P = dict(wpsm="8u", ngpsm=8, wu="1.5u", lf="0.3u", wwb="0.5u", wb="3u", ngb=3, wpd="12u", ngpd=12,
-         wsk="1u", lsk="10u", wsw="0.3u")
+         wsk="0.9u", lsk="3u", wsw="0.3u")
 
 
 if __name__ == "__main__":
@@ -41,8 +41,11 @@ if __name__ == "__main__":
            "V_M 0.86 V); in write they pass the sink current with tens of mV")
     s.nmos("SKA", "WSK", "SK", P["wsw"], "0.13u", 1, b="VSS", name="MSKB", at=(300, 650))
     s.nmos("SK", "WSK", "VSS", P["wsk"], P["lsk"], 1, b="VSS", name="MSK", at=(300, 850),
-           why=f"write sink {P['wsk']}/{P['lsk']}: long nMOS, 7.5 uA (ss) to 12.2 uA (ff) at V_M(write) (its "
-           "gate at VDD): the followers' defined load, some 50 times the array's leakage in write; on only while WSK")
+           why=f"write sink {P['wsk']}/{P['lsk']}: nMOS, 14.0 uA (ss) .. 21.6 (tt) .. 27.2 (ff) at V_M(write), code 8 (op of the leaf; "
+           "the earlier 1.0/10 um: 7.5 .. 10.4 .. 12.2) (its gate at WSK = VDDP): the followers' defined load, some 100 times the array's leakage in write; "
+           "on only while WSK. W/L 0.3 with 2.7 um2 of gate (the 1.0/10 um sink had 10 um2 on WSK: WSK rose over 3 ns "
+           "at ss, so the level moved during the write, and its gate charge cost about 0.2 pJ a write); twice the current "
+           "halves the followers' settling time near the level (C_M n vT / I): the band at ff on the extracted array")
     s.trim_legs(900, "VDD", "VM", P["wu"], P["lf"], "ENR",
                 lambda n, k: f"nSm trim leg {n}: {k} unit(s) of {P['wu']}/{P['lf']} as {k} finger(s), in weak inversion "
                              f"at the sink current (steps shrink with the code); gate high when ENR and T{n}; in read "

@@ -5,7 +5,7 @@ arguments try another size (a trial)."""
 from schgen import Sch, overrides
 
 P = dict(c1c=1.1, c2c=1.1, wrn=1.0, cmn=1.0, pcwn=1.0, pcwp=1.0, wskp=0.6, ndwp=1.2, hbn=1.0, hbp=0.15, pdmn=0.8,
-         readdc=4.5, cmdc=1.2, wrdc1=2.0, wrdc2=3.0, rpw=1.0, rpl=0.3, rpc=5.2, wrdyp=0.6,
+         readdc=3.2, cmdc=1.2, wrdc1=2.0, wrdc2=3.0, rpw=1.0, rpl=0.3, rpc=5.2, wrdyp=0.6,
          pgn=0.8, pgp=1.0, vpn=0.15, vpl=2.0, vpp=0.6)
 
 

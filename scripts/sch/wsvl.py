@@ -3,7 +3,7 @@
 binary trim legs (followers), nSwd, the bias sink, the hold clamp and C_W."""
 from schgen import Sch, overrides
 
-P = dict(wpsw="32u", ngpsw=8, lsw="0.3u", wh="6u", ngh=2, wb="1u", wu="12u", ngu=4, lf="1u", wd="7u", ngd=7, wbl="0.5u",
+P = dict(wpsw="32u", ngpsw=8, lsw="0.3u", wh="6u", ngh=2, wb="1u", wu="12u", ngu=4, lf="1u", wd="4u", ngd=4, wbl="0.5u",
          lbl="20u", cw="26u", wgd=("0.6u", "1.2u", "2.2u", "4.5u"))
 MIM_F_UM2 = 1.5  # cap_cmim, fF/um2 (kit figure)
 
@@ -41,7 +41,9 @@ if __name__ == "__main__":
            "here (reverse short-channel effect)")
     s.nmos("VW", "NDW", "VSS", P["wd"], "0.13u", P["ngd"], b="VSS", name="MNSWD", at=(0, 650),
            why=f"nSwd {P['wd']}/0.13u, {P['ngd']} fingers: during the NDW pulse (after a write) pulls C_W from VDD to under V_W(read) at every "
-           "code and corner against the followers; the followers then pull V_W up into its band within the CLK low phase")
+           "code and corner against the followers; the followers then pull V_W up into its band within the CLK low phase. "
+           "4 fingers, not 7: the 7u device took V_W 0.38 V under its read level at tt (0.26 at ss) and fought pSw while "
+           "PCW rose (0.45 mA), 1.1 pC a write from VDD at tt; 4u leaves V_W 31 mV under its level at ss (NDWFIG)")
     s.nmos("VW", "NDB", "VSS", P["wbl"], P["lbl"], 1, b="VSS", name="MNBL", at=(0, 850),
            why=f"bias {P['wbl']}/{P['lbl']}: long device, 3.5 uA (ss) .. 4.3 uA (ff) at V_W(read): the followers' defined "
            "load; on in access (NDB = VPOK), off in hold; larger would lower V_W (slower read) for a faster band")

@@ -62,8 +62,8 @@ from VDDP (down in hold), their inputs on VDD hold them low in hold and while VD
 ## Trim legs (M-SVL and W-SVL; revision 2)
 
 Each stepped level is a follower at a defined load: V_M(write) = VDD - Vgs of the nSm legs (write base leg 0.5/0.3 um,
-units 1.5/0.3 um: 1, 2, 4, 8 fingers) at the write sink (a 1.0/10 um nMOS behind two 0.3/0.13 um switches, gate WSK:
-7.5-12.2 uA over the corners); V_W(read) = VDD - Vgs of the nSw legs (base 1/1 um, units 12/1 um as 4 fingers of 3 um) at
+units 1.5/0.3 um: 1, 2, 4, 8 fingers) at the write sink (a 0.9/3 um nMOS behind two 0.3/0.13 um switches, gate WSK:
+14.0-27.2 uA over the corners); V_W(read) = VDD - Vgs of the nSw legs (base 1/1 um, units 12/1 um as 4 fingers of 3 um) at
 the bias (0.5/20 um, gate NDB: 3.5-4.3 uA). The followers run in weak inversion at that current, so a code moves its
 level by about vT ln((W_b + (k+1) W_u)/(W_b + k W_u)) (the source, on a body at VSS, moves by vT, not n vT, per e-fold
 of width): the steps are monotonic and shrink with the code (ss, schematic, operating points: V_M 101 mV from code 0 to 1
@@ -224,7 +224,7 @@ M-SVL (revision 2): the trim legs are 15 unit fingers 1.5/0.3 um on one diffusio
 belongs to leg 3 - (trailing zeros of k), so leg 3 (8 fingers) takes every odd finger, leg 2 every second even one,
 and so on, each leg spread symmetrically about the centre. Beside them: the hold path's two diodes (3 x 1.0/0.13 um
 each) on one strip through NB; the write base leg (0.5/0.3 um, gate WSK); the sink's two switches (0.3/0.13 um) and
-the long sink (1.0/10 um), gates WSK (the WSK bus is labelled). pSmd (6 fingers) and pSm (8 fingers) of 1.0/0.13 um share one strip.
+the sink (0.9/3 um), gates WSK (the WSK bus is labelled). pSmd (12 fingers) and pSm (8 fingers) of 1.0/0.13 um share one strip.
 The gating NAND2 and inverter of each leg (0.15/0.13 um) sit in two rows above the legs. (Before revision 2 the units
 were 0.3/0.13 um fingers, with no write base leg or sink.)
 L-SVL: the footer nSs as 10 fingers of 2.0/0.13 um (VS and VSS alternating), gate on the M-SVL's ENR bus, and the
