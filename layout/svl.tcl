@@ -166,10 +166,10 @@ proc draw_svl {} {
     set xb [expr {$e + 0.70}]
     set e [mos_row n $xb [expr {$Y0 + 2.20}] 1.0 0.13 {VDD NB VDD NB VM NB VM} {VDD VDD VDD NB NB NB} $yA $gA 1]
     m3join NB [expr {$xb + 3.40}] [list [dict get $yA NB] [dict get $gA NB]]
-    # write base leg MWB (0.5/0.3, VDD to VM, gate WSK); the sink's switches MSKA, MSKB (0.3/0.13) and the long
+    # write base leg MWB (0.8/0.3, VDD to VM, gate WSK); the sink's switches MSKA, MSKB (0.3/0.13) and the long
     # sink MSK (0.9/3), gates WSK
     set xw [expr {$e + 0.40}]
-    set e [mos_row n $xw [expr {$Y0 + 2.20}] 0.5 0.30 {VDD VM} {WSK} $yA $gA 0]
+    set e [mos_row n $xw [expr {$Y0 + 2.20}] 0.8 0.30 {VDD VM} {WSK} $yA $gA 0]
     set xs [expr {$e + 0.90}]
     set e [mos_row n $xs [expr {$Y0 + 2.20}] 0.30 0.13 {VM SKA SK} {WSK WSK} $yA $gA 0]
     set e [mos_row n [expr {$e + 0.60}] [expr {$Y0 + 2.20}] 0.9 3.0 {SK VSS} {WSK} $yA $gA 1]

@@ -3,7 +3,7 @@
 four binary trim legs and the write sink."""
 from schgen import Sch, overrides
 
-P = dict(wpsm="8u", ngpsm=8, wu="1.5u", lf="0.3u", wwb="0.5u", wb="3u", ngb=3, wpd="12u", ngpd=12,
+P = dict(wpsm="8u", ngpsm=8, wu="1.5u", lf="0.3u", wwb="0.8u", wb="3u", ngb=3, wpd="12u", ngpd=12,
          wsk="0.9u", lsk="3u", wsw="0.3u")
 
 
@@ -32,9 +32,10 @@ if __name__ == "__main__":
     s.nmos("NB", "NB", "VM", P["wb"], "0.13u", P["ngb"], b="VSS", name="MB2", at=(0, 300),
            why=f"hold path, lower diode {P['wb']}/0.13u, {P['ngb']} fingers: as MB1")
     s.nmos("VDD", "WSK", "VM", P["wwb"], P["lf"], 1, b="VSS", name="MWB", at=(0, 450),
-           why=f"write base leg {P['wwb']}/{P['lf']}: follower, gate WSK (on in the write's high phase only); a third of "
-           "a unit, so code 0 alone sits 100-130 mV under code 1 and the codes span more than the five corners' "
-           "spread at code 8 (ss 191 mV against 124); V_M(write) at code 0 0.45 V at ss, over the 0.4 V hold line")
+           why=f"write base leg {P['wwb']}/{P['lf']}: follower, gate WSK (on in the write's high phase only); about half "
+           "a unit, so code 0 alone sits 80-120 mV under code 1 and the codes span more than the five corners' "
+           "spread at code 8 (ss 180 mV against 107, op of the leaf); V_M(write) at code 0 0.442 V at ss, over the 0.4 V "
+           "hold line (0.5 um with the 0.9/3 sink: 0.391 V)")
     s.nmos("VM", "WSK", "SKA", P["wsw"], "0.13u", 1, b="VSS", name="MSKA", at=(300, 450),
            why=f"sink switch {P['wsw']}/0.13u, two in series (gate WSK): in hold the long sink alone (low Vt) leaks "
            "about 1 nA at ff from V_M; with the two short off devices above it the stack leaks 0.11 nA (op, ff, 85 C, "
