@@ -61,7 +61,7 @@ from VDDP (down in hold), their inputs on VDD hold them low in hold and while VD
 
 ## Trim legs (M-SVL and W-SVL; revision 2)
 
-Each stepped level is a follower at a defined load: V_M(write) = VDD - Vgs of the nSm legs (write base leg 0.5/0.3 um,
+Each stepped level is a follower at a defined load: V_M(write) = VDD - Vgs of the nSm legs (write base leg 0.8/0.3 um,
 units 1.5/0.3 um: 1, 2, 4, 8 fingers) at the write sink (a 0.9/3 um nMOS behind two 0.3/0.13 um switches, gate WSK:
 14.0-27.2 uA over the corners); V_W(read) = VDD - Vgs of the nSw legs (base 1/1 um, units 12/1 um as 4 fingers of 3 um) at
 the bias (0.5/20 um, gate NDB: 3.5-4.3 uA). The followers run in weak inversion at that current, so a code moves its
@@ -223,7 +223,7 @@ kit's deck through signoff). The n-well is on VDD; V_M and V_S are the cells' ow
 M-SVL (revision 2): the trim legs are 15 unit fingers 1.5/0.3 um on one diffusion, VDD and VM alternating; finger k
 belongs to leg 3 - (trailing zeros of k), so leg 3 (8 fingers) takes every odd finger, leg 2 every second even one,
 and so on, each leg spread symmetrically about the centre. Beside them: the hold path's two diodes (3 x 1.0/0.13 um
-each) on one strip through NB; the write base leg (0.5/0.3 um, gate WSK); the sink's two switches (0.3/0.13 um) and
+each) on one strip through NB; the write base leg (0.8/0.3 um, gate WSK); the sink's two switches (0.3/0.13 um) and
 the sink (0.9/3 um), gates WSK (the WSK bus is labelled). pSmd (12 fingers) and pSm (8 fingers) of 1.0/0.13 um share one strip.
 The gating NAND2 and inverter of each leg (0.15/0.13 um) sit in two rows above the legs. (Before revision 2 the units
 were 0.3/0.13 um fingers, with no write base leg or sink.)

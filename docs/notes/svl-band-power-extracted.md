@@ -1,0 +1,100 @@
+# V_M's write band at ff/fs on the extracted array, and the SVLs' share of active power
+
+State before this change (integrated tree, the drawn array extracted, `signoff sim signoff/sram16x16.toml svl_levels
+--corner C -j 1`): vm_band_mv 45.0 at ff and 37.3 at fs against the plan's 30 mV (tt 17.9, ss 27.8, sf 15.1);
+active power (`signoff sim signoff/sram16x16.toml power --corner tt -j 1`) 153.9 uW against 150.
+
+## 1. Is the ff/fs gap real, or the bench's reference?
+
+The bench compares V_M at WL0's rise (transient, extracted array) with vm_w_trim, an operating point of a second
+M-SVL on a lumped model of the array's leakage. A copy of the ff and fs run folders with the write's CLK held high
+for 40 ns (160-200 ns, WE until 202 ns; ngspice alone, /tmp/svl2/lw_ff, lw_fs) gives V_M settled in the same
+transient on the extracted array (V_M at 180, 190 and 199.5 ns the same within 0.2 mV):
+
+| corner | vm_w_trim (lumped op) | V_M settled in the transient | V_M at WL0's rise | gap to the settled level |
+|--------|------|------|------|------|
+| ff | 0.9860 V | 0.9795 V | 0.9409 V | 38.6 mV |
+| fs | 0.9655 | 0.9632 | 0.9282 | 35.0 |
+
+So the gap is real; the lumped reference sits 6.5 mV (ff) and 2.3 mV (fs) above the extracted array's settled level
+(with the 1.0/10 um sink; ss, with the 2.0/10 um trial sink below: 4.4 mV). The bench is left as it was.
+
+## 2. Cause
+
+At ff the PDM pulse (0.6 ns) lets the 12-finger pSmd pull V_M to 0.709 V, 277 mV under its level, and the followers
+then close the last tens of mV slowly: in weak inversion the net pull-up is I_sink (exp(dV / n vT) - 1), so the last
+40 mV take of the order of C_M n vT / I_sink (about 1.5 ns with 12 uA) and the word line rises 0.95 ns after the
+pulse ends. Trials in copies of the ff run folder (ngspice alone, the extracted netlist edited):
+
+| trial (ff) | vm_band_mv |
+|-------|------|
+| as built (sink 1.0/10, pSmd 12, readd MIM 4.5 um) | 45.0 |
+| pSmd 6 fingers, sink 0.6/3 | 34.1 (undershoot 157 mV instead of 277: the depth barely matters) |
+| sink 0.6/3 (2 x the current) | 37.6 |
+| sink 2.0/10 | 19.2 at ff, but 47.4 at ss: its 20 um2 gate on WSK (0.6 um pMOS on VDDP) made WSK rise over 3 ns at ss, so the sink, and with it the level, moved through the write |
+| sink 0.9/3 | 29.4 |
+| sink 0.9/3, readd MIM 3.2 um (a shorter PDM pulse) | 26.0 |
+
+The WSK finding also explains the ss figure before the change: V_M rose 23 mV after the pulse at ss because WSK (and
+the sink current) was still rising; with the 0.9/3 sink (2.7 um2 of gate instead of 10) WSK is up in about 0.3 ns.
+
+## 3. Fix
+
+- msvl: write sink 0.9/3 um (was 1.0/10): 14.0 / 21.6 / 27.2 uA at ss / tt / ff (op of the leaf, code 8; was 7.5 /
+  10.4 / 12.2); V_M(write) at code 8 moves down by 20-38 mV (ss 0.603, tt 0.769, ff 0.950 V), which only helps the
+  write. With the 0.5/0.3 um base leg, code 0 then sat at 0.391 V at ss, under the 0.4 V hold line: the write base
+  leg is now 0.8/0.3 um (code 0 at ss 0.442 V, code 8 +0.8 mV; ff code 0 0.713 V; op of the leaf, scratch
+  /tmp/svl2/op). Layout: the sink and base-leg rows in layout/svl.tcl; `make layout`, `signoff run
+  signoff/array.toml --only drc,lvs -j 1` pass, `make rules` clean.
+- svlctl: readd's MIM 3.2 um (was 4.5): a shorter PDM pulse at every corner, so the recovery starts earlier; at ss
+  the stronger sink now lands V_M from above in time.
+- wsvl: nSwd 4 fingers of 1 um (was 7): see 4.
+
+## 4. Active power: where it went
+
+Scratch probes in the SVL bench at tt (its write at 160 ns, t_CKH 5 ns, read at 170 ns; zero-volt sources in the
+supplies of wsvl, svlctl and the array, which holds the M-SVL; charge from VDD over 155-200 ns against a read window
+110-155 ns; /tmp/svl2/pe_tt and E2_tt). A whole-macro copy of the power bench with a probe in each block's supply
+stopped at 123.55 ns with 'timestep too small' at the bench's CLK buffer twice (with and without cshunt), so
+the split is taken from the SVL bench:
+
+| block, tt | a write window, as built | read window | after the change |
+|-----------|------|------|------|
+| wsvl | 1.293 pC | 0.171 (the bias, 3.8 uA) | 0.885 |
+| svlctl (VDD only) | 0.310 | 0.034 | 0.292 |
+| array with the M-SVL | 0.410 | 0.000 | 0.427 |
+
+The W-SVL took 1.12 pC a write above its bias (1.35 pJ, 34 uW at 25 writes a microsecond): the pSw step (0.27 pC),
+then the NDW pulse, which took V_W 0.38 V under its read level (to 0.550 V) and drew 0.45 mA for about 0.5 ns
+through pSw while PCW was still rising, then the followers' recharge from 0.55 V. With nSwd 4 um V_W falls to
+0.808 V at tt (0.718 at ss, 27 mV under its level: still under it) and the W-SVL takes 0.71 pC a write above its
+bias (-0.41 pC, about -12 uW at tt). The larger write sink adds about 11 uA for the write's high phase (about
++3.5 uW at 50 MHz), and its smaller gate saves WSK's charge (about 7 um2 less gate on VDDP).
+
+## Figures after the change
+
+SVL bench on the extracted array (`signoff sim signoff/sram16x16.toml svl_levels --corner C -j 1`, code 8; the
+tool prints "on the schematic" for the other blocks; the array is the drawn one's extraction). ff, fs and ss ran
+with the 0.5/0.3 um base leg, tt with the final 0.8/0.3 um one (V_M(write) at code 8 moves by 0.8-1.1 mV between
+them, op of the leaf):
+
+| corner | vm_band_mv (30) | V_M at WL0 / settled (op) | vw_band_mv (50) | V_W min after NDW / read level | CLK to WL0 | before: vm / vw band |
+|--------|------|------|------|------|------|------|
+| ff | 25.4 | 0.923 / 0.948 V | 40.4 | 0.918 / 1.121 V | 1.98 ns | 45.0 / 32.1 |
+| fs | 20.0 | 0.909 / 0.929 | 49.0 | 0.855 / 1.103 | 2.34 | 37.3 / 43.3 |
+| tt | 8.1  | 0.762 / 0.770 | 35.8 | 0.808 / 0.926 | 2.64 | 17.9 / 26.1 |
+| ss | 24.8 (V_M above its level) | 0.627 / 0.602 | 20.5 | 0.713 / 0.745 | 4.18 | 27.8 / 43.6 |
+| sf | SFFIG |
+
+Monotonic codes at every corner run (vm_nonmono = vw_nonmono = 0); V_M span 0..15 at ss 230 mV with the 0.5 um base
+leg (op with 0.8 um: 180 mV against a code-8 spread of 107 mV over the corners).
+
+fs's V_W band is 1 mV inside its limit: the tail of the followers' recovery at the bias (C_W n vT / I_bias, about
+10 ns) sets V_W at the next CLK rise more than the NDW undershoot does. A copy of the fs run folder with nSwd 5 um
+(ngspice alone, /tmp/svl2/n5_fs) gives 44.7 mV (V_W min 0.747 V), at about a third less of the power saved; 7 um
+gave 43. Kept at 4 um: it takes ss (the access corner) from 43.6 to 20.5 mV.
+
+Hold: the leaf in hold at ff, 85 C, 1.32 V with V_M forced to 0.86 V (op, /tmp/svl2/op/h.sp) draws the same current
+within 5 pA with the new sink and base leg as with the 1.0/10 um sink and 0.5 um base leg.
+
+Active power: POWERFIG
