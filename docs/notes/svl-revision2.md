@@ -1,5 +1,8 @@
 # SVL blocks to revision 2: svlctl, msvl, wsvl and the SVL bench
 
+Later change (docs/notes/svl-band-power-extracted.md): write sink 0.9/3 um, write base leg 0.8/0.3 um, nSwd 4 um,
+readd MIM 3.2 um; the figures below are of the sizes they name.
+
 What changed (architecture.md "Modes", "Trim", review F12, F15, G1, G3), the failures met on the way, and the figures.
 All figures are schematic (leaf netlists from cells/*.sch), one core, ngspice through `signoff sim` unless said.
 
