@@ -78,7 +78,7 @@ if __name__ == "__main__":
     s.g('cmd', [[('cmb', a), ('cmb', a)]], [[('cmb', b)]], why='cmd = CM delayed: nMOS min x2 ('+H+') into a MIM load')
     s.cap('cmd', 'VSS', P['cmdc'], P['cmdc'], why=f'cmd load: cap_cmim {P["cmdc"]:g}x{P["cmdc"]:g} um')
     gl(s, 'readd', [[('cmd', a), ('cmd', a)]], [[('cmd', a), ('cmd', a)]], why='readd = not CM delayed (falls after CM rises): min x2 both sides, pMOS at L 0.3 (off in hold)')
-    s.cap('readd', 'VSS', P['readdc'], P['readdc'], why=f'readd load: cap_cmim {P["readdc"]:g}x{P["readdc"]:g} um: with cmd sets the PDM width (V_M under its write level at ss, code 15)')
+    s.cap('readd', 'VSS', P['readdc'], P['readdc'], why=f'readd load: cap_cmim {P["readdc"]:g}x{P["readdc"]:g} um: with cmd sets the PDM width: 3.2 um (4.5 before) ends the pulse earlier, so V_M has longer to settle from below before the write\'s word line at ff (the 0.9/3 um write sink brings it down from above at ss)')
     q_ = P['pdmn']
     s.g('PDM', [[('CM', q_), ('readd', q_), ('readd', q_)]], [[('CM', b)], [('readd', a)]],
         why=f'PDM into pSmd (~20 fF): low while CM = 1 and readd = 1; nMOS {q_:g} x3, readd doubled ('+H+')')
