@@ -74,25 +74,24 @@ bias (-0.41 pC, about -12 uW at tt). The larger write sink adds about 11 uA for 
 ## Figures after the change
 
 SVL bench on the extracted array (`signoff sim signoff/sram16x16.toml svl_levels --corner C -j 1`, code 8; the
-tool prints "on the schematic" for the other blocks; the array is the drawn one's extraction). ff, fs and ss ran
-with the 0.5/0.3 um base leg, tt and sf with the final 0.8/0.3 um one (V_M(write) at code 8 moves by 0.8-1.1 mV between
-them, op of the leaf):
+tool prints "on the schematic" for the other blocks; the array is the drawn one's extraction), with the final
+sizes (with the 0.5/0.3 um base leg: ff 25.4, fs 20.0, ss 24.8 mV):
 
 | corner | vm_band_mv (30) | V_M at WL0 / settled (op) | vw_band_mv (50) | V_W min after NDW / read level | CLK to WL0 | before: vm / vw band |
 |--------|------|------|------|------|------|------|
-| ff | 25.4 | 0.923 / 0.948 V | 40.4 | 0.918 / 1.121 V | 1.98 ns | 45.0 / 32.1 |
-| fs | 20.0 | 0.909 / 0.929 | 49.0 | 0.855 / 1.103 | 2.34 | 37.3 / 43.3 |
+| ff | 25.7 | 0.924 / 0.950 V | 40.4 | 0.922 / 1.121 V | 1.98 ns | 45.0 / 32.1 |
+| fs | 20.1 | 0.909 / 0.930 | 49.0 | 0.855 / 1.103 | 2.34 | 37.3 / 43.3 |
 | tt | 8.1  | 0.762 / 0.770 | 35.8 | 0.808 / 0.926 | 2.64 | 17.9 / 26.1 |
-| ss | 24.8 (V_M above its level) | 0.627 / 0.602 | 20.5 | 0.713 / 0.745 | 4.18 | 27.8 / 43.6 |
+| ss | 24.1 (V_M above its level) | 0.627 / 0.603 | 19.2 | 0.715 / 0.745 | 4.18 | 27.8 / 43.6 |
 | sf | 4.8 | 0.628 / 0.623 | 4.6 | 0.768 / 0.763 (not under it) | 3.24 | 1.5 / 29.9 |
 
-Monotonic codes at every corner run (vm_nonmono = vw_nonmono = 0); V_M span 0..15 at ss 230 mV with the 0.5 um base
-leg (op with 0.8 um: 180 mV against a code-8 spread of 107 mV over the corners).
+Monotonic codes at every corner run (vm_nonmono = vw_nonmono = 0); V_M(write) at code 0: ss 0.442 V, ff 0.713 V; span
+0..15 at ss 180 mV against a code-8 spread of 107 mV over the corners (op of the leaf).
 
 fs's V_W band is 1 mV inside its limit: the tail of the followers' recovery at the bias (C_W n vT / I_bias, about
 10 ns) sets V_W at the next CLK rise more than the NDW undershoot does. A copy of the fs run folder with nSwd 5 um
 (ngspice alone, /tmp/svl2/n5_fs) gives 44.7 mV (V_W min 0.747 V), at about a third less of the power saved; 7 um
-gave 43. Kept at 4 um: it takes ss (the access corner) from 43.6 to 20.5 mV.
+gave 43. Kept at 4 um: it takes ss (the access corner) from 43.6 to 19.2 mV.
 At sf the 4 um pulse no longer takes V_W under its code-8 level (least 0.768 V against 0.763): the band holds there
 (4.6 mV) because V_W stops just above it, but at lower codes (sf code 4: 0.738 V) V_W would stay above its level
 and the bias pulls it down at only about 4 mV/ns: the codes over which the V_W band holds at sf and ss are fewer
@@ -101,4 +100,8 @@ than with 7 um. Not run at other codes.
 Hold: the leaf in hold at ff, 85 C, 1.32 V with V_M forced to 0.86 V (op, /tmp/svl2/op/h.sp) draws the same current
 within 5 pA with the new sink and base leg as with the 1.0/10 um sink and 0.5 um base leg.
 
-Active power: POWERFIG
+Active power (power bench, tt, 50 MHz, alternating write and read): `signoff sim signoff/sram16x16.toml power
+--corner tt -j 1` with the final netlist stopped twice with 'timestep too small' at the bench's CLK buffer
+(xb_clk.net1), at 128.6 ns (0.5 um base leg) and 262.8 ns (0.8 um), so no figure. A copy of the second run folder
+with reltol 1e-4 in place of 3e-4 (ngspice alone, /tmp/svl2/pw_r1; kit-notes: gear at reltol 1e-4 helped such
+stops) ran through: p_active_uw = 139.05, every one of the 128 read bits right. BASEFIG
