@@ -5,7 +5,7 @@ arguments try another size (a trial)."""
 from schgen import Sch, overrides
 
 P = dict(c1c=1.1, c2c=1.1, wrn=1.0, cmn=1.0, pcwn=1.0, pcwp=1.0, wskp=0.6, ndwp=1.2, hbn=1.0, hbp=0.15, pdmn=0.8,
-         readdc=3.2, cmdc=1.2, wrdc1=2.0, wrdc2=3.0, rpw=1.0, rpl=0.3, rpc=5.2, wrdyp=0.6,
+         readdc=4.5, cmdc=1.2, wrdc1=2.0, wrdc2=3.0, rpw=1.0, rpl=0.3, rpc=5.2, wrdyp=0.6,
          pgn=0.8, pgp=1.0, vpn=0.15, vpl=2.0, vpp=0.6)
 
 
@@ -78,7 +78,7 @@ if __name__ == "__main__":
     s.g('cmd', [[('cmb', a), ('cmb', a)]], [[('cmb', b)]], why='cmd = CM delayed: nMOS min x2 ('+H+') into a MIM load')
     s.cap('cmd', 'VSS', P['cmdc'], P['cmdc'], why=f'cmd load: cap_cmim {P["cmdc"]:g}x{P["cmdc"]:g} um')
     gl(s, 'readd', [[('cmd', a), ('cmd', a)]], [[('cmd', a), ('cmd', a)]], why='readd = not CM delayed (falls after CM rises): min x2 both sides, pMOS at L 0.3 (off in hold)')
-    s.cap('readd', 'VSS', P['readdc'], P['readdc'], why=f'readd load: cap_cmim {P["readdc"]:g}x{P["readdc"]:g} um: with cmd sets the PDM width: 3.2 um (4.5 before) ends the pulse earlier, so V_M has longer to settle from below before the write\'s word line at ff (the 0.9/3 um write sink brings it down from above at ss)')
+    s.cap('readd', 'VSS', P['readdc'], P['readdc'], why=f'readd load: cap_cmim {P["readdc"]:g}x{P["readdc"]:g} um: with cmd sets the PDM width (V_M under its write level at ss, code 15); 3.2 um gave no PDM pulse at all in svlctl_modes (40 fF on PDM) at ss and ff')
     q_ = P['pdmn']
     s.g('PDM', [[('CM', q_), ('readd', q_), ('readd', q_)]], [[('CM', b)], [('readd', a)]],
         why=f'PDM into pSmd (~20 fF): low while CM = 1 and readd = 1; nMOS {q_:g} x3, readd doubled ('+H+')')

@@ -46,8 +46,11 @@ the sink current) was still rising; with the 0.9/3 sink (2.7 um2 of gate instead
   leg is now 0.8/0.3 um (code 0 at ss 0.442 V, code 8 +0.8 mV; ff code 0 0.713 V; op of the leaf, scratch
   /tmp/svl2/op). Layout: the sink and base-leg rows in layout/svl.tcl; `make layout`, `signoff run
   signoff/array.toml --only drc,lvs -j 1` pass, `make rules` clean.
-- svlctl: readd's MIM 3.2 um (was 4.5): a shorter PDM pulse at every corner, so the recovery starts earlier; at ss
-  the stronger sink now lands V_M from above in time.
+- svlctl: readd's MIM was cut to 3.2 um (from 4.5) for a shorter PDM pulse (ff 26.0 against 29.4 mV in the trials),
+  and the figures below were run so; but `signoff sim signoff/sram16x16.toml svlctl_modes --corner ss,ff -j 1`
+  then found no PDM pulse at all (pdm_w_s, pdm_w9_s: PDM never fell to VDD/2 with the bench's 40 fF on PDM; 1.26 and
+  0.44 ns before), the write's and the hold entry's: the pulse survived only on the lighter real load. The MIM is
+  back at 4.5 um. The SVL bench with 4.5 um: READDFIG
 - wsvl: nSwd 4 fingers of 1 um (was 7): see 4.
 
 ## 4. Active power: where it went
