@@ -50,7 +50,9 @@ the sink current) was still rising; with the 0.9/3 sink (2.7 um2 of gate instead
   and the figures below were run so; but `signoff sim signoff/sram16x16.toml svlctl_modes --corner ss,ff -j 1`
   then found no PDM pulse at all (pdm_w_s, pdm_w9_s: PDM never fell to VDD/2 with the bench's 40 fF on PDM; 1.26 and
   0.44 ns before), the write's and the hold entry's: the pulse survived only on the lighter real load. The MIM is
-  back at 4.5 um. The SVL bench with 4.5 um: READDFIG
+  back at 4.5 um. The SVL bench with 4.5 um and the final msvl: ff vm_band_mv 29.2
+  (V_M 0.920 V at WL0, level 0.950; against the extracted array's own settled level, about 6 mV lower, some 23
+  mV), vw_band_mv 40.4. The other corners below ran with 3.2 um and are not rerun with 4.5 um.
 - wsvl: nSwd 4 fingers of 1 um (was 7): see 4.
 
 ## 4. Active power: where it went
@@ -76,7 +78,7 @@ bias (-0.41 pC, about -12 uW at tt). The larger write sink adds about 11 uA for 
 
 ## Figures after the change
 
-SVL bench on the extracted array (`signoff sim signoff/sram16x16.toml svl_levels --corner C -j 1`, code 8; the
+SVL bench on the extracted array with readd 3.2 um (see above; ff with 4.5 um: 29.2 mV) (`signoff sim signoff/sram16x16.toml svl_levels --corner C -j 1`, code 8; the
 tool prints "on the schematic" for the other blocks; the array is the drawn one's extraction), with the final
 sizes (with the 0.5/0.3 um base leg: ff 25.4, fs 20.0, ss 24.8 mV):
 
