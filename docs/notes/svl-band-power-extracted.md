@@ -109,4 +109,7 @@ Active power (power bench, tt, 50 MHz, alternating write and read): `signoff sim
 --corner tt -j 1` with the final netlist stopped twice with 'timestep too small' at the bench's CLK buffer
 (xb_clk.net1), at 128.6 ns (0.5 um base leg) and 262.8 ns (0.8 um), so no figure. A copy of the second run folder
 with reltol 1e-4 in place of 3e-4 (ngspice alone, /tmp/svl2/pw_r1; kit-notes: gear at reltol 1e-4 helped such
-stops) ran through: p_active_uw = 139.05, every one of the 128 read bits right. BASEFIG
+stops) ran through: p_active_uw = 139.05, every one of the 128 read bits right. The integrated tree's run folder (before the
+change) with the same reltol 1e-4 gives 153.8 uW (153.857 at 3e-4), so the tolerance does not move the figure:
+-14.8 uW. That run had readd's MIM at 3.2 um; with 4.5 um the PDM pulse is longer (V_M about 30 mV lower at tt
+before the followers lift it, some 0.02 pC a write) and readd's MIM carries 15 fF more: about +1 uW, not run.
