@@ -52,7 +52,8 @@ the sink current) was still rising; with the 0.9/3 sink (2.7 um2 of gate instead
   0.44 ns before), the write's and the hold entry's: the pulse survived only on the lighter real load. The MIM is
   back at 4.5 um. The SVL bench with 4.5 um and the final msvl: ff vm_band_mv 29.2
   (V_M 0.920 V at WL0, level 0.950; against the extracted array's own settled level, about 6 mV lower, some 23
-  mV), vw_band_mv 40.4. The other corners below ran with 3.2 um and are not rerun with 4.5 um.
+  mV), vw_band_mv 40.4; ss vm_band_mv 16.3 (V_M 0.619 V at WL0, above its level 0.603), vw_band_mv 21.5. tt, sf and
+  fs below ran with 3.2 um and are not rerun with 4.5 um.
 - wsvl: nSwd 4 fingers of 1 um (was 7): see 4.
 
 ## 4. Active power: where it went
@@ -78,7 +79,7 @@ bias (-0.41 pC, about -12 uW at tt). The larger write sink adds about 11 uA for 
 
 ## Figures after the change
 
-SVL bench on the extracted array with readd 3.2 um (see above; ff with 4.5 um: 29.2 mV) (`signoff sim signoff/sram16x16.toml svl_levels --corner C -j 1`, code 8; the
+SVL bench on the extracted array with readd 3.2 um (see above; with 4.5 um: ff 29.2, ss 16.3 mV) (`signoff sim signoff/sram16x16.toml svl_levels --corner C -j 1`, code 8; the
 tool prints "on the schematic" for the other blocks; the array is the drawn one's extraction), with the final
 sizes (with the 0.5/0.3 um base leg: ff 25.4, fs 20.0, ss 24.8 mV):
 
