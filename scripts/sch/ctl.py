@@ -107,6 +107,9 @@ if __name__ == "__main__":
         'with the two stages after it it sets when SAE fires against the weak cell\'s split (docs/notes/replica-k.md)')
     G('rdn', [[('acc', 0.15), ('werb', 0.15)]], [[('acc', 0.15)], [('werb', 0.15)]], 'not(ACCESS.not WER): min')
     G('armd', [[('rblb', 0.15)], [('rdn', 0.15)]], [[('rblb', 0.3), ('rdn', 0.3)]], 'RBL high.ACCESS.not WER: NOR2 min')
+    s.ncap('armd', 1.0, 0.5, why='armd load: nMOS 1.0x0.5 (~4 fF). Without it armd was ~1 fF of drains only: at the RBL trip '
+           'rblb\'s edge lifted it above VDD (its pMOS turning off, its nMOS not yet on) and it then fell in one step '
+           '(docs/notes/checkerboard-trip-step.md). The ARM latch is closed then; armd only has to rise in the low phase')
     latch('armd', 'ARM', 0.3, 0.6, 'ARM latch (open while CLK = 0: SAE armed only if RBL was high at the edge, R5)', 'arm')
     # --- SAE and QEN from one stage
     G('enk', [[('ARM', 0.3), ('cki', 0.3)]], [[('ARM', 0.3)], [('cki', 0.3)]], 'not(ARM.CLK): NAND2 0.3 (ready long before RBL trips)')
