@@ -28,7 +28,8 @@ aborted run; ngspice alone, one thread, /tmp/num/dbg), stopped at the same 389.0
 - SAE, QEN, WLEN had not moved: the failing step is the trip itself, not the sense amplifiers.
 
 armd has no job in the high phase: the ARM latch closed at the edge, so armd's fall at the trip is wasted motion
-on a node with no capacitance.
+on a node with no capacitance. The failing steps themselves were not recorded (ngspice keeps only accepted points),
+so this is the node the last accepted points point to, not a proof that it alone failed Newton.
 
 ## Fix (circuit)
 
