@@ -47,7 +47,9 @@ BENCH --corner C -j 1 --out /tmp/num/runs/RUN`, two at a time on the shared 8-co
 |---------------|-----|--------|
 | checkerboard ss, old ctl | (the stop above) | stopped at 389.04 ns |
 | checkerboard ss, armd loaded | cb_ss_a | ran through: 512 of 512; slowest read 3.780 ns |
+| checkerboard tt, armd loaded | cb_tt_a | 512 of 512; slowest read 1.505 ns |
+| access ss, old ctl (acc_ss_a's deck with the armd load deleted, ngspice alone) | acc_ss_base | t_access 4.064 ns, the same read; stages 0.755, 1.359, 2.838, 3.466, 4.064 ns |
 | access ss, armd loaded | acc_ss_a | t_access 4.059 ns (the first read after the hold; stages from CLK: WLEN 0.755, WL 50 % 1.359, RBL trip 2.836, SAE 3.460, Q 4.059 ns); right after writes at t_CKL 3.939 and 3.865 ns; back to back 3.589-3.592 ns; trip to SAE 0.60-0.66 ns in every read |
 
-A run that passes one stop only shows that this stop is gone: such stops are chaotic (docs/notes/reltol-latch-flip.md),
+The load costs the read nothing (4.059 against 4.064 ns on the same deck). Not run: ff, sf, fs. A run that passes one stop only shows that this stop is gone: such stops are chaotic (docs/notes/reltol-latch-flip.md),
 so the deck is run at each corner before it is trusted.
