@@ -35,7 +35,7 @@ array's extraction (capacitance only) with the periphery schematic.
 | F8 | A write right after a read starts with a low word line | revision 2: the write's WLEN waits for WRDY (V_W within 30 mV of VDD); benches/write_after_read.sp (a slice, 30 samples at sf) on the revision 2 ports | closed for the word line by WRDY (the SVL bench: V_W 6-22 mV under VDD at WRDY, code 8, five corners, branch r2-int, `signoff sim signoff/sram16x16.toml BENCH --corner C -j 1`, 2026-12-25, the array extracted (capacitance only) and the periphery schematic); the dynamic write with mismatch is not rerun on revision 2 and its row is still not in CI (pending write-after-read-row) |
 | F9 | The trim search has nothing to find | not built yet: the model's march per code at the minimum CLK high time; trim codes stay first-cut (signoff/pending trim-codes) | open |
 | F10 | CI fails on a 2-core machine | Makefile: jobs from nproc; time-outs about three times each run's one-core CPU time; benches made cheaper with no circuit change (inputs at the CLK fall, reltol 3e-4 on the count and level benches, trtol 12 on the checkerboard, a kit buffer's input as Q's load, the wake bench from uic, the hold bench's tmax 20 ns; earlier: retention from the cell nodes, sa_offset 9 bisection steps, hold_snm lumped, the checkerboard at 14 ns); docs/notes/reltol-latch-flip.md | closed: the whole CI on a clean clone of 9ea93d3 took 1,551 s on 8 cores (README run [J], about 181 CPU-minutes of simulation, the five checkerboards 90) and 5,468 s = 91.1 minutes pinned to two cores (`taskset -c 0,1`, run [J2]), SIGNOFF OPEN both, with the same figures; every checkerboard ran at every corner |
-| F11 | t_access misses 6 ns at ss once the array is extracted (6.88 ns; supplies' step paid on every read) | revision 2's read path: A, WE, EN and ENR latches open while CLK is low, WLEN from CLK through one gate qualified by ACCESS, WL and RWL drivers 1.6 um on V_W, SAE and QEN from one stage (ctl, rowdec); supplies idle at their read levels (svlctl); signoff/sram16x16.toml lists the drawn array with its layout key; the access bench prints the stage times | met on the extracted array: t_access 4.055 ns at ss, 0.948-4.055 ns over the five corners (clean-clone CI run [L] of branch r2-int, docs/notes/revision2-integration.md; stages from CLK in an integration run at ss: WLEN 0.755, WL 50 % 1.359, RBL trip 2.838, SAE 3.466, Q 4.064 ns), 1.520 at tt; the checkerboard's slowest read 3.668 ns at ss in run [L] (3.780 in a run with ctl's armd load (docs/notes/checkerboard-trip-step.md), 1.505 tt, 0.95 ff (branch r2-int, `signoff sim signoff/sram16x16.toml BENCH --corner C -j 1`, 2026-12-25, the array extracted (capacitance only) and the periphery schematic); the 4 ns stretch missed at ss by the first read after a wake (V_W still under its read level) |
+| F11 | t_access misses 6 ns at ss once the array is extracted (6.88 ns; supplies' step paid on every read) | revision 2's read path: A, WE, EN and ENR latches open while CLK is low, WLEN from CLK through one gate qualified by ACCESS, WL and RWL drivers 1.6 um on V_W, SAE and QEN from one stage (ctl, rowdec); supplies idle at their read levels (svlctl); signoff/sram16x16.toml lists the drawn array with its layout key; the access bench prints the stage times | met on the extracted array: t_access 4.055 ns at ss, 0.948-4.055 ns over the five corners (clean-clone CI run [L] of branch r2-int, docs/notes/revision2-integration.md; stages from CLK in an integration run at ss: WLEN 0.755, WL 50 % 1.359, RBL trip 2.838, SAE 3.466, Q 4.064 ns), 1.520 at tt; the checkerboard's slowest read 3.668 ns at ss in run [L] (3.780 in an earlier run with ctl's armd load, docs/notes/checkerboard-trip-step.md), 1.505 tt, 0.95 ff (branch r2-int, `signoff sim signoff/sram16x16.toml BENCH --corner C -j 1`, 2026-12-25, the array extracted (capacitance only) and the periphery schematic); the 4 ns stretch missed at ss by the first read after a wake (V_W still under its read level) |
 | F12 | The trim code does not move the write level | msvl: a write sink (gate WSK, on only in a write's CLK-high phase) and a write base leg, the units in weak inversion at the sink; the SVL bench (benches/svl_levels.sp) prints V_M(write) and V_W(read) at codes 0, 4, 8, 12, 15 with the span; own rows vm_codes_monotonic, vw_codes_monotonic | closed for the levels: codes monotonic at all five corners, V_M(write) span 191 mV at ss against a five-corner spread of 124 mV at code 8 (operating points, docs/notes/svl-revision2.md, first cut; the later sizes in docs/notes/svl-band-power-extracted.md). Open: margins and t_access against the code (pending margins-by-code) |
 | F13 | Benches taken at conditions the macro never sees | rowdec_tb with a word line's drawn load (32 access gates, 3.0 fF) at the read V_W (own row wl_rise_read); wire loads on WLEN, WRDY, WER, ENR and every SVL control net (spice/wireload.spice) | partly: WLEN to WL 50 % 0.339 ns at ss (rowdec_tb); the margins at the macro's own levels and the table in docs/design.md are not done (pending bench-conditions) |
 | F14 | Word lines float in hold; the real hold is not read at ss | an always-on clamp (0.15/0.13 um nMOS, gate NCWB) on every WL and RWL (rowdec); the RBL precharge's n-well on VDD (ctl); own row hold_wl (largest WL or RWL in hold <= 20 mV); the access bench's read after a 3 ms hold entered from a read | closed for the lines: 15 uV in hold at ff (hold bench, branch r2-int, `signoff sim signoff/sram16x16.toml BENCH --corner C -j 1`, 2026-12-25, the array extracted (capacitance only) and the periphery schematic). Open: at ss the 3 ms hold ends with V_S at -0.04 V, not at its hold level (the hold edge kicks V_S to -0.13 V; pending real-hold-ss) |
