@@ -67,3 +67,7 @@ Run [L] ran every bench of the configuration once on the final sizes (the checke
 svlctl_modes included). Still open: the pending items of signoff/pending (timing table, code bands, margins by
 code, bench conditions, the real hold at ss), and the thin bands (V_M 0.8 mV inside its limit at ff, V_W 1.0 mV at
 fs).
+
+Tried after run [L] (copies of its checkerboard run folders, ngspice alone): trtol 12 in place of 7 stopped at tt
+with 'timestep too small' at the bench's CLK buffer at 247.2 ns (254 CPU-s in), so it is not the lever on this
+circuit either; the ss copy was stopped unfinished.
