@@ -70,4 +70,5 @@ fs).
 
 Tried after run [L] (copies of its checkerboard run folders, ngspice alone): trtol 12 in place of 7 stopped at tt
 with 'timestep too small' at the bench's CLK buffer at 247.2 ns (254 CPU-s in), so it is not the lever on this
-circuit either; the ss copy was stopped unfinished.
+circuit either; the ss copy was stopped unfinished. The same tt folder at trtol 7, alone on the machine: 1,374 CPU-s
+(22.9 minutes), 512 bits: the checkerboard's cost on the extracted array is its own, not the eight-way load's.
