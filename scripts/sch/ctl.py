@@ -80,7 +80,7 @@ if __name__ == "__main__":
     s.pmos('WLEN', 'wrb', 'wlx', P['wlp'] / 2, why=f'write pMOS {P["wlp"] / 2:g} (a write is not in the access time)', b=V)
     s.nmos('WLEN', 'ckw', 'VSS', P['wln'], why=f'CLK nMOS {P["wln"]:g}: WLEN falls at the CLK fall (a write\'s WL ends first)')
     s.nmos('WLEN', 'rdb', 'wlnx', P['wln'], why=f'rdb.wrb nMOS stack {P["wln"]:g}: WLEN falls when SAE fires in a read')
-    s.nmos('wlnx', 'wrb', 'VSS', P['wln'])
+    s.nmos('wlnx', 'wrb', 'VSS', P['wln'], why='lower device of the rdb.wrb stack, same width')
     # WEN = CLK.ACCESS.WER.WRDY
     inv('wr', 'wrb', 0.3, 0.6, 'write granted: 0.3/0.6')
     G('wenb', [[('cki', 0.45), ('wr', 0.45)]], [[('cki', 0.45)], [('wr', 0.45)]], 'not(CLK.wr): NAND2 0.45')
