@@ -77,7 +77,9 @@ cdr15 dr15 0 5f
 .option reltol=1e-4 method=gear
 .save v(vddp) v(clk) v(wrdy) v(wer) v(preb) v(wlen) v(wen) v(sae) v(qen) v(rbl) v(ar0) v(ar1) v(dr0) v(dr1) i(vddp)
 + v(en) v(enr)
-.tran 20p 140n uic
+* tmax 100 ps (the cap was tstep, 20 ps): against it at tt every time within 10 ps (1.3 %) and every guard level
+* within 0.17 mV, 34 CPU-s against 69 (docs/notes/ci-time-revision2.md)
+.tran 20p 140n 0 100p uic
 .control
 run
 meas tran vsup find v(vddp) at=10n

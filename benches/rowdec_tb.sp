@@ -102,7 +102,9 @@ XLr RWL VDDA 0 wlload
 + v(WL12) v(WL13) v(WL14) v(WL15)
 
 .control
-tran 10p 90n
+* tmax 20 ps (the cap was tstep, 10 ps; linearize keeps the 10 ps grid): against it at tt t_wl50 and t_wl within
+* 2.2 ps (1 %), the word lines' levels within 0.4 mV, 60 CPU-s against 87 (docs/notes/ci-time-revision2.md)
+tran 10p 90n 0 20p
 meas tran m_icl avg i(vncwb) from=70n to=90n
 * before linearize, which keeps only the listed vectors
 let i_clamp_hold_na = abs(m_icl) * 1e9

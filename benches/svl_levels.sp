@@ -18,7 +18,9 @@ svl_levels: the SVLs' levels and bands: the real M-SVL on the array, the real W-
 *  vm_w_trim, vw_r_trim (at the trim code); vm_step01_mv, vm_step1415_mv, vw_step01_mv, vw_step1415_mv.
 .param code = {trim}
 * the array: the drawn array's extraction, from the configuration's [[cell]] array (its cell nodes xc<r>_<c>_q)
-.option reltol=3e-4 method=gear
+* KLU: at tt every printed figure equal to its last digit to the default solver's, 106 CPU-s against 174
+* (docs/notes/ci-time-revision2.md)
+.option reltol=3e-4 method=gear klu
 Vdd VDD 0 PWL(0 0 50n {vdd})
 Vddb VDDB 0 PWL(0 0 50n {vdd})
 * --- transient: svlctl, pgate, wsvl, rowdec, array

@@ -64,7 +64,10 @@ cwrdy wrdy 0 15f
 
 .option reltol=1e-4 method=gear
 .save v(vddpx) v(vbuf) v(clk) v(en) v(wer) v(enr) v(cm) v(pdm) v(wsk) v(pcw) v(ncw) v(ncwb) v(ndw) v(ndb) v(pgb) v(wrdy) i(vdut)
-.tran 0.1n 4330n
+* tmax 1 ns (ngspice takes tstep, 0.1 ns, as the cap when none is given): the 4 us of hold at the end took 40,000
+* capped steps; the edges keep their short steps (each source corner is a breakpoint). Against the 0.1 ns cap at tt:
+* every printed level within 19 uV, 13 CPU-s against 68 (docs/notes/ci-time-revision2.md)
+.tran 0.1n 4330n 0 1n
 .control
 run
 meas tran vsup find v(vbuf) at=120n

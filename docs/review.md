@@ -43,7 +43,7 @@ array's extraction (capacitance only) with the periphery schematic.
 | G1 | Equal trim steps cannot come from binary-weighted legs | followers in weak inversion at the bias (W-SVL, 3.5-4.3 uA) and at the write sink (M-SVL), small base legs; steps shrink with the code (docs/design.md); the SVL bench's levels at codes 0, 4, 8, 12, 15 | closed: every step rises at all five corners, e.g. V_M(write) at ss 101 mV from code 0 to 1 and 1.8 mV from 14 to 15; spans 191-256 mV (V_M) and 194-258 mV (v_nw) against five-corner spreads of 124 and 137 mV (first cut, docs/notes/svl-revision2.md) |
 | G2 | Word lines rise at hold edges and in wake cycles (revision 2's WLEN) | WLEN and WEN only when ACCESS = EN latched and ENR latched; EN and ENR reach their latches through slow stages so the EN latch closes first at a wake (docs/notes/ctl-wake-en-order.md); the wake bench with CLK high 40 ns at the wake edge (slower than VPOK); the hold bench's hold edge right after a read with WE low (own row hold_edge_wl) | closed: wake_wl 1.8-2.1 mV at all five corners, hold_edge_wl 1.1 mV at ff (branch r2-int, `signoff sim signoff/sram16x16.toml BENCH --corner C -j 1`, 2026-12-25, the array extracted (capacitance only) and the periphery schematic); the wake cycle's minimum length is not measured (pending timing-table) |
 | G3 | One nSm base leg cannot be the hold path and the write base leg | msvl: the two-diode stack stays the only hold path; a separate write base leg (0.8/0.3 um, gate WSK) and the units | closed: hold 355.1 pA a bit at ff on the extracted array (was 395.5 on the schematic; hold bench, branch r2-int, `signoff sim signoff/sram16x16.toml BENCH --corner C -j 1`, 2026-12-25, the array extracted (capacitance only) and the periphery schematic); V_M(write) at code 0 at ss 0.442 V, over the 0.4 V hold line (operating point, docs/notes/svl-band-power-extracted.md) |
-| F16 | A latch flips in one large step at ngspice's default tolerance (tt, reltol 1e-3: 496 of 512) | every whole-macro bench at reltol 3e-4 or tighter with the reason beside the option (scripts/gen_benches.py: RELTOL_COUNT 3e-4 for counts and levels, RELTOL_TIME 1e-4 for the access bench's t_access); the evidence and the 3e-4 against 1e-4 comparison at tt and ss in docs/notes/reltol-latch-flip.md | closed: the checkerboards at 3e-4 (trtol 12) give 512 at every corner (README run [J]); at tt and ss the same bits as at 1e-4 (the note) |
+| F16 | A latch flips in one large step at ngspice's default tolerance (tt, reltol 1e-3: 496 of 512) | every whole-macro bench at reltol 3e-4 or tighter with the reason beside the option (scripts/gen_benches.py: RELTOL_COUNT 3e-4; the access benches, whose figure is a time, took 1e-4 until revision 2 and now 3e-4 with trtol 8, each read at tt 7 to 13 ps later than at 1e-4: docs/notes/ci-time-revision2.md); the evidence and the 3e-4 against 1e-4 comparison at tt and ss in docs/notes/reltol-latch-flip.md | closed: the checkerboards at 3e-4 (trtol 12) give 512 at every corner (README run [J]); at tt and ss the same bits as at 1e-4 (the note) |
 | F17 | The access bench missed the slowest read (the checkerboard's back-to-back reads: 6.21-6.23 ns at ss against 5.872) | the access bench reads four times back to back in read mode after 0.5 us there, every Q toggling, at the checkerboard's 14 ns clock; the checkerboard prints its slowest read through meas/access.py (own row slowest_read, <= 6.0 ns) | mended by revision 2 (F11): on the extracted array the checkerboard's slowest read 3.780 ns at ss, 1.505 tt, 0.95 ff; the access bench's back-to-back reads 3.59 ns at ss and its slowest read 4.064 ns (the first after a wake); branch r2-int, `signoff sim signoff/sram16x16.toml BENCH --corner C -j 1`, 2026-12-25 |
 
 ## Second review of the plan (S1 to S3), in short
