@@ -4,6 +4,9 @@
 #   make layout    the drawn array (layout/array.tcl, Magic) to build/layout/array.gds, and its LVS schematic
 #   make main      the whole macro at typical: checkerboard bench, prints bits_ok
 #   make rules     the own LU.b and wide-metal spacing check (meas/rules.py) on the drawn array; fails on a violation
+#   make timing    the datasheet's timing (benches/timing.sp) at ss and ff, into build/timing (not part of make test)
+#   make codes     the SVL bands at every corner and the margins and t_access at ss and fs, at codes 0, 4, 8, 12, 15,
+#                  into build/codes; writes docs/codes.md (not part of make test)
 #   make test      netlists, own tests, the own layout rule check, signoff run on every configuration, prints signoff/pending
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
@@ -14,7 +17,7 @@ NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 # one ngspice thread a run; signoff runs as many at once as the machine has cores
 JOBS ?= $(shell nproc)
 
-.PHONY: netlist main test pytest signoff clean generated layout rules
+.PHONY: netlist main test pytest signoff clean generated layout rules timing codes
 netlist: $(NETLISTS)
 
 # One xschem run a cell; --tcl 'set undo_type memory' lets runs start together.
@@ -35,6 +38,17 @@ netlist: build/bitcell_ol.spice
 
 main: netlist
 	signoff sim signoff/sram16x16.toml checkerboard --corner tt -j 1
+
+timing: netlist layout
+	signoff sim signoff/sram16x16.toml timing --corner ss,ff -j 2 --out build/timing
+
+CODES := 0,4,8,12,15
+codes: netlist layout
+	signoff sim signoff/sram16x16.toml svl_levels --corner tt,ss,ff,sf,fs --at trim=$(CODES) -j $(JOBS) --out build/codes/svl
+	signoff sim signoff/sram16x16.toml read_margin write_margin access --corner ss,fs --at trim=$(CODES) -j $(JOBS) \
+	  --out build/codes/margins
+	python3 scripts/codes_table.py build/codes > build/codes/codes.md
+	cp build/codes/codes.md docs/codes.md
 
 pytest:
 	python3 -m pytest -q tests

@@ -19,8 +19,9 @@ from spicewrap import wrap  # noqa: E402
 
 
 T = 20.0          # ns, clock period (50 MHz): the specification's clock for active power
-T_CB = 14.0       # ns, the checkerboard's period: no row needs 50 MHz there, and the high phase (7 ns) still
-                  # covers the 6 ns access (7 to 9 % less time, docs/notes/checkerboard-timestep.md)
+T_CB = 10.0       # ns, the checkerboard's and the access benches' period: CLK high and low 5 ns each, the
+                  # datasheet's minimum t_CKH and t_CKL (the plan's budget), so these benches show the macro working
+                  # at them; no row needs 50 MHz there (the power bench keeps it)
 WAKE_NS = 20.0            # the wake cycle (the first edge with EN = 1 after a hold) lasts 20 ns in every bench: VPOK
                           # comes about 10 ns after its edge at ss, and a 14 ns wake left the first read at 6.4 ns
 EDGE = 0.1        # ns, source edge before the kit buffer
@@ -51,6 +52,9 @@ class Bench:
         self.ammeters = False    # a 0 V source between each input pin's buffer and the pin: its current
         self.low = {}            # cycle index -> its CLK low phase in ns, where it is not period/2 (t_CKL cases)
         self.high = {}           # cycle index -> its CLK high phase in ns, where it is not period/2 (slow wake)
+        self.when = {}           # (cycle index, pin group 'A', 'D', 'WE' or 'EN') -> the time (ns) at which that
+                                 # group takes the cycle's level, where not at the CLK fall (set-up, hold cases)
+        self.dval = {}           # cycle index -> the D word in a cycle that is not a write (a write's hold case)
 
     def add(self, kind, addr=0, data=0):
         self.cycles.append((kind, addr, data))
@@ -68,9 +72,11 @@ class Bench:
     def hi(self, k):
         return self.high.get(k, self.period / 2)
 
-    def change(self, edges, k):
+    def change(self, edges, k, group=None):
         """When the inputs for edge k change: at the CLK fall before it (inside a stopped clock, half a period
-        before the edge; after a short low phase, at its fall)."""
+        before the edge; after a short low phase, at its fall), unless self.when names another time."""
+        if (k, group) in self.when:
+            return self.when[(k, group)]
         if k > 0 and k - 1 in self.low:
             return edges[k - 1] + self.hi(k - 1)
         return edges[k] - self.period / 2
@@ -79,13 +85,14 @@ class Bench:
         """Level (0/1) of each input pin in each cycle."""
         lv = {p: [] for p in ["EN", "WE"] + [f"A{i}" for i in range(4)] + [f"D{c}" for c in range(COLS)]}
         prev_a, prev_d = 0, 0
-        for kind, a, d in self.cycles:
+        for k, (kind, a, d) in enumerate(self.cycles):
             en = 0 if kind == "hold" else 1
             we = 1 if kind == "write" else 0
             if kind in ("read", "write"):
                 prev_a = a
             if kind == "write":
                 prev_d = d
+            prev_d = self.dval.get(k, prev_d)
             lv["EN"].append(en)
             lv["WE"].append(we)
             for i in range(4):
@@ -94,14 +101,15 @@ class Bench:
                 lv[f"D{c}"].append((prev_d >> c) & 1)
         return lv
 
-    def pwl(self, levels, edges, start):
+    def pwl(self, levels, edges, start, group=None):
         """PWL points in ns for a pin whose level for cycle k holds at edge k: it changes at the CLK fall half a period
-        before that edge (inside a stopped clock, half a period before the edge too)."""
+        before that edge (inside a stopped clock, half a period before the edge too), or when self.when says."""
         pts = [(0.0, start)]
         cur = start
         for k, v in enumerate(levels):
             if v != cur:
-                tc = self.change(edges, k)
+                tc = self.change(edges, k, group)
+                assert tc > pts[-1][0] + EDGE, f"a change at {tc} ns comes before the one at {pts[-1][0]} ns"
                 pts.append((tc, cur))
                 pts.append((tc + EDGE, v))
                 cur = v
@@ -137,7 +145,8 @@ class Bench:
             pts += [(t, 0), (t + EDGE, 1), (t + self.hi(k), 1), (t + self.hi(k) + EDGE, 0)]
         o.append(self.src("CLK", self.forced("CLK", pts), self.ammeters))
         for p, levels in lv.items():
-            o.append(self.src(p, self.forced(p, self.pwl(levels, edges, levels[0])), self.ammeters))
+            group = p if p in ("EN", "WE") else p[0]
+            o.append(self.src(p, self.forced(p, self.pwl(levels, edges, levels[0], group)), self.ammeters))
         for i in range(4):
             bit = f"(floor(trim/{2**i})-2*floor(trim/{2**(i+1)}))"
             if self.ramp:
@@ -376,8 +385,8 @@ def access(weak=False):
     for r in range(2, 15):
         words[r] = cb(r)
     name = "access_weak" if weak else "access"
-    # the checkerboard's clock (14 ns): the fastest the macro runs at in these benches, so the back-to-back reads
-    # have the least time; after each write the low phase is t_CKL (5 ns)
+    # the checkerboard's clock (T_CB: CLK high and low at t_CKH and t_CKL, 5 ns), so the back-to-back reads have
+    # the least time; after each write the low phase is t_CKL
     b = Bench(name, t0=100.0, ramp=50.0, grid=1.0, period=T_CB)
     b.stops.append((b.add("hold"), POWERUP_HOLD_NS))   # power-up with the words seeded
     b.stops.append((b.add("wake"), WAKE_NS - T_CB))
@@ -663,9 +672,156 @@ def power():
     return "\n".join(deck)
 
 
+# The timing bench's cases (ns), largest first: each family's figure is the least value at which it and every larger
+# value passed. A set-up of 0 or less means the pin may change at or after the edge.
+T_AS = [1.0, 0.6, 0.4, 0.3, 0.2, 0.1]    # address set-up before the read's edge
+T_AH = [1.0, 0.6, 0.4, 0.3, 0.2, 0.1]    # address hold after the edge (the next address arrives then)
+T_DS = [0.6, 0.3, 0.1, 0.0, -0.2]        # data set-up before the write's edge
+T_DH = [0.6, 0.3, 0.1, 0.0]              # data hold after the write's edge
+T_WS = [0.6, 0.3, 0.1, 0.0]              # WE set-up (rising before the write's edge)
+T_WH = [0.6, 0.3, 0.1, 0.0]              # WE hold (falling after the write's edge)
+T_WAKE = [20.0, 16.0, 13.0, 11.0, 9.0]   # the wake cycle's length, from the wake edge to the first read's edge
+HOLD_WAKE_NS = 1.0e6                     # the hold before each wake case (1 ms): VDDP discharged, V_M and V_S at
+                                         # their hold levels as far as they get at the corner
+WL_OFF_V = 0.1                           # a word line that rises above this in a hold case has been changed
+T_READ_LIMIT = 6.0                       # the specification's t_access: the first read after a wake must be right
+                                         # by then
+
+
+def timing():
+    """The datasheet's timing at one corner (run at ss and ff: `make timing`). Cells seeded with the checkerboard
+    (rows 0 and 15 differ in every bit); the checkerboard's clock (T_CB) unless a case says otherwise.
+      t_AS: reads alternating row 0 and row 15, each address arriving t_AS before its edge (every A pin changes:
+            rising into row 15, falling into row 0); passes when all 16 bits are right at the strobe.
+      t_AH: the same reads, each next address arriving t_AH after the edge; passes when the read is right and the
+            next row's word line stays under WL_OFF_V through the high phase.
+      t_DS, t_DH, t_WS, t_WH: writes of row 7 alternating 0x5555 and 0xAAAA, each read back in the next cycle; D (or
+            WE) arrives t_DS (t_WS) before the write's edge, or the next D (WE falling) comes t_DH (t_WH) after it;
+            passes when the read-back is the word meant.
+      wake: a read, a hold edge, HOLD_WAKE_NS of hold, a wake cycle of the case's length, then reads of row 15 and
+            row 0; passes when both are right, the first already at T_READ_LIMIT after its edge.
+    Prints each case's pass (1) or fail (0) and each family's least passing value; a family whose largest case
+    fails prints no value but its cases."""
+    words = [cb(r) for r in range(ROWS)]
+    R0, R1, RW = 0, 15, 7
+    b = Bench("timing", t0=100.0, ramp=50.0, grid=1.0, period=T_CB)
+    b.add("hold")                                        # power-up, the cells seeded
+    b.stops.append((b.add("wake"), WAKE_NS - T_CB))
+    checks = []                                          # (family, value, kind, k, word, extra)
+    k = b.add("read", R0, 0)                             # the first read: the address at its usual time
+    checks.append(("pre", 0, "read", k, words[R0], None))
+    edges = lambda: b.edges()[0]                         # noqa: E731 (edge times follow the cycles added so far)
+    # address set-up: reads alternating rows 15 and 0, each address t_AS before its edge (both directions a value)
+    for v in T_AS:
+        for r in (R1, R0):
+            k = b.add("read", r, 0)
+            b.when[(k, "A")] = ("edge", k, -v)
+            checks.append(("as", v, "read", k, words[r], None))
+    # address hold: each next address t_AH after the edge
+    for v in T_AH:
+        for r in (R1, R0):
+            k = b.add("read", r, 0)
+            b.when[(k + 1, "A")] = ("edge", k, v)
+            checks.append(("ah", v, "read", k, words[r], R0 if r == R1 else R1))
+    b.add("read", R1, 0)                                 # the last hold case's next address
+    # data set-up and hold, WE set-up and hold: writes of row RW, each read back
+    wd = [0x5555, 0xAAAA]
+    n = 0
+    for fam, vals in (("ds", T_DS), ("dh", T_DH), ("ws", T_WS), ("wh", T_WH)):
+        for v in vals:
+            w = wd[n % 2]
+            n += 1
+            kw = b.add("write", RW, w)
+            if fam == "ds":
+                b.when[(kw, "D")] = ("edge", kw, -v)
+            if fam == "ws":
+                b.when[(kw, "WE")] = ("edge", kw, -v)
+            kr = b.add("read", RW, 0)
+            if fam == "dh":
+                b.dval[kr] = inv(w)
+                b.when[(kr, "D")] = ("edge", kw, v)
+            if fam == "wh":
+                b.when[(kr, "WE")] = ("edge", kw, v)
+            checks.append((fam, v, "read", kr, w, None))
+    # the wake cycle's length: a read, the hold edge (WE low), a hold, a wake of the case's length, two reads
+    for v in T_WAKE:
+        k = b.add("read", R0, 0)
+        kh = b.add("hold")
+        b.stops.append((kh, HOLD_WAKE_NS))
+        kwk = b.add("wake")
+        hi = min(T_CB / 2, v / 2)
+        b.high[kwk] = hi
+        b.low[kwk] = v - hi
+        k1 = b.add("read", R1, 0)
+        k2 = b.add("read", R0, 0)
+        checks.append(("wake", v, "wake", k1, words[R1], k2))
+    b.add("read", R1, 0)                                 # the last strobe's next edge
+    # the 'edge'-relative times become absolute now that every cycle is known
+    ed = edges()
+    b.when = {key: ed[t[1]] + t[2] for key, t in b.when.items()}
+    src, ed2, tend = b.deck_sources()
+    assert ed2 == ed
+    what = ("Cells seeded with the checkerboard; address set-up and hold (reads of rows 0 and 15), data and WE set-up "
+            "and hold (writes of row 7, each read back), the wake cycle's length (after a %.0f ms hold); each case "
+            "prints pass 1 or fail 0 and each family its least passing value (scripts/gen_benches.py, timing())."
+            % (HOLD_WAKE_NS / 1e6))
+    deck = [header("timing: set-up and hold of A, D and WE, and the wake cycle's length", what, RELTOL_COUNT,
+                   f" trtol={TRTOL_ACCESS} minbreak={MINBREAK}"),
+            "* numerics as the access benches (reltol 3e-4, trtol 8, the supply in 1 ns pieces where the clock runs,",
+            f"* tmax {TMAX} only through the holds)",
+            src, dut_and_loads(), seeds(words),
+            save_line(" ".join(f"v(xdut.WL{r})" for r in (R0, R1, RW)) + " v(xdut.VW) v(xdut.VDDP)"),
+            ".control", f"tran 200p {tend:.1f}n 0 {TMAX} uic",
+            f"meas tran vdd_now FIND v(VDD) AT={ed[0] - 1:.1f}n", "let vh = vdd_now/2"]
+    fams = {}
+    for i, (fam, v, kind, kk, word, extra) in enumerate(checks):
+        strobes = [ed[kk + 1] - 0.5]
+        if kind == "wake":
+            strobes.append(ed[kk] + T_READ_LIMIT)
+        deck.append(f"let ok{i} = 1")
+        for si, ts in enumerate(strobes):
+            for c in range(COLS):
+                nm = f"q{i}_{si}_{c}"
+                deck.append(f"meas tran {nm} FIND v(Q{c}) AT={ts:.3f}n")
+                deck.append(f"let ok{i} = ok{i} * ({nm} {'gt' if (word >> c) & 1 else 'lt'} vh)")
+        if kind == "wake":                                # the second read after the wake
+            ts = ed[extra + 1] - 0.5
+            w2 = words[R0]
+            for c in range(COLS):
+                nm = f"q{i}_2_{c}"
+                deck.append(f"meas tran {nm} FIND v(Q{c}) AT={ts:.3f}n")
+                deck.append(f"let ok{i} = ok{i} * ({nm} {'gt' if (w2 >> c) & 1 else 'lt'} vh)")
+        if fam == "ah":                                   # the next row's word line through the high phase
+            deck += [f"meas tran wl{i} MAX v(xdut.WL{extra}) FROM={ed[kk]:.3f}n TO={ed[kk] + b.hi(kk) + 0.5:.3f}n",
+                     f"let ok{i} = ok{i} * (wl{i} lt {WL_OFF_V})",
+                     f'echo "wl_next_max_{fam}_{str(v).replace(".", "p").replace("-", "m")}_{i} = $&wl{i}"']
+        tag = f"{fam}_{str(v).replace('.', 'p').replace('-', 'm')}_{i}"
+        deck.append(f'echo "ok_{tag} = $&ok{i}"')
+        fams.setdefault(fam, []).append((v, i))
+    for fam, cases in fams.items():
+        if fam == "pre":
+            deck += ["if ok0 = 0", '  echo "timing: the first read (ordinary timing) is wrong"', "end"]
+            continue
+        # cases come largest first, each value once or twice (both directions); the family's figure is the least
+        # value reached with every case so far passing
+        deck.append(f"let all_{fam} = 1")
+        deck.append(f"let min_{fam} = 1e9")
+        for v, i in cases:
+            deck.append(f"let all_{fam} = all_{fam} * ok{i}")
+            deck.append(f"let min_{fam} = min_{fam} + all_{fam} * ({v} - min_{fam})")
+        name = {"as": "t_as_ns", "ah": "t_ah_ns", "ds": "t_ds_ns", "dh": "t_dh_ns", "ws": "t_ws_ns", "wh": "t_wh_ns",
+                "wake": "t_wake_min_ns"}[fam]
+        deck += [f"if min_{fam} lt 1e8", f'  echo "{name} = $&min_{fam}"', "else",
+                 f'  echo "timing: {name}: the largest case failed, no figure"', "end"]
+    deck += ["set wr_vecnames",
+             wrap("wrdata timing_wave.txt v(CLK) v(VDD) " + " ".join(f"v(Q{c})" for c in range(COLS))
+                  + " v(xdut.WL0) v(xdut.WL15) v(xdut.WL7) v(xdut.VW) v(xdut.VDDP)"), ".endc", ".end", ""]
+    return "\n".join(deck)
+
+
 def main():
     outs = {"checkerboard.sp": checkerboard(), "access.sp": access(), "access_weak.sp": access(weak=True), "hold.sp": hold("hold"),
-            "power.sp": power(), "retention.sp": hold("retention")}
+            "power.sp": power(), "retention.sp": hold("retention"), "timing.sp": timing()}
     for fn, text in outs.items():
         with open(os.path.join(HERE, fn), "w") as f:
             f.write(text)
