@@ -43,9 +43,11 @@ timing: netlist layout
 	signoff sim signoff/sram16x16.toml timing --corner ss,ff -j 2 --out build/timing
 
 CODES := 0,4,8,12,15
+# signoff sim exits 1 when a figure misses its row's limit at some code, which is a result to record here, so its
+# exit status is ignored ('-'); scripts/codes_table.py fails if any figure it tabulates is missing.
 codes: netlist layout
-	signoff sim signoff/sram16x16.toml svl_levels --corner tt,ss,ff,sf,fs --at trim=$(CODES) -j $(JOBS) --out build/codes/svl
-	signoff sim signoff/sram16x16.toml read_margin write_margin access --corner ss,fs --at trim=$(CODES) -j $(JOBS) \
+	-signoff sim signoff/sram16x16.toml svl_levels --corner tt,ss,ff,sf,fs --at trim=$(CODES) -j $(JOBS) --out build/codes/svl
+	-signoff sim signoff/sram16x16.toml read_margin write_margin access --corner ss,fs --at trim=$(CODES) -j $(JOBS) \
 	  --out build/codes/margins
 	python3 scripts/codes_table.py build/codes > build/codes/codes.md
 	cp build/codes/codes.md docs/codes.md
@@ -78,6 +80,7 @@ generated:
 	python3 tests/cases/gen_access_cases.py
 	python3 tests/cases/gen_butterfly_cases.py
 	python3 tests/cases/gen_hold_cases.py
+	python3 tests/cases/gen_codes_cases.py
 
 clean:
 	rm -rf build
