@@ -19,9 +19,13 @@ from spicewrap import wrap  # noqa: E402
 
 
 T = 20.0          # ns, clock period (50 MHz): the specification's clock for active power
-T_CB = 10.0       # ns, the checkerboard's and the access benches' period: CLK high and low 5 ns each, the
-                  # datasheet's minimum t_CKH and t_CKL (the plan's budget), so these benches show the macro working
-                  # at them; no row needs 50 MHz there (the power bench keeps it)
+T_CKH = 7.0       # ns, CLK high in the checkerboard and the access benches: the datasheet's minimum t_CKH. The plan's
+                  # 5 ns does not hold a write at ss: WRDY comes 3.8-4.6 ns after CLK there (V_W lifted to VDD - 30 mV
+                  # through pSw), and the first write after a wake (V_W still at 0.27 V) did not start its word line
+                  # before a 5 ns high phase ended (docs/notes/timing-table.md)
+T_CKL = 5.0       # ns, CLK low: the datasheet's minimum t_CKL (the plan's budget: precharge and the read levels'
+                  # restore after a write, the SVL bench's band)
+T_CB = T_CKH + T_CKL   # ns, the period of those benches (no row needs 50 MHz there; the power bench keeps it)
 WAKE_NS = 20.0            # the wake cycle (the first edge with EN = 1 after a hold) lasts 20 ns in every bench: VPOK
                           # comes about 10 ns after its edge at ss, and a 14 ns wake left the first read at 6.4 ns
 EDGE = 0.1        # ns, source edge before the kit buffer
@@ -43,15 +47,16 @@ def inv(w):
 class Bench:
     """A list of clock cycles; each cycle is ('hold'|'wake'|'read'|'write'|'idle', addr, data)."""
 
-    def __init__(self, title, t0, ramp=None, grid=None, period=T):
+    def __init__(self, title, t0, ramp=None, grid=None, period=T, hi0=None):
         self.title, self.t0, self.ramp, self.grid, self.period = title, t0, ramp, grid, period
+        self.hi0 = hi0 if hi0 is not None else period / 2    # CLK high of a cycle (the low phase is the rest)
         self.cycles = []
         self.stops = []          # (after cycle index, ns of clock stopped)
         self.dip = None          # (t1, t2, V): the rail steps down to V from t1 to t2 (100 ns slopes)
         self.force = []          # (t1, t2, level, pins): pins (and CLK if named) held at level from t1 to t2
         self.ammeters = False    # a 0 V source between each input pin's buffer and the pin: its current
-        self.low = {}            # cycle index -> its CLK low phase in ns, where it is not period/2 (t_CKL cases)
-        self.high = {}           # cycle index -> its CLK high phase in ns, where it is not period/2 (slow wake)
+        self.low = {}            # cycle index -> its CLK low phase in ns, where not the default (period - hi0)
+        self.high = {}           # cycle index -> its CLK high phase in ns, where not the default (hi0; a wake case)
         self.when = {}           # (cycle index, pin group 'A', 'D', 'WE' or 'EN') -> the time (ns) at which that
                                  # group takes the cycle's level, where not at the CLK fall (set-up, hold cases)
         self.dval = {}           # cycle index -> the D word in a cycle that is not a write (a write's hold case)
@@ -66,11 +71,11 @@ class Bench:
         gaps = dict(self.stops)
         for k in range(len(self.cycles)):
             out.append(t)
-            t += self.hi(k) + self.low.get(k, self.period / 2) + gaps.get(k, 0.0)
+            t += self.hi(k) + self.low.get(k, self.period - self.hi0) + gaps.get(k, 0.0)
         return out, t
 
     def hi(self, k):
-        return self.high.get(k, self.period / 2)
+        return self.high.get(k, self.hi0)
 
     def change(self, edges, k, group=None):
         """When the inputs for edge k change: at the CLK fall before it (inside a stopped clock, half a period
@@ -79,7 +84,7 @@ class Bench:
             return self.when[(k, group)]
         if k > 0 and k - 1 in self.low:
             return edges[k - 1] + self.hi(k - 1)
-        return edges[k] - self.period / 2
+        return edges[k] - (self.period - self.hi0)
 
     def pins(self):
         """Level (0/1) of each input pin in each cycle."""
@@ -306,7 +311,7 @@ def save_line(extra=""):
 
 
 def checkerboard():
-    b = Bench("checkerboard", t0=100.0, ramp=50.0, period=T_CB)
+    b = Bench("checkerboard", t0=100.0, ramp=50.0, period=T_CB, hi0=T_CKH)
     b.add("hold")                        # power-up: VDD ramps with EN = 0, one clock: the macro is in hold
     b.stops.append((b.add("wake"), WAKE_NS - T_CB))   # first EN = 1 edge after hold: wake, no access
     for r in range(ROWS):
@@ -359,7 +364,6 @@ TMAX = "20u"              # the access benches' step limit: long steps only wher
                           # 31 % fewer points (docs/notes/macro-extracted-array.md)
 MINBREAK = "20p"
 READ_IDLE_NS = 500.0      # the clock stopped in read mode before a read (F4): V_W settled at its read level
-T_CKL = 5.0               # ns, the minimum CLK low time: the low phase after each write in the access benches
 WEAK = (15, 15)           # the weak cell of access_weak: row 15 (the critical row), bit 15 (a 0 in 0x5555)
 WEAK_DVT = 3.5 * 3.9e-3 / (0.20 * 0.13) ** 0.5   # V: +3.5 sigma of the access device's Vt (kit: 3.9 mV um/sqrt(WL))
 # The weak cell's access device as the extracted array names it: Magic numbers the flat devices (X0, X1, ...), and
@@ -385,9 +389,9 @@ def access(weak=False):
     for r in range(2, 15):
         words[r] = cb(r)
     name = "access_weak" if weak else "access"
-    # the checkerboard's clock (T_CB: CLK high and low at t_CKH and t_CKL, 5 ns), so the back-to-back reads have
-    # the least time; after each write the low phase is t_CKL
-    b = Bench(name, t0=100.0, ramp=50.0, grid=1.0, period=T_CB)
+    # the checkerboard's clock (T_CB: CLK high and low at t_CKH and t_CKL), so the back-to-back reads have the
+    # least time, and every low phase, after each write too, is t_CKL
+    b = Bench(name, t0=100.0, ramp=50.0, grid=1.0, period=T_CB, hi0=T_CKH)
     b.stops.append((b.add("hold"), POWERUP_HOLD_NS))   # power-up with the words seeded
     b.stops.append((b.add("wake"), WAKE_NS - T_CB))
     reads, notes = [], []
@@ -704,7 +708,7 @@ def timing():
     fails prints no value but its cases."""
     words = [cb(r) for r in range(ROWS)]
     R0, R1, RW = 0, 15, 7
-    b = Bench("timing", t0=100.0, ramp=50.0, grid=1.0, period=T_CB)
+    b = Bench("timing", t0=100.0, ramp=50.0, grid=1.0, period=T_CB, hi0=T_CKH)
     b.add("hold")                                        # power-up, the cells seeded
     b.stops.append((b.add("wake"), WAKE_NS - T_CB))
     checks = []                                          # (family, value, kind, k, word, extra)
@@ -749,7 +753,7 @@ def timing():
         kh = b.add("hold")
         b.stops.append((kh, HOLD_WAKE_NS))
         kwk = b.add("wake")
-        hi = min(T_CB / 2, v / 2)
+        hi = min(T_CKH, v / 2)
         b.high[kwk] = hi
         b.low[kwk] = v - hi
         k1 = b.add("read", R1, 0)
