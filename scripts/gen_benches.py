@@ -684,7 +684,7 @@ T_DS = [0.6, 0.3, 0.1, 0.0, -0.2]        # data set-up before the write's edge
 T_DH = [0.6, 0.3, 0.1, 0.0]              # data hold after the write's edge
 T_WS = [0.6, 0.3, 0.1, 0.0]              # WE set-up (rising before the write's edge)
 T_WH = [0.6, 0.3, 0.1, 0.0]              # WE hold (falling after the write's edge)
-T_WAKE = [20.0, 16.0, 13.0, 11.0, 9.0]   # the wake cycle's length, from the wake edge to the first read's edge
+T_WAKE = [20.0, 16.0, 13.0, 11.0]       # the wake cycle's length, from the wake edge to the first access's edge
 HOLD_WAKE_NS = 1.0e6                     # the hold before each wake case (1 ms): VDDP discharged, V_M and V_S at
                                          # their hold levels as far as they get at the corner
 WL_OFF_V = 0.1                           # a word line that rises above this in a hold case has been changed
@@ -702,8 +702,10 @@ def timing():
       t_DS, t_DH, t_WS, t_WH: writes of row 7 alternating 0x5555 and 0xAAAA, each read back in the next cycle; D (or
             WE) arrives t_DS (t_WS) before the write's edge, or the next D (WE falling) comes t_DH (t_WH) after it;
             passes when the read-back is the word meant.
-      wake: a read, a hold edge, HOLD_WAKE_NS of hold, a wake cycle of the case's length, then reads of row 15 and
-            row 0; passes when both are right, the first already at T_READ_LIMIT after its edge.
+      wake_r: a read, a hold edge, HOLD_WAKE_NS of hold, a wake cycle of the case's length, then reads of row 15
+            and row 0; passes when both are right, the first already at T_READ_LIMIT after its edge.
+      wake_w: the same with a write of row 7 as the first access after the wake, then its read-back and a read of
+            row 0; passes when both reads are right (the write happened inside its high phase).
     Prints each case's pass (1) or fail (0) and each family's least passing value; a family whose largest case
     fails prints no value but its cases."""
     words = [cb(r) for r in range(ROWS)]
@@ -728,13 +730,18 @@ def timing():
             b.when[(k + 1, "A")] = ("edge", k, v)
             checks.append(("ah", v, "read", k, words[r], R0 if r == R1 else R1))
     b.add("read", R1, 0)                                 # the last hold case's next address
-    # data set-up and hold, WE set-up and hold: writes of row RW, each read back
+    # data set-up and hold, WE set-up and hold: writes of row RW, each read back. Each case first writes the
+    # inverse word with the usual timing, so a case whose write does not happen reads back the wrong word whatever
+    # the cases before it did; the WE set-up case has a read between the two writes (WE low before its rise).
     wd = [0x5555, 0xAAAA]
     n = 0
     for fam, vals in (("ds", T_DS), ("dh", T_DH), ("ws", T_WS), ("wh", T_WH)):
         for v in vals:
             w = wd[n % 2]
             n += 1
+            b.add("write", RW, inv(w))
+            if fam == "ws":
+                b.add("read", R0, 0)
             kw = b.add("write", RW, w)
             if fam == "ds":
                 b.when[(kw, "D")] = ("edge", kw, -v)
@@ -747,18 +754,30 @@ def timing():
             if fam == "wh":
                 b.when[(kr, "WE")] = ("edge", kw, v)
             checks.append((fam, v, "read", kr, w, None))
-    # the wake cycle's length: a read, the hold edge (WE low), a hold, a wake of the case's length, two reads
-    for v in T_WAKE:
-        k = b.add("read", R0, 0)
-        kh = b.add("hold")
-        b.stops.append((kh, HOLD_WAKE_NS))
-        kwk = b.add("wake")
-        hi = min(T_CKH, v / 2)
-        b.high[kwk] = hi
-        b.low[kwk] = v - hi
-        k1 = b.add("read", R1, 0)
-        k2 = b.add("read", R0, 0)
-        checks.append(("wake", v, "wake", k1, words[R1], k2))
+    # the wake cycle's length: a read, the hold edge (WE low), a hold, a wake of the case's length, then a read
+    # (wake_r) or a write (wake_w) as the first access
+    for fam in ("wake_r", "wake_w"):
+        for v in T_WAKE:
+            if fam == "wake_w":
+                b.add("write", RW, inv(wd[n % 2]))
+            k = b.add("read", R0, 0)
+            kh = b.add("hold")
+            b.stops.append((kh, HOLD_WAKE_NS))
+            kwk = b.add("wake")
+            hi = min(T_CKH, v / 2)
+            b.high[kwk] = hi
+            b.low[kwk] = v - hi
+            if fam == "wake_r":
+                k1 = b.add("read", R1, 0)
+                k2 = b.add("read", R0, 0)
+                checks.append((fam, v, "wake", k1, words[R1], k2))
+            else:
+                w = wd[n % 2]
+                n += 1
+                b.add("write", RW, w)               # RW held inv(w): written before the read that leads to the hold
+                k1 = b.add("read", RW, 0)
+                k2 = b.add("read", R0, 0)
+                checks.append((fam, v, "read", k1, w, k2))
     b.add("read", R1, 0)                                 # the last strobe's next edge
     # the 'edge'-relative times become absolute now that every cycle is known
     ed = edges()
@@ -766,7 +785,8 @@ def timing():
     src, ed2, tend = b.deck_sources()
     assert ed2 == ed
     what = ("Cells seeded with the checkerboard; address set-up and hold (reads of rows 0 and 15), data and WE set-up "
-            "and hold (writes of row 7, each read back), the wake cycle's length (after a %.0f ms hold); each case "
+            "and hold (writes of row 7, each read back), the wake cycle's length before a read and before a write "
+            "(each after a %.0f ms hold); each case "
             "prints pass 1 or fail 0 and each family its least passing value (scripts/gen_benches.py, timing())."
             % (HOLD_WAKE_NS / 1e6))
     deck = [header("timing: set-up and hold of A, D and WE, and the wake cycle's length", what, RELTOL_COUNT,
@@ -788,7 +808,7 @@ def timing():
                 nm = f"q{i}_{si}_{c}"
                 deck.append(f"meas tran {nm} FIND v(Q{c}) AT={ts:.3f}n")
                 deck.append(f"let ok{i} = ok{i} * ({nm} {'gt' if (word >> c) & 1 else 'lt'} vh)")
-        if kind == "wake":                                # the second read after the wake
+        if fam in ("wake_r", "wake_w"):                   # the next read after the wake
             ts = ed[extra + 1] - 0.5
             w2 = words[R0]
             for c in range(COLS):
@@ -814,7 +834,7 @@ def timing():
             deck.append(f"let all_{fam} = all_{fam} * ok{i}")
             deck.append(f"let min_{fam} = min_{fam} + all_{fam} * ({v} - min_{fam})")
         name = {"as": "t_as_ns", "ah": "t_ah_ns", "ds": "t_ds_ns", "dh": "t_dh_ns", "ws": "t_ws_ns", "wh": "t_wh_ns",
-                "wake": "t_wake_min_ns"}[fam]
+                "wake_r": "t_wake_read_ns", "wake_w": "t_wake_write_ns"}[fam]
         deck += [f"if min_{fam} lt 1e8", f'  echo "{name} = $&min_{fam}"', "else",
                  f'  echo "timing: {name}: the largest case failed, no figure"', "end"]
     deck += ["set wr_vecnames",
