@@ -268,7 +268,10 @@ def cell_nodes():
 # trtol 3 until ctl's armd node was mended; at 3e-4 with trtol 8 every read's time at tt is 7 to 13 ps (at most
 # 0.9 %) later than theirs, in about half the CPU time (docs/notes/ci-time-revision2.md).
 RELTOL_COUNT = "3e-4"
-TRTOL_ACCESS = 8
+TRTOL_ACCESS = 6        # the access benches' trtol: each setting stops somewhere ('timestep too small', chaotic): at 7
+                        # the ss deck in its supply ramp (46.7 ns), at 8 the tt deck at 235.3 ns on the 12 ns clock;
+                        # 6 passed both places and ran every corner (docs/notes/ci-time-revision2.md)
+TRTOL_TIMING = 8        # the timing bench's (run at ss and ff: `make timing`)
 WHY_ACCESS = ("a time is its figure (at tt each read 7 to 13 ps, at most 0.9 %, later than at 1e-4\n"
               "* with trtol 3: docs/notes/ci-time-revision2.md)")
 
@@ -441,8 +444,8 @@ def access(weak=False):
                    RELTOL_COUNT, f" trtol={TRTOL_ACCESS} minbreak={MINBREAK}", None if weak else WHY_ACCESS),
             f"* trtol {TRTOL_ACCESS} (ngspice's 7): the stop at ss that trtol 3 answered before (RBL falling through ctl's",
             "* trip, at 791.5 ns) came from ctl's armd node, since loaded (docs/notes/checkerboard-trip-step.md); at",
-            "* trtol 7 the ss deck stopped in the supply ramp (46.7 ns, 'timestep too small'), at 5, 6 and 8 it ran",
-            "* through it (docs/notes/ci-time-revision2.md)",
+            "* trtol 7 the ss deck stopped in the supply ramp (46.7 ns, 'timestep too small'), at 8 the tt deck at",
+            "* 235.3 ns; at 6 it ran at every corner (docs/notes/ci-time-revision2.md)",
             src, dut_and_loads(), seeds(words),
             save_line(f"{stage} v(xdut.BL{c}) v(xdut.BLB{c}) v(xdut.VW) v(xdut.VM) v(xdut.VS)"),
             ".control"]
@@ -790,7 +793,7 @@ def timing():
             "prints pass 1 or fail 0 and each family its least passing value (scripts/gen_benches.py, timing())."
             % (HOLD_WAKE_NS / 1e6))
     deck = [header("timing: set-up and hold of A, D and WE, and the wake cycle's length", what, RELTOL_COUNT,
-                   f" trtol={TRTOL_ACCESS} minbreak={MINBREAK}"),
+                   f" trtol={TRTOL_TIMING} minbreak={MINBREAK}"),
             "* numerics as the access benches (reltol 3e-4, trtol 8, the supply in 1 ns pieces where the clock runs,",
             f"* tmax {TMAX} only through the holds)",
             src, dut_and_loads(), seeds(words),
