@@ -38,8 +38,8 @@ def main(argv):
     ax[2].set_ylabel("V")
     ax[2].set_xlabel("time (ns)")
     ax[2].legend(loc="lower right", fontsize=8)
-    fig.suptitle("sram16x16, checkerboard bench at tt (schematic with wire loads): hold, wake, writes, reads",
-                 fontsize=10)
+    fig.suptitle("sram16x16, checkerboard bench at tt (array extracted, periphery schematic): hold, wake, writes, "
+                 "reads", fontsize=10)
     fig.tight_layout()
     fig.savefig(png, dpi=90)
 

@@ -28,14 +28,14 @@ array's extraction (capacitance only) with the periphery schematic.
 | F1 | Hold leakage is structural: the cells' off pull-down and access devices sit at VGS = 0 | the L-SVL: bitcell port VS, leaf lsvl (footer nSs 20/0.13 um and a diode of a cell pull-down's size; no resistor since docs/notes/lsvl-diode-only.md), the M-SVL's base leg of two 3/0.13 um diodes, the columns' bitline pMOS with their n-well on VDD (in hold the bitlines were pulled to VDDP's 22 mV, so every cell storing 1 leaked through its access device at VGS = 0); hold bench (two phases, two windows, V_S, V_M - V_S, pin currents, Q); hold_snm bench (V_M and V_S from the real M-SVL and L-SVL with the array's leakage as kit MOS with m=, 30 samples) with the own rows hold_snm (ss, ff) and hold_headroom (every corner, 1.08 and 1.32 V) | met on the schematic: hold 395.5 pA a bit at ff, settled (limit 400; 498.3 with the old svlctl and W-SVL bleed, 599.5 before the L-SVL change; `signoff sim signoff/sram16x16.toml hold --corner ff`); by block before the svlctl change the array took 55.1 nA; the drawn array alone, extracted: 188.8 pA a bit at ff (array_hold, signoff/array.toml, met); V_M - V_S least 0.4085 V (ss, 1.08 V), met at every corner and supply (was 0.269 V at fs); hold SNM mean - 3 sigma least 92.0 mV (fs; ss, ff, tt and sf higher), met. Schematic; `signoff sim signoff/sram16x16.toml hold --corner ff` and `... hold_snm --corner ss,ff,fs,tt,sf` (docs/notes/lsvl-diode-only.md) |
 | F2 | Pins back-power the gated periphery in hold; Q floats | leaf iso (always on): every input into ctl (CLK, A, D, WE) through a gate forced low until VPOK (NCW), 16 Q clamps; hold bench phase 2 with every input high; own row q_low_in_hold | closed in the hold bench at ff: Q at most 2.9 uV in hold, input pins 1.5 nA (EN, CLK high), 588.6 pA a bit with inputs low and 599.5 with inputs high (CI run [H], schematic); iso's enable moved to VPOK so that ctl is never clocked on a half-up VDDP (docs/notes/hold-isolation.md); in the whole macro at ff iso takes 6.7 nA and svlctl 38.2 nA, over the plan's 10 nA line for both (pending hold_leakage); after svlctl's change (the W-SVL bleed gate no longer held at VDD in hold: 23.4 nA of svlctl's 38.2 went into its gate tunnelling) svlctl 13.2 nA and iso 6.5 nA (benches/aon_hold.sp at ff, docs/notes/svlctl-hold-loads.md), still over their 10 nA line, inside the macro's limit |
 | F3 | The replica column does not track the data column (weak cell at ss: 21 mV split at the trip) | RBL with a dummy column load, rcells through their pull-down, RWL with a data word line's gate load, K = 4 (docs/notes/replica-k.md); named bench access_weak (+3.5 sigma Vt on cell (15, 15)'s access device by its delvto), own row weak_cell_split (ss, sf) | met: split at SAE 112.9 mV at ss (the read after 0.5 us in read mode; 163.7 mV at the first read after hold), 146.8 mV at sf, against 50 mV (CI run [H], schematic); the replica's K = 4 with the dummy column load cost t_access: 5.996 ns at ss |
-| F4 | t_access taken at a favourable V_W | replaced by revision 2 (review F11, F15): reads wait for no supply and no pulse; the access bench reads after writes at t_CKL, after 0.5 us in read, back to back with every Q toggling, and after a 3 ms hold entered from a read | closed by revision 2: t_access 4.064 ns at ss (the first read after the hold; other reads 3.53-3.94 ns), 1.520 ns at tt (branch r2-int, `signoff sim signoff/sram16x16.toml BENCH --corner C -j 1`, 2026-12-25, the array extracted (capacitance only) and the periphery schematic); the level-ended pulse and RDY after its events are no longer in the design |
+| F4 | t_access taken at a favourable V_W | replaced by revision 2 (review F11, F15): reads wait for no supply and no pulse; the access bench reads after writes at t_CKL, after 0.5 us in read, back to back with every Q toggling, and after a 3 ms hold entered from a read | closed by revision 2: t_access 4.088 ns at ss (the first read after the hold; the other reads 3.53-3.74 ns), 1.527 ns at tt (CI run [M] of the README, the array extracted (capacitance only) and the periphery schematic); the level-ended pulse and RDY after its events are no longer in the design |
 | F5 | Word lines rise at the wake edge (0.43-0.45 V at fs) | svlctl's VPOK latch: PCW (pSw) waits until VDDP is up; pSw two 6 um in series; benches/wake.sp, own row wake_wl | closed: 18.0 mV at ff, 12.5 ss, 11.9 sf, 10.7 tt, 9.8 fs (was 0.351 V at fs; CI run [H], schematic; the bench needed a 0.5 ns tmax at ss, docs/notes/wake-wordline-bump.md) |
 | F6 | The checkerboard has no figure at ss and sf | power-up seeds on every cell (`.ic` 0.3 V, `uic`) and the bench load flip-flops held in reset (scripts/gen_benches.py; cause and runs in docs/notes/checkerboard-timestep.md); the checkerboard in CI at all five corners | closed: 512 of 512 at tt, ss, ff, sf and fs, numerically (no circuit change), shown equal at tt against the deck without seeds (docs/notes/checkerboard-timestep.md; copies of the run folder, and CI run [G] of the README); on the circuit with the L-SVL and iso (svlctl's mode registers also seeded, reltol 1e-4, a 14 ns clock) again 512 at all five corners (README run [H]) |
 | F7 | Hold figures from unsettled states | hold bench: 8 us with inputs low, 4 us with inputs high, two 1 us windows each, own row hold_settled; access bench's first read after a 2 us hold; the hold levels of every corner from an operating point (hold_snm), since the whole macro's V_M takes hundreds of us to settle at tt and ss | closed at ff: windows within 0.011 % (CI run [H], schematic) |
 | F8 | A write right after a read starts with a low word line | revision 2: the write's WLEN waits for WRDY (V_W within 30 mV of VDD); benches/write_after_read.sp (a slice, 30 samples at sf) on the revision 2 ports | closed for the word line by WRDY (the SVL bench: V_W 6-22 mV under VDD at WRDY, code 8, five corners, branch r2-int, `signoff sim signoff/sram16x16.toml BENCH --corner C -j 1`, 2026-12-25, the array extracted (capacitance only) and the periphery schematic); the dynamic write with mismatch is not rerun on revision 2 and its row is still not in CI (pending write-after-read-row) |
 | F9 | The trim search has nothing to find | not built yet: the model's march per code at the minimum CLK high time; trim codes stay first-cut (signoff/pending trim-codes) | open |
-| F10 | CI fails on a 2-core machine | Makefile: jobs from nproc; time-outs about three times each run's one-core CPU time; benches made cheaper with no circuit change (inputs at the CLK fall, reltol 3e-4 on the count and level benches, trtol 12 on the checkerboard, a kit buffer's input as Q's load, the wake bench from uic, the hold bench's tmax 20 ns; earlier: retention from the cell nodes, sa_offset 9 bisection steps, hold_snm lumped, the checkerboard at 14 ns); docs/notes/reltol-latch-flip.md | closed: the whole CI on a clean clone of 9ea93d3 took 1,551 s on 8 cores (README run [J], about 181 CPU-minutes of simulation, the five checkerboards 90) and 5,468 s = 91.1 minutes pinned to two cores (`taskset -c 0,1`, run [J2]), SIGNOFF OPEN both, with the same figures; every checkerboard ran at every corner |
-| F11 | t_access misses 6 ns at ss once the array is extracted (6.88 ns; supplies' step paid on every read) | revision 2's read path: A, WE, EN and ENR latches open while CLK is low, WLEN from CLK through one gate qualified by ACCESS, WL and RWL drivers 1.6 um on V_W, SAE and QEN from one stage (ctl, rowdec); supplies idle at their read levels (svlctl); signoff/sram16x16.toml lists the drawn array with its layout key; the access bench prints the stage times | met on the extracted array: t_access 4.055 ns at ss, 0.948-4.055 ns over the five corners (clean-clone CI run [L] of branch r2-int, docs/notes/revision2-integration.md; stages from CLK in an integration run at ss: WLEN 0.755, WL 50 % 1.359, RBL trip 2.838, SAE 3.466, Q 4.064 ns), 1.520 at tt; the checkerboard's slowest read 3.668 ns at ss in run [L] (3.780 in an earlier run with ctl's armd load, docs/notes/checkerboard-trip-step.md), 1.505 tt, 0.95 ff (branch r2-int, `signoff sim signoff/sram16x16.toml BENCH --corner C -j 1`, 2026-12-25, the array extracted (capacitance only) and the periphery schematic); the 4 ns stretch missed at ss by the first read after a wake (V_W still under its read level) |
+| F10 | CI fails on a 2-core machine | Makefile: jobs from nproc; time-outs about three times each run's one-core CPU time; benches made cheaper with no circuit change (inputs at the CLK fall, reltol 3e-4 on the count and level benches, trtol 12 on the checkerboard, a kit buffer's input as Q's load, the wake bench from uic, the hold bench's tmax 20 ns; earlier: retention from the cell nodes, sa_offset 9 bisection steps, hold_snm lumped, the checkerboard at 14 ns); docs/notes/reltol-latch-flip.md | closed for the first circuit: the whole CI on a clean clone of 9ea93d3 took 1,551 s on 8 cores (README run [J], about 181 CPU-minutes of simulation, the five checkerboards 90) and 5,468 s = 91.1 minutes pinned to two cores (`taskset -c 0,1`, run [J2]). Revision 2 on the extracted array: 6,893 s = 114.9 minutes pinned to two cores (run [M2], commit 7e18d84, 224 CPU-minutes, the checkerboards 124), green and within CI's 120 minutes but over the 100 kept as a margin; the access benches at reltol 3e-4 and block benches' step caps took 41 CPU-minutes off (docs/notes/ci-time-revision2.md). Open: the margin to 100 minutes |
+| F11 | t_access misses 6 ns at ss once the array is extracted (6.88 ns; supplies' step paid on every read) | revision 2's read path: A, WE, EN and ENR latches open while CLK is low, WLEN from CLK through one gate qualified by ACCESS, WL and RWL drivers 1.6 um on V_W, SAE and QEN from one stage (ctl, rowdec); supplies idle at their read levels (svlctl); signoff/sram16x16.toml lists the drawn array with its layout key; the access bench prints the stage times | met on the extracted array: t_access 4.088 ns at ss, 0.956-4.088 ns over the five corners (clean-clone CI run [M] of the README, commit 7e18d84; stages from CLK at ss: WLEN 0.762, WL 50 % 1.368, RBL trip 2.858, SAE 3.488, Q 4.088 ns; 4.055 ns in run [L] at reltol 1e-4 with trtol 3, docs/notes/ci-time-revision2.md), 1.527 at tt; the checkerboard's slowest read 3.668 ns at ss, 1.505 tt, 0.947 ff (run [M]); the 4 ns stretch missed at ss by the first read after a wake (V_W still under its read level) |
 | F12 | The trim code does not move the write level | msvl: a write sink (gate WSK, on only in a write's CLK-high phase) and a write base leg, the units in weak inversion at the sink; the SVL bench (benches/svl_levels.sp) prints V_M(write) and V_W(read) at codes 0, 4, 8, 12, 15 with the span; own rows vm_codes_monotonic, vw_codes_monotonic | closed for the levels: codes monotonic at all five corners, V_M(write) span 191 mV at ss against a five-corner spread of 124 mV at code 8 (operating points, docs/notes/svl-revision2.md, first cut; the later sizes in docs/notes/svl-band-power-extracted.md). Open: margins and t_access against the code (pending margins-by-code) |
 | F13 | Benches taken at conditions the macro never sees | rowdec_tb with a word line's drawn load (32 access gates, 3.0 fF) at the read V_W (own row wl_rise_read); wire loads on WLEN, WRDY, WER, ENR and every SVL control net (spice/wireload.spice) | partly: WLEN to WL 50 % 0.339 ns at ss (rowdec_tb); the margins at the macro's own levels and the table in docs/design.md are not done (pending bench-conditions) |
 | F14 | Word lines float in hold; the real hold is not read at ss | an always-on clamp (0.15/0.13 um nMOS, gate NCWB) on every WL and RWL (rowdec); the RBL precharge's n-well on VDD (ctl); own row hold_wl (largest WL or RWL in hold <= 20 mV); the access bench's read after a 3 ms hold entered from a read | closed for the lines: 15 uV in hold at ff (hold bench, branch r2-int, `signoff sim signoff/sram16x16.toml BENCH --corner C -j 1`, 2026-12-25, the array extracted (capacitance only) and the periphery schematic). Open: at ss the 3 ms hold ends with V_S at -0.04 V, not at its hold level (the hold edge kicks V_S to -0.13 V; pending real-hold-ss) |
@@ -44,7 +44,7 @@ array's extraction (capacitance only) with the periphery schematic.
 | G2 | Word lines rise at hold edges and in wake cycles (revision 2's WLEN) | WLEN and WEN only when ACCESS = EN latched and ENR latched; EN and ENR reach their latches through slow stages so the EN latch closes first at a wake (docs/notes/ctl-wake-en-order.md); the wake bench with CLK high 40 ns at the wake edge (slower than VPOK); the hold bench's hold edge right after a read with WE low (own row hold_edge_wl) | closed: wake_wl 1.8-2.1 mV at all five corners, hold_edge_wl 1.1 mV at ff (branch r2-int, `signoff sim signoff/sram16x16.toml BENCH --corner C -j 1`, 2026-12-25, the array extracted (capacitance only) and the periphery schematic); the wake cycle's minimum length is not measured (pending timing-table) |
 | G3 | One nSm base leg cannot be the hold path and the write base leg | msvl: the two-diode stack stays the only hold path; a separate write base leg (0.8/0.3 um, gate WSK) and the units | closed: hold 355.1 pA a bit at ff on the extracted array (was 395.5 on the schematic; hold bench, branch r2-int, `signoff sim signoff/sram16x16.toml BENCH --corner C -j 1`, 2026-12-25, the array extracted (capacitance only) and the periphery schematic); V_M(write) at code 0 at ss 0.442 V, over the 0.4 V hold line (operating point, docs/notes/svl-band-power-extracted.md) |
 | F16 | A latch flips in one large step at ngspice's default tolerance (tt, reltol 1e-3: 496 of 512) | every whole-macro bench at reltol 3e-4 or tighter with the reason beside the option (scripts/gen_benches.py: RELTOL_COUNT 3e-4; the access benches, whose figure is a time, took 1e-4 until revision 2 and now 3e-4 with trtol 8, each read at tt 7 to 13 ps later than at 1e-4: docs/notes/ci-time-revision2.md); the evidence and the 3e-4 against 1e-4 comparison at tt and ss in docs/notes/reltol-latch-flip.md | closed: the checkerboards at 3e-4 (trtol 12) give 512 at every corner (README run [J]); at tt and ss the same bits as at 1e-4 (the note) |
-| F17 | The access bench missed the slowest read (the checkerboard's back-to-back reads: 6.21-6.23 ns at ss against 5.872) | the access bench reads four times back to back in read mode after 0.5 us there, every Q toggling, at the checkerboard's 14 ns clock; the checkerboard prints its slowest read through meas/access.py (own row slowest_read, <= 6.0 ns) | mended by revision 2 (F11): on the extracted array the checkerboard's slowest read 3.780 ns at ss, 1.505 tt, 0.95 ff; the access bench's back-to-back reads 3.59 ns at ss and its slowest read 4.064 ns (the first after a wake); branch r2-int, `signoff sim signoff/sram16x16.toml BENCH --corner C -j 1`, 2026-12-25 |
+| F17 | The access bench missed the slowest read (the checkerboard's back-to-back reads: 6.21-6.23 ns at ss against 5.872) | the access bench reads twice back to back in read mode after 0.5 us there, every Q toggling, at the checkerboard's 14 ns clock (a second pair repeated the first within 5.2 ps at ss and was dropped for CPU time, docs/notes/ci-time-revision2.md); the checkerboard's last 16 reads are back to back and it prints its slowest read through meas/access.py (own row slowest_read, <= 6.0 ns) | mended by revision 2 (F11): on the extracted array the checkerboard's slowest read 3.668 ns at ss, 1.505 tt, 0.947 ff; the access bench's back-to-back reads 3.58-3.59 ns at ss and its slowest read 4.088 ns (the first after a wake); CI run [M] of the README |
 
 ## Second review of the plan (S1 to S3), in short
 

@@ -77,8 +77,11 @@ CPU-minutes each, 121 of the CI's minutes.
 
 ## Result
 
-Estimated from the runs above (per-corner times on the shared machine): about 220 CPU-minutes against 265
-(access 27 against 53, access_weak 11 against 15, svl_levels 9.5 against 13.9, svlctl_modes 1 against 6,
-rowdec_tb 5.5 against 8, ctl_seq 2 against 3.6, retention 4.5 against 6.8), so about 110 minutes pinned to two
-cores: within the 120-minute limit, not within the 100 minutes kept as a margin. The measured CI times are in the
-README. The checkerboard alone is 60 of those minutes on two cores.
+The clean-clone CI of commit 7e18d84 pinned to two cores (README, run [M2]: `env HOME= taskset -c 0,1 bash
+.ci/run`, while cores 2-7 ran the 6-core CI of the same commit, run [M], and other simulations): 6,893 s (114.9
+minutes), SIGNOFF OPEN, the same table of figures as run [M]. Its run folders hold 224 CPU-minutes of simulation
+against 265 in run [L]: checkerboard 124 (five runs), access 27 (was 53), access_weak 10 (15), hold 9.7, svl_levels
+9.0 (13.9), power 8.6, sa_offset 7.6, write_margin 6.5, retention 5.5 (6.8), rowdec_tb 5.0 (7.9), wake 4.1,
+read_margin 3.7, ctl_seq 1.9 (3.6), svlctl_modes 1.2 (5.8), hold_snm 0.3. Within the 120-minute limit; not within
+the 100 minutes kept as a margin, which would need about 25 CPU-minutes more off: the checkerboards alone take 62
+minutes on two cores, and none of the settings tried above takes more than 4 % off them.

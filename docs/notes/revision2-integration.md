@@ -72,3 +72,9 @@ Tried after run [L] (copies of its checkerboard run folders, ngspice alone): trt
 with 'timestep too small' at the bench's CLK buffer at 247.2 ns (254 CPU-s in), so it is not the lever on this
 circuit either; the ss copy was stopped unfinished. The same tt folder at trtol 7, alone on the machine: 1,374 CPU-s
 (22.9 minutes), 512 bits: the checkerboard's cost on the extracted array is its own, not the eight-way load's.
+
+## Landed
+
+After the CI-time changes of docs/notes/ci-time-revision2.md (commit 7e18d84), the clean-clone CI ran green on six
+cores (README run [M], 3,238 s with other simulations on the same cores) and on two (run [M2], 6,893 s = 114.9
+minutes, 224 CPU-minutes), SIGNOFF OPEN with every failure in signoff/pending, and the branch was merged into main.
