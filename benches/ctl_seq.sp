@@ -6,8 +6,10 @@ ctl_seq: ctl alone with its loads: write, read, write, read, a hold edge and a w
 * VDDP is a bench supply ramped to {vdd} in 5 ns (start from 0, uic); VDD (the RBL precharge's n-well) is steady.
 * RBL: 25 fF (17 replica cells and wire, estimate) and a bench nMOS sink gated by WLEN standing for the replica
 * cells under RWL (0.5/0.13: RBL falls through VDDP/2 about 1 ns after WLEN at tt).
-* Loads (estimates): PREB, WEN, SAE, QEN 110 fF (16 columns x 5 fF + 30 fF wire); WLEN 37 fF (17 row gates and wire);
-* AR 10 fF; DR 5 fF; WER 20 fF.
+* Loads (estimates): PREB, WEN, SAE, QEN 110 fF (16 columns x 5 fF + 30 fF wire); WLEN 37 fF (the 17 row gates,
+* 2.65 um2 of gate, and 8.9 fF of wire, spice/wireload.spice); AR 10 fF; DR 5 fF; WER 20 fF (svlctl's gate and
+* 7.5 fF of wire). The inputs from svlctl carry their wire (spice/wireload.spice) on their bench drivers: WRDY
+* 7.5 fF; ENR 14.1 fF and the L-SVL's and M-SVL's gates (2.8 um2, 28 fF), so that their edges into ctl are the macro's.
 * Prints the stage times of the read in cycle 1 and the write in cycle 2, the latched levels (AR0 and WER in the high
 * phases of cycles 0 and 1, DR0 per cycle), and the guards: SAE in a write, WEN in a read, WLEN at the hold and
 * wake-like edges (wlen_hold_max, wlen_wake_max and the larger, wlen_hold_wake_max: 0 expected; review G2).
@@ -53,6 +55,9 @@ csae sae 0 110f
 cqen qen 0 110f
 cwlen wlen 0 37f
 cwer wer 0 20f
+* svlctl's outputs into ctl: their wire (and ENR's other gates)
+cwrdy wrdy 0 7.5f
+cenr enr 0 42.5f
 car0 ar0 0 10f
 car1 ar1 0 10f
 car2 ar2 0 10f

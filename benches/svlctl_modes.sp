@@ -6,11 +6,16 @@ svlctl_modes: svlctl alone with its loads through a mode sequence from power-up 
 * runs from a bench VDDP that is off while ENR = 0 (so WER floats in hold, as in the macro), and it changes in the
 * CLK low phase, 5 ns before the edge (ctl's WE latch is open while CLK is low); it is high at the hold edge 6.
 * svlctl senses VDDP (the wake waits for it) from the bench header xpg below.
-* Loads are the SVL gates and wires as capacitors (estimates): CM 40 fF (pSm), PDM 40 fF (pSmd), WSK 100 fF (the
-* M-SVL's long sink, 10 um2 of gate, its switches and write base leg), PCW 100 fF (pSw, 10 um2 of gate), NCW 50 fF (nSw base leg,
-* leg gates and hold switch), NDW 30 fF (nSwd), NDB 90 fF (the bias, 10 um2 of gate), PGB the pgate header itself,
-* ENR 20 fF, WRDY 15 fF; NCWB: the 17 WL/RWL clamps of rowdec as kit nMOS 0.15/0.13 (their gate tunnelling in hold
-* is svlctl's current) and 20 fF of wire.
+* Loads: each net's gates and wire as capacitors: the earlier estimates of the gates, or where larger the built
+* blocks' gate area (build/*.spice) at 10 fF/um2 plus the net's wire from spice/wireload.spice:
+*   CM 40 fF (pSm and the hold path, 1.0 um2 + 12.6 fF of wire: 23 fF), PDM 40 (pSmd 1.6 um2 + 12.6: 28 fF), WSK 100
+*   (the write sink, base leg and switches 3.0 um2 + 12.6: 43 fF), PCW 103.5 (pSw 9.6 um2 + 7.5), NCW 55.5 (the W-SVL's
+*   1.2 um2 and the isolation gates' 2.1 um2 + 22.5), NDW 30 (nSwd 0.5 um2 + 7.5: 13 fF), NDB 107.5 (the bias 10 um2 +
+*   7.5), ENR 42.5 (the L-SVL's footer 2.6 um2, M-SVL and ctl + 14.1), WRDY 15 (ctl's gate 0.1 um2 + 7.5), WER 7.5 of
+*   wire (the buffer below stands for ctl's driver), PGB the pgate header itself + 4.5; NCWB: the 17 WL/RWL clamps
+*   of rowdec as kit nMOS 0.15/0.13 (their gate tunnelling in hold is svlctl's current) and 20 fF of wire (13.4 in
+*   spice/wireload.spice). With 52.6 fF on PDM (40 + 12.6) svlctl's PDM pulse no longer reached VDD/2 at any corner
+*   (docs/notes/bench-conditions-macro.md).
 
 xdut clk en wer enr cm pdm wsk pcw ncw ncwb ndw ndb pgb wrdy vddpx vdut 0 svlctl
 vdut vdut 0 pwl(0 0 100n {vdd})
@@ -30,10 +35,10 @@ vwe wers 0 pwl(0 0 185n 0 185.1n {vdd} 205n {vdd} 205.1n 0 245n 0 245.1n {vdd} 2
 
 ccm cm 0 40f
 cpdm pdm 0 40f
-cpcw pcw 0 100f
-cncw ncw 0 50f
+cpcw pcw 0 103.5f
+cncw ncw 0 55.5f
 cndw ndw 0 30f
-cndb ndb 0 90f
+cndb ndb 0 107.5f
 cwsk wsk 0 100f
 cncwb ncwb 0 20f
 xcl0 0 ncwb 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
@@ -59,8 +64,10 @@ xpg pgb vddpx vpg 0 pgate
 vpg vpg 0 pwl(0 0 100n {vdd})
 * the periphery's average current (0.1 mA at 50 MHz, estimate) as a resistor, so VDDP falls in hold
 rper vddpx 0 12k
-cenr enr 0 20f
+cenr enr 0 42.5f
 cwrdy wrdy 0 15f
+cwer wer 0 7.5f
+cpgb pgb 0 4.5f
 
 .option reltol=1e-4 method=gear
 .save v(vddpx) v(vbuf) v(clk) v(en) v(wer) v(enr) v(cm) v(pdm) v(wsk) v(pcw) v(ncw) v(ncwb) v(ndw) v(ndb) v(pgb) v(wrdy) i(vdut)

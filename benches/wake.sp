@@ -11,7 +11,11 @@ wake: word lines and RWL through a hold and the wake edge (svlctl, pgate, iso, c
 * (the pins see only iso's gates: their gate current comes from the bench buffers, not in it). Q0..Q15 (iso's clamps) carry 20 fF each.
 * Loads (estimates): each WL and RWL 20 fF (34 access gates of 0.20/0.13 um, ~12 fF, and 46 um of wire, 7 fF);
 * RBL 25 fF; PREB, WEN, SAE, QEN 110 fF; VDDP wire 45 fF. The array's cells are not here: a word line's bump is
-* set by its driver against V_W and VDDP, not by the cells.
+* set by its driver against V_W and VDDP, not by the cells. Wires of the control nets (spice/wireload.spice), beside
+* the blocks here that they reach: CLK 15 fF, WLEN 8.9, WRDY 7.5, WER 7.5, AR 3.0 each, VW 8.9, PCW, NDW, NDB 7.5,
+* NCW 22.5, NCWB 13.4, PGB 4.5; the M-SVL's and L-SVL's nets with their gates too, as those blocks are not here
+* (gates at 10 fF/um2 of the built blocks' gate area, build/*.spice): CM 40 fF (10.4 + 12.6, the earlier estimate
+* kept), PDM 15.6 + 12.6, WSK 30 + 12.6, ENR 28 + 14.1.
 * wl_wake_max_v: the largest of WL0..WL15 and RWL from the wake edge to the next edge (the wake cycle, 50 ns);
 * wl_wake_high_max_v the same over the wake edge's 40 ns high phase alone.
 .param code = {trim}
@@ -93,13 +97,33 @@ Cwen WEN 0 110f
 Csae SAE 0 110f
 Cqen QEN 0 110f
 Ccm CM 0 40f
-Cpdm PDM 0 20f
+Cpdm PDM 0 28.2f
+Cwsk WSK 0 42.6f
+Cenr ENR 0 42.5f
+Cclk CLK 0 15f
+Cwlen WLEN 0 8.904f
+Cwrdy WRDY 0 7.5f
+Cwer WER 0 7.5f
+Car0 AR0 0 3f
+Car1 AR1 0 3f
+Car2 AR2 0 3f
+Car3 AR3 0 3f
+Cvw VW 0 8.904f
+Cpcw PCW 0 7.5f
+Cndw NDW 0 7.5f
+Cndb NDB 0 7.5f
+Cncw NCW 0 22.5f
+Cncwb NCWB 0 13.404f
+Cpgb PGB 0 4.5f
 
 * KLU: with the 40 ns high phase at the wake edge the default solver stopped at ss 23.2 ns after the wake edge
 * ('timestep too small' at xsvl.xenr.ckb, at tmax 0.5 and 0.25 ns and at reltol 2e-4 alike); KLU ran through. The
 * bench has no cells (the kit notes' KLU caution is about a memory transient); tt gave the same figures with and
 * without it (docs/notes/access-real-hold.md)
-.option reltol=1e-4 method=gear klu
+* cshunt 1e-17 F (0.01 fF on every node): with the control nets' wire loads added (review F13) the ss run stopped
+* in the supply ramp (90.2 ns, 'timestep too small' at xsvl.xenr.ckb); with cshunt it runs (wl_wake_max_v 1.92 mV),
+* as it did with tmax 0.25 ns (1.97 mV, 45 % more time); tt with and without it: docs/notes/bench-conditions-macro.md
+.option reltol=1e-4 method=gear klu cshunt=1e-17
 .save i(Viso) v(Q0) v(VBUF) v(CLK) v(VDDP) v(VW) v(PCW) v(NCW) v(PGB) v(ENR) v(WRDY) v(WLEN) v(RWL) v(WL0) v(WL1) v(WL5) v(WL10) v(WL15)
 + v(WL2) v(WL3) v(WL4) v(WL6) v(WL7) v(WL8) v(WL9) v(WL11) v(WL12) v(WL13) v(WL14)
 * svlctl's mode registers (ENR, ENP; no reset: the power-up clock defines them) start on a defined side, as in the
