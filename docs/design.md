@@ -137,7 +137,8 @@ each WL and RWL with 32 access gates and 3.0 fF, V_W = VDD - 0.36 V, WLEN from a
 highest unselected line in the access cycles 1.6 mV (ss), 2.6 mV (ff); the 17 clamps' gate current in hold 0.006 nA
 (ss), 0.167 nA (ff). In the bench's hold entry (V_W to 0, then VDDP collapsing in 20 ns with WLEN at its rail) the
 selected row (V_W = 0, driver on) reaches 15 mV (ss) and 23 mV (ff) for a moment, with its clamp on; not traced
-further.
+further. These are the bench before review F13; it now takes V_W from the real W-SVL
+and WLEN from ctl's own stage ("Block benches at the macro's levels", below): 0.494 ns at ss.
 
 Address timing (iso, ctl and rowdec alone, scratch deck, pins through sg13g2_buf_2, V_W = VDD - 0.38 V): the pin A0
 reaches its predecoded lines 1.12 ns after its edge at ss (0.66 tt, 0.46 ff; rising, the slower), and WLEN rises
@@ -277,3 +278,46 @@ top they carry only their load. Runs and figures: docs/notes/macro-extracted-arr
 
 An earlier trial (a scratch copy, before svlctl's faster RDY, not committed) gave t_access 3.109 ns at tt and
 6.879 ns at ss with the drawn array against 2.880 and 5.998 ns with the schematic array and estimated loads.
+
+## Block benches at the macro's levels (review F13)
+
+Each margin and decoder bench takes the level that the macro's own SVLs give in that mode, at that timing, with the
+array's load; where one fixed offset serves all five corners it is the macro's largest figure rounded up, so the
+bench is harsher than the macro, never kinder, except where said. Macro: the extracted array, periphery schematic,
+code 8, `signoff sim signoff/sram16x16.toml svl_levels --corner ss -j 1` and `... access --corner ss -j 1` (its
+waveform read at each CLK rise); benches: `signoff sim signoff/sram16x16.toml BENCH --corner ss -j 1` (the margins'
+levels from the 30-sample runs below, their nominal value 0.1-0.4 mV from the samples' centre). At ss (1.08 V,
+-20 C):
+
+| bench | quantity | bench | macro (run, case) | bench against macro |
+|-------|----------|-------|-------------------|---------------------|
+| write_margin | V_M at the write's word-line rise | 0.621 V (M-SVL with the array's write leakage 0.601 + 20 mV) | 0.619 V (svl_levels vm_at_wl; the access bench's writes 0.611, 0.608) | +2 mV, harsher |
+| write_margin | word line in the write | 1.055 V (V_W = VDD, less 25 mV) | 1.073 V (V_W at WRDY, svl_levels); the line reaches 1.077 V (access) | 18 mV lower, harsher: the offset is ff's gap (22.8 mV) |
+| write_margin | V_S | 0 | 0.2 mV (access) | a higher V_S eases the write |
+| read_margin | V_W (the highest a read sees) | 0.772 V (W-SVL 0.742 + 30 mV) | 0.749 V (access, read right after a write at t_CKL; 0.745 after 0.5 us in read, svl_levels vw_pre) | +23 mV, harsher: the offset is sf's (+28.1 mV: 0.789 against 0.761) |
+| read_margin | V_S while reading | 5.4 mV (L-SVL with the whole row reading, bitlines at VDD) | 3.3 mV (access, WL high) | +2.1 mV, harsher |
+| read_margin | V_M while reading | 1.080 V | 1.0786 V (access, least while WL is high) | 1.4 mV kinder, within 10 mV |
+| rowdec_tb | V_W at WLEN's rise | 0.722 V (W-SVL 0.742 less 20 mV, with its C_W and bias) | 0.723 V (svl_levels vw_next, after a write at t_CKL); 0.729 V (access, same case) | 1-7 mV lower, harsher |
+| rowdec_tb | WLEN 50 % to WL 50 % | 0.423 ns (WL0), 0.494 ns (RWL, its 5.4 fF stub) | 0.389 ns at V_W 0.729 V (access, read after a write); 0.357-0.370 ns in the other reads | +8.7 % (WL0) |
+| rowdec_tb | WLEN's drive | ctl's read stage, CLKI from the isolation gate's stage, 8.9 fF of wire | the same stages in the macro | |
+
+Other corners (the choices, and the macro's figures at every corner: docs/notes/bench-conditions-macro.md): at the
+corners whose supply the margin benches also run (sf at 1.08 V, ff and fs at 1.32 V) the read bench's V_W is 2-3 mV
+(sf) and 29 mV (ff, fs) above the macro's highest, the write bench's V_M 13-21 mV above the macro's at the word
+line's rise, V_S in read 2-8 mV above; the decoder's V_W is ss's offset (-20 mV), so at tt, ff and fs, where a read
+after a write sees V_W 23-45 mV under its level, the bench's delay is kinder than the macro's (no row reads it
+there; wl_rise_read is at ss). Not covered: the first read after a wake (access bench at ss, 20 ns wake cycle): V_W
+0.645 V at WLEN, WLEN to WL 50 % 0.580 ns, over the decoder's 0.5 ns line: V_W has not reached its read level
+(docs/notes/bench-conditions-macro.md).
+
+Rows before and after (before: the tree of commit 7e18d84; five corners; margins mean - 3 sigma of 30 samples at
+1.08 V / 1.32 V, `--samples 30 --at vdd=1.08,1.32`):
+
+| row | before | after |
+|-----|--------|-------|
+| read_margin (80 mV), mV, tt / ss / ff / sf / fs | 289.8, 314.9 / 352.1, 390.0 / 206.7, 217.8 / 355.2, 383.8 / 206.3, 224.6 | 254.8, 283.3 / 315.7, 354.8 / 176.3, 193.0 / 322.2, 353.5 / 173.0, 195.5 |
+| write_margin (100 mV), mV | 451.6, 546.5 / 462.4, 569.5 / 423.6, 512.3 / 454.2, 551.2 / 445.0, 539.1 | 445.1, 539.9 / 457.1, 563.0 / 415.4, 504.5 / 446.8, 543.0 / 439.1, 531.6 |
+| wl_rise_read (0.5 ns, ss) | 0.339 ns (ideal V_W 0.72 V, WLEN from a sg13g2_buf_4) | 0.494 ns (RWL; WL0 0.423) |
+| rowdec_tb t_wl50_ns tt / ff / sf / fs | 0.146 / 0.094 / 0.205 / 0.119 ns | 0.184 / 0.107 / 0.276 / 0.137 ns |
+| decoder_onehot | 0 at every corner | 0 at every corner |
+| wake_wl (0.1 V) | 2.1 mV (run [L], docs/notes/revision2-integration.md) | 1.89-2.11 mV over the five corners |
