@@ -59,11 +59,31 @@ is the macro's largest figure, rounded up, on the harsh side.
    macro's reads come at most every 14 ns in the access bench with V_W within 2 mV of its level; only cycle 0 is
    timed now (t_wl50_c15_ns prints cycle 15 for information).
 
+4. svlctl_modes with the wire added on top of the earlier gate estimates (PDM 40 + 12.6 fF, CM 52.6, WSK 112.6,
+   ...): PDM never fell to VDD/2 at any of the five corners (pdm_w_s, pdm_w9_s found nothing), so svlctl's PDM pulse
+   has little room against its load (the same loss seen in docs/notes/svl-band-power-extracted.md with readd's MIM
+   at 3.2 um). The built load is less: pSmd's 1.56 um2 of gate (about 16 fF) and 12.6 fF of wire, 28 fF; each net
+   now takes the larger of the earlier estimate and the built gates at 10 fF/um2 plus its wire (PDM stays 40 fF):
+   wrdy_quiet 4.4-6.8 mV over the five corners.
+5. wake with the wire loads: the ss run stopped in the supply ramp (90.2 ns, 'timestep too small' at
+   xsvl.xenr.ckb). cshunt 1e-17 F ran it (wl_wake_max_v 1.92 mV; tmax 0.25 ns also did, 1.97 mV, 45 % more time);
+   tt with and without cshunt: wl_wake_max_v 1.961 and 1.873 mV, rwl_wake_max_v 1.416 and 1.414 mV.
+
+## Finding: svl_levels' static write level at ff and fs
+
+write_margin's M-SVL, the same leaf with the same lumped write leakage as svl_levels' static copy, settled for 1 us
+(`signoff sim signoff/sram16x16.toml write_margin --corner ss,ff,fs --samples 0 -j 1`, vm_svl_write): ss 0.6022 V,
+ff 0.9126, fs 0.9065, against svl_levels' vm_w_trim 0.6028, 0.9495 and 0.9298 (read 20 ns after its code steps to
+8). At ss they agree within 0.6 mV; at ff and fs svl_levels' reference sits 37 and 23 mV higher. If the 1 us level
+is the settled one, V_M at WL0's rise at ff (0.9204 V) is 7.8 mV above its settled level, not 29.2 mV under it, and
+vm_band_mv at ff and fs measures against a level that has not settled. Not traced further here; the write bench is
+above the macro's V_M at the word line's rise either way (ff 0.9326 against 0.9204 V).
+
 ## Finding: the first read after a wake
 
 In the access bench at ss (20 ns wake cycle) V_W is 0 until about 12 ns after the wake edge and 0.592 V at the next
 CLK rise (0.645 V at WLEN's 50 %, settled read level 0.741 V): WLEN to WL 50 % takes 0.580 ns there, over the 0.5 ns
-line of the row decoder's budget, and t_access of that read is the slowest (4.06 ns in the integration run). V_W
+line of the row decoder's budget, and t_access of that read was the slowest in the integration run (4.064 ns, docs/notes/revision2-integration.md). V_W
 comes up from 0 through the followers alone in the wake (R6's case); the datasheet's minimum wake cycle must cover
 V_W reaching its read level, or the wake must lift V_W through pSw. Not a bench's to fix (signoff/pending,
 timing-table).
