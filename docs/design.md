@@ -299,7 +299,7 @@ levels from the 30-sample runs below, their nominal value 0.1-0.4 mV from the sa
 | read_margin | V_M while reading | 1.080 V | 1.0786 V (access, least while WL is high) | 1.4 mV kinder, within 10 mV |
 | rowdec_tb | V_W at WLEN's rise | 0.722 V (W-SVL 0.742 less 20 mV, with its C_W and bias) | 0.723 V (svl_levels vw_next, after a write at t_CKL); 0.729 V (access, same case) | 1-7 mV lower, harsher |
 | rowdec_tb | WLEN 50 % to WL 50 % | 0.423 ns (WL0), 0.494 ns (RWL, its 5.4 fF stub) | 0.389 ns at V_W 0.729 V (access, read after a write); 0.357-0.370 ns in the other reads | +8.7 % (WL0) |
-| rowdec_tb | WLEN's drive | ctl's read stage, CLKI from the isolation gate's stage, 8.9 fF of wire | the same stages in the macro | |
+| rowdec_tb | WLEN's edge, 20-80 % | 187 ps (ctl's read stage, CLKI from the isolation gate's stage, ctl's gates, 8.9 fF of wire; VDDP ideal) | 230-254 ps (access, three reads) | 19-26 % faster, kinder: not traced (VDDP behind the header in the macro is a candidate) |
 
 Other corners (the choices, and the macro's figures at every corner: docs/notes/bench-conditions-macro.md): at the
 corners whose supply the margin benches also run (sf at 1.08 V, ff and fs at 1.32 V) the read bench's V_W is 2-3 mV
@@ -321,3 +321,5 @@ Rows before and after (before: the tree of commit 7e18d84; five corners; margins
 | rowdec_tb t_wl50_ns tt / ff / sf / fs | 0.146 / 0.094 / 0.205 / 0.119 ns | 0.184 / 0.107 / 0.276 / 0.137 ns |
 | decoder_onehot | 0 at every corner | 0 at every corner |
 | wake_wl (0.1 V) | 2.1 mV (run [L], docs/notes/revision2-integration.md) | 1.89-2.11 mV over the five corners |
+| wrdy_quiet (0.05 V), five corners | 4.44-6.84 mV | 4.45-6.84 mV (svlctl_modes at ss: CLK to WRDY in a write after a read 4.209 -> 4.238 ns, PDM pulse 1.246 ns both) |
+| ctl_no_access_hold_wake (0.1 V), tt, ss, ff | 10.4-14.6 mV | 10.4-14.7 mV |
