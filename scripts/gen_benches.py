@@ -684,7 +684,8 @@ def power():
 T_AS = [1.0, 0.6, 0.4, 0.3, 0.2, 0.1]    # address set-up before the read's edge
 T_AH = [1.0, 0.6, 0.4, 0.3, 0.2, 0.1]    # address hold after the edge (the next address arrives then)
 T_DS = [0.6, 0.3, 0.1, 0.0, -0.2]        # data set-up before the write's edge
-T_DH = [0.6, 0.3, 0.1, 0.0]              # data hold after the write's edge
+T_DH = [2.0, 1.2, 0.6, 0.3, 0.0]         # data hold after the write's edge (0.6 ns failed at ss: D's registers
+                                         # take D after CLK's way through iso and ctl)
 T_WS = [0.6, 0.3, 0.1, 0.0]              # WE set-up (rising before the write's edge)
 T_WH = [0.6, 0.3, 0.1, 0.0]              # WE hold (falling after the write's edge)
 T_WAKE = [20.0, 16.0, 13.0, 11.0]       # the wake cycle's length, from the wake edge to the first access's edge
@@ -799,29 +800,39 @@ def timing():
             src, dut_and_loads(), seeds(words),
             save_line(" ".join(f"v(xdut.WL{r})" for r in (R0, R1, RW)) + " v(xdut.VW) v(xdut.VDDP)"),
             ".control", f"tran 200p {tend:.1f}n 0 {TMAX} uic",
-            f"meas tran vdd_now FIND v(VDD) AT={ed[0] - 1:.1f}n", "let vh = vdd_now/2"]
+            f"meas tran vdd_now FIND v(VDD) AT={ed[0] - 1:.1f}n", "let vh = vdd_now/2",
+            "let t_last = time[length(time) - 1]",
+            f"let reached = t_last gt {(tend - 1.0) * 1e-9:.6e}",
+            "if reached = 0", '  echo "timing: the transient stopped at $&t_last s: every case fails"', "end"]
     fams = {}
     for i, (fam, v, kind, kk, word, extra) in enumerate(checks):
         strobes = [ed[kk + 1] - 0.5]
         if kind == "wake":
             strobes.append(ed[kk] + T_READ_LIMIT)
-        deck.append(f"let ok{i} = 1")
+        # each check adds 1 to n<i> when it passes: a meas that fails (a time the transient never reached) leaves
+        # the count short, so the case fails, and every case fails unless the transient reached its end
+        deck.append(f"let n{i} = 0")
+        need = 0
         for si, ts in enumerate(strobes):
             for c in range(COLS):
                 nm = f"q{i}_{si}_{c}"
                 deck.append(f"meas tran {nm} FIND v(Q{c}) AT={ts:.3f}n")
-                deck.append(f"let ok{i} = ok{i} * ({nm} {'gt' if (word >> c) & 1 else 'lt'} vh)")
+                deck.append(f"let n{i} = n{i} + ({nm} {'gt' if (word >> c) & 1 else 'lt'} vh)")
+                need += 1
         if fam in ("wake_r", "wake_w"):                   # the next read after the wake
             ts = ed[extra + 1] - 0.5
             w2 = words[R0]
             for c in range(COLS):
                 nm = f"q{i}_2_{c}"
                 deck.append(f"meas tran {nm} FIND v(Q{c}) AT={ts:.3f}n")
-                deck.append(f"let ok{i} = ok{i} * ({nm} {'gt' if (w2 >> c) & 1 else 'lt'} vh)")
+                deck.append(f"let n{i} = n{i} + ({nm} {'gt' if (w2 >> c) & 1 else 'lt'} vh)")
+                need += 1
         if fam == "ah":                                   # the next row's word line through the high phase
             deck += [f"meas tran wl{i} MAX v(xdut.WL{extra}) FROM={ed[kk]:.3f}n TO={ed[kk] + b.hi(kk) + 0.5:.3f}n",
-                     f"let ok{i} = ok{i} * (wl{i} lt {WL_OFF_V})",
+                     f"let n{i} = n{i} + (wl{i} lt {WL_OFF_V})",
                      f'echo "wl_next_max_{fam}_{str(v).replace(".", "p").replace("-", "m")}_{i} = $&wl{i}"']
+            need += 1
+        deck.append(f"let ok{i} = (n{i} eq {need}) * reached")
         tag = f"{fam}_{str(v).replace('.', 'p').replace('-', 'm')}_{i}"
         deck.append(f'echo "ok_{tag} = $&ok{i}"')
         fams.setdefault(fam, []).append((v, i))

@@ -53,11 +53,11 @@ the CI of the first circuit (schematic array); [S] copies of run folders run by 
 | row | limit | figure | where | state |
 |-----|-------|--------|-------|-------|
 | function_tt: checkerboard and inverse (march), bits right | 512 of 512 | 512 | tt | met |
-| function: the same at every corner (14 ns clock, 20 ns wake cycle) | 512 of 512 | 512 at tt, ss, ff, sf and fs | all | met |
-| t_access: clock edge to slowest Q (14 ns clock: reads right after writes at t_CKL = 5 ns, after 0.5 us in read mode, two back to back with every Q toggling, after a 3 ms hold) | <= 6.0 ns | 4.088 ns (ss: the first read after the hold; the others 3.53-3.74); tt 1.527, sf 2.312, fs 1.265, ff 0.956 | all | met |
-| t_access_4ns (stretch) | <= 4.0 ns | 4.088 ns (ss) | all | unmet at ss, gates nothing |
-| read_margin, mean - 3 sigma, 30 samples, code 8 | >= 80 mV | 206.3 mV (fs, 1.08 V); ff 206.7 | all, 1.08 and 1.32 V | met |
-| write_margin, mean - 3 sigma, 30 samples, code 8 | >= 100 mV | 423.6 mV (ff, 1.08 V) | all, 1.08 and 1.32 V | met |
+| function: the same at every corner (12 ns clock: CLK high 7 ns, low 5 ns, the datasheet's minima; 20 ns wake cycle) | 512 of 512 | 512 at tt, ss, ff, sf and fs | all | met |
+| t_access: clock edge to slowest Q (the checkerboard's clock: reads right after writes, after 0.5 us in read mode, two back to back with every Q toggling, after a 3 ms hold) | <= 6.0 ns | T_SS ns (ss: the first read after the hold); tt T_TT, sf T_SF, fs T_FS, ff T_FF | all | met |
+| t_access_4ns (stretch) | <= 4.0 ns | T_SS ns (ss) | all | unmet at ss, gates nothing |
+| read_margin, mean - 3 sigma, 30 samples, code 8, at the highest V_W a read sees | >= 80 mV | RM mV (fs, 1.08 V) | all, 1.08 and 1.32 V | met |
+| write_margin, mean - 3 sigma, 30 samples, code 8, at V_M at the word line's rise | >= 100 mV | WM mV (ff, 1.08 V) | all, 1.08 and 1.32 V | met |
 | sa_offset_sigma, 30 samples | <= 10 mV | 6.76 mV (ff); least 5.79 (ss) | all | met |
 | hold_leakage, whole macro / 256, settled, inputs low and high | <= 400 pA | 355.1 pA | ff, 1.32 V, 85 C | met |
 | hold_retention, bits read back after hold | 256 of 256 | 256 | ff | met |
@@ -67,12 +67,12 @@ the CI of the first circuit (schematic array); [S] copies of run folders run by 
 | trim_bench, trim_reset, trim_routed, trim slacks | 0, 0, 0, >= 0 | not built (no trim-search logic yet) | | open (pending) |
 | wrdy_quiet (own row, S1): WRDY and WSK through hold and wake cycles | <= 50 mV | 6.8 mV (ff) | all | met |
 | decoder_onehot (own row, S2): wrong word lines | 0 | 0 | all | met |
-| wl_rise_read (own row, F11, F13): WLEN 50 % to WL 50 % with a word line's drawn load | <= 0.5 ns | 0.339 ns | ss (V_W 0.72 V) | met |
+| wl_rise_read (own row, F11, F13): WLEN 50 % to WL 50 %, drawn loads, WLEN from ctl's stage, V_W from the W-SVL | <= 0.5 ns | WLR ns (RWL) | ss | met (6 ps to spare) |
 | ctl_no_access_hold_wake (own row, G2): WLEN at a hold edge and a wake-like edge | <= 0.1 V | 14.6 mV (ff) | tt, ss, ff | met |
 | hold_headroom (own row, F1): V_M - V_S in hold, settled | >= 0.4 V | 0.408 V (ss, 1.08 V); greatest 0.719 | all, 1.08 and 1.32 V | met |
 | hold_snm (F1), mean - 3 sigma, 30 samples | >= 40 mV | 115.4 mV (ss); greatest 274.8 | ss, ff | met |
-| slowest_read (own row, F17): the checkerboard's slowest read, CLK to the last Q | <= 6.0 ns | 3.668 ns (ss); tt 1.505, sf 2.309, fs 1.212, ff 0.947 | all | met |
-| weak_cell_split (own row, F3): split at SAE, access device +3.5 sigma, in every read of its row | >= 50 mV | 138.9 mV (ss); sf 161.0 | ss, sf | met |
+| slowest_read (own row, F17): the checkerboard's slowest read, CLK to the last Q | <= 6.0 ns | SR_SS ns (ss); tt SR_TT, sf SR_SF, fs SR_FS, ff SR_FF | all | met |
+| weak_cell_split (own row, F3): split at SAE, access device +3.5 sigma, in every read of its row | >= 50 mV | WS_SS mV (ss); sf WS_SF | ss, sf | met |
 | hold_settled (own row, F7): two 1 us windows | <= 3 % | 0.054 % | ff | met |
 | q_low_in_hold (own row, F2) | <= 0.1 V | 8.6 uV | ff | met |
 | hold_edge_wl (own row, G2): largest WL or RWL in a hold edge's cycle, right after a read | <= 0.1 V | 1.1 mV | ff | met |
