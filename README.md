@@ -44,20 +44,23 @@ levels after a write. All sram16x16 figures are from ngspice on the macro with t
 (capacitance only, from layout/array.tcl through signoff's extraction) and the periphery as leaf schematics
 (junction areas from the kit's models) with its own estimated wire loads (spice/wireload.spice): the specification
 asks for the extracted array in the access-time and hold rows. Unless a row says otherwise the figures are from run
-[M]: the whole CI (`env HOME= taskset -c 2-7 bash .ci/run` on a clean clone of commit 7e18d84, 6 cores, 2026-12-25),
-which ran every bench at every corner and ended SIGNOFF OPEN (every failure listed in signoff/pending; the failures
-are the model and trim-search rows, not built yet). Run [M2], the same commit on two cores, gave the same table.
-Earlier: [L] the CI of the revision-2 branch before its CI-time changes (docs/notes/revision2-integration.md); [J]
-the CI of the first circuit (schematic array); [S] copies of run folders run by ngspice alone (docs/notes/).
+[N]: the whole CI (`env HOME= bash .ci/run` on a clean clone of commit a738764, 8 cores, 2026-12-25), which ran
+every bench at every corner and ended SIGNOFF OPEN (every failure listed in signoff/pending; the failures are the
+model and trim-search rows, not built yet). Since run [M] (commit 7e18d84, the same circuit) the checkerboard and
+the access benches run at a 12 ns clock (CLK high 7 ns, low 5 ns: the datasheet's minima, docs/notes/timing-table.md)
+and the margin and decoder benches at the macro's own levels (review F13, docs/design.md). Earlier: [M] and [M2]
+(commit 7e18d84 on 6 and 2 cores); [L] the CI of the revision-2 branch before its CI-time changes
+(docs/notes/revision2-integration.md); [J] the CI of the first circuit (schematic array); [S] copies of run folders
+run by ngspice alone (docs/notes/).
 
 | row | limit | figure | where | state |
 |-----|-------|--------|-------|-------|
 | function_tt: checkerboard and inverse (march), bits right | 512 of 512 | 512 | tt | met |
 | function: the same at every corner (12 ns clock: CLK high 7 ns, low 5 ns, the datasheet's minima; 20 ns wake cycle) | 512 of 512 | 512 at tt, ss, ff, sf and fs | all | met |
-| t_access: clock edge to slowest Q (the checkerboard's clock: reads right after writes, after 0.5 us in read mode, two back to back with every Q toggling, after a 3 ms hold) | <= 6.0 ns | T_SS ns (ss: the first read after the hold); tt T_TT, sf T_SF, fs T_FS, ff T_FF | all | met |
-| t_access_4ns (stretch) | <= 4.0 ns | T_SS ns (ss) | all | unmet at ss, gates nothing |
-| read_margin, mean - 3 sigma, 30 samples, code 8, at the highest V_W a read sees | >= 80 mV | RM mV (fs, 1.08 V) | all, 1.08 and 1.32 V | met |
-| write_margin, mean - 3 sigma, 30 samples, code 8, at V_M at the word line's rise | >= 100 mV | WM mV (ff, 1.08 V) | all, 1.08 and 1.32 V | met |
+| t_access: clock edge to slowest Q (the checkerboard's clock: reads right after writes, after 0.5 us in read mode, two back to back with every Q toggling, after a 3 ms hold) | <= 6.0 ns | 4.077 ns (ss: the first read after the hold; the others 3.53-3.74); tt 1.522, sf 2.318, fs 1.263, ff 0.954 | all | met |
+| t_access_4ns (stretch) | <= 4.0 ns | 4.077 ns (ss) | all | unmet at ss, gates nothing |
+| read_margin, mean - 3 sigma, 30 samples, code 8, at the highest V_W a read sees | >= 80 mV | 173.0 mV (fs, 1.08 V) | all, 1.08 and 1.32 V | met |
+| write_margin, mean - 3 sigma, 30 samples, code 8, at V_M at the word line's rise | >= 100 mV | 415.4 mV (ff, 1.08 V) | all, 1.08 and 1.32 V | met |
 | sa_offset_sigma, 30 samples | <= 10 mV | 6.76 mV (ff); least 5.79 (ss) | all | met |
 | hold_leakage, whole macro / 256, settled, inputs low and high | <= 400 pA | 355.1 pA | ff, 1.32 V, 85 C | met |
 | hold_retention, bits read back after hold | 256 of 256 | 256 | ff | met |
@@ -67,12 +70,12 @@ the CI of the first circuit (schematic array); [S] copies of run folders run by 
 | trim_bench, trim_reset, trim_routed, trim slacks | 0, 0, 0, >= 0 | not built (no trim-search logic yet) | | open (pending) |
 | wrdy_quiet (own row, S1): WRDY and WSK through hold and wake cycles | <= 50 mV | 6.8 mV (ff) | all | met |
 | decoder_onehot (own row, S2): wrong word lines | 0 | 0 | all | met |
-| wl_rise_read (own row, F11, F13): WLEN 50 % to WL 50 %, drawn loads, WLEN from ctl's stage, V_W from the W-SVL | <= 0.5 ns | WLR ns (RWL) | ss | met (6 ps to spare) |
+| wl_rise_read (own row, F11, F13): WLEN 50 % to WL 50 %, drawn loads, WLEN from ctl's stage, V_W from the W-SVL | <= 0.5 ns | 0.494 ns (RWL) | ss | met (6 ps to spare) |
 | ctl_no_access_hold_wake (own row, G2): WLEN at a hold edge and a wake-like edge | <= 0.1 V | 14.6 mV (ff) | tt, ss, ff | met |
 | hold_headroom (own row, F1): V_M - V_S in hold, settled | >= 0.4 V | 0.408 V (ss, 1.08 V); greatest 0.719 | all, 1.08 and 1.32 V | met |
 | hold_snm (F1), mean - 3 sigma, 30 samples | >= 40 mV | 115.4 mV (ss); greatest 274.8 | ss, ff | met |
-| slowest_read (own row, F17): the checkerboard's slowest read, CLK to the last Q | <= 6.0 ns | SR_SS ns (ss); tt SR_TT, sf SR_SF, fs SR_FS, ff SR_FF | all | met |
-| weak_cell_split (own row, F3): split at SAE, access device +3.5 sigma, in every read of its row | >= 50 mV | WS_SS mV (ss); sf WS_SF | ss, sf | met |
+| slowest_read (own row, F17): the checkerboard's slowest read, CLK to the last Q | <= 6.0 ns | 3.704 ns (ss); tt 1.526, sf 2.323, fs 1.232, ff 0.957 | all | met |
+| weak_cell_split (own row, F3): split at SAE, access device +3.5 sigma, in every read of its row | >= 50 mV | 139.5 mV (ss); sf 161.2 | ss, sf | met |
 | hold_settled (own row, F7): two 1 us windows | <= 3 % | 0.054 % | ff | met |
 | q_low_in_hold (own row, F2) | <= 0.1 V | 8.6 uV | ff | met |
 | hold_edge_wl (own row, G2): largest WL or RWL in a hold edge's cycle, right after a read | <= 0.1 V | 1.1 mV | ff | met |
@@ -85,9 +88,11 @@ the CI of the first circuit (schematic array); [S] copies of run folders run by 
 The weakest figures: t_access at ss sits in the first read after a wake, when V_W has not reached its read level
 after a 20 ns wake cycle; the two SVL bands at code 8 are within 1 mV of their limits at ff and fs, and at code 0
 they miss at tt (V_M 48.5 mV, V_W 84.4 mV: `signoff sim signoff/sram16x16.toml svl_levels --corner tt --at
-trim=0,15`, 2026-12-25), which signoff/pending carries (svl-bands-codes).
+trim=0,15`, 2026-12-25), which signoff/pending carries (svl-bands-codes). At code 0 the macro also fails at ss: a
+write in 2 of 30 mismatch samples and the read after 0.5 us in read (`make codes`, signoff/pending margins-by-code),
+so the trim search must not pick it there.
 
-The drawn array (signoff/array.toml, run [M]): DRC clean (the kit's KLayout deck), LVS match, 4,312 um2;
+The drawn array (signoff/array.toml, run [N]): DRC clean (the kit's KLayout deck), LVS match, 4,312 um2;
 array_hold_leakage (locked, extracted) 190.2 pA a bit at ff, least 0.038 (ss), limit 400; the own LU.b and
 wide-metal check (`make rules`): 0 violations, farthest N+ 14.8 um from a substrate tie. Its three own rows stand in signoff/pending with a 'tool:' reason (signoff runs a command bench only
 if it reads a netlist).
@@ -123,17 +128,20 @@ machine has cores (`JOBS`, from nproc), the whole-macro transients first, each n
 time-out is about three times its CPU time on one core. The whole-macro transients are most of the time. They run
 with gear and KLU at reltol 3e-4, never at ngspice's default 1e-3, where a latch flipped in one large step (review
 F16; docs/notes/reltol-latch-flip.md: counts the same and levels within 0.8 mV at 3e-4 as at 1e-4). The access
-benches, whose figure is a time, take trtol 8: at tt each read is 7 to 13 ps later (at most 0.9 %) than at 1e-4 with
-trtol 3, in about half the CPU time (docs/notes/ci-time-revision2.md); their supply is typed in 1 ns pieces wherever
+benches, whose figure is a time, take trtol 6 (trtol 7 and 8 each stopped at some corner): at tt each read was 7 to 13
+ps later (at most 0.9 %, at trtol 8 on the 14 ns clock) than at 1e-4 with trtol 3, in about half the CPU time (docs/notes/ci-time-revision2.md); their supply is typed in 1 ns pieces wherever
 the clock runs (without them a read after the hold went wrong at 3e-4). Inputs change at the CLK fall before the
 edge that takes them, and Q is loaded by a kit buffer's input. On the extracted array a checkerboard takes about 23
 minutes of one core (87 % of it the models' load), an access bench about 5.5. ngspice still stops now and then with
 'timestep too small' at a slight change of any deck (the same notes): every deck here was run at each of its
-corners in run [M].
+corners in run [N].
 
 CI time, measured on clean clones of this 8-core machine (`env HOME= bash .ci/run`, from `git clone`, beside shared/):
+- run [N] (commit a738764, 2026-12-25, 8 jobs, beside two timing runs and the code sweep, `make codes`, on the
+  same cores): 3,086 s, SIGNOFF OPEN with the table above. Not measured on two cores; its decks cost less than
+  [M2]'s (the checkerboard's 64 cycles at 12 ns in place of 14).
 - run [M2] (commit 7e18d84, 2026-12-25, `env HOME= taskset -c 0,1 bash .ci/run`, 2 jobs): 6,893 s (114.9
-  minutes), SIGNOFF OPEN with the table above. Cores 2-7 meanwhile ran run [M] and other simulations, so the
+  minutes), SIGNOFF OPEN with the same table as run [M]. Cores 2-7 meanwhile ran run [M] and other simulations, so the
   memory was shared. Within the 120 minutes that CI has, over the 100 that review F10 keeps as a margin: 224
   CPU-minutes of simulation (its run folders: the five checkerboards 124, access 27, access_weak 10, hold 9.7,
   svl_levels 9.0, power 8.6, sa_offset 7.6, write_margin 6.5, retention 5.5, rowdec_tb 5.0, wake 4.1, read_margin

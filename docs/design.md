@@ -323,3 +323,14 @@ Rows before and after (before: the tree of commit 7e18d84; five corners; margins
 | wake_wl (0.1 V) | 2.1 mV (run [L], docs/notes/revision2-integration.md) | 1.89-2.11 mV over the five corners |
 | wrdy_quiet (0.05 V), five corners | 4.44-6.84 mV | 4.45-6.84 mV (svlctl_modes at ss: CLK to WRDY in a write after a read 4.209 -> 4.238 ns, PDM pulse 1.246 ns both) |
 | ctl_no_access_hold_wake (0.1 V), tt, ss, ff | 10.4-14.6 mV | 10.4-14.7 mV |
+
+## Timing for the datasheet (first look)
+
+CLK high at least 7 ns and low at least 5 ns: the checkerboard and the access benches run at exactly these (12 ns
+clock) at every corner in CI. The plan's 5 ns high phase does not hold a write at ss: WRDY comes 3.8-4.8 ns after
+CLK there (docs/notes/timing-table.md). Set-up and hold of A, D and WE and the wake cycle's least length come from
+benches/timing.sp (`make timing`, ss and ff); its first run (2026-12-25) gave at ss / ff: t_AS 0.1 / 0.1 ns (the
+least case tried), t_AH 0.3 / 0.2, t_DS -0.2 / -0.2 (the least case), t_DH above 0.6 at ss (no case passed) / 0.6,
+t_WS 0.1 / 0.1, t_WH 0.6 / 0.3, the wake cycle before a read 16 / 13 ns. That run stopped at ss at 7.0 ms and the
+deck then counted a failed measurement as a pass (since mended), so these are not yet the datasheet's figures
+(signoff/pending, timing-table).

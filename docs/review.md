@@ -2,7 +2,7 @@
 
 Each finding of the plan's design review (R1 to R13, ../shared/design-review.md), of its second review (S1 to S3)
 of the review of the first circuit (F1 to F10), of the review of the drawn circuit and of revision 2 (F11 to F15,
-G1 to G3) and of the CPU-time measurement (F16, F17), the bench, case or test that covers it, and its state with the
+G1 to G3), of the CPU-time measurement (F16, F17) and of the project's own runs (T1, B1 to B4), the bench, case or test that covers it, and its state with the
 run that showed it. "Schematic" means the leaf
 schematics with junction areas and estimated wire loads; rows that name branch r2-int are from the macro on the drawn
 array's extraction (capacitance only) with the periphery schematic.
@@ -36,15 +36,20 @@ array's extraction (capacitance only) with the periphery schematic.
 | F9 | The trim search has nothing to find | not built yet: the model's march per code at the minimum CLK high time; trim codes stay first-cut (signoff/pending trim-codes) | open |
 | F10 | CI fails on a 2-core machine | Makefile: jobs from nproc; time-outs about three times each run's one-core CPU time; benches made cheaper with no circuit change (inputs at the CLK fall, reltol 3e-4 on the count and level benches, trtol 12 on the checkerboard, a kit buffer's input as Q's load, the wake bench from uic, the hold bench's tmax 20 ns; earlier: retention from the cell nodes, sa_offset 9 bisection steps, hold_snm lumped, the checkerboard at 14 ns); docs/notes/reltol-latch-flip.md | closed for the first circuit: the whole CI on a clean clone of 9ea93d3 took 1,551 s on 8 cores (README run [J], about 181 CPU-minutes of simulation, the five checkerboards 90) and 5,468 s = 91.1 minutes pinned to two cores (`taskset -c 0,1`, run [J2]). Revision 2 on the extracted array: 6,893 s = 114.9 minutes pinned to two cores (run [M2], commit 7e18d84, 224 CPU-minutes, the checkerboards 124), green and within CI's 120 minutes but over the 100 kept as a margin; the access benches at reltol 3e-4 and block benches' step caps took 41 CPU-minutes off (docs/notes/ci-time-revision2.md). Open: the margin to 100 minutes |
 | F11 | t_access misses 6 ns at ss once the array is extracted (6.88 ns; supplies' step paid on every read) | revision 2's read path: A, WE, EN and ENR latches open while CLK is low, WLEN from CLK through one gate qualified by ACCESS, WL and RWL drivers 1.6 um on V_W, SAE and QEN from one stage (ctl, rowdec); supplies idle at their read levels (svlctl); signoff/sram16x16.toml lists the drawn array with its layout key; the access bench prints the stage times | met on the extracted array: t_access 4.088 ns at ss, 0.956-4.088 ns over the five corners (clean-clone CI run [M] of the README, commit 7e18d84; stages from CLK at ss: WLEN 0.762, WL 50 % 1.368, RBL trip 2.858, SAE 3.488, Q 4.088 ns; 4.055 ns in run [L] at reltol 1e-4 with trtol 3, docs/notes/ci-time-revision2.md), 1.527 at tt; the checkerboard's slowest read 3.668 ns at ss, 1.505 tt, 0.947 ff (run [M]); the 4 ns stretch missed at ss by the first read after a wake (V_W still under its read level) |
-| F12 | The trim code does not move the write level | msvl: a write sink (gate WSK, on only in a write's CLK-high phase) and a write base leg, the units in weak inversion at the sink; the SVL bench (benches/svl_levels.sp) prints V_M(write) and V_W(read) at codes 0, 4, 8, 12, 15 with the span; own rows vm_codes_monotonic, vw_codes_monotonic | closed for the levels: codes monotonic at all five corners, V_M(write) span 191 mV at ss against a five-corner spread of 124 mV at code 8 (operating points, docs/notes/svl-revision2.md, first cut; the later sizes in docs/notes/svl-band-power-extracted.md). Open: margins and t_access against the code (pending margins-by-code) |
-| F13 | Benches taken at conditions the macro never sees | rowdec_tb with a word line's drawn load (32 access gates, 3.0 fF) at the read V_W (own row wl_rise_read); wire loads on WLEN, WRDY, WER, ENR and every SVL control net (spice/wireload.spice) | partly: WLEN to WL 50 % 0.339 ns at ss (rowdec_tb); the margins at the macro's own levels and the table in docs/design.md are not done (pending bench-conditions) |
+| F12 | The trim code does not move the write level | msvl: a write sink (gate WSK, on only in a write's CLK-high phase) and a write base leg, the units in weak inversion at the sink; the SVL bench (benches/svl_levels.sp) prints V_M(write) and V_W(read) at codes 0, 4, 8, 12, 15 with the span; own rows vm_codes_monotonic, vw_codes_monotonic | closed for the levels: codes monotonic at all five corners (first cut, docs/notes/svl-revision2.md; the later sizes in docs/notes/svl-band-power-extracted.md). Margins and t_access against the code: `make codes` ran once (signoff/pending margins-by-code): read margin 164-403 mV over codes 0-15 at ss and fs, write margin 435-573 mV, but at ss code 0 a write failed in 2 of 30 samples and a read after 0.5 us in read returned a wrong bit; three access runs stopped ('timestep too small'). Open |
+| F13 | Benches taken at conditions the macro never sees | rowdec_tb with a word line's drawn load (32 access gates, 3.0 fF) at the read V_W (own row wl_rise_read); wire loads on WLEN, WRDY, WER, ENR and every SVL control net (spice/wireload.spice) | mostly met: write_margin, read_margin and rowdec_tb take the macro's levels at ss within 10 mV or harsher (table in docs/design.md, 'Block benches at the macro's levels'; docs/notes/bench-conditions-macro.md); rows after it in CI run [N]: read margin 173.0 mV (fs), write margin 415.4 mV (ff), wl_rise_read 0.494 ns (6 ps to spare). Open: the decoder bench's WLEN edge is 19-26 % faster than the macro's and its V_W kinder at tt, ff, fs (pending bench-conditions) |
 | F14 | Word lines float in hold; the real hold is not read at ss | an always-on clamp (0.15/0.13 um nMOS, gate NCWB) on every WL and RWL (rowdec); the RBL precharge's n-well on VDD (ctl); own row hold_wl (largest WL or RWL in hold <= 20 mV); the access bench's read after a 3 ms hold entered from a read | closed for the lines: 15 uV in hold at ff (hold bench, branch r2-int, `signoff sim signoff/sram16x16.toml BENCH --corner C -j 1`, 2026-12-25, the array extracted (capacitance only) and the periphery schematic). Open: at ss the 3 ms hold ends with V_S at -0.04 V, not at its hold level (the hold edge kicks V_S to -0.13 V; pending real-hold-ss) |
-| F15 | Levels set by fixed-width pulses | no level is set by a pulse's width: the NDW and PDM pulses bring V_W and V_M near their levels, the followers with the bias and the write sink settle them; own rows vm_write_band (V_M at the write's word-line rise within 30 mV of its settled write level) and vw_read_band (V_W at the CLK rise after a write at t_CKL within 50 mV of its settled read level) | met at each corner's code (8): V_M band 8.1 tt, 16.3 ss, 29.2 ff, 4.8 sf, 20.1 fs mV; V_W band 35.8, 21.5, 40.4, 4.6, 49.0 mV (SVL bench, docs/notes/svl-band-power-extracted.md; tt, sf and fs with the PDM delay's earlier MIM). Open: codes 0 and 15 (pending svl-bands-codes) |
+| F15 | Levels set by fixed-width pulses | no level is set by a pulse's width: the NDW and PDM pulses bring V_W and V_M near their levels, the followers with the bias and the write sink settle them; own rows vm_write_band (V_M at the write's word-line rise within 30 mV of its settled write level) and vw_read_band (V_W at the CLK rise after a write at t_CKL within 50 mV of its settled read level) | met at each corner's code (8): V_M band 12.3 tt, 16.3 ss, 29.2 ff, 1.6 sf, 24.0 fs mV; V_W band 35.7, 21.5, 40.4, 7.5, 49.0 mV (CI run [N]). At other codes (`make codes`): both met at codes 12 and 15; missed at code 0 (V_M up to 135.8 mV, V_W up to 179.9 mV) and at code 4 at ff and fs: the pulses end at levels that do not follow the code (pending svl-bands-codes; a first cut that mends V_W's band, on branch r2-svlc, not merged) |
 | G1 | Equal trim steps cannot come from binary-weighted legs | followers in weak inversion at the bias (W-SVL, 3.5-4.3 uA) and at the write sink (M-SVL), small base legs; steps shrink with the code (docs/design.md); the SVL bench's levels at codes 0, 4, 8, 12, 15 | closed: every step rises at all five corners, e.g. V_M(write) at ss 101 mV from code 0 to 1 and 1.8 mV from 14 to 15; spans 191-256 mV (V_M) and 194-258 mV (v_nw) against five-corner spreads of 124 and 137 mV (first cut, docs/notes/svl-revision2.md) |
-| G2 | Word lines rise at hold edges and in wake cycles (revision 2's WLEN) | WLEN and WEN only when ACCESS = EN latched and ENR latched; EN and ENR reach their latches through slow stages so the EN latch closes first at a wake (docs/notes/ctl-wake-en-order.md); the wake bench with CLK high 40 ns at the wake edge (slower than VPOK); the hold bench's hold edge right after a read with WE low (own row hold_edge_wl) | closed: wake_wl 1.8-2.1 mV at all five corners, hold_edge_wl 1.1 mV at ff (branch r2-int, `signoff sim signoff/sram16x16.toml BENCH --corner C -j 1`, 2026-12-25, the array extracted (capacitance only) and the periphery schematic); the wake cycle's minimum length is not measured (pending timing-table) |
+| G2 | Word lines rise at hold edges and in wake cycles (revision 2's WLEN) | WLEN and WEN only when ACCESS = EN latched and ENR latched; EN and ENR reach their latches through slow stages so the EN latch closes first at a wake (docs/notes/ctl-wake-en-order.md); the wake bench with CLK high 40 ns at the wake edge (slower than VPOK); the hold bench's hold edge right after a read with WE low (own row hold_edge_wl) | closed: wake_wl 1.9-2.1 mV at all five corners, hold_edge_wl 1.1 mV at ff (CI run [N]); the wake cycle's least length, first look (benches/timing.sp, docs/notes/timing-table.md): 16 ns before a read at ss, 13 at ff; to be rerun (pending timing-table) |
 | G3 | One nSm base leg cannot be the hold path and the write base leg | msvl: the two-diode stack stays the only hold path; a separate write base leg (0.8/0.3 um, gate WSK) and the units | closed: hold 355.1 pA a bit at ff on the extracted array (was 395.5 on the schematic; hold bench, branch r2-int, `signoff sim signoff/sram16x16.toml BENCH --corner C -j 1`, 2026-12-25, the array extracted (capacitance only) and the periphery schematic); V_M(write) at code 0 at ss 0.442 V, over the 0.4 V hold line (operating point, docs/notes/svl-band-power-extracted.md) |
 | F16 | A latch flips in one large step at ngspice's default tolerance (tt, reltol 1e-3: 496 of 512) | every whole-macro bench at reltol 3e-4 or tighter with the reason beside the option (scripts/gen_benches.py: RELTOL_COUNT 3e-4; the access benches, whose figure is a time, took 1e-4 until revision 2 and now 3e-4 with trtol 8, each read at tt 7 to 13 ps later than at 1e-4: docs/notes/ci-time-revision2.md); the evidence and the 3e-4 against 1e-4 comparison at tt and ss in docs/notes/reltol-latch-flip.md | closed: the checkerboards at 3e-4 (trtol 12) give 512 at every corner (README run [J]); at tt and ss the same bits as at 1e-4 (the note) |
 | F17 | The access bench missed the slowest read (the checkerboard's back-to-back reads: 6.21-6.23 ns at ss against 5.872) | the access bench reads twice back to back in read mode after 0.5 us there, every Q toggling, at the checkerboard's 14 ns clock (a second pair repeated the first within 5.2 ps at ss and was dropped for CPU time, docs/notes/ci-time-revision2.md); the checkerboard's last 16 reads are back to back and it prints its slowest read through meas/access.py (own row slowest_read, <= 6.0 ns) | mended by revision 2 (F11): on the extracted array the checkerboard's slowest read 3.668 ns at ss, 1.505 tt, 0.947 ff; the access bench's back-to-back reads 3.58-3.59 ns at ss and its slowest read 4.088 ns (the first after a wake); CI run [M] of the README |
+| T1 | The plan's 5 ns CLK high phase does not hold a write at ss (found by the access bench at 5 ns high and low) | the checkerboard and the access benches at CLK high 7 ns, low 5 ns (scripts/gen_benches.py T_CKH, T_CKL), the datasheet's minima; docs/notes/timing-table.md | open against the plan: WRDY 3.8-4.8 ns after CLK at ss; 512 bits and t_access met at every corner at 7/5 ns (CI run [N]) |
+| B1 | After a 20 ns wake cycle at ss V_W is far under its read level (0.27 V at the next edge, 0.645 V at WLEN in the first read) | the access bench's read after a real hold; the timing bench's wake cases | open: the first read after a wake is the slowest (4.077 ns at ss) and its WL rise 0.58 ns; the wake cycle's least length before a read 16 ns at ss (first look); V_W is lifted by the followers alone (review R6's case) |
+| B2 | svlctl's PDM pulse has little room on its load (with 52.6 fF it no longer reached VDD/2; works at 40 fF; the estimated load about 28 fF) | svlctl_modes with the wire loads of spice/wireload.spice (docs/notes/bench-conditions-macro.md) | open: not sized for margin yet |
+| B3 | The SVL bench's settled write level at ff and fs (an operating point) sits 37 and 23 mV above the same M-SVL settled 1 us in a transient | write_margin's nominal level against svl_levels' vm_w_trim (docs/notes/bench-conditions-macro.md) | open: vm_write_band at ff and fs may be taken against an unsettled reference |
+| B4 | A read right after a write at sf sees V_W 28 mV above its level in the access bench, 7.5 mV in the SVL bench | read_margin takes +30 mV (docs/design.md) | open: the two benches' cases differ (not traced) |
 
 ## Second review of the plan (S1 to S3), in short
 

@@ -85,3 +85,12 @@ against 265 in run [L]: checkerboard 124 (five runs), access 27 (was 53), access
 read_margin 3.7, ctl_seq 1.9 (3.6), svlctl_modes 1.2 (5.8), hold_snm 0.3. Within the 120-minute limit; not within
 the 100 minutes kept as a margin, which would need about 25 CPU-minutes more off: the checkerboards alone take 62
 minutes on two cores, and none of the settings tried above takes more than 4 % off them.
+
+## After: the 12 ns clock
+
+With the checkerboard and the access benches at CLK high 7 ns and low 5 ns (docs/notes/timing-table.md) the access
+deck at trtol 8 stopped at tt (235.3 ns, 'timestep too small'); copies of that folder cut to 420 ns ran through at
+trtol 6, 7, 9 and 10, and trtol 7 stops in the ss supply ramp (above), so the access benches take trtol 6: all five
+corners ran (t_access 4.077 ns at ss, 1.522 tt), and access_weak at ss and sf (139.5, 161.2 mV). The checkerboard at
+12 ns gave 512 at all five corners (slowest read 3.704 ns at ss). CI run [N] (README, 8 cores shared with other
+simulations): 3,086 s, green; the two-core time of this commit was not measured.
