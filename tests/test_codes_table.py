@@ -53,3 +53,4 @@ def test_missing_or_garbled_input_fails():
         assert r.returncode == 1, case
         assert r.stdout == "", case
         assert r.stderr.startswith("codes_table: "), case
+    assert "values.csv is missing" in run("codes_nofile").stderr

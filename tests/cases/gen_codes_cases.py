@@ -61,6 +61,9 @@ def write(case, files):
         d = os.path.join(root, name, "spec")
         os.makedirs(d)
         if lines is None:
+            # a run folder with no values.csv (git keeps no empty folder, so it holds another file of a run)
+            with open(os.path.join(d, "table.md"), "w") as f:
+                f.write("a run folder without values.csv (test input)\n")
             continue
         with open(os.path.join(d, "values.csv"), "w") as f:
             f.write("row,where,value,unit,netlist\n")

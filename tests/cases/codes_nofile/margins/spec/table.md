@@ -1,0 +1,1 @@
+a run folder without values.csv (test input)
