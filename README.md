@@ -131,7 +131,8 @@ F16; docs/notes/reltol-latch-flip.md: counts the same and levels within 0.8 mV a
 benches, whose figure is a time, take trtol 6 (trtol 7 and 8 each stopped at some corner): at tt each read was 7 to 13
 ps later (at most 0.9 %, at trtol 8 on the 14 ns clock) than at 1e-4 with trtol 3, in about half the CPU time (docs/notes/ci-time-revision2.md); their supply is typed in 1 ns pieces wherever
 the clock runs (without them a read after the hold went wrong at 3e-4). Inputs change at the CLK fall before the
-edge that takes them, and Q is loaded by a kit buffer's input. On the extracted array a checkerboard takes about 23
+edge that takes them: that is the input timing the macro needs until the timing table is measured (D in particular
+must be held until the CLK fall: a D hold of 1.0 ns loses writes at ss). Q is loaded by a kit buffer's input. On the extracted array a checkerboard takes about 23
 minutes of one core (87 % of it the models' load), an access bench about 5.5. ngspice still stops now and then with
 'timestep too small' at a slight change of any deck (the same notes): every deck here was run at each of its
 corners in run [N].

@@ -145,7 +145,8 @@ reaches its predecoded lines 1.12 ns after its edge at ss (0.66 tt, 0.46 ff; ris
 0.69 ns after CLK (0.43 tt, 0.31 ff): a set-up time of 0.43 ns at ss (0.23 tt, 0.16 ff) keeps a late address off the
 word lines. The latches close (ctl's cki) 0.63 ns after CLK at ss (0.39 tt, 0.27 ff), before WLEN rises; an address
 pin falling reaches the latch 0.10 ns after its edge (0.06 tt, 0.05 ff), so the hold time is 0.53 ns at ss (0.32 tt,
-0.22 ff). A datasheet t_AS and t_AH of 1.0 ns each leave margin. EN's set-up is longer by its two delay stages (docs/notes/ctl-wake-en-order.md).
+0.22 ff). A datasheet t_AS and t_AH of 1.0 ns each leave margin. D has no such margin: hold D
+until the CLK fall, as every bench does. A D hold of 1.0 ns loses writes at ss. EN's set-up is longer by its two delay stages (docs/notes/ctl-wake-en-order.md).
 
 ## Own layout rule check (meas/rules.py)
 
