@@ -1,17 +1,22 @@
 svl_levels: the SVLs' levels and bands: the real M-SVL on the array, the real W-SVL on the row decoder, driven by svlctl
 * Transient (the trim code of the corner, {trim}): VDD ramps in 50 ns with EN = 0; CLK rises at 60 ns (power-up
 * clock: hold), 80 ns (wake; the cycle is 40 ns long, VPOK comes about 10 ns after the edge at ss), 120 ns (read:
-* idle at the read levels for 40 ns), 160 ns (write, WE = 1: CLK high t_CKH = 5 ns), falls at 165 ns, rises at
-* 170 ns (read, after t_CKL = 5 ns). Blocks: svlctl, pgate (VDDP, the periphery's current as 12 kohm), wsvl, rowdec
-* (A = 0: word 0; WLEN = WRDY through a kit buffer on VDDP, as ctl gives WLEN in a write), the array (extracted:
-* 272 cells, msvl, lsvl). Bitlines: BL and RBL to VDD, BLB to VSS through 2 kohm each (precharge and write driver
-* as a source impedance): the write of word 0 flips its 16 cells (seeded at Q = 0), so V_M carries a write's load.
+* idle at the read levels for 40 ns), 160 ns (write of word 0, WE = 1: CLK high t_CKH = 5 ns), falls at 165 ns,
+* rises at 170 ns (write of word 1 right after it, t_CKL = 5 ns: a burst of writes), falls at 175 ns, rises at
+* 180 ns (read, after t_CKL = 5 ns). Blocks: svlctl, pgate (VDDP, the periphery's current as 12 kohm), wsvl, rowdec
+* (AR0 from a kit buffer on VDDP, changed in the CLK low phase as ctl's latch passes A: word 0, then word 1;
+* WLEN = WRDY through a kit buffer on VDDP, as ctl gives WLEN in a write), the array (extracted: 272 cells, msvl,
+* lsvl). Bitlines: BL and RBL to VDD, BLB to VSS through 2 kohm each (precharge and write driver as a source
+* impedance): each write flips its word's 16 cells (words 0 and 1 seeded at Q = 0), so V_M carries a write's load
+* in both writes.
 * Pins through kit buffers (sg13g2_buf_4); WER from a buffer on VDDP that follows WE (ctl's latch is open while CLK
 * is low).
 * Figures (name = number):
-*  vm_band_mv: |V_M at WL0's 50 % rise in the write - V_M(write) settled| (the plan's band: 30 mV);
-*  vm_wrdy_mv: the same at WRDY's 50 % rise; vw_band_mv: |V_W at the CLK rise after the write (t_CKL = 5 ns) -
-*  V_W(read) settled before the write| (band 50 mV); t_wrdy_ns: CLK to WRDY; vw_at_wrdy_gap_mv: VDD - V_W at WRDY.
+*  vm_band_mv: |V_M at WL0's 50 % rise in the first write - V_M(write) settled| (the plan's band: 30 mV);
+*  vm_band2_mv: the same at WL1's 50 % rise in the second write, right after the first (t_CKL = 5 ns);
+*  vm_wrdy_mv: the first write's at WRDY's 50 % rise; vw_band_mv: |V_W at the CLK rise after the first write
+*  (t_CKL = 5 ns) - V_W(read) settled before the write| (band 50 mV); vw_band2_mv: the same at the read's CLK rise
+*  after the second write; t_wrdy_ns: CLK to WRDY; vw_at_wrdy_gap_mv: VDD - V_W at WRDY.
 *  Static levels (operating points of a second M-SVL and W-SVL with static controls: M-SVL in write with the
 *  array's leakage in write as kit MOS with m=, the W-SVL in read at its bias) at codes 0..15: vm_w<k> and vw_r<k> for k = 0, 4, 8, 12, 15; vm_span_mv,
 *  vw_span_mv (level at 15 - level at 0); vm_nonmono, vw_nonmono (count of steps k -> k+1 that do not rise);
@@ -25,12 +30,15 @@ Vdd VDD 0 PWL(0 0 50n {vdd})
 Vddb VDDB 0 PWL(0 0 50n {vdd})
 * --- transient: svlctl, pgate, wsvl, rowdec, array
 Vs_clk sCLK 0 PWL(0 0 60n 0 60.1n {vdd} 65n {vdd} 65.1n 0 80n 0 80.1n {vdd} 90n {vdd} 90.1n 0 120n 0 120.1n {vdd}
-+ 125n {vdd} 125.1n 0 160n 0 160.1n {vdd} 165n {vdd} 165.1n 0 170n 0 170.1n {vdd})
++ 125n {vdd} 125.1n 0 160n 0 160.1n {vdd} 165n {vdd} 165.1n 0 170n 0 170.1n {vdd} 175n {vdd} 175.1n 0 180n 0
++ 180.1n {vdd})
 Xb_clk CLK sCLK VDDB 0 sg13g2_buf_4
 Vs_en sEN 0 PWL(0 0 70n 0 70.1n {vdd})
 Xb_en EN sEN VDDB 0 sg13g2_buf_4
-Vs_we sWE 0 PWL(0 0 155n 0 155.1n {vdd} 167n {vdd} 167.1n 0)
+Vs_we sWE 0 PWL(0 0 155n 0 155.1n {vdd} 177n {vdd} 177.1n 0)
 Xb_we WER sWE VDDP 0 sg13g2_buf_4
+Vs_a0 sA0 0 PWL(0 0 167n 0 167.1n {vdd})
+Xb_a0 AR0 sA0 VDDP 0 sg13g2_buf_4
 Xsv CLK EN WER ENR CM PDM WSK PCW NCW NCWB NDW NDB PGB WRDY VDDP VDD 0 svlctl
 Xpg PGB VDDP VDD 0 pgate
 Rper VDDP 0 12k
@@ -46,7 +54,7 @@ Xb_t1 T1 sT1 VDDB 0 sg13g2_buf_4
 Xb_t2 T2 sT2 VDDB 0 sg13g2_buf_4
 Xb_t3 T3 sT3 VDDB 0 sg13g2_buf_4
 Xw PCW NCW NDW NDB T0 T1 T2 T3 VW VDD 0 wsvl
-Xrd 0 0 0 0 WLEN NCWB VW WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDDP 0 rowdec
+Xrd AR0 0 0 0 WLEN NCWB VW WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDDP 0 rowdec
 Xarr BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
@@ -84,15 +92,15 @@ Rblb14 BLB14 0 2k
 Rbl15 BL15 VDD 2k
 Rblb15 BLB15 0 2k
 Rrbl RBL VDD 2k
-* cells seeded (uic): word 0 at Q = 0 (the write flips it), the others at Q = 1
+* cells seeded (uic): words 0 and 1 at Q = 0 (the writes flip them), the others at Q = 1
 * the static circuits start just under their code-0 levels at every corner (they approach from below, as followers do fast)
 .ic v(vws)={vdd-0.55} v(vms)={vdd-0.6}
 .ic v(xarr.xc0_0_qb)=0.3 v(xarr.xc0_1_qb)=0.3 v(xarr.xc0_2_qb)=0.3 v(xarr.xc0_3_qb)=0.3 v(xarr.xc0_4_qb)=0.3 v(xarr.xc0_5_qb)=0.3
 .ic v(xarr.xc0_6_qb)=0.3 v(xarr.xc0_7_qb)=0.3 v(xarr.xc0_8_qb)=0.3 v(xarr.xc0_9_qb)=0.3 v(xarr.xc0_10_qb)=0.3 v(xarr.xc0_11_qb)=0.3
-.ic v(xarr.xc0_12_qb)=0.3 v(xarr.xc0_13_qb)=0.3 v(xarr.xc0_14_qb)=0.3 v(xarr.xc0_15_qb)=0.3 v(xarr.xc1_0_q)=0.3 v(xarr.xc1_1_q)=0.3
-.ic v(xarr.xc1_2_q)=0.3 v(xarr.xc1_3_q)=0.3 v(xarr.xc1_4_q)=0.3 v(xarr.xc1_5_q)=0.3 v(xarr.xc1_6_q)=0.3 v(xarr.xc1_7_q)=0.3
-.ic v(xarr.xc1_8_q)=0.3 v(xarr.xc1_9_q)=0.3 v(xarr.xc1_10_q)=0.3 v(xarr.xc1_11_q)=0.3 v(xarr.xc1_12_q)=0.3 v(xarr.xc1_13_q)=0.3
-.ic v(xarr.xc1_14_q)=0.3 v(xarr.xc1_15_q)=0.3 v(xarr.xc2_0_q)=0.3 v(xarr.xc2_1_q)=0.3 v(xarr.xc2_2_q)=0.3 v(xarr.xc2_3_q)=0.3
+.ic v(xarr.xc0_12_qb)=0.3 v(xarr.xc0_13_qb)=0.3 v(xarr.xc0_14_qb)=0.3 v(xarr.xc0_15_qb)=0.3 v(xarr.xc1_0_qb)=0.3 v(xarr.xc1_1_qb)=0.3
+.ic v(xarr.xc1_2_qb)=0.3 v(xarr.xc1_3_qb)=0.3 v(xarr.xc1_4_qb)=0.3 v(xarr.xc1_5_qb)=0.3 v(xarr.xc1_6_qb)=0.3 v(xarr.xc1_7_qb)=0.3
+.ic v(xarr.xc1_8_qb)=0.3 v(xarr.xc1_9_qb)=0.3 v(xarr.xc1_10_qb)=0.3 v(xarr.xc1_11_qb)=0.3 v(xarr.xc1_12_qb)=0.3 v(xarr.xc1_13_qb)=0.3
+.ic v(xarr.xc1_14_qb)=0.3 v(xarr.xc1_15_qb)=0.3 v(xarr.xc2_0_q)=0.3 v(xarr.xc2_1_q)=0.3 v(xarr.xc2_2_q)=0.3 v(xarr.xc2_3_q)=0.3
 .ic v(xarr.xc2_4_q)=0.3 v(xarr.xc2_5_q)=0.3 v(xarr.xc2_6_q)=0.3 v(xarr.xc2_7_q)=0.3 v(xarr.xc2_8_q)=0.3 v(xarr.xc2_9_q)=0.3
 .ic v(xarr.xc2_10_q)=0.3 v(xarr.xc2_11_q)=0.3 v(xarr.xc2_12_q)=0.3 v(xarr.xc2_13_q)=0.3 v(xarr.xc2_14_q)=0.3 v(xarr.xc2_15_q)=0.3
 .ic v(xarr.xc3_0_q)=0.3 v(xarr.xc3_1_q)=0.3 v(xarr.xc3_2_q)=0.3 v(xarr.xc3_3_q)=0.3 v(xarr.xc3_4_q)=0.3 v(xarr.xc3_5_q)=0.3
@@ -149,7 +157,7 @@ XLA5 VDDS 0 VMS 0 sg13_lv_nmos w=0.20u l=0.13u ng=1 m=256
 Xws SC1 SC1 0 SC1 TS0 TS1 TS2 TS3 VWS VDDS 0 wsvl
 .control
 * the transient at the trim code (the static circuits step through the codes meanwhile)
-tran 0.02n 171n 0 0.1n uic
+tran 0.02n 181n 0 0.1n uic
 let vv = vecmax(v(vdds))
 let vmw = vector(16)
 let vwr = vector(16)
@@ -197,6 +205,11 @@ let vw_r_trim = vwr[ct]
 print vm_w0 vm_w4 vm_w8 vm_w12 vm_w15 vm_span_mv vm_step01_mv vm_step1415_mv vm_nonmono vm_w_trim
 print vw_r0 vw_r4 vw_r8 vw_r12 vw_r15 vw_span_mv vw_step01_mv vw_step1415_mv vw_nonmono vw_r_trim
 let hv = 0.5*vv
+* svlctl's PDM one-shot in each write: its delayed input readd at the second write's CLK rise (it must be back
+* high, or PDM does not fall) and PDM's least level in each write's high phase
+meas tran readd_w2 find v(xsv.readd) at=170n
+meas tran pdm_min_w1 min v(pdm) from=160n to=165n
+meas tran pdm_min_w2 min v(pdm) from=170n to=175n
 meas tran t_wrdy_s trig v(clk) val=hv rise=1 td=159n targ v(wrdy) val=hv rise=1 td=159n
 meas tran t_wl_s trig v(clk) val=hv rise=1 td=159n targ v(wl0) val=hv rise=1 td=159n
 meas tran vm_at_wrdy find v(vm) when v(wrdy)=hv rise=1 td=159n
@@ -209,14 +222,24 @@ meas tran vw_min_low min v(vw) from=165n to=170n
 meas tran vm_min_w min v(vm) from=160n to=165n
 meas tran vm_next find v(vm) when v(clk)=hv rise=1 td=169n
 meas tran q0_end find v(xarr.xc0_0_q) at=170n
+* the second write (word 1, CLK rise at 170 ns, right after the first) and the read after it (180 ns)
+meas tran t_wl2_s trig v(clk) val=hv rise=1 td=169n targ v(wl1) val=hv rise=1 td=169n
+meas tran vm_at_wl2 find v(vm) when v(wl1)=hv rise=1 td=169n
+meas tran vm_min_w2 min v(vm) from=170n to=175n
+meas tran vw_next2 find v(vw) when v(clk)=hv rise=1 td=179n
+meas tran q1_end find v(xarr.xc1_0_q) at=180n
 let t_wrdy_ns = t_wrdy_s*1e9
 let t_wl_ns = t_wl_s*1e9
 let vm_band_mv = abs(vm_at_wl - vm_w_trim)*1000
 let vm_wrdy_mv = abs(vm_at_wrdy - vm_w_trim)*1000
 let vw_band_mv = abs(vw_next - vw_pre)*1000
+let t_wl2_ns = t_wl2_s*1e9
+let vm_band2_mv = abs(vm_at_wl2 - vm_w_trim)*1000
+let vw_band2_mv = abs(vw_next2 - vw_pre)*1000
 let vw_pre_drift_mv = (vw_pre - vw_pre2)*1000
 let vw_pre_vs_op_mv = (vw_pre - vw_r_trim)*1000
 let vw_at_wrdy_gap_mv = (vv - vw_at_wrdy)*1000
 print t_wrdy_ns t_wl_ns vm_at_wl vm_at_wrdy vm_band_mv vm_wrdy_mv vm_min_w vw_pre vw_next vw_band_mv vw_min_low vw_pre_drift_mv vw_pre_vs_op_mv vw_at_wrdy_gap_mv vm_next q0_end
+print t_wl2_ns vm_at_wl2 vm_band2_mv vm_min_w2 vw_next2 vw_band2_mv q1_end readd_w2 pdm_min_w1 pdm_min_w2
 .endc
 .end
