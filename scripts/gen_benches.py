@@ -360,12 +360,17 @@ HOLD_REAL_NS = 3.0e6      # the real hold of the access bench (3 ms): read, hold
                           # levels, wake, read. V_S rises by the cells' own leakage once the footer is off, from
                           # -0.13 V (the hold edge kicks it down): settled within 8 us at ff and 3 ms at tt; at ss
                           # still -32 mV after 3 ms and 38 mV after 10 ms (docs/notes/access-real-hold.md)
-TMAX = "20u"              # the access benches' step limit: long steps only where the clock is stopped (the hold).
+TMAX = "20u"              # the timing bench's step limit (the access benches' is TMAX_ACCESS, below): long steps
+                          # only where the clock is stopped (the hold).
                           # ngspice merges breakpoints closer than its minbreak, by default 5e-5 tmax (1 ns here,
                           # over the inputs' 100 ps edges), so the decks set minbreak 20 ps (MINBREAK). Against
                           # tmax 1 us (default minbreak 50 ps): t_access equal within 0.1 ps at tt and 1.4 ps at ss,
                           # 31 % fewer points (docs/notes/macro-extracted-array.md)
 MINBREAK = "20p"
+TMAX_ACCESS = "10u"       # the access benches' own: at 20u the ss deck stopped ('timestep too small' at the bench's
+                          # CLK buffer, 3.00084 ms, the read after the real hold) once svlctl's PDM re-arm was added;
+                          # 10u, trtol 5 or 4, or reltol 2e-4 each ran it (t_access 4.078, 4.071, 4.070, 4.069 ns);
+                          # 10u costs least (docs/notes/svlctl-pdm-rearm.md)
 READ_IDLE_NS = 500.0      # the clock stopped in read mode before a read (F4): V_W settled at its read level
 WEAK = (15, 15)           # the weak cell of access_weak: row 15 (the critical row), bit 15 (a 0 in 0x5555)
 WEAK_DVT = 3.5 * 3.9e-3 / (0.20 * 0.13) ** 0.5   # V: +3.5 sigma of the access device's Vt (kit: 3.9 mV um/sqrt(WL))
@@ -452,9 +457,9 @@ def access(weak=False):
     if weak:
         deck += [f"* {WEAK_DEVICE}: the extracted array's device from BL{c} through gate WL{r} to cell ({r}, {c})'s q",
                  f"alter @n.xdut.xarr.{WEAK_DEVICE}.nsg13_lv_nmos[delvto]={WEAK_DVT:.4f}"]
-    deck.append(f"* tmax {TMAX}: where the clock runs the supply's 1 ns pieces (breakpoints) keep the steps short;")
+    deck.append(f"* tmax {TMAX_ACCESS}: where the clock runs the supply's 1 ns pieces (breakpoints) keep the steps short;")
     deck.append("* long steps only where the clock is stopped (the real hold, the 0.5 us in read mode)")
-    deck.append(f"tran 200p {tend:.1f}n 0 {TMAX} uic")
+    deck.append(f"tran 200p {tend:.1f}n 0 {TMAX_ACCESS} uic")
     deck += [f"meas tran vdd_now FIND v(VDD) AT={edges[0] - 1:.1f}n", "let vh = vdd_now/2"]
     # the hold levels: at the wake edge, and a tenth of the hold earlier (their drift over that time)
     t_early = t_wake - HOLD_REAL_NS / 10

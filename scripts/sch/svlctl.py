@@ -5,7 +5,7 @@ arguments try another size (a trial)."""
 from schgen import Sch, overrides
 
 P = dict(c1c=1.1, c2c=1.1, wrn=1.0, cmn=1.0, pcwn=1.0, pcwp=1.0, wskp=0.6, ndwp=1.2, hbn=1.0, hbp=0.15, pdmn=0.8,
-         readdc=4.5, cmdc=1.2, wrdc1=2.0, wrdc2=3.0, rpw=1.0, rpl=0.3, rpc=5.2, wrdyp=0.6,
+         readdc=4.5, readdcw=0.15, readdcl=0.13, cmdc=1.2, wrdc1=2.0, wrdc2=3.0, rpw=1.0, rpl=0.3, rpc=5.2, wrdyp=0.6,
          pgn=0.8, pgp=1.0, vpn=0.15, vpl=2.0, vpp=0.6)
 
 
@@ -31,7 +31,7 @@ if __name__ == "__main__":
              ('VDDP','ipin'),('VDD','iopin'),('VSS','iopin')])
     s.text('svlctl: SVL mode control, always on from VDD. ENR = EN at CLK rise, ENP = old ENR. Idle = read levels: pSm on, pSw off, bias on.')
     s.text('WRITE = CLKd.ENR.ENP.WER (CLKd: CLK delayed, rise after ENR has fallen at a hold edge, fall after ctl\'s word line); WER only meets ENR-gated stacks (it floats in hold).')
-    s.text('CM = not(ENR.not WRITE); PDM low pulse as CM rises; PCW = not WRITE; WSK = WRITE; NDW high pulse when WRITE falls and when ENR falls;')
+    s.text('CM = not(ENR.not WRITE); PDM low pulse as CM rises, re-armed as soon as CM falls; PCW = not WRITE; WSK = WRITE; NDW high pulse when WRITE falls and when ENR falls;')
     s.text('VPOK (= NCW): set when VDDP is up (skewed NAND on VDDP), held until ENR falls; NCWB = not VPOK (WL/RWL clamps, W-SVL clamp); NDB = VPOK; PGB = not ENR.')
     s.text('WRDY = CLK and RP high: RP is a replica of pSw (the same pMOS stack, scaled) charging a MIM from 0 in a write, reset otherwise: a delay of the same devices sized at ss with twice the margin.')
     s.text('Hold (ENR = 0; ENP = 0, or 1 if the clock stops after the hold edge; CLK either; WER floats): each device that is off in hold with full VDS')
@@ -78,6 +78,12 @@ if __name__ == "__main__":
     s.g('cmd', [[('cmb', a), ('cmb', a)]], [[('cmb', b)]], why='cmd = CM delayed: nMOS min x2 ('+H+') into a MIM load')
     s.cap('cmd', 'VSS', P['cmdc'], P['cmdc'], why=f'cmd load: cap_cmim {P["cmdc"]:g}x{P["cmdc"]:g} um')
     gl(s, 'readd', [[('cmd', a), ('cmd', a)]], [[('cmd', a), ('cmd', a)]], why='readd = not CM delayed (falls after CM rises): min x2 both sides, pMOS at L 0.3 (off in hold)')
+    rw_, rl_ = P['readdcw'], P['readdcl']
+    # re-arm: the cmd pull-up above recharges readd's MIM only after cmb and cmd have turned, and far too slowly for a
+    # write that follows a write (readd at 0.42 V at ss when CM rose again 5 ns later: no PDM pulse); this stack on CM
+    # recharges it from the CM fall, and is off before cmd rises at the next CM rise, so the pulse's end is unchanged
+    s.pmos('readd', 'CM', 'readd_c1', rw_, l=rl_, why=f'readd re-arm on CM: {rw_:g}/{rl_:g} um x2 brings readd back to VDD within t_CKL at ss after a write; L 0.13 for the least gate load on CM (0.3/0.3 moved V_M at the word line 0.8 mV at ff); {H} (about 0.2 nA at ff, 85 C)')
+    s.pmos('readd_c1', 'CM', 'VDD', rw_, l=rl_, why=f'readd re-arm on CM, upper of the stack: {rw_:g}/{rl_:g} um')
     s.cap('readd', 'VSS', P['readdc'], P['readdc'], why=f'readd load: cap_cmim {P["readdc"]:g}x{P["readdc"]:g} um: with cmd sets the PDM width (V_M under its write level at ss, code 15); 3.2 um gave no PDM pulse at all in svlctl_modes (40 fF on PDM) at ss and ff')
     q_ = P['pdmn']
     s.g('PDM', [[('CM', q_), ('readd', q_), ('readd', q_)]], [[('CM', b)], [('readd', a)]],

@@ -45,7 +45,7 @@ supply. At each CLK rise svlctl captures EN into ENR, and the old ENR into ENP. 
 | CLKd   | CLK through two inverters loaded by MIM caps (0.6-0.7 ns at ss) | the write's steps end after ctl's word line has fallen |
 | WRITE  | (CLK or CLKd) and WER and ENP and ENR and (EN or WRITE) | set at the CLK rise of a write (EN must still be high: a hold edge, EN = 0, raises nothing although ENR falls about 1 ns after CLK at ss); held by itself until CLKd falls. WER (ctl's latch, floats in hold) meets only this ENR-gated stack. The datasheet's hold time of EN covers the set (about 0.3 ns, 0.7 ns in the first access after a wake, where ENP rises late) |
 | CM     | not(ENR and not WRITE) | pSm off in a write and in hold |
-| PDM    | low pulse when CM rises | pSmd pulls V_M under its write level (write entry), toward the hold level (hold entry) |
+| PDM    | low pulse when CM rises; re-armed as soon as CM falls (a pMOS stack on CM recharges the pulse's delay node), so every write of a burst at t_CKL = 5 ns gets it | pSmd pulls V_M under its write level (write entry), toward the hold level (hold entry) |
 | WSK    | WRITE (driver on VDDP) | the M-SVL's write sink and write base leg |
 | PCW    | not WRITE | pSw on in a write only (the wake no longer uses it: the followers lift V_W from 0 to its read level once VPOK is set) |
 | NDW    | high pulse when WRITE falls, and when ENR falls (driver on VDDP) | nSwd pulls V_W under its read level after a write; to 0 at hold entry |

@@ -2,7 +2,7 @@
 
 Each finding of the plan's design review (R1 to R13, ../shared/design-review.md), of its second review (S1 to S3)
 of the review of the first circuit (F1 to F10), of the review of the drawn circuit and of revision 2 (F11 to F15,
-G1 to G3), of the CPU-time measurement (F16, F17) and of the project's own runs (T1, B1 to B4), the bench, case or test that covers it, and its state with the
+G1 to G3), of the CPU-time measurement (F16, F17) and of the project's own runs (T1, B1 to B5), the bench, case or test that covers it, and its state with the
 run that showed it. "Schematic" means the leaf
 schematics with junction areas and estimated wire loads; rows that name branch r2-int are from the macro on the drawn
 array's extraction (capacitance only) with the periphery schematic.
@@ -50,6 +50,7 @@ array's extraction (capacitance only) with the periphery schematic.
 | B2 | svlctl's PDM pulse has little room on its load (with 52.6 fF it no longer reached VDD/2; works at 40 fF; the estimated load about 28 fF) | svlctl_modes with the wire loads of spice/wireload.spice (docs/notes/bench-conditions-macro.md) | open: not sized for margin yet |
 | B3 | The SVL bench's settled write level at ff and fs (an operating point) sits 37 and 23 mV above the same M-SVL settled 1 us in a transient | write_margin's nominal level against svl_levels' vm_w_trim (docs/notes/bench-conditions-macro.md) | open: vm_write_band at ff and fs may be taken against an unsettled reference |
 | B4 | A read right after a write at sf sees V_W 28 mV above its level in the access bench, 7.5 mV in the SVL bench | read_margin takes +30 mV (docs/design.md) | open: the two benches' cases differ (not traced) |
+| B5 | svlctl's PDM one-shot did not re-arm within t_CKL: writes after a write met the word line at V_M near VDD | svl_levels' second write; own row vm_write_band_b2b | closed by a re-arm stack on CM (docs/notes/svlctl-pdm-rearm.md) |
 
 ## Second review of the plan (S1 to S3), in short
 
