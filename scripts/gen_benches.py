@@ -367,6 +367,7 @@ TMAX = "20u"              # the timing bench's step limit (the access benches' i
                           # tmax 1 us (default minbreak 50 ps): t_access equal within 0.1 ps at tt and 1.4 ps at ss,
                           # 31 % fewer points (docs/notes/macro-extracted-array.md)
 MINBREAK = "20p"
+TRTOL_RETENTION = 6       # the retention bench's trtol (its own reason in the deck)
 TMAX_ACCESS = "10u"       # the access benches' own: at 20u the ss deck stopped ('timestep too small' at the bench's
                           # CLK buffer, 3.00084 ms, the read after the real hold) once svlctl's PDM re-arm was added;
                           # 10u, trtol 5 or 4, or reltol 2e-4 each ran it (t_access 4.078, 4.071, 4.070, 4.069 ns);
@@ -551,7 +552,12 @@ def hold(kind):
                      % (PHASE_NS, PHASE2_NS, WIN_NS)),
             "retention": ("VDD steps down to 0.8 V through a %.0f ns hold and back; each cell's q and qb compared "
                           "at the end (no read-back: the hold bench reads back at ff)." % RET_NS)}[kind]
-    lines = [header(f"{kind}: the whole macro from a supply ramp, then held", what, RELTOL_COUNT)]
+    lines = [header(f"{kind}: the whole macro from a supply ramp, then held", what, RELTOL_COUNT,
+                    f" trtol={TRTOL_RETENTION}" if kind == "retention" else "")]
+    if kind == "retention":
+        lines.append(f"* trtol {TRTOL_RETENTION} (ngspice's 7): at 7 the sf deck stopped in the supply ramp (37.3 ns, "
+                     "'timestep too small' at the\n* bench's CLK buffer) once svlctl's PDM re-arm was added; trtol 5, "
+                     "6, 8 and reltol 2e-4 each ran it, and 6 and 8 ran\n* every corner (docs/notes/svlctl-pdm-rearm.md)")
     lines += [src, dut_and_loads(), seeds(words),
               save_line("v(xdut.VM) v(xdut.VS) v(xdut.VW) v(xdut.VDDP) i(Vdd)"
                         + (" " + " ".join(f"v(xdut.WL{r})" for r in range(ROWS)) + " v(xdut.RWL)"

@@ -44,9 +44,11 @@ levels after a write. All sram16x16 figures are from ngspice on the macro with t
 (capacitance only, from layout/array.tcl through signoff's extraction) and the periphery as leaf schematics
 (junction areas from the kit's models) with its own estimated wire loads (spice/wireload.spice): the specification
 asks for the extracted array in the access-time and hold rows. Unless a row says otherwise the figures are from run
-[N]: the whole CI (`env HOME= bash .ci/run` on a clean clone of commit a738764, 8 cores, 2026-12-25), which ran
+[O]: the whole CI (`env HOME= bash .ci/run` on a clean clone of commit 320aabc, 8 cores, 2026-12-26), which ran
 every bench at every corner and ended SIGNOFF OPEN (every failure listed in signoff/pending; the failures are the
-model and trim-search rows, not built yet). Since run [M] (commit 7e18d84, the same circuit) the checkerboard and
+model and trim-search rows, not built yet). Since run [N] (commit a738764, 2026-12-25) svlctl's PDM one-shot
+re-arms within the CLK low phase, so every write of a burst gets the write assist, and the SVL bench makes two
+writes back to back (docs/notes/svlctl-pdm-rearm.md). Since run [M] (commit 7e18d84, the same circuit) the checkerboard and
 the access benches run at a 12 ns clock (CLK high 7 ns, low 5 ns: the datasheet's minima, docs/notes/timing-table.md)
 and the margin and decoder benches at the macro's own levels (review F13, docs/design.md). Earlier: [M] and [M2]
 (commit 7e18d84 on 6 and 2 cores); [L] the CI of the revision-2 branch before its CI-time changes
@@ -57,15 +59,15 @@ run by ngspice alone (docs/notes/).
 |-----|-------|--------|-------|-------|
 | function_tt: checkerboard and inverse (march), bits right | 512 of 512 | 512 | tt | met |
 | function: the same at every corner (12 ns clock: CLK high 7 ns, low 5 ns, the datasheet's minima; 20 ns wake cycle) | 512 of 512 | 512 at tt, ss, ff, sf and fs | all | met |
-| t_access: clock edge to slowest Q (the checkerboard's clock: reads right after writes, after 0.5 us in read mode, two back to back with every Q toggling, after a 3 ms hold) | <= 6.0 ns | 4.077 ns (ss: the first read after the hold; the others 3.53-3.74); tt 1.522, sf 2.318, fs 1.263, ff 0.954 | all | met |
-| t_access_4ns (stretch) | <= 4.0 ns | 4.077 ns (ss) | all | unmet at ss, gates nothing |
+| t_access: clock edge to slowest Q (the checkerboard's clock: reads right after writes, after 0.5 us in read mode, two back to back with every Q toggling, after a 3 ms hold) | <= 6.0 ns | 4.078 ns (ss: the first read after the hold; the others 3.53-3.73); tt 1.522, sf 2.318, fs 1.263, ff 0.954 | all | met |
+| t_access_4ns (stretch) | <= 4.0 ns | 4.078 ns (ss) | all | unmet at ss, gates nothing |
 | read_margin, mean - 3 sigma, 30 samples, code 8, at the highest V_W a read sees | >= 80 mV | 173.0 mV (fs, 1.08 V) | all, 1.08 and 1.32 V | met |
-| write_margin, mean - 3 sigma, 30 samples, code 8, at V_M at the word line's rise | >= 100 mV | 415.4 mV (ff, 1.08 V) | all, 1.08 and 1.32 V | met |
+| write_margin, mean - 3 sigma, 30 samples, code 8, at V_M at the word line's rise (the SVL bench's, in a first write and in a write right after a write alike) | >= 100 mV | 415.4 mV (ff, 1.08 V) | all, 1.08 and 1.32 V | met |
 | sa_offset_sigma, 30 samples | <= 10 mV | 6.76 mV (ff); least 5.79 (ss) | all | met |
-| hold_leakage, whole macro / 256, settled, inputs low and high | <= 400 pA | 355.1 pA | ff, 1.32 V, 85 C | met |
+| hold_leakage, whole macro / 256, settled, inputs low and high | <= 400 pA | 355.9 pA | ff, 1.32 V, 85 C | met |
 | hold_retention, bits read back after hold | 256 of 256 | 256 | ff | met |
-| active_power, 50 MHz, write/read alternating | <= 150 uW | 143.7 uW | tt | met |
-| retention_0v8 (stretch), cells holding their bit after a 0.8 V hold | 256 of 256 | 256 | all | met (stretch, gates nothing) |
+| active_power, 50 MHz, write/read alternating | <= 150 uW | 143.9 uW | tt | met |
+| retention_0v8 (stretch), cells holding their bit after a 0.8 V hold | 256 of 256 | 256 at every corner (the deck at trtol 6; in run [O] the sf run stopped in the supply ramp, docs/notes/svlctl-pdm-rearm.md) | all | met (stretch, gates nothing) |
 | march_model, model_agreement | 0 errors, <= 10 % | not built (no model yet) | | open (pending) |
 | trim_bench, trim_reset, trim_routed, trim slacks | 0, 0, 0, >= 0 | not built (no trim-search logic yet) | | open (pending) |
 | wrdy_quiet (own row, S1): WRDY and WSK through hold and wake cycles | <= 50 mV | 6.8 mV (ff) | all | met |
@@ -74,25 +76,26 @@ run by ngspice alone (docs/notes/).
 | ctl_no_access_hold_wake (own row, G2): WLEN at a hold edge and a wake-like edge | <= 0.1 V | 14.6 mV (ff) | tt, ss, ff | met |
 | hold_headroom (own row, F1): V_M - V_S in hold, settled | >= 0.4 V | 0.408 V (ss, 1.08 V); greatest 0.719 | all, 1.08 and 1.32 V | met |
 | hold_snm (F1), mean - 3 sigma, 30 samples | >= 40 mV | 115.4 mV (ss); greatest 274.8 | ss, ff | met |
-| slowest_read (own row, F17): the checkerboard's slowest read, CLK to the last Q | <= 6.0 ns | 3.704 ns (ss); tt 1.526, sf 2.323, fs 1.232, ff 0.957 | all | met |
+| slowest_read (own row, F17): the checkerboard's slowest read, CLK to the last Q | <= 6.0 ns | 3.722 ns (ss); tt 1.526, sf 2.323, fs 1.232, ff 0.957 | all | met |
 | weak_cell_split (own row, F3): split at SAE, access device +3.5 sigma, in every read of its row | >= 50 mV | 139.5 mV (ss); sf 161.2 | ss, sf | met |
 | hold_settled (own row, F7): two 1 us windows | <= 3 % | 0.054 % | ff | met |
 | q_low_in_hold (own row, F2) | <= 0.1 V | 8.6 uV | ff | met |
 | hold_edge_wl (own row, G2): largest WL or RWL in a hold edge's cycle, right after a read | <= 0.1 V | 1.1 mV | ff | met |
 | hold_wl (own row, F14): largest WL or RWL in hold | <= 20 mV | 15 uV | ff | met |
 | wake_wl (own row, F5): largest WL or RWL in the wake cycle | <= 0.1 V | 2.1 mV (sf); least 1.8 | all | met |
-| vm_write_band (own row, F15): V_M at the write's word-line rise against its write level, code 8 | <= 30 mV | 29.2 mV (ff); least 1.6 (sf) | all | met (thin; at other codes see signoff/pending, svl-bands-codes) |
-| vw_read_band (own row, F15): V_W at the CLK rise after a write (t_CKL 5 ns) against its read level, code 8 | <= 50 mV | 49.0 mV (fs); least 7.5 (sf) | all | met (thin; as above) |
+| vm_write_band (own row, F15): V_M at the write's word-line rise against its write level, code 8 | <= 30 mV | 29.2 mV (ff); least 2.0 (sf) | all | met (thin; at other codes see signoff/pending, svl-bands-codes) |
+| vm_write_band_b2b (own row, F15, B5): the same in a second write right after the first (t_CKL 5 ns) | <= 30 mV | 29.7 mV (ff); least 1.9 (sf) | all | met (thin, as above) |
+| vw_read_band (own row, F15): V_W at the CLK rise after a write (t_CKL 5 ns) against its read level, code 8 | <= 50 mV | 49.0 mV (fs); least 5.8 (sf) | all | met (thin; as above) |
 | vm_codes_monotonic, vw_codes_monotonic (own rows, G1): steps of codes 0..15 that do not rise | 0 | 0 | all | met |
 
 The weakest figures: t_access at ss sits in the first read after a wake, when V_W has not reached its read level
-after a 20 ns wake cycle; the two SVL bands at code 8 are within 1 mV of their limits at ff and fs, and at code 0
-they miss at tt (V_M 48.5 mV, V_W 84.4 mV: `signoff sim signoff/sram16x16.toml svl_levels --corner tt --at
-trim=0,15`, 2026-12-25), which signoff/pending carries (svl-bands-codes). At code 0 the macro also fails at ss: a
-write in 2 of 30 mismatch samples and the read after 0.5 us in read (`make codes`, signoff/pending margins-by-code),
-so the trim search must not pick it there.
+after a 20 ns wake cycle; the SVL bands at code 8 are within 1 mV of their limits at ff (V_M) and fs (V_W), and at
+code 0 they miss at every corner but fs (V_M 47.5 mV and V_W 84.6 mV at tt, `make codes` on 2026-12-26), which
+signoff/pending carries (svl-bands-codes). At code 0 the macro also fails at ss: a write in 2 of 30 mismatch samples
+and the read after 0.5 us in read (`make codes`, signoff/pending margins-by-code), so the trim search must not pick
+it there. At the crossing ss, 1.08 V, 85 C the V_W band is 66.1 mV (signoff/pending, crossing-vw-band).
 
-The drawn array (signoff/array.toml, run [N]): DRC clean (the kit's KLayout deck), LVS match, 4,312 um2;
+The drawn array (signoff/array.toml, run [O]; unchanged since run [N]): DRC clean (the kit's KLayout deck), LVS match, 4,312 um2;
 array_hold_leakage (locked, extracted) 190.2 pA a bit at ff, least 0.038 (ss), limit 400; the own LU.b and
 wide-metal check (`make rules`): 0 violations, farthest N+ 14.8 um from a substrate tie. Its three own rows stand in signoff/pending with a 'tool:' reason (signoff runs a command bench only
 if it reads a netlist).
@@ -102,10 +105,11 @@ if it reads a netlist).
 Trim: code 8 at every corner (first cut: every code 0 to 15 passes both margins at 1.08 V, so the margins do not
 bound it; the trim search is not built). The SVL steps in the typical checkerboard run: V_M at its hold level (about
 0.6 V) and V_W at 0 in the hold after power-up; from the wake on both idle at their read levels (V_M at VDD, V_W
-about 0.9 V); in each write's CLK-high phase V_M steps down to about 0.75 V and V_W up to VDD, and the low phase
-restores the read levels (docs/svl_levels_tt.png: the array extracted, periphery schematic, from `signoff sim
-signoff/sram16x16.toml checkerboard --corner tt` on 2026-12-25 on this circuit (run [S]), plotted by
-scripts/plot_svl.py).
+about 0.9 V); in each write's CLK-high phase, the 16 writes back to back included, V_M steps down to about 0.76 V
+and V_W up to VDD, and the low phase restores the read levels (docs/svl_levels_tt.png: the array extracted,
+periphery schematic, the tt checkerboard of run [O], plotted by scripts/plot_svl.py). V_M at WLEN's rise in the
+checkerboard's 32 writes lies within 10.7 mV of its write level at tt, 21.9 at ss, 25.2 at ff, 11.0 at sf and 21.1
+at fs (a scratch copy of the checkerboard deck that also saves WLEN, 2026-12-26, docs/notes/svlctl-pdm-rearm.md).
 
 ![SVL levels](docs/svl_levels_tt.png)
 
@@ -135,9 +139,14 @@ edge that takes them: that is the input timing the macro needs until the timing 
 must be held until the CLK fall: a D hold of 1.0 ns loses writes at ss). Q is loaded by a kit buffer's input. On the extracted array a checkerboard takes about 23
 minutes of one core (87 % of it the models' load), an access bench about 5.5. ngspice still stops now and then with
 'timestep too small' at a slight change of any deck (the same notes): every deck here was run at each of its
-corners in run [N].
+corners in run [O], but for the retention deck, whose sf run stopped there and which was then given trtol 6 and run
+at each corner alone (docs/notes/svlctl-pdm-rearm.md).
 
 CI time, measured on clean clones of this 8-core machine (`env HOME= bash .ci/run`, from `git clone`, beside shared/):
+- run [O] (commit 320aabc, 2026-12-26, 8 jobs, the machine otherwise idle): 2,290 s, SIGNOFF OPEN with the table
+  above. Its run folders took 282 minutes of wall time between them with eight at once (the five checkerboards 146,
+  access 35, access_weak 15, svl_levels 13, hold 12, power 11, rowdec_tb 9, write_margin 9, sa_offset 9,
+  retention 7, wake 6, read_margin 6, the rest 5): more than one core's time, since eight runs share the machine.
 - run [N] (commit a738764, 2026-12-25, 8 jobs, beside two timing runs and the code sweep, `make codes`, on the
   same cores): 3,086 s, SIGNOFF OPEN with the table above. Not measured on two cores; its decks cost less than
   [M2]'s (the checkerboard's 64 cycles at 12 ns in place of 14).

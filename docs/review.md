@@ -39,7 +39,7 @@ array's extraction (capacitance only) with the periphery schematic.
 | F12 | The trim code does not move the write level | msvl: a write sink (gate WSK, on only in a write's CLK-high phase) and a write base leg, the units in weak inversion at the sink; the SVL bench (benches/svl_levels.sp) prints V_M(write) and V_W(read) at codes 0, 4, 8, 12, 15 with the span; own rows vm_codes_monotonic, vw_codes_monotonic | closed for the levels: codes monotonic at all five corners (first cut, docs/notes/svl-revision2.md; the later sizes in docs/notes/svl-band-power-extracted.md). Margins and t_access against the code: `make codes` ran once (signoff/pending margins-by-code): read margin 164-403 mV over codes 0-15 at ss and fs, write margin 435-573 mV, but at ss code 0 a write failed in 2 of 30 samples and a read after 0.5 us in read returned a wrong bit; three access runs stopped ('timestep too small'). Open |
 | F13 | Benches taken at conditions the macro never sees | rowdec_tb with a word line's drawn load (32 access gates, 3.0 fF) at the read V_W (own row wl_rise_read); wire loads on WLEN, WRDY, WER, ENR and every SVL control net (spice/wireload.spice) | mostly met: write_margin, read_margin and rowdec_tb take the macro's levels at ss within 10 mV or harsher (table in docs/design.md, 'Block benches at the macro's levels'; docs/notes/bench-conditions-macro.md); rows after it in CI run [N]: read margin 173.0 mV (fs), write margin 415.4 mV (ff), wl_rise_read 0.494 ns (6 ps to spare). Open: the decoder bench's WLEN edge is 19-26 % faster than the macro's and its V_W kinder at tt, ff, fs (pending bench-conditions) |
 | F14 | Word lines float in hold; the real hold is not read at ss | an always-on clamp (0.15/0.13 um nMOS, gate NCWB) on every WL and RWL (rowdec); the RBL precharge's n-well on VDD (ctl); own row hold_wl (largest WL or RWL in hold <= 20 mV); the access bench's read after a 3 ms hold entered from a read | closed for the lines: 15 uV in hold at ff (hold bench, branch r2-int, `signoff sim signoff/sram16x16.toml BENCH --corner C -j 1`, 2026-12-25, the array extracted (capacitance only) and the periphery schematic). Open: at ss the 3 ms hold ends with V_S at -0.04 V, not at its hold level (the hold edge kicks V_S to -0.13 V; pending real-hold-ss) |
-| F15 | Levels set by fixed-width pulses | no level is set by a pulse's width: the NDW and PDM pulses bring V_W and V_M near their levels, the followers with the bias and the write sink settle them; own rows vm_write_band (V_M at the write's word-line rise within 30 mV of its settled write level) and vw_read_band (V_W at the CLK rise after a write at t_CKL within 50 mV of its settled read level) | met at each corner's code (8): V_M band 12.3 tt, 16.3 ss, 29.2 ff, 1.6 sf, 24.0 fs mV; V_W band 35.7, 21.5, 40.4, 7.5, 49.0 mV (CI run [N]). At other codes (`make codes`): both met at codes 12 and 15; missed at code 0 (V_M up to 135.8 mV, V_W up to 179.9 mV) and at code 4 at ff and fs: the pulses end at levels that do not follow the code (pending svl-bands-codes; a first cut that mends V_W's band, on branch r2-svlc, not merged) |
+| F15 | Levels set by fixed-width pulses | no level is set by a pulse's width: the NDW and PDM pulses bring V_W and V_M near their levels, the followers with the bias and the write sink settle them; own rows vm_write_band (V_M at the write's word-line rise within 30 mV of its settled write level) and vw_read_band (V_W at the CLK rise after a write at t_CKL within 50 mV of its settled read level) | met at each corner's code (8): V_M band 12.0 tt, 15.9 ss, 29.2 ff, 2.0 sf, 24.1 fs mV, in a second write right after the first 12.2, 16.8, 29.7, 1.9, 24.6 (own row vm_write_band_b2b); V_W band 35.9, 19.2, 40.3, 5.8, 49.0 mV (CI run [O]). At other codes (`make codes`): both met at codes 12 and 15; missed at code 0 (V_M up to 137.4 mV, V_W up to 185.7 mV, `make codes` 2026-12-26) and at code 4 at ff and fs: the pulses end at levels that do not follow the code (pending svl-bands-codes; a first cut that mends V_W's band, on branch r2-svlc, not merged) |
 | G1 | Equal trim steps cannot come from binary-weighted legs | followers in weak inversion at the bias (W-SVL, 3.5-4.3 uA) and at the write sink (M-SVL), small base legs; steps shrink with the code (docs/design.md); the SVL bench's levels at codes 0, 4, 8, 12, 15 | closed: every step rises at all five corners, e.g. V_M(write) at ss 101 mV from code 0 to 1 and 1.8 mV from 14 to 15; spans 191-256 mV (V_M) and 194-258 mV (v_nw) against five-corner spreads of 124 and 137 mV (first cut, docs/notes/svl-revision2.md) |
 | G2 | Word lines rise at hold edges and in wake cycles (revision 2's WLEN) | WLEN and WEN only when ACCESS = EN latched and ENR latched; EN and ENR reach their latches through slow stages so the EN latch closes first at a wake (docs/notes/ctl-wake-en-order.md); the wake bench with CLK high 40 ns at the wake edge (slower than VPOK); the hold bench's hold edge right after a read with WE low (own row hold_edge_wl) | closed: wake_wl 1.9-2.1 mV at all five corners, hold_edge_wl 1.1 mV at ff (CI run [N]); the wake cycle's least length, first look (benches/timing.sp, docs/notes/timing-table.md): 16 ns before a read at ss, 13 at ff; to be rerun (pending timing-table) |
 | G3 | One nSm base leg cannot be the hold path and the write base leg | msvl: the two-diode stack stays the only hold path; a separate write base leg (0.8/0.3 um, gate WSK) and the units | closed: hold 355.1 pA a bit at ff on the extracted array (was 395.5 on the schematic; hold bench, branch r2-int, `signoff sim signoff/sram16x16.toml BENCH --corner C -j 1`, 2026-12-25, the array extracted (capacitance only) and the periphery schematic); V_M(write) at code 0 at ss 0.442 V, over the 0.4 V hold line (operating point, docs/notes/svl-band-power-extracted.md) |
@@ -50,7 +50,7 @@ array's extraction (capacitance only) with the periphery schematic.
 | B2 | svlctl's PDM pulse has little room on its load (with 52.6 fF it no longer reached VDD/2; works at 40 fF; the estimated load about 28 fF) | svlctl_modes with the wire loads of spice/wireload.spice (docs/notes/bench-conditions-macro.md) | open: not sized for margin yet |
 | B3 | The SVL bench's settled write level at ff and fs (an operating point) sits 37 and 23 mV above the same M-SVL settled 1 us in a transient | write_margin's nominal level against svl_levels' vm_w_trim (docs/notes/bench-conditions-macro.md) | open: vm_write_band at ff and fs may be taken against an unsettled reference |
 | B4 | A read right after a write at sf sees V_W 28 mV above its level in the access bench, 7.5 mV in the SVL bench | read_margin takes +30 mV (docs/design.md) | open: the two benches' cases differ (not traced) |
-| B5 | svlctl's PDM one-shot did not re-arm within t_CKL: writes after a write met the word line at V_M near VDD | svl_levels' second write; own row vm_write_band_b2b | closed by a re-arm stack on CM (docs/notes/svlctl-pdm-rearm.md) |
+| B5 | svlctl's PDM one-shot did not re-arm within t_CKL: writes after a write met the word line at V_M near VDD | svl_levels' second write; own row vm_write_band_b2b | closed: 29.7 mV worst (ff), CI run [O] (docs/notes/svlctl-pdm-rearm.md) |
 
 ## Second review of the plan (S1 to S3), in short
 

@@ -31,8 +31,8 @@ at ss/1.08 V/85 C, 341.4 at sf/1.08 V/85 C, 354.8 at fs/1.08 V/-20 C, 428.8 at s
 PDM = not(CM and readd), where readd is CM inverted and delayed (cmb, cmd, then readd on a 4.5 x 4.5 um MIM). After a
 write CM falls at CLKd's fall; readd must then wait for cmb and cmd to turn and recharge its MIM through two
 0.15/0.3 um pMOS in series. Within the 5 ns low phase it reached 0.46 V at ss and 0.76 V at sf, so at the next CM
-rise PDM did not fall (ss) or fell only to 0.30 V (sf; 0.60 V at tt with the wire loads), pSmd never discharged V_M, and the
-write sink alone pulled it down, far too slowly for the word line.
+rise PDM did not fall (ss) or fell only to 0.30 V (sf; 0.60 V at tt with the wire loads), pSmd never discharged
+V_M, and the write sink alone pulled it down, far too slowly for the word line.
 
 ## Fix
 
@@ -40,15 +40,16 @@ A second pull-up on readd, two 0.15/0.13 um pMOS in series gated by CM itself (c
 scripts/sch/svlctl.py, readdcw/readdcl): it starts recharging readd at the CM fall, without waiting for cmb and cmd,
 and it turns off at the next CM rise before cmd rises, so it does not fight the pull-down that ends the pulse. Same
 bench after the fix: the second write 12.2 mV tt, 16.8 ss, 29.7 ff, 1.9 sf, 24.6 fs; readd at the second CLK rise
-1.06 V at ss, 1.20 V at tt, 1.08 V at sf (PDM down to -0.04 V in both writes); the first write 12.0, 15.9, 29.2, 2.0, 24.1 mV. Crossings: 8.7, 21.2, 1.4 and 20.1 mV
-(the last at reltol 2e-4: at 3e-4 that run stopped with 'timestep too small' in the supply ramp, 48.3 ns, at the
+1.06 V at ss, 1.20 V at tt, 1.08 V at sf (PDM down to -0.04 V in both writes); the first write 12.0, 15.9, 29.2,
+2.0, 24.1 mV (CI run [O] of the README gave the same figures). Crossings: 8.7, 21.2, 1.4 and 20.1 mV (the last at
+reltol 2e-4: at 3e-4 that run stopped with 'timestep too small' in the supply ramp, 48.3 ns, at the
 bench's CLK buffer).
 
 The whole macro: the checkerboard bench (a scratch copy that also saves WLEN and WE; V_M read at WLEN's 50 % rise in
 each of its 32 writes: 16 back to back, then 16 each after a read; 2026-12-26) against the same write levels: before
 the fix, at tt and ss, the burst's first write -8.5 / +19.8 mV, its other 15 +288 / +410 mV, the writes after a read
-within 10.4 / 18.8 mV; after it the largest
-difference in the 32 writes is 10.7 mV tt, 21.9 ss, 25.2 ff, 11.0 sf, 21.1 fs, with 512 bits right at each corner.
+within 10.4 / 18.8 mV; after it the largest difference in the 32 writes is 10.7 mV tt, 21.9 ss, 25.2 ff, 11.0 sf,
+21.1 fs, with 512 bits right at each corner.
 
 ## Tries on the way (same bench, code 8)
 
@@ -67,12 +68,12 @@ holds that the operating-point level it is taken against sits above the transien
 
 - With the periphery's wire loads (spice/wireload.spice) added to svl_levels, the first write's band on the old
   circuit is 31.2 mV at ss and 30.3 at ff (9.3 at tt): the bench without them is kinder than the macro for the PDM
-  pulse (review B2). Not adopted here (the macro itself measured 24 mV at ss in its first write); listed in
-  signoff/pending, bench-conditions.
+  pulse (review B2). Not adopted here (in the whole-macro runs above the first write's V_M was within 24 mV of its
+  level at ss); listed in signoff/pending, bench-conditions.
 - V_W's band at the ss/1.08 V/85 C crossing: 67.6 mV before the fix, 66.1 after, against 50 (signoff/pending,
   crossing-vw-band).
 
-## The access bench's numerics
+## Numerics of the access and retention benches
 
 With the re-arm the ss access bench stopped with 'timestep too small' at 3.00084 ms (the bench's CLK buffer, in the
 read after the real hold; tmax 20 us, trtol 6, reltol 3e-4), as did `make codes`' ss run at code 8. Copies of that
@@ -82,8 +83,14 @@ against 4.077 ns in CI run [N] before the change; tmax 10 us took the least time
 0.1 ps at 10 and 20 us (1.5222, 0.9543, 2.3181, 1.2634 ns), and access_weak's split the same to 1 uV (139.488 mV ss,
 161.163 sf).
 
+In CI run [O] (the README's) the stretch row retention_0v8 had no figure at sf: the retention deck stopped in the
+supply ramp (37.3 ns, 'timestep too small' at the bench's CLK buffer). Copies of the sf deck ran through at trtol 5,
+6 and 8 and at reltol 2e-4 (256 bits each); trtol 6 and 8 then ran tt, ss, ff and fs too (256 bits). The retention
+bench takes trtol 6 (scripts/gen_benches.py, TRTOL_RETENTION).
+
 ## Cost
 
-svlctl's hold current at ff, 85 C, 1.32 V (svlctl_modes): 12.86 -> 13.07 nA with CLK low, 12.45 -> 12.66 nA with CLK
-high. The PDM pulse in svlctl_modes (40 fF) 0.631 -> 0.637 ns tt, 1.246 -> 1.278 ss, 0.435 -> 0.450 ff, 0.581 ->
-0.623 sf, 0.700 -> 0.715 fs: not shorter anywhere (review B2). wrdy_quiet unchanged (6.84 mV at ff).
+hold_leakage at ff 355.1 -> 355.9 pA a bit (CI runs [N] and [O]). svlctl's hold current at ff, 85 C, 1.32 V
+(svlctl_modes): 12.86 -> 13.07 nA with CLK low, 12.45 -> 12.66 nA with CLK high. The PDM pulse in svlctl_modes
+(40 fF) 0.631 -> 0.637 ns tt, 1.246 -> 1.278 ss, 0.435 -> 0.450 ff, 0.581 -> 0.623 sf, 0.700 -> 0.715 fs: not
+shorter anywhere (review B2). wrdy_quiet unchanged (6.84 mV at ff).
